@@ -1,0 +1,48 @@
+SHELL := /bin/bash
+PYTHON ?= python3
+VENV := build/venv
+RUN := $(VENV)/bin/python
+CELLS := yq_hv_inv_1 yq_hv_tap_1 yq_hv_fill_1
+GDS := $(CELLS:%=build/gds/%.gds)
+SOURCES := $(wildcard cells/*.py)
+
+.PHONY: all cells lef verilog signoff test pending probes clean
+.DELETE_ON_ERROR:
+
+all: signoff
+
+$(VENV)/ready: pyproject.toml
+	$(PYTHON) -m venv $(VENV)
+	$(VENV)/bin/pip install --quiet --no-cache-dir -e .
+	touch $@
+
+cells: $(GDS)
+
+build/gds/%.gds: $(SOURCES) $(VENV)/ready
+	$(RUN) -m cells.build $*
+
+lef: $(GDS)
+	$(RUN) -m cells.lef
+
+verilog: $(VENV)/ready
+	$(RUN) -m cells.verilog
+
+# the whole run; its last line is the verdict, which is kept for the end of make test
+signoff: cells lef verilog
+	signoff run signoff/yokeqa.toml 2>&1 | tee build/signoff.txt; test $${PIPESTATUS[0]} -eq 0
+
+pending:
+	@echo "signoff/pending:"
+	@cat signoff/pending
+
+test: signoff
+	$(RUN) -m pytest -q
+	@$(MAKE) --no-print-directory pending
+	@tail -n 1 build/signoff.txt
+
+clean:
+	rm -rf build
+
+# one template number at a time moved past its bound, each in a copy under build/probe
+probes: cells
+	$(RUN) -m cells.probe

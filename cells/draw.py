@@ -1,0 +1,137 @@
+from dataclasses import dataclass, field
+
+import gdstk
+
+from cells import template
+from cells.rules import nm
+
+LAYERS = {
+    "Activ": (1, 0),
+    "GatPoly": (5, 0),
+    "Cont": (6, 0),
+    "Metal1": (8, 0),
+    "Metal1.pin": (8, 2),
+    "Metal1.text": (8, 25),
+    "pSD": (14, 0),
+    "NWell": (31, 0),
+    "ThickGateOx": (44, 0),
+    "prBoundary": (189, 4),
+}
+
+CONTACT = nm("Cnt.a")
+CONTACT_PITCH = nm("Cnt.a") + nm("Cnt.b")
+GATE = template.GATE_LENGTH
+# contacted and uncontacted gate pitches, and a contact's reach from Activ edge to gate
+CONTACT_REACH = nm("Cnt.c") + nm("Cnt.a") + nm("Cnt.f")
+CONTACTED_PITCH = GATE + 2 * nm("Cnt.f") + nm("Cnt.a")
+STACKED_PITCH = GATE + nm("Gat.b1")
+# half the Metal1 under a Via1 across its narrow side
+VIA_REACH = nm("V1.a") // 2 + nm("V1.c")
+# signal Metal1 keeps half of M1.b and a step from a side edge
+PIN_EDGE = nm("M1.b") // 2 + template.GRID
+
+
+@dataclass
+class Cell:
+    name: str
+    width: int
+    shapes: dict = field(default_factory=dict)
+    labels: list = field(default_factory=list)
+
+    def rect(self, layer, x0, y0, x1, y1):
+        assert x0 < x1 and y0 < y1, (self.name, layer, x0, y0, x1, y1)
+        for value in (x0, y0, x1, y1):
+            assert value % template.GRID == 0, (self.name, layer, value)
+        self.shapes.setdefault(layer, []).append((x0, y0, x1, y1))
+
+    def pin(self, name, rects):
+        for rect in rects:
+            self.rect("Metal1", *rect)
+            self.rect("Metal1.pin", *rect)
+        x0, y0, x1, y1 = rects[0]
+        self.labels.append((name, ((x0 + x1) // 2, (y0 + y1) // 2)))
+
+
+def outline(cell, psd=True):
+    """Rails, wells, implants and outline of the row template."""
+    width, height = cell.width, template.HEIGHT
+    half = template.RAIL_WIDTH // 2
+    cell.pin("VSS", [(0, -half, width, half)])
+    cell.pin("VDD", [(0, height - half, width, height + half)])
+    cell.rect("NWell", -template.NWELL_SIDE, template.NWELL_BOTTOM, width + template.NWELL_SIDE, template.NWELL_TOP)
+    if psd:
+        cell.rect("pSD", -template.PSD_SIDE, template.NWELL_BOTTOM, width + template.PSD_SIDE, height)
+    beyond = template.THICK_OXIDE_BEYOND
+    cell.rect("ThickGateOx", -beyond, -beyond, width + beyond, height + beyond)
+    cell.rect("prBoundary", 0, 0, width, height)
+
+
+def contact_column(cell, x, y0, y1):
+    """As many contacts as fit between y0 and y1, centred on x; returns the span that they take."""
+    count = (y1 - y0 + nm("Cnt.b")) // CONTACT_PITCH
+    assert count >= 1, (cell.name, x, y0, y1)
+    span = count * CONTACT_PITCH - nm("Cnt.b")
+    bottom = snap((y0 + y1 - span) // 2)
+    for k in range(count):
+        y = bottom + k * CONTACT_PITCH
+        cell.rect("Cont", x - CONTACT // 2, y, x + CONTACT // 2, y + CONTACT)
+    return bottom, bottom + span
+
+
+def snap(value):
+    return value - value % template.GRID
+
+
+def strip(cell, left, y0, y1, columns):
+    """One diffusion strip from x = left between y0 and y1.
+
+    columns is read left to right: "contact" for a contacted diffusion
+    column, anything else names the gate net of a gate column. Returns the x
+    centre of each column and the y span of each contact column.
+    """
+    x = left
+    centres, spans = [], []
+    previous = None
+    for column in columns:
+        if column == "contact":
+            x += nm("Cnt.c") if previous is None else nm("Cnt.f")
+            centre = x + CONTACT // 2
+            x += CONTACT
+            low, high = max(y0 + nm("Cnt.c"), template.CONTACT_LOW), min(y1 - nm("Cnt.c"), template.CONTACT_HIGH)
+            spans.append(contact_column(cell, centre, low, high))
+        else:
+            if previous == "contact":
+                x += nm("Cnt.f")
+            elif previous is not None:
+                x += nm("Gat.b1")
+            centre = x + GATE // 2
+            x += GATE
+            spans.append(None)
+        centres.append(centre)
+        previous = column
+    x += nm("Cnt.c") if previous == "contact" else 0
+    cell.rect("Activ", left, y0, x, y1)
+    return centres, spans, x
+
+
+def gate(cell, x, y0, y1):
+    """A poly column of the gate length from y0 to y1, centred on x."""
+    cell.rect("GatPoly", x - GATE // 2, y0, x + GATE // 2, y1)
+
+
+def poly_contact(cell, x, y):
+    cell.rect("Cont", x - CONTACT // 2, y - CONTACT // 2, x + CONTACT // 2, y + CONTACT // 2)
+
+
+def write_gds(cells, path):
+    library = gdstk.Library("yq_hv", unit=1e-6, precision=1e-9)
+    for cell in cells:
+        top = library.new_cell(cell.name)
+        for layer, rects in cell.shapes.items():
+            number, datatype = LAYERS[layer]
+            for x0, y0, x1, y1 in rects:
+                top.add(gdstk.rectangle((x0 / 1000, y0 / 1000), (x1 / 1000, y1 / 1000), layer=number, datatype=datatype))
+        number, texttype = LAYERS["Metal1.text"]
+        for text, (x, y) in cell.labels:
+            top.add(gdstk.Label(text, (x / 1000, y / 1000), layer=number, texttype=texttype))
+    library.write_gds(path)
