@@ -1,13 +1,16 @@
 import argparse
+import json
 import shutil
 import subprocess
 import sys
 from pathlib import Path
 
-# each probe moves one number of the template one step past its bound, in a
-# copy of the project, and names the rule that signoff's drc or abutment must
-# then report
+CHECKS = ("drc", "abutment")
 TEMPLATE, TAP, RULES = "cells/template.py", "cells/yq_hv_tap_1.py", "cells/rules.py"
+
+# each probe moves one number one step past its bound in a copy of the
+# project, and names the rule that signoff's drc or abutment check must then
+# report, or None where the moved number must still pass
 PROBES = [
     ("nwell_side", [(TEMPLATE, "NWELL_SIDE = 360", "NWELL_SIDE = 355"),
                     (TEMPLATE, 'PMOS_INSET = nm("NW.c1") - NWELL_SIDE', "PMOS_INSET = 260")], "NW.e1"),
@@ -25,7 +28,30 @@ PROBES = [
 ]
 
 
-def run(name, edits, rule, root, out, python):
+class ProbeError(Exception):
+    pass
+
+
+def reported(path):
+    """The rules that failed in signoff's drc and abutment checks."""
+    try:
+        checks = dict(json.loads(Path(path).read_text())["checks"])
+    except (OSError, ValueError, KeyError, TypeError) as error:
+        raise ProbeError(f"{path}: no signoff report ({error})") from None
+    rules = set()
+    for check in CHECKS:
+        result = checks.get(check)
+        if not isinstance(result, dict) or result.get("status") not in ("pass", "fail"):
+            raise ProbeError(f"{path}: check {check} did not run")
+        for item in result.get("items", []):
+            if item.get("status") == "fail" and "/" in item.get("name", ""):
+                rules.add(item["name"].rsplit("/", 1)[1])
+            elif item.get("status") != "pass":
+                raise ProbeError(f"{path}: {check} item {item.get('name')} is {item.get('status')}")
+    return sorted(rules)
+
+
+def run(name, edits, root, out, python):
     copy = out / name
     shutil.rmtree(copy, ignore_errors=True)
     shutil.copytree(root, copy, ignore=shutil.ignore_patterns("build", ".git"))
@@ -33,15 +59,11 @@ def run(name, edits, rule, root, out, python):
         source = copy / path
         text = source.read_text()
         if text.count(old) != 1:
-            raise SystemExit(f"probe {name}: {old!r} is not in {path} once")
+            raise ProbeError(f"probe {name}: {old!r} is not in {path} once")
         source.write_text(text.replace(old, new))
     subprocess.run([python, "-m", "cells.build"], cwd=copy, check=True)
-    result = subprocess.run(["signoff", "run", "signoff/yokeqa.toml", "--only", "drc,abutment"],
-                            cwd=copy, capture_output=True, text=True)
-    failed = [line.split()[1] for line in result.stdout.splitlines() if line.strip().startswith("fail ")]
-    rules = sorted({item.rsplit("/", 1)[-1].split(":")[0] for item in failed})
-    held = rule in rules if rule else not rules
-    return held, rules
+    subprocess.run(["signoff", "run", "signoff/yokeqa.toml", "--only", ",".join(CHECKS)], cwd=copy, capture_output=True)
+    return reported(copy / "build" / "signoff" / "yokeqa" / "report.json")
 
 
 def main(argv=None):
@@ -51,11 +73,15 @@ def main(argv=None):
     root, out = Path.cwd(), Path(arguments.out).resolve()
     out.mkdir(parents=True, exist_ok=True)
     lines, misses = [], 0
-    for name, edits, rule in PROBES:
-        held, rules = run(name, edits, rule, root, out, sys.executable)
-        misses += not held
-        change = "; ".join(new for _, _, new in edits)
-        lines.append(f"{name:16} {change:60} expected {rule or 'nothing':8} found {', '.join(rules) or 'nothing'}")
+    try:
+        for name, edits, rule in PROBES:
+            rules = run(name, edits, root, out, sys.executable)
+            misses += (rule not in rules) if rule else bool(rules)
+            change = "; ".join(new for _, _, new in edits)
+            lines.append(f"{name:16} {change:60} expected {rule or 'nothing':8} found {', '.join(rules) or 'nothing'}")
+    except ProbeError as error:
+        print(f"probe failed: {error}")
+        return 1
     report = "\n".join(lines) + "\n"
     (out / "report.txt").write_text(report)
     print(report, end="")

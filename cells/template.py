@@ -7,6 +7,7 @@ HEIGHT = 5040
 
 DEVICES = {"nmos": "sg13_hv_nmos", "pmos": "sg13_hv_pmos"}
 GATE_LENGTH = nm("Gat.a3")
+# the least W of the kit's nmosHV and pmosHV PCells
 LEAST_WIDTH = 300
 GRID = nm("grid")
 

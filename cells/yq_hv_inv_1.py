@@ -9,7 +9,8 @@ INPUTS = ("A",)
 ORDER = ("contact", "A", "contact")
 NMOS_WIDTH = 300
 PMOS_WIDTH = 600
-PIN_TRACK = 2310
+# the input and the output reach across on the middle band's Metal1 track at y = 2.31
+PIN_TRACK = template.metal1_tracks()[5]
 
 
 def build():

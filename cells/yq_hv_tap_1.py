@@ -35,6 +35,6 @@ def build():
     y1 = template.PMOS_TOP
     y0 = y1 - 2 * draw.CONTACT - nm("Cnt.b") - 2 * nm("Cnt.c")
     cell.rect("Activ", x0, y0, x1, y1)
-    bottom, top = draw.contact_column(cell, middle, y0 + nm("Cnt.c"), y1 - nm("Cnt.c"))
+    bottom, _ = draw.contact_column(cell, middle, y0 + nm("Cnt.c"), y1 - nm("Cnt.c"))
     cell.pin("VDD", [(middle - contact, bottom - endcap, middle + contact, template.HEIGHT + half)])
     return cell
