@@ -21,8 +21,7 @@ LAYERS = {
 CONTACT = nm("Cnt.a")
 CONTACT_PITCH = nm("Cnt.a") + nm("Cnt.b")
 GATE = template.GATE_LENGTH
-# contacted and uncontacted gate pitches, and a contact's reach from Activ edge to gate
-CONTACT_REACH = nm("Cnt.c") + nm("Cnt.a") + nm("Cnt.f")
+# gate pitches with and without a contact between the gates
 CONTACTED_PITCH = GATE + 2 * nm("Cnt.f") + nm("Cnt.a")
 STACKED_PITCH = GATE + nm("Gat.b1")
 # half the Metal1 under a Via1 across its narrow side
