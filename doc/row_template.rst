@@ -126,6 +126,13 @@ of M1.b and one grid step, so that abutted cells keep M1.b between them. The
 straps from the rails to the source contacts and ties belong to the supply
 pins.
 
+The LEF writer, cells/lef.py, reads each cell's layout. It takes the SIZE from
+the prBoundary, each pin from the Metal1 pin shapes under its label, and the
+rest of the Metal1 as an obstruction. It gives each input pin the gate area
+and each output pin the drain area that the pin's Metal1 reaches through its
+contacts (ANTENNAGATEAREA and ANTENNADIFFAREA), so that OpenROAD can check a
+long wire on a pin for antennas (review case R1 of doc/design_review.rst).
+
 Taps and fill
 -------------
 
