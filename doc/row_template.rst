@@ -131,7 +131,7 @@ the prBoundary, each pin from the Metal1 pin shapes under its label, and the
 rest of the Metal1 as an obstruction. It gives each input pin the gate area
 and each output pin the drain area that the pin's Metal1 reaches through its
 contacts (ANTENNAGATEAREA and ANTENNADIFFAREA), so that OpenROAD can check a
-long wire on a pin for antennas (review case R1 of doc/design_review.rst).
+long wire on a pin for antennas (case R1 of the design review).
 
 Taps and fill
 -------------
