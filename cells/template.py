@@ -5,7 +5,6 @@ SITE = "yq_hv_site"
 SITE_WIDTH = 480
 HEIGHT = 5040
 
-DEVICES = {"nmos": "sg13_hv_nmos", "pmos": "sg13_hv_pmos"}
 GATE_LENGTH = nm("Gat.a3")
 # the least W of the kit's nmosHV and pmosHV PCells
 LEAST_WIDTH = 300
@@ -46,11 +45,7 @@ METAL1_OFFSET = 210
 METAL2_PITCH = 480
 METAL2_OFFSET = 240
 
-# tie distance that the block's taps must keep
-TAP_REACH = min(nm("LU.a"), nm("LU.b"))
-TAP_CELL = "yq_hv_tap_1"
 TAP_SITES = 2
-FILL_CELLS = ("yq_hv_fill_1",)
 
 
 def metal1_tracks():

@@ -4,12 +4,14 @@ import gdstk
 import pytest
 
 from cells import draw, lef, yq_hv_inv_1, yq_hv_tap_1
+from cells.build import generator
 
 
 def written(tmp_path, cell):
     path = tmp_path / f"{cell.name}.gds"
     draw.write_gds([cell], path)
-    return lef.write(path, cell.name, ("A",) if "inv" in cell.name else (), ("Y",) if "inv" in cell.name else ())
+    module = generator(cell.name)
+    return lef.write(path, cell.name, module.INPUTS, tuple(module.FUNCTION))
 
 
 def numbers(text, key):
