@@ -24,8 +24,9 @@ GATE = template.GATE_LENGTH
 # gate pitches with and without a contact between the gates
 CONTACTED_PITCH = GATE + 2 * nm("Cnt.f") + nm("Cnt.a")
 STACKED_PITCH = GATE + nm("Gat.b1")
-# half the Metal1 under a Via1 across its narrow side
+# half the Metal1 under a Via1 across its narrow side and along its endcaps
 VIA_REACH = nm("V1.a") // 2 + nm("V1.c")
+VIA_END_REACH = nm("V1.a") // 2 + nm("V1.c1")
 # signal Metal1 keeps half of M1.b and a step from a side edge
 PIN_EDGE = nm("M1.b") // 2 + template.GRID
 
@@ -81,36 +82,45 @@ def snap(value):
     return value - value % template.GRID
 
 
-def strip(cell, left, y0, y1, columns):
-    """One diffusion strip from x = left between y0 and y1.
+def columns_across(columns):
+    """The x centre of each column of a strip that starts at x = 0, and the strip's right end.
 
     columns is read left to right: "contact" for a contacted diffusion
-    column, anything else names the gate net of a gate column. Returns the x
-    centre of each column and the y span of each contact column.
+    column, anything else names the gate net of a gate column.
     """
-    x = left
-    centres, spans = [], []
+    x = 0
+    centres = []
     previous = None
     for column in columns:
         if column == "contact":
             x += nm("Cnt.c") if previous is None else nm("Cnt.f")
-            centre = x + CONTACT // 2
+            centres.append(x + CONTACT // 2)
             x += CONTACT
-            low, high = max(y0 + nm("Cnt.c"), template.CONTACT_LOW), min(y1 - nm("Cnt.c"), template.CONTACT_HIGH)
-            spans.append(contact_column(cell, centre, low, high))
         else:
             if previous == "contact":
                 x += nm("Cnt.f")
             elif previous is not None:
                 x += nm("Gat.b1")
-            centre = x + GATE // 2
+            centres.append(x + GATE // 2)
             x += GATE
-            spans.append(None)
-        centres.append(centre)
         previous = column
-    x += nm("Cnt.c") if previous == "contact" else 0
-    cell.rect("Activ", left, y0, x, y1)
-    return centres, spans, x
+    return centres, x + (nm("Cnt.c") if previous == "contact" else 0)
+
+
+def strip(cell, left, y0, y1, columns):
+    """One diffusion strip from x = left between y0 and y1.
+
+    Returns the x centre of each column, the y span of the contacts of each
+    contact column (None for a gate column) and the strip's right end.
+    """
+    offsets, length = columns_across(columns)
+    centres = [left + offset for offset in offsets]
+    spans = []
+    low, high = max(y0 + nm("Cnt.c"), template.CONTACT_LOW), min(y1 - nm("Cnt.c"), template.CONTACT_HIGH)
+    for column, centre in zip(columns, centres):
+        spans.append(contact_column(cell, centre, low, high) if column == "contact" else None)
+    cell.rect("Activ", left, y0, left + length, y1)
+    return centres, spans, left + length
 
 
 def gate(cell, x, y0, y1):

@@ -6,21 +6,34 @@ import sys
 from pathlib import Path
 
 CHECKS = ("drc", "abutment")
-TEMPLATE, TAP, RULES = "cells/template.py", "cells/yq_hv_tap_1.py", "cells/rules.py"
+TEMPLATE, INVERTER, TAP, RULES = "cells/template.py", "cells/yq_hv_inv_1.py", "cells/yq_hv_tap_1.py", "cells/rules.py"
+
+# no cell of release one fills either row, so the probes of the row's outer
+# bands draw the inverter four sites wide with a finger of each full row
+TALL = [(INVERTER, "SITES = 3", "SITES = 4"),
+        (INVERTER, "NMOS_WIDTH = 300", "NMOS_WIDTH = template.NMOS_SPAN"),
+        (INVERTER, "PMOS_WIDTH = 600", "PMOS_WIDTH = template.PMOS_SPAN")]
 
 # each probe moves one number one step past its bound in a copy of the
 # project, and names the rule that signoff's drc or abutment check must then
 # report, or None where the moved number must still pass
 PROBES = [
-    ("nwell_side", [(TEMPLATE, "NWELL_SIDE = 360", "NWELL_SIDE = 355"),
-                    (TEMPLATE, 'PMOS_INSET = nm("NW.c1") - NWELL_SIDE', "PMOS_INSET = 260")], "NW.e1"),
-    ("nwell_top", [(TEMPLATE, "NWELL_TOP = HEIGHT + 310", "NWELL_TOP = HEIGHT + 185")], "NW.c1"),
-    ("nwell_top_bound", [(TEMPLATE, "NWELL_TOP = HEIGHT + 310", "NWELL_TOP = HEIGHT + 190")], None),
-    ("psd_inside", [(TEMPLATE, "PSD_SIDE = 30", "PSD_SIDE = -80")], "pSD.b"),
-    ("psd_edge", [(TEMPLATE, "PSD_SIDE = 30", "PSD_SIDE = 0")], None),
-    ("contact_low", [(TEMPLATE, 'CONTACT_LOW = RAIL_WIDTH // 2 + nm("M1.b")',
-                      'CONTACT_LOW = RAIL_WIDTH // 2 + nm("M1.b") - GRID')], "M1.b"),
-    ("pmos_top", [(TEMPLATE, "PMOS_SPAN = 2200", "PMOS_SPAN = 2235")], "pSD.i1"),
+    ("tall_inverter", TALL, None),
+    ("nwell_top", TALL + [(TEMPLATE, "NWELL_TOP = HEIGHT + 310", "NWELL_TOP = HEIGHT + 205")], "NW.c1"),
+    ("nwell_top_bound", TALL + [(TEMPLATE, "NWELL_TOP = HEIGHT + 310", "NWELL_TOP = HEIGHT + 210")], None),
+    ("pmos_top", TALL + [(TEMPLATE, "PMOS_SPAN = 1800", "PMOS_SPAN = 1815")], "pSD.i1"),
+    ("pmos_top_bound", TALL + [(TEMPLATE, "PMOS_SPAN = 1800", "PMOS_SPAN = 1810")], None),
+    ("nmos_bottom", TALL + [(TEMPLATE, 'NMOS_BOTTOM = nm("Gat.c") + nm("Gat.b") // 2',
+                             'NMOS_BOTTOM = nm("Gat.c") + nm("Gat.b") // 2 - GRID')], "Gat.b"),
+    ("wide_nmos_inset", TALL + [(TEMPLATE, 'WIDE_NMOS_INSET = PSD_SIDE + nm("pSD.d")',
+                                 'WIDE_NMOS_INSET = PSD_SIDE + nm("pSD.d") - GRID')], "pSD.d"),
+    ("gate_contact", [(INVERTER, "INPUT_TRACK = template.INPUT_TRACKS[1]",
+                       "INPUT_TRACK = template.GATE_CONTACT_HIGH + template.GRID")], "Cnt.e"),
+    ("gate_contact_bound", [(INVERTER, "INPUT_TRACK = template.INPUT_TRACKS[1]",
+                             "INPUT_TRACK = template.GATE_CONTACT_HIGH")], None),
+    ("tap_psd_hole", [(TAP, 'HOLE_MARGIN = nm("pSD.d1")', 'HOLE_MARGIN = nm("pSD.d1") - template.GRID')], "pSD.d1"),
+    ("tap_tie_inset", [(TAP, "NWELL_TIE_INSET = HOLE_INSET + HOLE_MARGIN",
+                        "NWELL_TIE_INSET = HOLE_INSET + HOLE_MARGIN - template.GRID")], "pSD.a"),
     ("tap_psd_bottom", [(TAP, 'nm("pSD.b") // 2)', 'nm("pSD.b") // 2 - 5)')], "pSD.b"),
     ("tap_inset", [(TAP, 'TIE_INSET = nm("TGO.a") - template.THICK_OXIDE_BEYOND',
                     'TIE_INSET = nm("TGO.a") - template.THICK_OXIDE_BEYOND - 5')], "TGO.a"),
@@ -62,6 +75,8 @@ def run(name, edits, root, out, python):
             raise ProbeError(f"probe {name}: {old!r} is not in {path} once")
         source.write_text(text.replace(old, new))
     subprocess.run([python, "-m", "cells.build"], cwd=copy, check=True)
+    # signoff places the cells by their LEF size, which a probe may change
+    subprocess.run([python, "-m", "cells.lef", "--out", "lef"], cwd=copy, check=True)
     subprocess.run(["signoff", "run", "signoff/yokeqa.toml", "--only", ",".join(CHECKS)], cwd=copy, capture_output=True)
     return reported(copy / "build" / "signoff" / "yokeqa" / "report.json")
 
@@ -69,16 +84,24 @@ def run(name, edits, root, out, python):
 def main(argv=None):
     parser = argparse.ArgumentParser(description="move template numbers one step past their bounds")
     parser.add_argument("--out", default="build/probe")
+    parser.add_argument("probes", nargs="*", help="names of the probes to run (default: all)")
     arguments = parser.parse_args(argv)
+    unknown = set(arguments.probes) - {name for name, _, _ in PROBES}
+    if unknown:
+        print(f"probe failed: no probe named {', '.join(sorted(unknown))}")
+        return 1
     root, out = Path.cwd(), Path(arguments.out).resolve()
     out.mkdir(parents=True, exist_ok=True)
     lines, misses = [], 0
     try:
         for name, edits, rule in PROBES:
+            if arguments.probes and name not in arguments.probes:
+                continue
             rules = run(name, edits, root, out, sys.executable)
             misses += (rule not in rules) if rule else bool(rules)
-            change = "; ".join(new for _, _, new in edits)
-            lines.append(f"{name:16} {change:60} expected {rule or 'nothing':8} found {', '.join(rules) or 'nothing'}")
+            change = "; ".join(new for path, old, new in edits if (path, old, new) not in TALL) or "as drawn"
+            cell = "tall inverter" if TALL[0] in edits else "cells as drawn"
+            lines.append(f"{name:20} {cell:15} {change:64} expected {rule or 'nothing':8} found {', '.join(rules) or 'nothing'}")
     except ProbeError as error:
         print(f"probe failed: {error}")
         return 1

@@ -3,7 +3,7 @@ from cells.rules import nm
 # all lengths in nm, y measured from the VSS rail centre of an unflipped row
 SITE = "yq_hv_site"
 SITE_WIDTH = 480
-HEIGHT = 5040
+HEIGHT = 4620
 
 GATE_LENGTH = nm("Gat.a3")
 # the least W of the kit's nmosHV and pmosHV PCells
@@ -16,8 +16,8 @@ RAIL_WIDTH = 440
 NMOS_BOTTOM = nm("Gat.c") + nm("Gat.b") // 2
 NMOS_SPAN = 900
 MIDDLE_SPAN = nm("NW.d1") + nm("NW.c1")
-PMOS_SPAN = 2200
-TOP_SPARE = 30
+PMOS_SPAN = 1800
+TOP_SPARE = 10
 TOP_SPAN = nm("pSD.i1") + TOP_SPARE
 BUDGET = (NMOS_BOTTOM, NMOS_SPAN, MIDDLE_SPAN, PMOS_SPAN, TOP_SPAN)
 
@@ -30,14 +30,22 @@ PMOS_TOP = PMOS_BOTTOM + PMOS_SPAN
 CONTACT_LOW = RAIL_WIDTH // 2 + nm("M1.b")
 CONTACT_HIGH = HEIGHT - CONTACT_LOW
 
-# wells and implants, beyond the outline
-NWELL_TOP = HEIGHT + 310
-NWELL_SIDE = 360
-PSD_SIDE = 30
-THICK_OXIDE_BEYOND = 120
+# Cnt.e keeps a gate contact's centre between the rows
+GATE_CONTACT_LOW = NMOS_TOP + nm("Cnt.e") + nm("Cnt.a") // 2
+GATE_CONTACT_HIGH = PMOS_BOTTOM - nm("Cnt.e") - nm("Cnt.a") // 2
 
-# the least inset of P+ Activ from a side edge, held by NW.c1 against the NWell overhang
-PMOS_INSET = nm("NW.c1") - NWELL_SIDE
+# wells and implants beyond the outline; the side overhangs let Activ start
+# half of Act.b inside a side edge at an open row end
+ACTIV_INSET = nm("Act.b") // 2
+NWELL_TOP = HEIGHT + 310
+NWELL_SIDE = nm("NW.c1") - ACTIV_INSET
+PSD_SIDE = nm("pSD.c") - ACTIV_INSET
+THICK_OXIDE_BEYOND = nm("TGO.a") - ACTIV_INSET
+
+# the substrate tie's pSD in the tap, and the side inset of an NMOS finger that
+# reaches down beside it, where the tap's pSD overhangs the side (pSD.d)
+TIE_PSD_TOP = CONTACT_LOW + nm("Cnt.a") + nm("Cnt.c") + nm("pSD.c1")
+WIDE_NMOS_INSET = PSD_SIDE + nm("pSD.d")
 
 # routing tracks: Metal1 horizontal, Metal2 vertical
 METAL1_PITCH = 420
@@ -54,3 +62,22 @@ def metal1_tracks():
 
 def metal2_tracks(width):
     return [METAL2_OFFSET + k * METAL2_PITCH for k in range(width // METAL2_PITCH)]
+
+
+# the Metal1 tracks that can carry a gate contact, and so every input pin
+INPUT_TRACKS = tuple(y for y in metal1_tracks() if GATE_CONTACT_LOW <= y <= GATE_CONTACT_HIGH)
+
+
+def nmos_inset(bottom):
+    """The least inset of an NMOS finger from a side edge, given its lower edge."""
+    return ACTIV_INSET if bottom >= TIE_PSD_TOP + nm("pSD.d") else WIDE_NMOS_INSET
+
+
+def pmos_width_allowed(width):
+    """The PMOS width r Wn of the reference inverter that the row allows.
+
+    NOR3's three series PMOS must fit one finger of the PMOS row, NAND4's PMOS
+    fingers of r Wn / 2 must keep the least width, and r Wn lies on 10 nm so
+    that those halves lie on the grid exactly (DR10, DR13).
+    """
+    return 3 * width <= PMOS_SPAN and width // 2 >= LEAST_WIDTH and width % (2 * GRID) == 0

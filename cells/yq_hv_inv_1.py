@@ -2,37 +2,45 @@ from cells import draw, template
 from cells.rules import nm
 
 NAME = "yq_hv_inv_1"
-SITES = 4
+SITES = 3
 FUNCTION = {"Y": "!A"}
 INPUTS = ("A",)
 # gate order A in both rows
 ORDER = ("contact", "A", "contact")
 NMOS_WIDTH = 300
 PMOS_WIDTH = 600
-# the input and the output reach across on the middle band's Metal1 track at y = 2.31
-PIN_TRACK = template.metal1_tracks()[5]
+# A and its gate contact on the upper input track
+INPUT_TRACK = template.INPUT_TRACKS[1]
 
 
 def build():
     cell = draw.Cell(NAME, SITES * template.SITE_WIDTH)
     draw.outline(cell)
-    left = template.PMOS_INSET
-    nmos_bottom = max(template.NMOS_BOTTOM, template.CONTACT_LOW - nm("Cnt.c"))
-    pmos_top = template.PMOS_TOP
-    (source, gate, drain), (nmos_source, _, nmos_drain), _ = draw.strip(cell, left, nmos_bottom, nmos_bottom + NMOS_WIDTH, ORDER)
-    _, (pmos_source, _, pmos_drain), _ = draw.strip(cell, left, pmos_top - PMOS_WIDTH, pmos_top, ORDER)
-    draw.gate(cell, gate, nmos_bottom - nm("Gat.c"), pmos_top + nm("Gat.c"))
-    draw.poly_contact(cell, gate, PIN_TRACK)
+    nmos_bottom, pmos_top = template.NMOS_TOP - NMOS_WIDTH, template.PMOS_BOTTOM + PMOS_WIDTH
+    contact, endcap, half = draw.CONTACT // 2, nm("M1.c1"), template.RAIL_WIDTH // 2
 
-    half, endcap, contact = template.RAIL_WIDTH // 2, nm("M1.c1"), draw.CONTACT // 2
+    # A reaches the first two Metal2 tracks and Y the second and third, so the
+    # drain column keeps M1.b from the end of A's bar
+    second = template.metal2_tracks(cell.width)[1]
+    a_right = second + draw.VIA_END_REACH
+    (_, _, drain_offset), _ = draw.columns_across(ORDER)
+    left = max(template.nmos_inset(nmos_bottom), a_right + nm("M1.b") + contact - drain_offset)
+    (source, gate, drain), (nmos_source, _, nmos_drain), _ = draw.strip(cell, left, nmos_bottom, template.NMOS_TOP, ORDER)
+    _, (pmos_source, _, pmos_drain), _ = draw.strip(cell, left, template.PMOS_BOTTOM, pmos_top, ORDER)
+    draw.gate(cell, gate, nmos_bottom - nm("Gat.c"), pmos_top + nm("Gat.c"))
+    draw.poly_contact(cell, gate, INPUT_TRACK)
+    # Y's bar runs on the first Metal1 track above the PMOS finger, where it
+    # crosses no gate; a finger that fills the row leaves only the lower input track
+    reach = draw.VIA_REACH
+    rail = template.HEIGHT - half - nm("M1.b")
+    above = [y for y in template.metal1_tracks() if y - reach >= pmos_top and y + reach <= rail]
+    output_track = above[0] if above else template.INPUT_TRACKS[0]
+
     cell.pin("VSS", [(source - contact, -half, source + contact, nmos_source[1] + endcap)])
     cell.pin("VDD", [(source - contact, pmos_source[0] - endcap, source + contact, template.HEIGHT + half)])
 
-    pin_low, pin_high = PIN_TRACK - contact - endcap, PIN_TRACK + contact + endcap
-    edge = draw.PIN_EDGE
-    cell.pin("A", [(edge, pin_low, gate + contact, pin_high)])
-    track = max(x for x in template.metal2_tracks(cell.width) if x < drain)
-    column = (min(drain - contact - endcap, track - draw.VIA_REACH), drain + contact + endcap)
-    cell.pin("Y", [(column[0], nmos_drain[0], column[1], pmos_drain[1]),
-                   (column[0], pin_low, cell.width - edge, pin_high)])
+    cell.pin("A", [(draw.PIN_EDGE, INPUT_TRACK - reach, max(a_right, gate + contact + endcap), INPUT_TRACK + reach)])
+    column_top = max(pmos_drain[1] + endcap, output_track + reach)
+    cell.pin("Y", [(drain - contact, nmos_drain[0] - endcap, drain + contact, column_top),
+                   (second - draw.VIA_END_REACH, output_track - reach, cell.width - draw.PIN_EDGE, output_track + reach)])
     return cell

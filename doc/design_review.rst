@@ -3,7 +3,8 @@ Design review
 
 The plan was reviewed before any design work, and the findings DR1 to DR8
 below were fixed in the plan. A second review of the plan brought the cases
-R1 and R2. Each row names the test or run that covers the finding. A covering
+R1 and R2. The review of the template change at the first landing brought
+DR9 to DR12, and the review of the lower row brought DR13 and DR14. Each row names the test or run that covers the finding. A covering
 test that is not built yet is marked pending, and its part stands on
 signoff/pending.
 
@@ -79,11 +80,11 @@ signoff/pending.
      - minor
      - The vertical budget summed to 5.01, not 5.04, and with NWell 0.31
        beyond the sides a three-gate cell needs 0.05 more than seven sites.
-     - The budget names 0.03 to spare above the PMOS row, and NWell overhangs
-       the sides by 0.36.
+     - The budget names its spare above the PMOS row, and the side overhangs
+       let Activ start 0.105 inside the edge (0.255 for a wide NMOS).
      - tests/test_template.py (the budget adds up to the height, and a
-       three-gate strip fits seven sites), signoff's drc and abutment checks
-       on every cell, and the nwell_side probe of ``make probes``.
+       three-gate strip with the 0.255 inset fits seven sites), and signoff's
+       drc and abutment checks on every cell.
    * - DR8
      - minor
      - The pin-access deck judged the kit's cells on the template's Metal2
@@ -119,3 +120,57 @@ signoff/pending.
      - An Euler-deck test with a transmission-gate stage beside an inverter,
        once with a needless break and once without (pending, with the Euler
        deck).
+   * - DR9
+     - major
+     - The side overhangs are set by a logic cell at an open row end (NW.c1
+       0.105 + 0.515, TGO.a 0.105 + 0.165, pSD.c 0.105 + 0.075). signoff's drc
+       and abutment checks place every cell between taps, and one step short
+       on each still passed both.
+     - The routed block fixes an inverter and a NAND3 at the open ends of a
+       row and of a flipped row, with no endcap, and the probes of these
+       three numbers run signoff's routed check.
+     - The routed block's DRC and the three row-end probes (pending, on
+       signoff/pending as probe/row_end_overhangs).
+   * - DR10
+     - minor
+     - With r Wn on 5 nm but not on 10 nm, NAND4's PMOS fingers of r Wn / 2
+       are off the grid, and rounding them up lets a one-step narrowing reach
+       the target exactly.
+     - r Wn is a whole multiple of 10 nm.
+     - tests/test_template.py (the ratio rule refuses 0.595 and 0.605).
+   * - DR11
+     - minor
+     - With the rows against the middle band, an input pin on the track at
+       2.31 puts its gate contact 0.02 from the PMOS Activ.
+     - Gate contacts and input pins use the tracks at 1.47 and 1.89, derived
+       in the template from Cnt.e.
+     - tests/test_template.py (the window holds those two tracks and the next
+       ones out break Cnt.e), the gate_contact and gate_contact_bound probes
+       of ``make probes``, and signoff's drc on every cell.
+   * - DR12
+     - minor
+     - An open gap of three sites keeps ThickGateOx 1.11 apart but NWell only
+       0.41 apart, under NW.b.
+     - Every gap of one to three sites is filled, for NW.b and TGO.e.
+     - A test on the routed block's placement and the block's DRC (pending,
+       with the block).
+   * - DR13
+     - major
+     - At r = 2.40 NOR3's three series PMOS need 2.16 on a 1.80 row, and
+       split into two chains they cost NOR3 twelve sites instead of seven.
+     - r is the ratio closest to the measured least-average ratio that the
+       row allows, exactly 2.00 on the 4.62 row. A least-average ratio above
+       2.00 returns the row to 5.04.
+     - tests/test_template.py (only r = 2.00 fits, and 0.59 and 0.61 are
+       refused), and the ratio study's choice in its document (pending, with
+       the study).
+   * - DR14
+     - minor
+     - No cell of release one has a PMOS gate near the top of the 1.80 row,
+       so a probe that raises the row finds nothing, and the NWell's top bound
+       moves to 0.21 beyond the outline.
+     - The top-band probes use a cell with a full 1.80 PMOS finger, and the
+       NWell bound is derived again.
+     - The nwell_top, nwell_top_bound, pmos_top and pmos_top_bound probes of
+       ``make probes``, which draw the inverter with full fingers in their
+       copy.

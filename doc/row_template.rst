@@ -18,9 +18,10 @@ Site and devices
      - value
      - reason
    * - site
-     - yq_hv_site, 0.48 by 5.04, CLASS CORE, SYMMETRY Y
-     - A cell is a whole number of Metal2 tracks wide, and the height holds
-       twelve Metal1 tracks.
+     - yq_hv_site, 0.48 by 4.62, CLASS CORE, SYMMETRY Y
+     - A cell is a whole number of Metal2 tracks wide, and the height is the
+       least whole number of Metal1 tracks (eleven) that holds the vertical
+       budget below.
    * - devices
      - sg13_hv_nmos and sg13_hv_pmos, L = 0.45, W at least 0.30
      - Gat.a3 sets 0.45 for the 3.3 V NFET, and one length for both types
@@ -36,7 +37,7 @@ Site and devices
 Vertical budget
 ---------------
 
-The bands add up to the height, 0.27 + 0.90 + 1.24 + 2.20 + 0.43 = 5.04, and
+The bands add up to the height, 0.27 + 0.90 + 1.24 + 1.80 + 0.41 = 4.62, and
 tests/test_template.py checks the sum.
 
 .. list-table::
@@ -58,21 +59,42 @@ tests/test_template.py checks the sum.
      - NW.d1 keeps N+ Activ 0.62 from the NWell edge at 1.79, and NW.c1 keeps
        P+ Activ 0.62 inside it. Gate contacts and input pins sit here.
    * - PMOS row
-     - 2.41 to 4.61
-     - One PMOS finger is at most 2.20 wide.
+     - 2.41 to 4.21
+     - One PMOS finger is at most 1.80 wide.
    * - above the PMOS row
-     - 4.61 to 5.04
+     - 4.21 to 4.62
      - pSD.i1 needs 0.40 of pSD beyond a PMOS gate and pSD ends at the top
-       edge, which leaves 0.03 to spare.
+       edge, which leaves 0.01 to spare.
 
-A contact on a drain stays between y = 0.40 and 4.64. The rails are 0.44 wide,
+A device narrower than its row is drawn against the middle band. The NMOS
+finger ends at y = 1.17 and the PMOS finger starts at y = 2.41, and the source
+straps run out to the rails. The gate poly then crosses only the middle band
+and its end caps, and the output's Metal1 between the drains is short.
+
+A contact on a drain stays between y = 0.40 and 4.22. The rails are 0.44 wide,
 so their edges lie 0.22 from the outline, and M1.b keeps 0.18 between a rail
-and the Metal1 over a drain contact. A narrow NMOS finger therefore starts at
-0.33 rather than 0.27, as in yq_hv_inv_1, while a finger of 0.36 or more can
-still start at 0.27.
+and the Metal1 over a drain contact. No cell drawn so far places a drain
+contact at either bound, so they are not probed.
+
+Ratio of the reference inverter
+-------------------------------
+
+The reference inverter yq_hv_inv_1 has an NMOS of 0.30 and a PMOS of r times
+that. The row bounds r from both sides. NOR3's three series PMOS of 3 r Wn
+must fit one 1.80 finger, NAND4's PMOS fingers of r Wn / 2 must keep the 0.30
+least width, and r Wn lies on 10 nm so that those halves lie on the grid
+(DR10, DR13). On the 4.62 row only r = 2.00 meets all three, and
+tests/test_template.py checks that 0.59 and 0.61 (and the off-grid 0.595 and
+0.605) are refused. The ratio study takes r = 2.00 if its least-average ratio
+lies below 2.00. A least-average ratio above 2.00 returns the row to 5.04,
+where NOR3 fits one finger up to r = 2.43.
 
 Rails, wells and implants
 -------------------------
+
+The side overhangs let P+ and N+ Activ of a logic cell start 0.105 inside a
+side edge, half of Act.b, so that two abutted cells keep Act.b between their
+diffusions. Each overhang is the rule at an open row end less that inset.
 
 .. list-table::
    :header-rows: 1
@@ -82,25 +104,34 @@ Rails, wells and implants
      - extent
      - reason
    * - rails
-     - Metal1, 0.44 wide, VSS centred on y = 0 and VDD on y = 5.04, over the
+     - Metal1, 0.44 wide, VSS centred on y = 0 and VDD on y = 4.62, over the
        whole width, pins VSS and VDD
      - Flipped rows share rails.
    * - NWell (31/0)
-     - y = 1.79 to 5.35, and 0.36 beyond each side
-     - NW.c1 and NW.e1 need 0.62 of well around P+ Activ and the N+ well tie.
-       The 0.36 overhang lets P+ Activ start 0.26 inside a side edge, so that
-       a three-gate cell fits seven sites (DR7).
+     - y = 1.79 to 4.93, and 0.515 beyond each side
+     - NW.c1 needs 0.62 of NWell around P+ Activ that starts 0.105 inside the
+       edge. At the top, NW.c1 and NW.e1 need only 0.21 beyond the outline,
+       where the PMOS row and the tap's NWell tie end at 4.21 (DR14). The
+       plan's 0.31 is kept above that bound.
    * - pSD (14/0)
-     - y = 1.79 to 5.04, and 0.03 beyond each side
-     - Abutted cells must share one pSD shape, since pSD.b forbids a notch
-       under 0.31 between them.
+     - y = 1.79 to 4.62, and 0.075 beyond each side
+     - pSD.c needs 0.18 around P+ Activ that starts 0.105 inside the edge, and
+       abutted cells then share one pSD shape, which pSD.b requires.
    * - ThickGateOx (44/0)
-     - 0.12 beyond every edge of the cell
-     - Abutted cells and flipped rows overlap into one shape. TGO.a and TGO.c
-       hold at gate ends too.
+     - 0.165 beyond every edge of the cell
+     - TGO.a needs 0.27 beyond Activ that starts 0.105 inside the edge.
+       Abutted cells and flipped rows merge into one shape, and TGO.c holds at
+       gate ends too.
    * - DigiBnd
      - not drawn
      - The relaxed digital NWell rules are not relied on.
+
+An NMOS finger wider than the reference reaches down beside the tap's
+substrate tie, whose pSD overhangs the tap's side by 0.075. pSD.d then keeps
+that finger 0.255 from the side edge. A finger of the reference width begins
+at y = 0.87, more than 0.18 above the tie's pSD (which ends at 0.66), and
+keeps the 0.105 inset. A three-gate strip with the 0.255 inset on both sides
+still fits seven sites (tests/test_template.py).
 
 Tracks and pins
 ---------------
@@ -114,17 +145,28 @@ Tracks and pins
      - reason
    * - Metal1
      - horizontal, pitch 0.42, offset 0.21
-     - The rails sit between tracks. With this offset ten of the twelve tracks
-       keep M1.b from both rails, against nine with the offset at 0.
+     - The rails sit on the first and last of the eleven tracks, and the
+       other nine keep M1.b from both rails.
    * - Metal2
      - vertical, pitch 0.48, offset 0.24
      - One track runs over the middle of each site.
+
+Cnt.e keeps a poly contact 0.14 from Activ, so with the rows against the
+middle band a gate contact's centre lies between y = 1.39 and 2.19. Only the
+Metal1 tracks at 1.47 and 1.89 fall in that window, and every input pin is
+planned on those two tracks (DR11).
 
 Pins are Metal1 (8/0) with the same shapes on the pin layer (8/2) and a label
 on 8/25, all in the top cell. Signal Metal1 keeps 0.095 from a side edge, half
 of M1.b and one grid step, so that abutted cells keep M1.b between them. The
 straps from the rails to the source contacts and ties belong to the supply
-pins.
+pins. Each signal pin reaches two Metal2 tracks where a Via1 with its Metal1
+enclosures fits and lies on one Metal1 track, as the pin-access deck asks. In
+yq_hv_inv_1, A runs on the track at 1.89 over the Metal2 tracks at 0.24 and
+0.72. Y runs up its drain column to the first Metal1 track above the PMOS
+finger, 3.15, and along it over the Metal2 tracks at 0.72 and 1.20, so that
+its Metal1 crosses no gate. The strip starts 0.145 from the left edge rather
+than 0.105, so that Y's drain column keeps M1.b from the end of A.
 
 The LEF writer, cells/lef.py, reads each cell's layout. It takes the SIZE from
 the prBoundary, each pin from the Metal1 pin shapes under its label, and the
@@ -147,41 +189,38 @@ to its tie, and the routed block places taps to keep that distance.
 
    * - part of yq_hv_tap_1
      - reason
-   * - substrate tie, 0.15 from each side
+   * - substrate tie, 0.105 from each side
      - TGO.a needs 0.27 of ThickGateOx beyond Activ, and the oxide overhangs
-       the side by 0.12.
-   * - its pSD, from y = 0.155, across both sides
+       the side by 0.165.
+   * - its pSD, from y = 0.155 to 0.66, across both sides
      - pSD.b keeps 0.31 to the same tap mirrored in the flipped row below,
        and across the sides abutted taps share one pSD.
-   * - NWell tie, 0.26 from each side, no pSD over it
-     - NW.e1 needs 0.62 of NWell around the N+ tie, and pSD.d1 keeps the
-       neighbours' pSD 0.03 from it.
+   * - pSD over the PMOS band, 0.075 beyond each side
+     - A tap without pSD there leaves a neighbour's 0.075 overhang as a sliver
+       under pSD.a at the row corner, and strips at the sides alone leave a
+       notch under pSD.b against the flipped row.
+   * - a hole in that pSD 0.03 around the NWell tie
+     - pSD.d1 keeps pSD 0.03 from N+ Activ in the NWell.
+   * - NWell tie, 0.265 from each side, up to y = 4.21
+     - The pSD strip beside the hole is 0.31 wide at a row end, where only
+       the tap's own 0.075 overhang adds to it (pSD.a). NW.e1 needs 0.62 of
+       NWell around the tie.
 
 yq_hv_fill_1, one site wide, carries NWell, pSD and ThickGateOx across a gap.
-A gap under 0.86 between two cells would otherwise break TGO.e.
+An open gap of g between two cells leaves their ThickGateOx g - 0.33 apart,
+under TGO.e (0.86) up to two sites, and their NWell g - 1.03 apart, under NW.b
+(0.62) at three sites. Every gap of one to three sites is therefore filled
+(DR12).
 
-Changes from the plan
----------------------
+Probes
+------
 
-The plan's numbers passed signoff's drc, abutment, lvs, pex, lef and original
-checks on yq_hv_inv_1, yq_hv_tap_1 and yq_hv_fill_1 in ``make`` (``signoff
-run signoff/yokeqa.toml``). Each number was then moved one step past its
-bound in a copy of the project by ``make probes`` (cells/probe.py), which runs
-signoff's drc and abutment checks on the copy. The plan changed in these
-places.
-
-* Drain contacts keep 0.40 from the outline, so the inverter's 0.30 NMOS
-  starts at 0.33. The plan drew the NMOS row from 0.27 without this bound.
-* The NWell's top edge needs only 0.19 beyond the outline, where NW.c1 and
-  NW.e1 meet the top of the PMOS row. The plan gave 0.31 for NW.e1. The 0.31
-  overhang is kept, and its reason is corrected.
-* pSD.c holds with pSD inside the side edge, so it is not what makes pSD cross
-  the edge, as the plan said. pSD.b is, because a pSD that stops 0.08 inside
-  the edge leaves a notch between abutted cells.
-* The plan gave no Metal1 track offset. The offset is 0.21, for the reason in
-  the table above.
-* The plan did not draw the tap cell. Its numbers are those of the table
-  above.
+``make probes`` (cells/probe.py) moves each number one step past its bound in
+a copy of the project, rebuilds its cells and LEF, and runs signoff's drc and
+abutment checks on the copy. No cell of release one fills either row, so the
+probes of the outer bands draw the inverter four sites wide with a 0.90 NMOS
+and a 1.80 PMOS finger in the copy (DR14). The table gives the rules that the
+run of ``make probes`` reported.
 
 .. list-table:: ``make probes``
    :header-rows: 1
@@ -190,76 +229,104 @@ places.
    * - probe
      - change
      - signoff reports
-   * - nwell_side
-     - NWell 0.355 beyond the sides, P+ Activ still 0.26 inside
-     - NW.e1 on the tap at the row's end
+   * - tall_inverter
+     - the inverter with a 0.90 NMOS and a 1.80 PMOS finger, four sites wide
+     - nothing
    * - nwell_top
-     - NWell top 0.185 beyond the outline
-     - NW.c1 and NW.e1
+     - NWell top 0.205 beyond the outline, tall inverter
+     - NW.c1 on the inverter and NW.e1 on the tap
    * - nwell_top_bound
-     - NWell top 0.19 beyond the outline
+     - NWell top 0.21 beyond the outline, tall inverter
      - nothing
-   * - psd_inside
-     - pSD stops 0.08 inside the side edges
-     - pSD.b
-   * - psd_edge
-     - pSD stops at the side edges
-     - nothing
-   * - contact_low
-     - drain contacts from y = 0.395
-     - M1.b
    * - pmos_top
-     - PMOS row to y = 4.645
+     - PMOS row to y = 4.225, tall inverter
      - pSD.i1
+   * - pmos_top_bound
+     - PMOS row to y = 4.22, tall inverter
+     - nothing
+   * - nmos_bottom
+     - NMOS row from y = 0.265, tall inverter
+     - Gat.b between flipped rows
+   * - wide_nmos_inset
+     - the 0.90 NMOS 0.25 from the side, tall inverter
+     - pSD.d beside the tap
+   * - gate_contact
+     - the inverter's gate contact and A at y = 2.195
+     - Cnt.e
+   * - gate_contact_bound
+     - the inverter's gate contact and A at y = 2.19
+     - nothing
+   * - tap_psd_hole
+     - the tap's pSD hole 0.025 around the NWell tie
+     - pSD.d1
+   * - tap_tie_inset
+     - the NWell tie 0.26 from the sides, the hole 0.03 around it
+     - pSD.a at the row end
    * - tap_psd_bottom
-     - the tap's pSD from y = 0.15
+     - the tap's substrate pSD from y = 0.15
      - pSD.b
    * - tap_inset
-     - the substrate tie 0.145 from the sides
-     - TGO.a
+     - the substrate tie 0.10 from the sides
+     - TGO.a (and Act.b to the neighbour)
    * - contact_to_gate
      - Cnt.f at 0.105 in the rule table
      - Cnt.f
 
-In the nwell_side probe NW.c1 is not reported on the inverter itself, because
-signoff's drc check places a cell between taps, whose wells merge with the
-cell's. The tap at the row's end meets the well edge and reports NW.e1. The
-NMOS row's 0.27 from the outline is not probed, because no cell drawn so far
-starts its NMOS finger there.
+Three numbers are not probed yet. The NWell, pSD and ThickGateOx overhangs
+beyond the sides (0.515, 0.075 and 0.165) are bound by a logic cell at an open
+row end, and signoff's drc and abutment checks place every cell between taps,
+whose wells and implants merge with the cell's (DR9). One step short on each
+passed both checks at the review. Their probes wait for the routed block,
+which fixes an inverter and a NAND3 at the open ends of a row and of a
+flipped row, and they stand on signoff/pending until then.
 
 Cell sizes
 ----------
 
-Widths and heights are those of the prBoundary, and the areas are signoff's
-figures CELL.area_um2 from ``make``. The kit's sizes are read from its
-sg13g2_stdcell.lef, whose cells stand on a 0.48 by 3.78 site and tie their
-wells under the rails, so the kit has no tap cell.
+Widths and heights are those of the prBoundary. The areas and the wiring
+capacitance (the sum of the extracted capacitors) are signoff's figures
+CELL.area_um2 and CELL.wiring_fF from ``make``, which runs ``signoff run
+signoff/yokeqa.toml``. The kit's sizes are read from its sg13g2_stdcell.lef,
+whose cells stand on a 0.48 by 3.78 site and tie their wells under the rails,
+so the kit has no tap cell. The kit's cells are 1.2 V cells on thin oxide, so
+the comparison shows the cost of the 3.3 V rules and not a like-for-like
+figure.
 
 .. list-table::
    :header-rows: 1
-   :widths: 20 12 12 14 20 22
+   :widths: 18 10 10 12 12 20 18
 
    * - cell
      - width
      - height
      - area (um2)
+     - wiring (fF)
      - kit cell
      - kit area (um2)
    * - yq_hv_inv_1
-     - 1.92
-     - 5.04
-     - 9.6768
+     - 1.44
+     - 4.62
+     - 6.6528
+     - 0.92
      - sg13g2_inv_1, 1.44 by 3.78
      - 5.4432
    * - yq_hv_tap_1
      - 0.96
-     - 5.04
-     - 4.8384
+     - 4.62
+     - 4.4352
+     - 0.12
      - none
      -
    * - yq_hv_fill_1
      - 0.48
-     - 5.04
-     - 2.4192
+     - 4.62
+     - 2.2176
+     - 0.16
      - sg13g2_fill_1, 0.48 by 3.78
      - 1.8144
+
+The inverter drawn on the first landing's template, four sites by 5.04 with
+its devices against the rails, had 9.6768 um2 and 1.42 fF of wiring in the
+same check. In the extracted netlist of the run above, the capacitors on A
+sum to 0.48 fF and those on Y to 0.39 fF, each counting the 0.11 fF between
+A and Y, against 0.83 and 0.59 fF on the first landing's inverter.

@@ -7,7 +7,7 @@ MACRO yq_hv_inv_1
   CLASS CORE ;
   ORIGIN 0 0 ;
   FOREIGN yq_hv_inv_1 0 0 ;
-  SIZE 1.92 BY 5.04 ;
+  SIZE 1.44 BY 4.62 ;
   SYMMETRY X Y ;
   SITE yq_hv_site ;
   PIN A
@@ -17,7 +17,7 @@ MACRO yq_hv_inv_1
       ANTENNAGATEAREA 0.4050 LAYER Metal1 ;
     PORT
       LAYER Metal1 ;
-        RECT 0.095 2.18 0.905 2.44 ;
+        RECT 0.095 1.785 0.865 1.995 ;
     END
   END A
   PIN Y
@@ -26,8 +26,8 @@ MACRO yq_hv_inv_1
     ANTENNADIFFAREA 0.3060 LAYER Metal1 ;
     PORT
       LAYER Metal1 ;
-        RECT 1.095 0.4 1.37 4.39 ;
-        RECT 1.37 2.18 1.825 2.44 ;
+        RECT 0.575 3.045 1.345 3.255 ;
+        RECT 1.045 0.89 1.205 3.045 ;
     END
   END Y
   PIN VDD
@@ -36,8 +36,8 @@ MACRO yq_hv_inv_1
     SHAPE ABUTMENT ;
     PORT
       LAYER Metal1 ;
-        RECT 0 4.82 1.92 5.26 ;
-        RECT 0.33 4.18 0.49 4.82 ;
+        RECT 0 4.4 1.44 4.84 ;
+        RECT 0.215 2.58 0.375 4.4 ;
     END
   END VDD
   PIN VSS
@@ -46,8 +46,8 @@ MACRO yq_hv_inv_1
     SHAPE ABUTMENT ;
     PORT
       LAYER Metal1 ;
-        RECT 0 -0.22 1.92 0.22 ;
-        RECT 0.33 0.22 0.49 0.61 ;
+        RECT 0 -0.22 1.44 0.22 ;
+        RECT 0.215 0.22 0.375 1.15 ;
     END
   END VSS
 END yq_hv_inv_1

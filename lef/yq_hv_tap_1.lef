@@ -7,7 +7,7 @@ MACRO yq_hv_tap_1
   CLASS CORE WELLTAP ;
   ORIGIN 0 0 ;
   FOREIGN yq_hv_tap_1 0 0 ;
-  SIZE 0.96 BY 5.04 ;
+  SIZE 0.96 BY 4.62 ;
   SYMMETRY X Y ;
   SITE yq_hv_site ;
   PIN VDD
@@ -16,8 +16,8 @@ MACRO yq_hv_tap_1
     SHAPE ABUTMENT ;
     PORT
       LAYER Metal1 ;
-        RECT 0 4.82 0.96 5.26 ;
-        RECT 0.4 3.99 0.56 4.82 ;
+        RECT 0 4.4 0.96 4.84 ;
+        RECT 0.4 3.59 0.56 4.4 ;
     END
   END VDD
   PIN VSS
@@ -27,7 +27,7 @@ MACRO yq_hv_tap_1
     PORT
       LAYER Metal1 ;
         RECT 0 -0.22 0.96 0.22 ;
-        RECT 0.15 0.22 0.81 0.61 ;
+        RECT 0.105 0.22 0.855 0.61 ;
     END
   END VSS
 END yq_hv_tap_1

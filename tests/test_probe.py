@@ -2,7 +2,7 @@ from pathlib import Path
 
 import pytest
 
-from cells.probe import ProbeError, reported
+from cells.probe import ProbeError, main, reported
 
 CASES = Path(__file__).parent / "cases" / "probe"
 
@@ -19,3 +19,8 @@ def test_clean_report():
 def test_report_that_cannot_decide(case):
     with pytest.raises(ProbeError):
         reported(CASES / case)
+
+
+def test_unknown_probe_name_fails(capsys):
+    assert main(["--out", "build/probe-none", "nosuch"]) == 1
+    assert "no probe named nosuch" in capsys.readouterr().out

@@ -3,14 +3,14 @@ DIVIDERCHAR "/" ;
 BUSBITCHARS "[]" ;
 DESIGN antenna_wire ;
 UNITS DISTANCE MICRONS 1000 ;
-DIEAREA ( 0 0 ) ( 1920 1010000 ) ;
-ROW row0 yq_hv_site 0 0 N DO 4 BY 1 STEP 480 0 ;
+DIEAREA ( 0 0 ) ( 1440 1010000 ) ;
+ROW row0 yq_hv_site 0 0 N DO 3 BY 1 STEP 480 0 ;
 COMPONENTS 1 ;
 - load yq_hv_inv_1 + PLACED ( 0 0 ) N ;
 END COMPONENTS
 NETS 1 ;
 - wire ( load A )
-  + ROUTED Metal1 ( 720 2310 ) Via1_XY
-    NEW Metal2 ( 720 2310 ) ( * 1002310 ) ;
+  + ROUTED Metal1 ( 720 1890 ) Via1_XY
+    NEW Metal2 ( 720 1890 ) ( * 1001890 ) ;
 END NETS
 END DESIGN
