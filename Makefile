@@ -2,7 +2,7 @@ SHELL := /bin/bash
 PYTHON ?= python3
 VENV := build/venv
 RUN := $(VENV)/bin/python
-CELLS := yq_hv_inv_1 yq_hv_tap_1 yq_hv_fill_1
+CELLS := yq_hv_inv_1 yq_hv_antenna_1 yq_hv_tap_1 yq_hv_fill_1
 GDS := $(CELLS:%=build/gds/%.gds)
 SOURCES := $(wildcard cells/*.py)
 

@@ -4,7 +4,7 @@ from pathlib import Path
 
 from cells import draw
 
-CELLS = ("yq_hv_inv_1", "yq_hv_tap_1", "yq_hv_fill_1")
+CELLS = ("yq_hv_inv_1", "yq_hv_antenna_1", "yq_hv_tap_1", "yq_hv_fill_1")
 
 
 def generator(name):

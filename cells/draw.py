@@ -15,6 +15,7 @@ LAYERS = {
     "pSD": (14, 0),
     "NWell": (31, 0),
     "ThickGateOx": (44, 0),
+    "Recog.diode": (99, 31),
     "prBoundary": (189, 4),
 }
 
@@ -52,7 +53,7 @@ class Cell:
         self.labels.append((name, ((x0 + x1) // 2, (y0 + y1) // 2)))
 
 
-def outline(cell, psd=True):
+def outline(cell, psd=True, thick_oxide=True):
     """Rails, wells, implants and outline of the row template."""
     width, height = cell.width, template.HEIGHT
     half = template.RAIL_WIDTH // 2
@@ -61,8 +62,9 @@ def outline(cell, psd=True):
     cell.rect("NWell", -template.NWELL_SIDE, template.NWELL_BOTTOM, width + template.NWELL_SIDE, template.NWELL_TOP)
     if psd:
         cell.rect("pSD", -template.PSD_SIDE, template.NWELL_BOTTOM, width + template.PSD_SIDE, height)
-    beyond = template.THICK_OXIDE_BEYOND
-    cell.rect("ThickGateOx", -beyond, -beyond, width + beyond, height + beyond)
+    if thick_oxide:
+        beyond = template.THICK_OXIDE_BEYOND
+        cell.rect("ThickGateOx", -beyond, -beyond, width + beyond, height + beyond)
     cell.rect("prBoundary", 0, 0, width, height)
 
 
@@ -76,6 +78,20 @@ def contact_column(cell, x, y0, y1):
         y = bottom + k * CONTACT_PITCH
         cell.rect("Cont", x - CONTACT // 2, y, x + CONTACT // 2, y + CONTACT)
     return bottom, bottom + span
+
+
+def substrate_tie(cell, x0, x1, psd_left, psd_right):
+    """P+ Activ from x0 to x1 in the NMOS band, tied to the VSS rail, with its pSD from psd_left to psd_right."""
+    low, endcap = template.CONTACT_LOW, nm("M1.c1")
+    cell.rect("Activ", x0, template.TIE_PSD_BOTTOM + nm("pSD.c1"), x1, template.TIE_PSD_TOP - nm("pSD.c1"))
+    cell.rect("pSD", psd_left, template.TIE_PSD_BOTTOM, psd_right, template.TIE_PSD_TOP)
+    count = (x1 - x0 - 2 * nm("Cnt.c") + nm("Cnt.b")) // CONTACT_PITCH
+    assert count >= 1, (cell.name, x0, x1)
+    left = snap((x0 + x1 - count * CONTACT_PITCH + nm("Cnt.b")) // 2)
+    for k in range(count):
+        x = left + k * CONTACT_PITCH
+        cell.rect("Cont", x, low, x + CONTACT, low + CONTACT)
+    cell.pin("VSS", [(x0, -template.RAIL_WIDTH // 2, x1, low + CONTACT + endcap)])
 
 
 def snap(value):

@@ -9,7 +9,7 @@ from cells.build import CELLS, generator
 from cells.draw import LAYERS
 
 SUPPLIES = {"VDD": "POWER", "VSS": "GROUND"}
-CLASSES = {"yq_hv_tap": "CORE WELLTAP", "yq_hv_fill": "CORE SPACER"}
+CLASSES = {"yq_hv_tap": "CORE WELLTAP", "yq_hv_fill": "CORE SPACER", "yq_hv_antenna": "CORE ANTENNACELL"}
 
 
 class LefError(Exception):
@@ -72,14 +72,31 @@ def read_pins(layout, cell, expected):
     return pins
 
 
-def antenna(layout, cell, pin):
-    """Gate and diffusion area (um2) reached through the pin's Metal1 and contacts."""
+def reached(layout, cell, pin):
+    """The gates and the diffusion that the pin's Metal1 reaches through its contacts."""
     metal = shapes(layout, cell, "Metal1").merged().interacting(pin)
     contacts = shapes(layout, cell, "Cont").inside(metal)
     poly, activ = shapes(layout, cell, "GatPoly").merged(), shapes(layout, cell, "Activ").merged()
-    gates = poly.interacting(contacts) & activ
-    diffusion = (activ - poly).interacting(contacts)
+    return poly.interacting(contacts) & activ, (activ - poly).interacting(contacts)
+
+
+def antenna(layout, cell, pin):
+    """Gate and diffusion area (um2) reached through the pin's Metal1 and contacts."""
+    gates, diffusion = reached(layout, cell, pin)
     return gates.area() / 1e6, diffusion.area() / 1e6
+
+
+def check_diode(layout, cell, name, pins):
+    """Each signal pin of an antenna cell reaches diffusion, all of it under the diode recognition layer."""
+    recognition = shapes(layout, cell, "Recog.diode")
+    for pin, region in pins.items():
+        if pin in SUPPLIES:
+            continue
+        _, diffusion = reached(layout, cell, region)
+        if diffusion.is_empty():
+            raise LefError(f"{name}: pin {pin} of an antenna cell reaches no diffusion")
+        if not (diffusion - recognition).is_empty():
+            raise LefError(f"{name}: pin {pin} reaches diffusion outside Recog.diode {LAYERS['Recog.diode']}")
 
 
 def write(gds, name, inputs, outputs):
@@ -103,6 +120,8 @@ def write(gds, name, inputs, outputs):
         raise LefError(f"{name}: prBoundary {box.width()} by {box.height()} nm is not whole sites")
     pins = read_pins(layout, cell, (*inputs, *outputs, *SUPPLIES))
     kind = next((value for prefix, value in CLASSES.items() if name.startswith(prefix)), "CORE")
+    if kind == "CORE ANTENNACELL":
+        check_diode(layout, cell, name, pins)
 
     lines = [f"# written by cells/lef.py from the layout of {name}; do not edit",
              "VERSION 5.8 ;", 'BUSBITCHARS "[]" ;', 'DIVIDERCHAR "/" ;', "",

@@ -6,7 +6,8 @@ import sys
 from pathlib import Path
 
 CHECKS = ("drc", "abutment")
-TEMPLATE, INVERTER, TAP, RULES = "cells/template.py", "cells/yq_hv_inv_1.py", "cells/yq_hv_tap_1.py", "cells/rules.py"
+TEMPLATE, RULES = "cells/template.py", "cells/rules.py"
+INVERTER, TAP, ANTENNA = "cells/yq_hv_inv_1.py", "cells/yq_hv_tap_1.py", "cells/yq_hv_antenna_1.py"
 
 # no cell of release one fills either row, so the probes of the row's outer
 # bands draw the inverter four sites wide with a finger of each full row
@@ -34,9 +35,12 @@ PROBES = [
     ("tap_psd_hole", [(TAP, 'HOLE_MARGIN = nm("pSD.d1")', 'HOLE_MARGIN = nm("pSD.d1") - template.GRID')], "pSD.d1"),
     ("tap_tie_inset", [(TAP, "NWELL_TIE_INSET = HOLE_INSET + HOLE_MARGIN",
                         "NWELL_TIE_INSET = HOLE_INSET + HOLE_MARGIN - template.GRID")], "pSD.a"),
-    ("tap_psd_bottom", [(TAP, 'nm("pSD.b") // 2)', 'nm("pSD.b") // 2 - 5)')], "pSD.b"),
-    ("tap_inset", [(TAP, 'TIE_INSET = nm("TGO.a") - template.THICK_OXIDE_BEYOND',
-                    'TIE_INSET = nm("TGO.a") - template.THICK_OXIDE_BEYOND - 5')], "TGO.a"),
+    ("tie_psd_bottom", [(TEMPLATE, 'nm("pSD.b") // 2)', 'nm("pSD.b") // 2 - GRID)')], "pSD.b"),
+    ("tie_inset", [(TEMPLATE, 'TIE_INSET = nm("TGO.a") - THICK_OXIDE_BEYOND',
+                    'TIE_INSET = nm("TGO.a") - THICK_OXIDE_BEYOND - GRID')], "TGO.a"),
+    ("diode_hole", [(ANTENNA, 'hole_top = top + nm("TGO.b")', 'hole_top = top + nm("TGO.b") - template.GRID')], "TGO.b"),
+    ("diode_nwell", [(ANTENNA, 'top = template.NWELL_BOTTOM - nm("NW.d")',
+                      'top = template.NWELL_BOTTOM - nm("NW.d") + template.GRID')], "NW.d"),
     ("contact_to_gate", [(RULES, '"Cnt.f": Rule(0.11, MINIMUM)', '"Cnt.f": Rule(0.105, MINIMUM)')], "Cnt.f"),
 ]
 

@@ -42,9 +42,13 @@ NWELL_SIDE = nm("NW.c1") - ACTIV_INSET
 PSD_SIDE = nm("pSD.c") - ACTIV_INSET
 THICK_OXIDE_BEYOND = nm("TGO.a") - ACTIV_INSET
 
-# the substrate tie's pSD in the tap, and the side inset of an NMOS finger that
-# reaches down beside it, where the tap's pSD overhangs the side (pSD.d)
+# a substrate tie's pSD keeps pSD.j1 from the NFET gates of the flipped row
+# below and pSD.b from its own mirror image there, and ends above one row of
+# contacts at CONTACT_LOW; TGO.a holds the tie inside the oxide that overhangs a side
+TIE_PSD_BOTTOM = max(nm("pSD.j1") - NMOS_BOTTOM, nm("pSD.b") // 2)
 TIE_PSD_TOP = CONTACT_LOW + nm("Cnt.a") + nm("Cnt.c") + nm("pSD.c1")
+TIE_INSET = nm("TGO.a") - THICK_OXIDE_BEYOND
+# an NMOS finger that reaches down beside a tie's pSD, which overhangs the side, keeps pSD.d
 WIDE_NMOS_INSET = PSD_SIDE + nm("pSD.d")
 
 # routing tracks: Metal1 horizontal, Metal2 vertical

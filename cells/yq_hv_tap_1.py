@@ -5,11 +5,6 @@ NAME = "yq_hv_tap_1"
 SITES = template.TAP_SITES
 FUNCTION = {}
 INPUTS = ()
-# the substrate tie's pSD keeps pSD.j1 from the NFET gates of the flipped row
-# below and pSD.b from its own mirror image there
-PSD_BOTTOM = max(nm("pSD.j1") - template.NMOS_BOTTOM, nm("pSD.b") // 2)
-# TGO.a holds the substrate tie inside the thick oxide that overhangs the side
-TIE_INSET = nm("TGO.a") - template.THICK_OXIDE_BEYOND
 # pSD covers the PMOS band but for a hole around the NWell tie, and the strip
 # beside the hole keeps pSD.a at a row end, where only the side overhang adds to it
 HOLE_MARGIN = nm("pSD.d1")
@@ -21,17 +16,11 @@ def build():
     cell = draw.Cell(NAME, SITES * template.SITE_WIDTH)
     draw.outline(cell, psd=False)
     half, endcap, contact = template.RAIL_WIDTH // 2, nm("M1.c1"), draw.CONTACT // 2
-    middle, low = cell.width // 2, template.CONTACT_LOW
+    middle = cell.width // 2
 
-    # substrate tie
-    x0, x1 = TIE_INSET, cell.width - TIE_INSET
-    y1 = template.TIE_PSD_TOP - nm("pSD.c1")
-    cell.rect("Activ", x0, PSD_BOTTOM + nm("pSD.c1"), x1, y1)
-    # across the side edges, so that abutted taps share one pSD (pSD.b)
-    cell.rect("pSD", -template.PSD_SIDE, PSD_BOTTOM, cell.width + template.PSD_SIDE, template.TIE_PSD_TOP)
-    for x in (middle - draw.CONTACT_PITCH // 2, middle + draw.CONTACT_PITCH // 2):
-        cell.rect("Cont", x - contact, low, x + contact, low + draw.CONTACT)
-    cell.pin("VSS", [(x0, -half, x1, low + draw.CONTACT + endcap)])
+    # substrate tie, its pSD across the side edges so that abutted taps share one (pSD.b)
+    side = template.PSD_SIDE
+    draw.substrate_tie(cell, template.TIE_INSET, cell.width - template.TIE_INSET, -side, cell.width + side)
 
     # NWell tie at the top of the PMOS row
     x0, x1 = NWELL_TIE_INSET, cell.width - NWELL_TIE_INSET
@@ -42,7 +31,7 @@ def build():
     cell.pin("VDD", [(middle - contact, bottom - endcap, middle + contact, template.HEIGHT + half)])
 
     # pSD over the PMOS band with its hole
-    side, width, height = template.PSD_SIDE, cell.width, template.HEIGHT
+    width, height = cell.width, template.HEIGHT
     hole = (x0 - HOLE_MARGIN, y0 - HOLE_MARGIN, x1 + HOLE_MARGIN, y1 + HOLE_MARGIN)
     cell.rect("pSD", -side, template.NWELL_BOTTOM, width + side, hole[1])
     cell.rect("pSD", -side, hole[1], hole[0], height)

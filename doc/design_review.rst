@@ -100,11 +100,14 @@ signoff/pending.
        200, gives no violation in OpenROAD's check_antennas, and with no diode
        cell OpenROAD cannot repair it.
      - The LEF writer gives each input pin the gate area and each output pin
-       the drain area that its Metal1 reaches. An antenna diode cell is not
-       drawn yet.
+       the drain area that its Metal1 reaches. yq_hv_antenna_1, a diode of
+       0.242 um2 in a hole of the thick oxide, is LEF CLASS CORE ANTENNACELL
+       with that area on A.
      - tests/test_antenna.py, where the same wire gives one violation with
-       the written LEF and none without its gate area, and the [[fault]]
-       lef_without_gate_area. The diode cell is pending.
+       the written LEF, none without its gate area, none with the diode cell
+       on the net and one again when the diode's LEF loses its area, and the
+       [[fault]] lef_without_gate_area. The platform overlay's naming of the
+       diode cell for repair_antennas is pending with the routed block.
    * - R2
      - major
      - The Euler deck's findings are defined on whole rows. A correct

@@ -212,6 +212,51 @@ under TGO.e (0.86) up to two sites, and their NWell g - 1.03 apart, under NW.b
 (0.62) at three sites. Every gap of one to three sites is therefore filled
 (DR12).
 
+Antenna diode cell
+------------------
+
+yq_hv_antenna_1 gives OpenROAD a diode to insert on a long wire (case R1 of
+the design review). It is an N+ diode of the kit's dantenna device from A to
+the substrate, its Activ covered by the recognition layer Recog.diode (99/31).
+The kit's Magic rules recognise that diode only outside ThickGateOx, so it
+sits in a hole of the oxide. The cell is LEF CLASS CORE ANTENNACELL, and its
+pin A carries the diode's area as ANTENNADIFFAREA.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 70
+
+   * - part of yq_hv_antenna_1
+     - reason
+   * - oxide hole from x = 0.695 to 1.705 and from y = 0.695 to 1.75
+     - TGO.e keeps the hole at least 0.86 across. The oxide left beside and
+       below the hole is 0.695 wide inside the cell, which with the cell's own
+       0.165 overhang keeps TGO.f (0.86) at an open row end and at the core's
+       edge. Seen from outside, the cell's oxide covers its edges as every
+       other cell's does, so neighbours in any row and any offset meet the
+       same oxide as at any other cell.
+   * - five sites, 2.40 wide
+     - Twice 0.695 and 0.86 make 2.25, which five sites hold and four do not.
+   * - diode 0.47 by 0.515 (0.242 um2), x = 0.965 to 1.435, y = 0.965 to 1.48
+     - TGO.b keeps it 0.27 inside the hole, and NW.d keeps it 0.31 below the
+       NWell at 1.79. The kit's tech LEF raises the cumulative antenna ratio
+       from 200 to 3200 from 0.16 um2 of diode on, and more beyond that.
+   * - a substrate tie in the oxide at the lower left, 0.105 to 0.425
+     - It ties the diode's anode, the substrate, to VSS in the cell itself.
+       TGO.a keeps it 0.27 inside the oxide on both sides.
+   * - A on the track at 1.47, over the Metal2 tracks at 0.72 and 1.20, and
+       down over the diode's contact
+     - Input pins use the two tracks of the Cnt.e window, and the pin reaches
+       two Metal2 tracks and one Metal1 track.
+
+The open row end that bounds the oxide beside the hole is the case of DR9,
+which signoff's drc and abutment checks do not build, so that width stands
+with the side overhangs on signoff/pending. A trial draw three sites wide
+with no oxide of its own and no tie passed signoff's drc check, but its
+abutment check reported TGO.e and TGO.f where diode cells met each other and a
+fill cell across the shared rails of flipped rows, and its lvs check found the
+diode's anode on an untied substrate net.
+
 Probes
 ------
 
@@ -262,12 +307,18 @@ run of ``make probes`` reported.
    * - tap_tie_inset
      - the NWell tie 0.26 from the sides, the hole 0.03 around it
      - pSD.a at the row end
-   * - tap_psd_bottom
-     - the tap's substrate pSD from y = 0.15
+   * - tie_psd_bottom
+     - a substrate tie's pSD from y = 0.15
      - pSD.b
-   * - tap_inset
-     - the substrate tie 0.10 from the sides
+   * - tie_inset
+     - a substrate tie 0.10 from the sides
      - TGO.a (and Act.b to the neighbour)
+   * - diode_hole
+     - the antenna cell's oxide hole 0.265 above the diode
+     - TGO.b
+   * - diode_nwell
+     - the diode 0.305 below the NWell
+     - NW.d
    * - contact_to_gate
      - Cnt.f at 0.105 in the rule table
      - Cnt.f
@@ -309,6 +360,13 @@ figure.
      - 6.6528
      - 0.92
      - sg13g2_inv_1, 1.44 by 3.78
+     - 5.4432
+   * - yq_hv_antenna_1
+     - 2.40
+     - 4.62
+     - 11.088
+     - 0.38
+     - sg13g2_antennanp (an N+ and a P+ diode), 1.44 by 3.78
      - 5.4432
    * - yq_hv_tap_1
      - 0.96

@@ -3,7 +3,8 @@ import re
 import gdstk
 import pytest
 
-from cells import draw, lef, yq_hv_inv_1, yq_hv_tap_1
+from cells import draw, lef, yq_hv_antenna_1, yq_hv_inv_1, yq_hv_tap_1
+from cells import template
 from cells.build import generator
 
 
@@ -35,6 +36,45 @@ def test_antenna_areas_from_drawn_devices(tmp_path):
     # gate: L (Wn + Wp); drain: the drain diffusion's length, Cnt.c + Cnt.a + Cnt.f, times Wn + Wp
     assert numbers(text, "ANTENNAGATEAREA") == [pytest.approx(0.45 * (0.30 + 0.60))]
     assert numbers(text, "ANTENNADIFFAREA") == [pytest.approx((0.07 + 0.16 + 0.11) * (0.30 + 0.60))]
+
+
+def test_antenna_cell_class_and_diode_area(tmp_path):
+    text = written(tmp_path, yq_hv_antenna_1.build())
+    assert "CLASS CORE ANTENNACELL ;" in text
+    # the diode keeps 0.695 + 0.27 from each side of the 2.40 cell and runs from
+    # y = 0.695 + 0.27 up to 0.31 below the NWell at 1.79: 0.47 by 0.515
+    assert numbers(text, "ANTENNADIFFAREA") == [pytest.approx(0.47 * 0.515, abs=0.00005)]
+    assert "ANTENNAGATEAREA" not in text
+
+
+def test_antenna_cell_without_recognition_fails(tmp_path):
+    cell = yq_hv_antenna_1.build()
+    del cell.shapes["Recog.diode"]
+    with pytest.raises(lef.LefError, match="outside Recog.diode"):
+        written(tmp_path, cell)
+
+
+def test_antenna_cell_with_part_of_the_diode_unrecognised_fails(tmp_path):
+    cell = yq_hv_antenna_1.build()
+    x0, y0, x1, y1 = cell.shapes["Recog.diode"][0]
+    cell.shapes["Recog.diode"] = [(x0, y0, x1 - template.GRID, y1)]
+    with pytest.raises(lef.LefError, match="outside Recog.diode"):
+        written(tmp_path, cell)
+
+
+def test_antenna_cell_without_diode_fails(tmp_path):
+    cell = yq_hv_antenna_1.build()
+    _, bottom, _, top = cell.shapes["Recog.diode"][0]
+    cell.shapes["Cont"] = [rect for rect in cell.shapes["Cont"] if not bottom <= rect[1] < top]
+    with pytest.raises(lef.LefError, match="reaches no diffusion"):
+        written(tmp_path, cell)
+
+
+def test_antenna_cell_without_label_fails(tmp_path):
+    cell = yq_hv_antenna_1.build()
+    cell.labels = [label for label in cell.labels if label[0] != "A"]
+    with pytest.raises(lef.LefError, match="pin A has no label"):
+        written(tmp_path, cell)
 
 
 def test_missing_pin_label_fails(tmp_path):
