@@ -34,7 +34,7 @@ CONTACT_HIGH = HEIGHT - CONTACT_LOW
 GATE_CONTACT_LOW = NMOS_TOP + nm("Cnt.e") + nm("Cnt.a") // 2
 GATE_CONTACT_HIGH = PMOS_BOTTOM - nm("Cnt.e") - nm("Cnt.a") // 2
 
-# wells and implants beyond the outline; the side overhangs let Activ start
+# wells and implants beyond the outline, whose side overhangs let Activ start
 # half of Act.b inside a side edge at an open row end
 ACTIV_INSET = nm("Act.b") // 2
 NWELL_TOP = HEIGHT + 310
@@ -44,7 +44,7 @@ THICK_OXIDE_BEYOND = nm("TGO.a") - ACTIV_INSET
 
 # a substrate tie's pSD keeps pSD.j1 from the NFET gates of the flipped row
 # below and pSD.b from its own mirror image there, and ends above one row of
-# contacts at CONTACT_LOW; TGO.a holds the tie inside the oxide that overhangs a side
+# contacts at CONTACT_LOW. TGO.a holds the tie inside the oxide that overhangs a side.
 TIE_PSD_BOTTOM = max(nm("pSD.j1") - NMOS_BOTTOM, nm("pSD.b") // 2)
 TIE_PSD_TOP = CONTACT_LOW + nm("Cnt.a") + nm("Cnt.c") + nm("pSD.c1")
 TIE_INSET = nm("TGO.a") - THICK_OXIDE_BEYOND

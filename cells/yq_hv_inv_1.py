@@ -30,7 +30,7 @@ def build():
     draw.gate(cell, gate, nmos_bottom - nm("Gat.c"), pmos_top + nm("Gat.c"))
     draw.poly_contact(cell, gate, INPUT_TRACK)
     # Y's bar runs on the first Metal1 track above the PMOS finger, where it
-    # crosses no gate; a finger that fills the row leaves only the lower input track
+    # crosses no gate. A finger that fills the row leaves only the lower input track.
     reach = draw.VIA_REACH
     rail = template.HEIGHT - half - nm("M1.b")
     above = [y for y in template.metal1_tracks() if y - reach >= pmos_top and y + reach <= rail]
