@@ -3,8 +3,7 @@ import re
 import gdstk
 import pytest
 
-from cells import draw, lef, yq_hv_antenna_1, yq_hv_inv_1, yq_hv_tap_1
-from cells import template
+from cells import draw, lef, template, yq_hv_antenna_1, yq_hv_inv_1, yq_hv_tap_1
 from cells.build import generator
 
 
@@ -62,7 +61,7 @@ def test_antenna_cell_with_part_of_the_diode_unrecognised_fails(tmp_path):
         written(tmp_path, cell)
 
 
-def test_antenna_cell_without_diode_fails(tmp_path):
+def test_antenna_pin_that_reaches_no_diffusion_fails(tmp_path):
     cell = yq_hv_antenna_1.build()
     _, bottom, _, top = cell.shapes["Recog.diode"][0]
     cell.shapes["Cont"] = [rect for rect in cell.shapes["Cont"] if not bottom <= rect[1] < top]
