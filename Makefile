@@ -6,7 +6,7 @@ CELLS := yq_hv_inv_1 yq_hv_antenna_1 yq_hv_tap_1 yq_hv_fill_1
 GDS := $(CELLS:%=build/gds/%.gds)
 SOURCES := $(wildcard cells/*.py)
 
-.PHONY: all cells lef verilog signoff test pending probes clean
+.PHONY: all cells lef extract liberty verilog signoff test pending probes benchmark clean
 .DELETE_ON_ERROR:
 
 all: signoff
@@ -24,11 +24,18 @@ build/gds/%.gds: $(SOURCES) $(VENV)/ready
 lef: $(GDS)
 	$(RUN) -m cells.lef
 
-verilog: $(VENV)/ready
-	$(RUN) -m cells.verilog
+# the flat netlists with parasitics that signoff simulates, which the characteriser reads too
+extract: cells
+	signoff extract signoff/yokeqa.toml
+
+liberty: extract lef
+	$(RUN) -m char.characterise
+
+verilog: liberty
+	$(RUN) -m char.verilog
 
 # the whole run; its last line is the verdict, which is kept for the end of make test
-signoff: cells lef verilog
+signoff: cells lef liberty verilog
 	signoff run signoff/yokeqa.toml 2>&1 | tee build/signoff.txt; test $${PIPESTATUS[0]} -eq 0
 
 pending:
@@ -42,6 +49,10 @@ test: signoff
 
 clean:
 	rm -rf build
+
+# characterisation of the whole library at both corners on two workers, in runs of its own
+benchmark: extract lef
+	$(RUN) -m char.characterise --jobs 2 --runs build/benchmark/runs --out build/benchmark/liberty
 
 # one template number at a time moved past its bound, each in a copy under build/probe
 probes: cells

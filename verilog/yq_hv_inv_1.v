@@ -1,9 +1,12 @@
-// written by cells/verilog.py from cells/yq_hv_inv_1.py; do not edit
-`timescale 1ns/10ps
+// written by char/verilog.py from yq_hv_tt_3p3V_25C.lib; do not edit
+`timescale 1ns/1ps
 `celldefine
 module yq_hv_inv_1 (A, Y);
   input A;
   output Y;
   assign Y = ~A;
+  specify
+    (A => Y) = (0.303, 0.234);
+  endspecify
 endmodule
 `endcelldefine

@@ -1,5 +1,5 @@
-// written by cells/verilog.py from cells/yq_hv_tap_1.py; do not edit
-`timescale 1ns/10ps
+// written by char/verilog.py from yq_hv_tt_3p3V_25C.lib; do not edit
+`timescale 1ns/1ps
 `celldefine
 module yq_hv_tap_1 ();
 endmodule

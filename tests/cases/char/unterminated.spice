@@ -1,0 +1,2 @@
+.subckt yq_hv_inv_1 A Y VDD VSS
+X0 Y A VSS VSS sg13_hv_nmos w=0.3u l=0.45u

@@ -1,0 +1,95 @@
+import re
+from pathlib import Path
+
+import pytest
+
+from char import liberty, spice
+
+ROOT = Path(__file__).parent.parent
+EXTRACTED = ROOT / "build" / "extracted"
+TYPICAL = ROOT / "build" / "liberty" / "yq_hv_tt_3p3V_25C.lib"
+TT = spice.Corner("tt", "tt", 3.3, 25.0)
+EPSILON_OXIDE = 3.9 * 8.854e-12
+# toxo of sg13_hv_nmos and sg13_hv_pmos in the kit's HV model cards
+OXIDE = {"nmos": 7.4256e-9, "pmos": 6.945e-9}
+# dantenna's area, perimeter and transit-time parameters in the kit's diodes.lib
+AREA = {"cj": 9.371e-16, "m": 0.3036, "vj": 0.696}
+PERIMETER = {"cj": 1.821e-17, "m": 0.01923, "vj": 0.598}
+TRANSIT = 7.009e-7
+
+
+def typical():
+    assert TYPICAL.is_file(), f"{TYPICAL} is missing; make liberty builds it"
+    return liberty.read(TYPICAL.read_text())
+
+
+def netlist(cell):
+    path = EXTRACTED / f"{cell}.spice"
+    assert path.is_file(), f"{path} is missing; signoff extract writes it"
+    return path.read_text()
+
+
+def wiring(text, net):
+    return sum(float(value) for first, second, value in re.findall(r"^Cw\d+ (\S+) (\S+) (\S+)", text, re.M)
+               if net in (first, second))
+
+
+def test_inverter_input_capacitance_against_the_oxide():
+    # Cox W L of both gates and A's wiring; the swing passes through depletion,
+    # so charge over swing lies a little under this
+    text = netlist("yq_hv_inv_1")
+    gates = 0.0
+    for kind in ("nmos", "pmos"):
+        width, length = map(float, re.search(rf"sg13_hv_{kind} .*?w=([\d.]+)u l=([\d.]+)u", text).groups())
+        gates += EPSILON_OXIDE / OXIDE[kind] * width * length * 1e-12
+    hand = (gates + wiring(text, "A")) * 1e12
+    capacitance = float(typical().one("cell", "yq_hv_inv_1").one("pin", "A").attributes["capacitance"])
+    assert 0.8 * hand <= capacitance <= hand, (capacitance, hand)
+
+
+def junction_charge(parameters, scale, volts):
+    m, vj = parameters["m"], parameters["vj"]
+    return parameters["cj"] * scale * vj / (1 - m) * ((1 + volts / vj) ** (1 - m) - 1)
+
+
+def test_antenna_capacitance_against_the_diode_model(tmp_path):
+    # junction charge over the swing from the diode's C(V), the wiring on A,
+    # and the transit time's charge on the reverse current of a DC run
+    text = netlist("yq_hv_antenna_1")
+    width, length = map(float, re.search(r"dantenna l=([\d.]+)u w=([\d.]+)u", text).groups()[::-1])
+    deck = "\n".join(["* reverse current", spice.header(TT), f".include {EXTRACTED / 'yq_hv_antenna_1.spice'}",
+                      "Vsupply VDD 0 3.3", "Vpin A 0 3.3", "X1 A VDD 0 yq_hv_antenna_1", ".control", "op",
+                      'echo "reverse $&vpin#branch"', ".endc", ".end", ""])
+    output, errors = spice.run(tmp_path, deck, "antenna reverse current")
+    spice.clean(errors, "antenna reverse current")
+    reverse = -float(re.search(r"^reverse (\S+)", output, re.M).group(1))
+    charge = (junction_charge(AREA, width * length, 3.3) + junction_charge(PERIMETER, (width + length) / 0.5, 3.3)
+              + wiring(text, "A") * 3.3 + TRANSIT * reverse)
+    hand = charge / 3.3 * 1e12
+    capacitance = float(typical().one("cell", "yq_hv_antenna_1").one("pin", "A").attributes["capacitance"])
+    assert capacitance == pytest.approx(hand, rel=0.1), (capacitance, hand)
+
+
+def test_inverter_energy_per_edge_in_a_second_deck(tmp_path):
+    # one pulse through the extracted inverter at the table's third slew and
+    # fourth load, with the supply's energy split at the pulse's middle
+    slew, load, vdd = 0.12, 0.014, 3.3
+    ramp = slew / 0.6 * 1e-9
+    deck = "\n".join(["* one pulse", spice.header(TT), f".include {EXTRACTED / 'yq_hv_inv_1.spice'}",
+                      f"Vsupply VDD 0 {vdd}", "Vground VSS 0 0",
+                      f"Vin A 0 pwl(0 0 1n 0 {1e-9 + ramp:.4e} {vdd} 20n {vdd} {20e-9 + ramp:.4e} 0)",
+                      "X1 A Y VDD VSS yq_hv_inv_1", f"C1 Y 0 {load}p", ".control", "tran 2p 40n",
+                      "meas tran falling integ i(vsupply) from=1n to=20n",
+                      "meas tran rising integ i(vsupply) from=20n to=39n",
+                      "meas tran quiet find i(vsupply) at=39n",
+                      'echo "energy $&falling $&rising $&quiet"', ".endc", ".end", ""])
+    output, errors = spice.run(tmp_path, deck, "energy per edge")
+    spice.clean(errors, "energy per edge")
+    falling, rising, quiet = map(float, re.search(r"^energy (\S+) (\S+) (\S+)", output, re.M).groups())
+    fall = -vdd * (falling - quiet * 19e-9) * 1e12
+    rise = -vdd * (rising - quiet * 19e-9) * 1e12 - load * vdd * vdd
+    power = typical().one("cell", "yq_hv_inv_1").one("pin", "Y").one("internal_power")
+    table_rise = liberty.table(power.one("rise_power")).at(slew, load)
+    table_fall = liberty.table(power.one("fall_power")).at(slew, load)
+    assert table_rise == pytest.approx(rise, rel=0.1, abs=0.001), (table_rise, rise)
+    assert table_fall == pytest.approx(fall, rel=0.1, abs=0.001), (table_fall, fall)

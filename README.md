@@ -27,8 +27,9 @@ Only a last line of `SIGNOFF PASS` from `signoff run signoff/yokeqa.toml` is sig
 
 | path | contents |
 |---|---|
-| cells/ | rule table, row template, drawing primitives, one generator and one schematic per cell, the LEF and Verilog writers |
-| lef/, verilog/ | the generated views, committed and compared with a fresh build by signoff |
+| cells/ | rule table, row template, drawing primitives, one generator and one schematic per cell, the LEF writer |
+| char/ | the characteriser, which simulates the extracted cells and writes Liberty at tt and ss, and the Verilog writer |
+| lef/, liberty/, verilog/ | the generated views, committed and compared with a fresh build by signoff |
 | signoff/ | the sign-off configuration, the locked limits and the list of open items |
 | tests/ | pytest tests, their inputs in tests/cases/ and the planted faults in tests/faults/ |
-| doc/ | the row template and the project's design review table |
+| doc/ | the row template, the characterisation, the studies and the project's design review table |
