@@ -13,17 +13,17 @@ INVERTER, TAP, ANTENNA = "cells/yq_hv_inv_1.py", "cells/yq_hv_tap_1.py", "cells/
 # bands draw the inverter four sites wide with a finger of each full row
 TALL = [(INVERTER, "SITES = 3", "SITES = 4"),
         (INVERTER, "NMOS_WIDTH = 300", "NMOS_WIDTH = template.NMOS_SPAN"),
-        (INVERTER, "PMOS_WIDTH = 600", "PMOS_WIDTH = template.PMOS_SPAN")]
+        (INVERTER, "PMOS_WIDTH = 730", "PMOS_WIDTH = template.PMOS_SPAN")]
 
 # each probe moves one number one step past its bound in a copy of the
 # project, and names the rule that signoff's drc or abutment check must then
 # report, or None where the moved number must still pass
 PROBES = [
     ("tall_inverter", TALL, None),
-    ("nwell_top", TALL + [(TEMPLATE, "NWELL_TOP = HEIGHT + 310", "NWELL_TOP = HEIGHT + 205")], "NW.c1"),
-    ("nwell_top_bound", TALL + [(TEMPLATE, "NWELL_TOP = HEIGHT + 310", "NWELL_TOP = HEIGHT + 210")], None),
-    ("pmos_top", TALL + [(TEMPLATE, "PMOS_SPAN = 1800", "PMOS_SPAN = 1815")], "pSD.i1"),
-    ("pmos_top_bound", TALL + [(TEMPLATE, "PMOS_SPAN = 1800", "PMOS_SPAN = 1810")], None),
+    ("nwell_top", TALL + [(TEMPLATE, "NWELL_TOP = HEIGHT + 310", "NWELL_TOP = HEIGHT + 185")], "NW.c1"),
+    ("nwell_top_bound", TALL + [(TEMPLATE, "NWELL_TOP = HEIGHT + 310", "NWELL_TOP = HEIGHT + 190")], None),
+    ("pmos_top", TALL + [(TEMPLATE, "PMOS_SPAN = 2200", "PMOS_SPAN = 2235")], "pSD.i1"),
+    ("pmos_top_bound", TALL + [(TEMPLATE, "PMOS_SPAN = 2200", "PMOS_SPAN = 2230")], None),
     ("nmos_bottom", TALL + [(TEMPLATE, 'NMOS_BOTTOM = nm("Gat.c") + nm("Gat.b") // 2',
                              'NMOS_BOTTOM = nm("Gat.c") + nm("Gat.b") // 2 - GRID')], "Gat.b"),
     ("wide_nmos_inset", TALL + [(TEMPLATE, 'WIDE_NMOS_INSET = PSD_SIDE + nm("pSD.d")',

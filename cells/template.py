@@ -3,7 +3,7 @@ from cells.rules import nm
 # all lengths in nm, y measured from the VSS rail centre of an unflipped row
 SITE = "yq_hv_site"
 SITE_WIDTH = 480
-HEIGHT = 4620
+HEIGHT = 5040
 
 GATE_LENGTH = nm("Gat.a3")
 # the least W of the kit's nmosHV and pmosHV PCells
@@ -16,8 +16,8 @@ RAIL_WIDTH = 440
 NMOS_BOTTOM = nm("Gat.c") + nm("Gat.b") // 2
 NMOS_SPAN = 900
 MIDDLE_SPAN = nm("NW.d1") + nm("NW.c1")
-PMOS_SPAN = 1800
-TOP_SPARE = 10
+PMOS_SPAN = 2200
+TOP_SPARE = 30
 TOP_SPAN = nm("pSD.i1") + TOP_SPARE
 BUDGET = (NMOS_BOTTOM, NMOS_SPAN, MIDDLE_SPAN, PMOS_SPAN, TOP_SPAN)
 

@@ -8,7 +8,7 @@ INPUTS = ("A",)
 # gate order A in both rows
 ORDER = ("contact", "A", "contact")
 NMOS_WIDTH = 300
-PMOS_WIDTH = 600
+PMOS_WIDTH = 730
 # A and its gate contact on the upper input track
 INPUT_TRACK = template.INPUT_TRACKS[1]
 

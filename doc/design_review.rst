@@ -164,9 +164,11 @@ signoff/pending.
      - r is the ratio closest to the measured least-average ratio that the
        row allows, exactly 2.00 on the 4.62 row. A least-average ratio above
        2.00 returns the row to 5.04.
-     - tests/test_template.py (only r = 2.00 fits, and 0.59 and 0.61 are
-       refused), and the ratio study's choice in its document (pending, with
-       the study).
+     - The ratio study (signoff's pn_ratio bench and its spec rows in
+       ``make``) measured 2.81 at tt and 3.20 at ss, so the row is 5.04 with
+       r = 2.43. tests/test_template.py checks that r Wn from 0.60 to 0.73
+       fits and 0.59 and 0.74 are refused, and doc/studies.rst records the
+       choice.
    * - DR14
      - minor
      - No cell of release one has a PMOS gate near the top of the 1.80 row,
@@ -176,4 +178,5 @@ signoff/pending.
        NWell bound is derived again.
      - The nwell_top, nwell_top_bound, pmos_top and pmos_top_bound probes of
        ``make probes``, which draw the inverter with full fingers in their
-       copy.
+       copy. On the 5.04 row the PMOS finger is 2.20 and the NWell's top
+       bound 0.19.

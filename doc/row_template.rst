@@ -18,10 +18,10 @@ Site and devices
      - value
      - reason
    * - site
-     - yq_hv_site, 0.48 by 4.62, CLASS CORE, SYMMETRY Y
+     - yq_hv_site, 0.48 by 5.04, CLASS CORE, SYMMETRY Y
      - A cell is a whole number of Metal2 tracks wide, and the height is the
-       least whole number of Metal1 tracks (eleven) that holds the vertical
-       budget below.
+       whole number of Metal1 tracks (twelve) that holds the vertical budget
+       below with a PMOS row for NOR3's stack at the measured ratio.
    * - devices
      - sg13_hv_nmos and sg13_hv_pmos, L = 0.45, W at least 0.30
      - Gat.a3 sets 0.45 for the 3.3 V NFET, and one length for both types
@@ -37,7 +37,7 @@ Site and devices
 Vertical budget
 ---------------
 
-The bands add up to the height, 0.27 + 0.90 + 1.24 + 1.80 + 0.41 = 4.62, and
+The bands add up to the height, 0.27 + 0.90 + 1.24 + 2.20 + 0.43 = 5.04, and
 tests/test_template.py checks the sum.
 
 .. list-table::
@@ -59,19 +59,19 @@ tests/test_template.py checks the sum.
      - NW.d1 keeps N+ Activ 0.62 from the NWell edge at 1.79, and NW.c1 keeps
        P+ Activ 0.62 inside it. Gate contacts and input pins sit here.
    * - PMOS row
-     - 2.41 to 4.21
-     - One PMOS finger is at most 1.80 wide.
+     - 2.41 to 4.61
+     - One PMOS finger is at most 2.20 wide.
    * - above the PMOS row
-     - 4.21 to 4.62
+     - 4.61 to 5.04
      - pSD.i1 needs 0.40 of pSD beyond a PMOS gate and pSD ends at the top
-       edge, which leaves 0.01 to spare.
+       edge, which leaves 0.03 to spare.
 
 A device narrower than its row is drawn against the middle band. The NMOS
 finger ends at y = 1.17 and the PMOS finger starts at y = 2.41, and the source
 straps run out to the rails. The gate poly then crosses only the middle band
 and its end caps, and the output's Metal1 between the drains is short.
 
-A contact on a drain stays between y = 0.40 and 4.22. The rails are 0.44 wide,
+A contact on a drain stays between y = 0.40 and 4.64. The rails are 0.44 wide,
 so their edges lie 0.22 from the outline, and M1.b keeps 0.18 between a rail
 and the Metal1 over a drain contact. No cell drawn so far places a drain
 contact at either bound, so they are not probed.
@@ -81,13 +81,17 @@ Ratio of the reference inverter
 
 The reference inverter yq_hv_inv_1 has an NMOS of 0.30 and a PMOS of r times
 that. The row bounds r from both sides. NOR3's three series PMOS of 3 r Wn
-must fit one 1.80 finger, NAND4's PMOS fingers of r Wn / 2 must keep the 0.30
+must fit one 2.20 finger, NAND4's PMOS fingers of r Wn / 2 must keep the 0.30
 least width, and r Wn lies on 10 nm so that those halves lie on the grid
-(DR10, DR13). On the 4.62 row only r = 2.00 meets all three, and
-tests/test_template.py checks that 0.59 and 0.61 (and the off-grid 0.595 and
-0.605) are refused. The ratio study takes r = 2.00 if its least-average ratio
-lies below 2.00. A least-average ratio above 2.00 returns the row to 5.04,
-where NOR3 fits one finger up to r = 2.43.
+(DR10, DR13). On the 5.04 row r Wn may be 0.60 to 0.73 in steps of 0.01, and
+tests/test_template.py checks that 0.59 and 0.74 (and the off-grid 0.595,
+0.725 and 0.735) are refused.
+
+The plan's rule takes the ratio closest to the measured least-average ratio
+that the row allows, and returns the row from 4.62 to 5.04 when that ratio
+lies above 2.00 (DR13). The ratio study measured 2.81 at tt and 3.20 at ss
+(doc/studies.rst), so the row is 5.04 and r = 0.73 / 0.30 = 2.43, the
+largest that NOR3's stack allows.
 
 Rails, wells and implants
 -------------------------
@@ -104,17 +108,17 @@ diffusions. Each overhang is the rule at an open row end less that inset.
      - extent
      - reason
    * - rails
-     - Metal1, 0.44 wide, VSS centred on y = 0 and VDD on y = 4.62, over the
+     - Metal1, 0.44 wide, VSS centred on y = 0 and VDD on y = 5.04, over the
        whole width, pins VSS and VDD
      - Flipped rows share rails.
    * - NWell (31/0)
-     - y = 1.79 to 4.93, and 0.515 beyond each side
+     - y = 1.79 to 5.35, and 0.515 beyond each side
      - NW.c1 needs 0.62 of NWell around P+ Activ that starts 0.105 inside the
-       edge. At the top, NW.c1 and NW.e1 need only 0.21 beyond the outline,
-       where the PMOS row and the tap's NWell tie end at 4.21 (DR14). The
+       edge. At the top, NW.c1 and NW.e1 need only 0.19 beyond the outline,
+       where the PMOS row and the tap's NWell tie end at 4.61 (DR14). The
        plan's 0.31 is kept above that bound.
    * - pSD (14/0)
-     - y = 1.79 to 4.62, and 0.075 beyond each side
+     - y = 1.79 to 5.04, and 0.075 beyond each side
      - pSD.c needs 0.18 around P+ Activ that starts 0.105 inside the edge, and
        abutted cells then share one pSD shape, which pSD.b requires.
    * - ThickGateOx (44/0)
@@ -145,8 +149,8 @@ Tracks and pins
      - reason
    * - Metal1
      - horizontal, pitch 0.42, offset 0.21
-     - The rails sit on the first and last of the eleven tracks, and the
-       other nine keep M1.b from both rails.
+     - The rails sit on the first and last of the twelve tracks, and the
+       other ten keep M1.b from both rails.
    * - Metal2
      - vertical, pitch 0.48, offset 0.24
      - One track runs over the middle of each site.
@@ -164,7 +168,7 @@ pins. Each signal pin reaches two Metal2 tracks where a Via1 with its Metal1
 enclosures fits and lies on one Metal1 track, as the pin-access deck asks. In
 yq_hv_inv_1, A runs on the track at 1.89 over the Metal2 tracks at 0.24 and
 0.72. Y runs up its drain column to the first Metal1 track above the PMOS
-finger, 3.15, and along it over the Metal2 tracks at 0.72 and 1.20, so that
+finger, 3.57, and along it over the Metal2 tracks at 0.72 and 1.20, so that
 its Metal1 crosses no gate. The strip starts 0.145 from the left edge rather
 than 0.105, so that Y's drain column keeps M1.b from the end of A.
 
@@ -201,7 +205,7 @@ to its tie, and the routed block places taps to keep that distance.
        notch under pSD.b against the flipped row.
    * - a hole in that pSD 0.03 around the NWell tie
      - pSD.d1 keeps pSD 0.03 from N+ Activ in the NWell.
-   * - NWell tie, 0.265 from each side, up to y = 4.21
+   * - NWell tie, 0.265 from each side, up to y = 4.61
      - The pSD strip beside the hole is 0.31 wide at a row end, where only
        the tap's own 0.075 overhang adds to it (pSD.a). NW.e1 needs 0.62 of
        NWell around the tie.
@@ -264,7 +268,7 @@ Probes
 a copy of the project, rebuilds its cells and LEF, and runs signoff's drc and
 abutment checks on the copy. No cell of release one fills either row, so the
 probes of the outer bands draw the inverter four sites wide with a 0.90 NMOS
-and a 1.80 PMOS finger in the copy (DR14). The table gives the rules that the
+and a 2.20 PMOS finger in the copy (DR14). The table gives the rules that the
 run of ``make probes`` reported.
 
 .. list-table:: ``make probes``
@@ -275,19 +279,19 @@ run of ``make probes`` reported.
      - change
      - signoff reports
    * - tall_inverter
-     - the inverter with a 0.90 NMOS and a 1.80 PMOS finger, four sites wide
+     - the inverter with a 0.90 NMOS and a 2.20 PMOS finger, four sites wide
      - nothing
    * - nwell_top
-     - NWell top 0.205 beyond the outline, tall inverter
+     - NWell top 0.185 beyond the outline, tall inverter
      - NW.c1 on the inverter and NW.e1 on the tap
    * - nwell_top_bound
-     - NWell top 0.21 beyond the outline, tall inverter
+     - NWell top 0.19 beyond the outline, tall inverter
      - nothing
    * - pmos_top
-     - PMOS row to y = 4.225, tall inverter
+     - PMOS row to y = 4.645, tall inverter
      - pSD.i1
    * - pmos_top_bound
-     - PMOS row to y = 4.22, tall inverter
+     - PMOS row to y = 4.64, tall inverter
      - nothing
    * - nmos_bottom
      - NMOS row from y = 0.265, tall inverter
@@ -356,35 +360,37 @@ figure.
      - kit area (um2)
    * - yq_hv_inv_1
      - 1.44
-     - 4.62
-     - 6.6528
-     - 0.92
+     - 5.04
+     - 7.2576
+     - 0.99
      - sg13g2_inv_1, 1.44 by 3.78
      - 5.4432
    * - yq_hv_antenna_1
      - 2.40
-     - 4.62
-     - 11.088
+     - 5.04
+     - 12.096
      - 0.38
      - sg13g2_antennanp (an N+ and a P+ diode), 1.44 by 3.78
      - 5.4432
    * - yq_hv_tap_1
      - 0.96
-     - 4.62
-     - 4.4352
+     - 5.04
+     - 4.8384
      - 0.12
      - none
      -
    * - yq_hv_fill_1
      - 0.48
-     - 4.62
-     - 2.2176
+     - 5.04
+     - 2.4192
      - 0.16
      - sg13g2_fill_1, 0.48 by 3.78
      - 1.8144
 
-The inverter drawn on the first landing's template, four sites by 5.04 with
-its devices against the rails, had 9.6768 um2 and 1.42 fF of wiring in the
-same check. In the extracted netlist of the run above, the capacitors on A
-sum to 0.48 fF and those on Y to 0.39 fF, each counting the 0.11 fF between
-A and Y, against 0.83 and 0.59 fF on the first landing's inverter.
+In the extracted netlist of the run above, the capacitors on A sum to 0.49 fF
+and those on Y to 0.43 fF, each counting the 0.11 fF between A and Y. The
+inverter drawn on the first landing's template, four sites by 5.04 with its
+devices against the rails, had 9.6768 um2 and 1.42 fF of wiring in the same
+check, with 0.83 fF on A and 0.59 fF on Y. On the 4.62 row, before the ratio
+study returned the row to 5.04, the three-site inverter with r = 2.00 had
+6.6528 um2 and 0.92 fF.

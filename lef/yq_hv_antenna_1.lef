@@ -7,7 +7,7 @@ MACRO yq_hv_antenna_1
   CLASS CORE ANTENNACELL ;
   ORIGIN 0 0 ;
   FOREIGN yq_hv_antenna_1 0 0 ;
-  SIZE 2.4 BY 4.62 ;
+  SIZE 2.4 BY 5.04 ;
   SYMMETRY X Y ;
   SITE yq_hv_site ;
   PIN A
@@ -25,7 +25,7 @@ MACRO yq_hv_antenna_1
     SHAPE ABUTMENT ;
     PORT
       LAYER Metal1 ;
-        RECT 0 4.4 2.4 4.84 ;
+        RECT 0 4.82 2.4 5.26 ;
     END
   END VDD
   PIN VSS

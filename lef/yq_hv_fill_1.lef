@@ -7,7 +7,7 @@ MACRO yq_hv_fill_1
   CLASS CORE SPACER ;
   ORIGIN 0 0 ;
   FOREIGN yq_hv_fill_1 0 0 ;
-  SIZE 0.48 BY 4.62 ;
+  SIZE 0.48 BY 5.04 ;
   SYMMETRY X Y ;
   SITE yq_hv_site ;
   PIN VDD
@@ -16,7 +16,7 @@ MACRO yq_hv_fill_1
     SHAPE ABUTMENT ;
     PORT
       LAYER Metal1 ;
-        RECT 0 4.4 0.48 4.84 ;
+        RECT 0 4.82 0.48 5.26 ;
     END
   END VDD
   PIN VSS

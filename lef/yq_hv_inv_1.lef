@@ -7,14 +7,14 @@ MACRO yq_hv_inv_1
   CLASS CORE ;
   ORIGIN 0 0 ;
   FOREIGN yq_hv_inv_1 0 0 ;
-  SIZE 1.44 BY 4.62 ;
+  SIZE 1.44 BY 5.04 ;
   SYMMETRY X Y ;
   SITE yq_hv_site ;
   PIN A
     DIRECTION INPUT ;
     USE SIGNAL ;
     ANTENNAMODEL OXIDE1 ;
-      ANTENNAGATEAREA 0.4050 LAYER Metal1 ;
+      ANTENNAGATEAREA 0.4635 LAYER Metal1 ;
     PORT
       LAYER Metal1 ;
         RECT 0.095 1.785 0.865 1.995 ;
@@ -23,11 +23,11 @@ MACRO yq_hv_inv_1
   PIN Y
     DIRECTION OUTPUT ;
     USE SIGNAL ;
-    ANTENNADIFFAREA 0.3060 LAYER Metal1 ;
+    ANTENNADIFFAREA 0.3502 LAYER Metal1 ;
     PORT
       LAYER Metal1 ;
-        RECT 0.575 3.045 1.345 3.255 ;
-        RECT 1.045 0.89 1.205 3.045 ;
+        RECT 0.575 3.465 1.345 3.675 ;
+        RECT 1.045 0.89 1.205 3.465 ;
     END
   END Y
   PIN VDD
@@ -36,8 +36,8 @@ MACRO yq_hv_inv_1
     SHAPE ABUTMENT ;
     PORT
       LAYER Metal1 ;
-        RECT 0 4.4 1.44 4.84 ;
-        RECT 0.215 2.58 0.375 4.4 ;
+        RECT 0 4.82 1.44 5.26 ;
+        RECT 0.215 2.475 0.375 4.82 ;
     END
   END VDD
   PIN VSS

@@ -4,7 +4,7 @@ VERSION 5.8 ;
 SITE yq_hv_site
   CLASS CORE ;
   SYMMETRY Y ;
-  SIZE 0.48 BY 4.62 ;
+  SIZE 0.48 BY 5.04 ;
 END yq_hv_site
 
 END LIBRARY

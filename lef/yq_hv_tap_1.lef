@@ -7,7 +7,7 @@ MACRO yq_hv_tap_1
   CLASS CORE WELLTAP ;
   ORIGIN 0 0 ;
   FOREIGN yq_hv_tap_1 0 0 ;
-  SIZE 0.96 BY 4.62 ;
+  SIZE 0.96 BY 5.04 ;
   SYMMETRY X Y ;
   SITE yq_hv_site ;
   PIN VDD
@@ -16,8 +16,8 @@ MACRO yq_hv_tap_1
     SHAPE ABUTMENT ;
     PORT
       LAYER Metal1 ;
-        RECT 0 4.4 0.96 4.84 ;
-        RECT 0.4 3.59 0.56 4.4 ;
+        RECT 0 4.82 0.96 5.26 ;
+        RECT 0.4 3.99 0.56 4.82 ;
     END
   END VDD
   PIN VSS

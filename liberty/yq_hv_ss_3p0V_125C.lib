@@ -44,24 +44,24 @@ library (yq_hv_ss_3p0V_125C) {
     index_2 ("0.001, 0.0025, 0.006, 0.014, 0.03, 0.06, 0.12");
   }
   cell (yq_hv_inv_1) {
-    area : 6.6528;
-    cell_leakage_power : 26.4387;
+    area : 7.2576;
+    cell_leakage_power : 29.3766;
     leakage_power () {
       value : 13.554;
       when : "!A";
     }
     leakage_power () {
-      value : 39.3234;
+      value : 45.1992;
       when : "A";
     }
     pin (A) {
       direction : input;
       max_transition : 3;
-      capacitance : 0.00208438;
-      rise_capacitance : 0.00208407;
-      rise_capacitance_range (0.00207597, 0.00209284);
-      fall_capacitance : 0.00208469;
-      fall_capacitance_range (0.00208104, 0.00209257);
+      capacitance : 0.0022596;
+      rise_capacitance : 0.00225856;
+      rise_capacitance_range (0.00224787, 0.00226797);
+      fall_capacitance : 0.00226063;
+      fall_capacitance_range (0.00225803, 0.00227081);
     }
     pin (Y) {
       direction : output;
@@ -75,52 +75,52 @@ library (yq_hv_ss_3p0V_125C) {
           index_1 ("0.02, 0.05, 0.12, 0.3, 0.7, 1.5, 3");
           index_2 ("0.001, 0.0025, 0.006, 0.014, 0.03, 0.06, 0.12");
           values ( \
-            "0.0591711, 0.0917045, 0.164699, 0.329051, 0.656485, 1.26989, 2.49643", \
-            "0.0672631, 0.0996126, 0.173007, 0.337897, 0.66568, 1.27926, 2.5059", \
-            "0.0898397, 0.122305, 0.194867, 0.359595, 0.687536, 1.3013, 2.52805", \
-            "0.128718, 0.174451, 0.257058, 0.419661, 0.746113, 1.35918, 2.58561", \
-            "0.192937, 0.254881, 0.366408, 0.560202, 0.883663, 1.49262, 2.71631", \
-            "0.291775, 0.376184, 0.524802, 0.778561, 1.16588, 1.77151, 2.98663", \
-            "0.442786, 0.555649, 0.753331, 1.0835, 1.57891, 2.30149, 3.5126" \
+            "0.0528113, 0.0797284, 0.140158, 0.276219, 0.547269, 1.05503, 2.07033", \
+            "0.061255, 0.0880069, 0.148728, 0.28521, 0.556535, 1.06444, 2.07982", \
+            "0.0821121, 0.110866, 0.170875, 0.307104, 0.578546, 1.08655, 2.10201", \
+            "0.115914, 0.156889, 0.231253, 0.36725, 0.63725, 1.14459, 2.15966", \
+            "0.16849, 0.225064, 0.326186, 0.500732, 0.774216, 1.27806, 2.29032", \
+            "0.244249, 0.321992, 0.458969, 0.690096, 1.03951, 1.55464, 2.55944", \
+            "0.35284, 0.457104, 0.640544, 0.945849, 1.39741, 2.04972, 3.08125" \
           );
         }
         rise_transition (delay_7x7) {
           index_1 ("0.02, 0.05, 0.12, 0.3, 0.7, 1.5, 3");
           index_2 ("0.001, 0.0025, 0.006, 0.014, 0.03, 0.06, 0.12");
           values ( \
-            "0.0556317, 0.0994728, 0.20179, 0.435708, 0.903575, 1.78084, 3.53535", \
-            "0.0555471, 0.0994987, 0.20183, 0.435721, 0.903588, 1.78084, 3.53536", \
-            "0.0677923, 0.104222, 0.201833, 0.435796, 0.903668, 1.78088, 3.53539", \
-            "0.100445, 0.141067, 0.222445, 0.437691, 0.904086, 1.78092, 3.53552", \
-            "0.154455, 0.204429, 0.301877, 0.491014, 0.913188, 1.78129, 3.53559", \
-            "0.243032, 0.309178, 0.428134, 0.64908, 1.02775, 1.81063, 3.53747", \
-            "0.379874, 0.470282, 0.625879, 0.891541, 1.32506, 2.03382, 3.59736" \
+            "0.0488981, 0.0852333, 0.170001, 0.363827, 0.751499, 1.47839, 2.93217", \
+            "0.0488167, 0.0852499, 0.170031, 0.363863, 0.751513, 1.4784, 2.93218", \
+            "0.0634961, 0.0922651, 0.170274, 0.364039, 0.751562, 1.47841, 2.93219", \
+            "0.0954819, 0.130416, 0.197246, 0.369057, 0.752004, 1.47869, 2.93227", \
+            "0.150263, 0.194114, 0.277939, 0.434903, 0.772104, 1.48035, 2.93321", \
+            "0.238954, 0.298927, 0.404796, 0.595793, 0.90992, 1.53342, 2.93432", \
+            "0.37574, 0.45903, 0.601442, 0.838146, 1.21328, 1.79971, 3.0461" \
           );
         }
         cell_fall (delay_7x7) {
           index_1 ("0.02, 0.05, 0.12, 0.3, 0.7, 1.5, 3");
           index_2 ("0.001, 0.0025, 0.006, 0.014, 0.03, 0.06, 0.12");
           values ( \
-            "0.0447524, 0.0672011, 0.117862, 0.232139, 0.459906, 0.886636, 1.73993", \
-            "0.0524789, 0.0748847, 0.125743, 0.240277, 0.468208, 0.895021, 1.74836", \
-            "0.0680879, 0.0950509, 0.145711, 0.259984, 0.487844, 0.914668, 1.76801", \
-            "0.0851677, 0.125283, 0.195236, 0.313804, 0.540289, 0.966247, 1.8191", \
-            "0.0967753, 0.154145, 0.254304, 0.420207, 0.662699, 1.08504, 1.93516", \
-            "0.0895616, 0.169076, 0.307752, 0.536801, 0.869744, 1.33271, 2.17567", \
-            "0.0424073, 0.149319, 0.336144, 0.64441, 1.09082, 1.71224, 2.64188" \
+            "0.0471967, 0.0698381, 0.120726, 0.235162, 0.463011, 0.88978, 1.74309", \
+            "0.0546624, 0.0772339, 0.128342, 0.243142, 0.471222, 0.898118, 1.7515", \
+            "0.0714295, 0.0976454, 0.1482, 0.262698, 0.490751, 0.917704, 1.77112", \
+            "0.0926322, 0.131037, 0.199201, 0.316838, 0.543375, 0.969341, 1.82223", \
+            "0.11436, 0.168745, 0.265012, 0.426948, 0.667206, 1.08908, 1.9389", \
+            "0.128223, 0.203345, 0.335665, 0.556651, 0.882181, 1.34048, 2.18192", \
+            "0.121224, 0.222128, 0.399915, 0.695327, 1.12712, 1.73514, 2.65531" \
           );
         }
         fall_transition (delay_7x7) {
           index_1 ("0.02, 0.05, 0.12, 0.3, 0.7, 1.5, 3");
           index_2 ("0.001, 0.0025, 0.006, 0.014, 0.03, 0.06, 0.12");
           values ( \
-            "0.0355935, 0.0645617, 0.132168, 0.286798, 0.596094, 1.17605, 2.33595", \
-            "0.0364389, 0.0645588, 0.132265, 0.28684, 0.596101, 1.17606, 2.33596", \
-            "0.0527814, 0.0742733, 0.134105, 0.287123, 0.596228, 1.17612, 2.33597", \
-            "0.0875671, 0.116931, 0.169864, 0.298611, 0.596712, 1.17644, 2.3362", \
-            "0.147217, 0.189163, 0.261669, 0.386389, 0.635137, 1.18013, 2.33671", \
-            "0.242077, 0.303231, 0.404421, 0.56947, 0.819886, 1.2776, 2.34952", \
-            "0.388583, 0.476321, 0.619549, 0.84286, 1.16467, 1.63277, 2.54615" \
+            "0.0372553, 0.0662276, 0.133827, 0.288459, 0.597754, 1.1777, 2.33761", \
+            "0.0377313, 0.0662005, 0.133913, 0.2885, 0.597779, 1.17771, 2.33761", \
+            "0.0532312, 0.0749572, 0.135388, 0.288777, 0.597908, 1.17777, 2.33765", \
+            "0.0873017, 0.11637, 0.169473, 0.299403, 0.598192, 1.17803, 2.33785", \
+            "0.145285, 0.186403, 0.258637, 0.38384, 0.635378, 1.1817, 2.33849", \
+            "0.237339, 0.296582, 0.396319, 0.561328, 0.813299, 1.27501, 2.35057", \
+            "0.37927, 0.463557, 0.603383, 0.824622, 1.14683, 1.61859, 2.54078" \
           );
         }
       }
@@ -130,33 +130,33 @@ library (yq_hv_ss_3p0V_125C) {
           index_1 ("0.02, 0.05, 0.12, 0.3, 0.7, 1.5, 3");
           index_2 ("0.001, 0.0025, 0.006, 0.014, 0.03, 0.06, 0.12");
           values ( \
-            "0.0144366, 0.0140632, 0.01548, 0.0156964, 0.0158267, 0.0159014, 0.0155254", \
-            "0.014034, 0.0144183, 0.014884, 0.0152131, 0.0154097, 0.0155457, 0.0156689", \
-            "0.014455, 0.0144872, 0.0146909, 0.0149843, 0.0152, 0.0153236, 0.0153955", \
-            "0.017107, 0.0165476, 0.0159568, 0.0156082, 0.0153663, 0.0153415, 0.0153382", \
-            "0.0244964, 0.0231779, 0.0213717, 0.0193922, 0.0177587, 0.0165861, 0.0159666", \
-            "0.0406406, 0.0384677, 0.0350616, 0.0306877, 0.0262342, 0.0224637, 0.0191646", \
-            "0.0720386, 0.0690332, 0.063845, 0.0562639, 0.0476878, 0.0391317, 0.0310456" \
+            "0.0161004, 0.0154525, 0.0172422, 0.0174758, 0.0176251, 0.0177132, 0.0171928", \
+            "0.0157176, 0.0160899, 0.0165552, 0.0168881, 0.0170981, 0.017254, 0.0174129", \
+            "0.0162268, 0.0162368, 0.0164084, 0.016672, 0.0168704, 0.0169857, 0.0170515", \
+            "0.0192141, 0.0185948, 0.0179191, 0.0174836, 0.0171295, 0.0170484, 0.0170122", \
+            "0.0274997, 0.0260699, 0.0240678, 0.0218567, 0.0199673, 0.0185741, 0.0178105", \
+            "0.045518, 0.0432269, 0.0395172, 0.034656, 0.0296845, 0.0254007, 0.0215485", \
+            "0.0804725, 0.0773549, 0.0718505, 0.0635414, 0.0539878, 0.0444507, 0.0353077" \
           );
         }
         fall_power (energy_7x7) {
           index_1 ("0.02, 0.05, 0.12, 0.3, 0.7, 1.5, 3");
           index_2 ("0.001, 0.0025, 0.006, 0.014, 0.03, 0.06, 0.12");
           values ( \
-            "-0.00325197, -0.00293234, -0.00265425, -0.00248755, -0.00239944, -0.00235669, -0.00234607", \
-            "-0.00356847, -0.00323542, -0.00285027, -0.00260691, -0.00248183, -0.00242257, -0.00238711", \
-            "-0.00317168, -0.00308436, -0.00287725, -0.00263685, -0.002504, -0.00243338, -0.00239428", \
-            "-0.000461761, -0.000952601, -0.00145507, -0.00180328, -0.00199029, -0.00214052, -0.00223764", \
-            "0.00718174, 0.00600647, 0.00428987, 0.00238171, 0.000837857, -0.000199323, -0.00108556", \
-            "0.0236514, 0.0218389, 0.0187656, 0.0144846, 0.0101319, 0.00643861, 0.00354818", \
-            "0.0553875, 0.0530016, 0.048632, 0.041658, 0.0331827, 0.0246923, 0.016733" \
+            "-0.00374334, -0.00338066, -0.00299798, -0.0027803, -0.00266563, -0.00260997, -0.00259481", \
+            "-0.00414194, -0.00376048, -0.00328632, -0.00295864, -0.00278305, -0.00269588, -0.00264282", \
+            "-0.00369154, -0.00360216, -0.00335635, -0.00303376, -0.00283904, -0.00272969, -0.00266757", \
+            "-0.000612002, -0.00113606, -0.00170333, -0.00209293, -0.00227432, -0.00241402, -0.00250129", \
+            "0.0079588, 0.00675731, 0.00492796, 0.00279649, 0.00103136, -0.000148062, -0.0011571", \
+            "0.0263234, 0.0245052, 0.0213415, 0.0167571, 0.011897, 0.00766441, 0.00431916", \
+            "0.0616355, 0.0592631, 0.0548474, 0.0476123, 0.0384857, 0.028998, 0.0198694" \
           );
         }
       }
     }
   }
   cell (yq_hv_antenna_1) {
-    area : 11.088;
+    area : 12.096;
     dont_touch : true;
     dont_use : true;
     cell_leakage_power : 0;
@@ -171,21 +171,21 @@ library (yq_hv_ss_3p0V_125C) {
     pin (A) {
       direction : input;
       max_transition : 3;
-      capacitance : 0.000720993;
-      rise_capacitance : 0.000720993;
-      rise_capacitance_range (0.000392066, 0.00116446);
-      fall_capacitance : 0.000720993;
-      fall_capacitance_range (0.000392066, 0.00116446);
+      capacitance : 0.000720795;
+      rise_capacitance : 0.000720795;
+      rise_capacitance_range (0.000391868, 0.00116426);
+      fall_capacitance : 0.000720795;
+      fall_capacitance_range (0.000391868, 0.00116426);
     }
   }
   cell (yq_hv_tap_1) {
-    area : 4.4352;
+    area : 4.8384;
     dont_touch : true;
     dont_use : true;
     cell_leakage_power : 0;
   }
   cell (yq_hv_fill_1) {
-    area : 2.2176;
+    area : 2.4192;
     dont_touch : true;
     dont_use : true;
     is_filler_cell : true;

@@ -44,24 +44,24 @@ library (yq_hv_tt_3p3V_25C) {
     index_2 ("0.001, 0.0025, 0.006, 0.014, 0.03, 0.06, 0.12");
   }
   cell (yq_hv_inv_1) {
-    area : 6.6528;
-    cell_leakage_power : 0.22343;
+    area : 7.2576;
+    cell_leakage_power : 0.239933;
     leakage_power () {
-      value : 0.152225;
+      value : 0.152231;
       when : "!A";
     }
     leakage_power () {
-      value : 0.294636;
+      value : 0.327636;
       when : "A";
     }
     pin (A) {
       direction : input;
       max_transition : 3;
-      capacitance : 0.00215712;
-      rise_capacitance : 0.00215648;
-      rise_capacitance_range (0.0021453, 0.00217455);
-      fall_capacitance : 0.00215775;
-      fall_capacitance_range (0.00215427, 0.0021705);
+      capacitance : 0.00234072;
+      rise_capacitance : 0.00233921;
+      rise_capacitance_range (0.00232432, 0.00235956);
+      fall_capacitance : 0.00234224;
+      fall_capacitance_range (0.00233764, 0.00235835);
     }
     pin (Y) {
       direction : output;
@@ -75,52 +75,52 @@ library (yq_hv_tt_3p3V_25C) {
           index_1 ("0.02, 0.05, 0.12, 0.3, 0.7, 1.5, 3");
           index_2 ("0.001, 0.0025, 0.006, 0.014, 0.03, 0.06, 0.12");
           values ( \
-            "0.0388685, 0.0594414, 0.105536, 0.208862, 0.414308, 0.798971, 1.56802", \
-            "0.0483933, 0.0682896, 0.114219, 0.217778, 0.423463, 0.808275, 1.57741", \
-            "0.0678379, 0.0922077, 0.137596, 0.240235, 0.445592, 0.830326, 1.59948", \
-            "0.104229, 0.137101, 0.197196, 0.303294, 0.506105, 0.889183, 1.65735", \
-            "0.166439, 0.212567, 0.293589, 0.433644, 0.649414, 1.02722, 1.79053", \
-            "0.267169, 0.330969, 0.441946, 0.626671, 0.906441, 1.31669, 2.06949", \
-            "0.429757, 0.515383, 0.664689, 0.910899, 1.27106, 1.79303, 2.6151" \
+            "0.0351902, 0.0523022, 0.0906791, 0.176697, 0.347716, 0.667911, 1.30807", \
+            "0.0448867, 0.061429, 0.099627, 0.185782, 0.356984, 0.677293, 1.31752", \
+            "0.0620926, 0.0838701, 0.123157, 0.208419, 0.37934, 0.699532, 1.33971", \
+            "0.0933389, 0.123365, 0.17761, 0.271264, 0.440062, 0.758678, 1.3979", \
+            "0.143812, 0.186508, 0.261425, 0.388629, 0.582114, 0.896568, 1.5316", \
+            "0.221475, 0.280769, 0.384331, 0.555944, 0.81059, 1.181, 1.81024", \
+            "0.341489, 0.421163, 0.560922, 0.791587, 1.12641, 1.6016, 2.34427" \
           );
         }
         rise_transition (delay_7x7) {
           index_1 ("0.02, 0.05, 0.12, 0.3, 0.7, 1.5, 3");
           index_2 ("0.001, 0.0025, 0.006, 0.014, 0.03, 0.06, 0.12");
           values ( \
-            "0.034126, 0.0613229, 0.124802, 0.269884, 0.560087, 1.10423, 2.1925", \
-            "0.0364392, 0.0612809, 0.12488, 0.269892, 0.560113, 1.10424, 2.19251", \
-            "0.0514989, 0.0723464, 0.127863, 0.270107, 0.560236, 1.1043, 2.19255", \
-            "0.0781674, 0.105882, 0.15934, 0.282292, 0.560459, 1.10461, 2.19276", \
-            "0.127654, 0.163652, 0.229944, 0.355005, 0.597443, 1.10895, 2.19391", \
-            "0.207273, 0.257988, 0.34501, 0.496252, 0.746039, 1.19669, 2.20542", \
-            "0.332539, 0.402802, 0.522282, 0.715774, 1.01158, 1.47972, 2.37803" \
+            "0.0301849, 0.0528953, 0.105799, 0.226787, 0.46878, 0.922522, 1.83001", \
+            "0.033381, 0.0534507, 0.105915, 0.22684, 0.468803, 0.922537, 1.83001", \
+            "0.0486226, 0.066433, 0.110797, 0.227177, 0.468924, 0.922613, 1.83005", \
+            "0.0759388, 0.0999323, 0.146857, 0.24464, 0.47089, 0.922861, 1.83021", \
+            "0.125594, 0.158316, 0.216885, 0.325986, 0.520753, 0.935962, 1.83175", \
+            "0.205051, 0.252052, 0.332134, 0.466319, 0.684415, 1.04913, 1.86511", \
+            "0.329899, 0.395672, 0.507454, 0.685933, 0.947968, 1.35605, 2.08358" \
           );
         }
         cell_fall (delay_7x7) {
           index_1 ("0.02, 0.05, 0.12, 0.3, 0.7, 1.5, 3");
           index_2 ("0.001, 0.0025, 0.006, 0.014, 0.03, 0.06, 0.12");
           values ( \
-            "0.0315591, 0.047179, 0.0823142, 0.161317, 0.318578, 0.613114, 1.20201", \
-            "0.0388012, 0.0542522, 0.0892543, 0.168309, 0.325646, 0.620226, 1.20916", \
-            "0.0468976, 0.0688933, 0.10749, 0.185803, 0.342744, 0.637115, 1.22593", \
-            "0.0527724, 0.0842695, 0.140073, 0.234118, 0.389663, 0.682365, 1.2701", \
-            "0.0462504, 0.0908787, 0.169246, 0.300617, 0.495544, 0.78936, 1.37267", \
-            "0.0104942, 0.0718184, 0.179365, 0.358475, 0.621384, 0.995649, 1.58866", \
-            "-0.0811262, 0.000447382, 0.144139, 0.383078, 0.732132, 1.22287, 1.97449" \
+            "0.0331539, 0.0489126, 0.0842437, 0.163397, 0.320739, 0.615316, 1.20424", \
+            "0.0405633, 0.0558731, 0.0910256, 0.170255, 0.327729, 0.622386, 1.21136", \
+            "0.0502304, 0.0714447, 0.10939, 0.187749, 0.344802, 0.639255, 1.22811", \
+            "0.060674, 0.0906831, 0.144617, 0.237132, 0.392256, 0.684821, 1.27245", \
+            "0.0649859, 0.107291, 0.182305, 0.309476, 0.50112, 0.793572, 1.37616", \
+            "0.0512992, 0.109376, 0.212017, 0.384051, 0.639358, 1.00658, 1.59605", \
+            "0.00131982, 0.0786247, 0.215671, 0.444618, 0.780746, 1.25719, 1.99505" \
           );
         }
         fall_transition (delay_7x7) {
           index_1 ("0.02, 0.05, 0.12, 0.3, 0.7, 1.5, 3");
           index_2 ("0.001, 0.0025, 0.006, 0.014, 0.03, 0.06, 0.12");
           values ( \
-            "0.0237913, 0.0435276, 0.089482, 0.194587, 0.404821, 0.799027, 1.58745", \
-            "0.0278734, 0.0448464, 0.0895461, 0.194662, 0.404831, 0.799038, 1.58746", \
-            "0.0440991, 0.0610472, 0.0973005, 0.195037, 0.405031, 0.799094, 1.58746", \
-            "0.0749988, 0.098339, 0.14083, 0.2226, 0.41126, 0.799518, 1.58772", \
-            "0.12925, 0.163447, 0.221102, 0.320027, 0.482661, 0.821818, 1.58936", \
-            "0.216857, 0.267218, 0.349723, 0.48075, 0.678989, 0.98347, 1.6561", \
-            "0.355733, 0.427609, 0.545376, 0.727236, 0.982087, 1.35147, 1.96149" \
+            "0.0248961, 0.0446307, 0.0905706, 0.195667, 0.405896, 0.800105, 1.58853", \
+            "0.0282907, 0.045618, 0.0907105, 0.195725, 0.405932, 0.800123, 1.58853", \
+            "0.0441868, 0.0610102, 0.0976755, 0.196128, 0.406067, 0.800201, 1.58856", \
+            "0.0742403, 0.0972646, 0.139566, 0.22194, 0.411823, 0.800504, 1.58883", \
+            "0.126943, 0.160236, 0.217241, 0.316444, 0.480498, 0.821818, 1.59036", \
+            "0.211899, 0.260492, 0.341363, 0.471372, 0.669649, 0.977209, 1.6538", \
+            "0.346294, 0.415188, 0.529728, 0.70889, 0.962244, 1.33357, 1.95005" \
           );
         }
       }
@@ -130,33 +130,33 @@ library (yq_hv_tt_3p3V_25C) {
           index_1 ("0.02, 0.05, 0.12, 0.3, 0.7, 1.5, 3");
           index_2 ("0.001, 0.0025, 0.006, 0.014, 0.03, 0.06, 0.12");
           values ( \
-            "0.0175092, 0.0169669, 0.0191481, 0.0196483, 0.0199845, 0.0201521, 0.0193235", \
-            "0.0174512, 0.0177369, 0.0182753, 0.0187568, 0.0190918, 0.019348, 0.0196224", \
-            "0.0193161, 0.0189453, 0.0187137, 0.0187653, 0.0189194, 0.0190441, 0.0191268", \
-            "0.0261165, 0.0248473, 0.0231925, 0.021586, 0.0203409, 0.0197403, 0.0193905", \
-            "0.0432376, 0.0408632, 0.0372683, 0.0327814, 0.0282975, 0.0246421, 0.0222126", \
-            "0.0791396, 0.075706, 0.0698033, 0.061373, 0.0519156, 0.0424941, 0.0335528", \
-            "0.147753, 0.143334, 0.135225, 0.12209, 0.105692, 0.0878757, 0.0684214" \
+            "0.0196131, 0.0186734, 0.0214239, 0.02199, 0.0223882, 0.0225941, 0.0214379", \
+            "0.0196103, 0.0198813, 0.0204124, 0.0208893, 0.0212415, 0.0215452, 0.0218971", \
+            "0.0217083, 0.0212919, 0.0209926, 0.0209712, 0.0210776, 0.0211661, 0.0212289", \
+            "0.0292855, 0.0279058, 0.0260933, 0.0242685, 0.0227894, 0.0220402, 0.0215815", \
+            "0.0482694, 0.045769, 0.0418514, 0.0369498, 0.0318747, 0.0277283, 0.0249309", \
+            "0.087944, 0.0844038, 0.0781665, 0.0689436, 0.0585949, 0.0479556, 0.0378494", \
+            "0.163671, 0.159158, 0.150751, 0.136788, 0.118767, 0.0992838, 0.0773748" \
           );
         }
         fall_power (energy_7x7) {
           index_1 ("0.02, 0.05, 0.12, 0.3, 0.7, 1.5, 3");
           index_2 ("0.001, 0.0025, 0.006, 0.014, 0.03, 0.06, 0.12");
           values ( \
-            "-0.00463904, -0.00414957, -0.00382401, -0.00353012, -0.00337846, -0.00330371, -0.00328666", \
-            "-0.00466111, -0.00437654, -0.0039387, -0.00363661, -0.00346993, -0.00338714, -0.0033362", \
-            "-0.0028317, -0.00310861, -0.00327533, -0.0032684, -0.0032667, -0.00326967, -0.0032753", \
-            "0.00412242, 0.0029448, 0.0013947, -0.000114427, -0.0011566, -0.00198584, -0.00254503", \
-            "0.021531, 0.0194492, 0.0160465, 0.0116089, 0.00741296, 0.00427549, 0.00141823", \
-            "0.0577474, 0.0548592, 0.0496488, 0.041546, 0.0321247, 0.0231346, 0.0153585", \
-            "0.126675, 0.123066, 0.116197, 0.104447, 0.08854, 0.0706236, 0.0519296" \
+            "-0.00537886, -0.00487716, -0.00438453, -0.00399978, -0.00379987, -0.00370053, -0.00367639", \
+            "-0.005447, -0.00512997, -0.00458312, -0.0041814, -0.0039419, -0.00381521, -0.00373584", \
+            "-0.00338501, -0.00368281, -0.00386359, -0.00380848, -0.00375032, -0.00371217, -0.00369114", \
+            "0.00437266, 0.00316206, 0.00149523, -0.00018656, -0.00134231, -0.00225391, -0.00286423", \
+            "0.0236543, 0.0215646, 0.0180472, 0.013267, 0.00857885, 0.00502461, 0.00175571", \
+            "0.0636577, 0.0607883, 0.0555215, 0.0470958, 0.0369204, 0.0268818, 0.0180301", \
+            "0.139716, 0.136146, 0.129278, 0.117327, 0.100699, 0.0813107, 0.0604348" \
           );
         }
       }
     }
   }
   cell (yq_hv_antenna_1) {
-    area : 11.088;
+    area : 12.096;
     dont_touch : true;
     dont_use : true;
     cell_leakage_power : 0;
@@ -171,21 +171,21 @@ library (yq_hv_tt_3p3V_25C) {
     pin (A) {
       direction : input;
       max_transition : 3;
-      capacitance : 0.000393827;
-      rise_capacitance : 0.000393827;
-      rise_capacitance_range (0.000355718, 0.000526687);
-      fall_capacitance : 0.000393827;
-      fall_capacitance_range (0.000355718, 0.000526687);
+      capacitance : 0.000393629;
+      rise_capacitance : 0.000393629;
+      rise_capacitance_range (0.000355519, 0.000526489);
+      fall_capacitance : 0.000393629;
+      fall_capacitance_range (0.000355519, 0.000526489);
     }
   }
   cell (yq_hv_tap_1) {
-    area : 4.4352;
+    area : 4.8384;
     dont_touch : true;
     dont_use : true;
     cell_leakage_power : 0;
   }
   cell (yq_hv_fill_1) {
-    area : 2.2176;
+    area : 2.4192;
     dont_touch : true;
     dont_use : true;
     is_filler_cell : true;

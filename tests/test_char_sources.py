@@ -93,3 +93,30 @@ def test_inverter_energy_per_edge_in_a_second_deck(tmp_path):
     table_fall = liberty.table(power.one("fall_power")).at(slew, load)
     assert table_rise == pytest.approx(rise, rel=0.1, abs=0.001), (table_rise, rise)
     assert table_fall == pytest.approx(fall, rel=0.1, abs=0.001), (table_fall, fall)
+
+
+def test_fo4_of_the_ratio_bench_against_the_liberty(tmp_path):
+    # the stage's own slews found by going round the chain in the tables until they repeat
+    from benches import pn_ratio
+
+    text = netlist("yq_hv_inv_1")
+    lines = pn_ratio.subcircuit(text)
+    nmos, drawn = pn_ratio.width_nm(lines, pn_ratio.NMOS), pn_ratio.width_nm(lines, pn_ratio.PMOS)
+    header = tmp_path / "header.spice"
+    header.write_text(spice.header(TT) + "\n.param vdd=3.3\n")
+    output = pn_ratio.ngspice(tmp_path, "fo4", pn_ratio.deck(header, text, [drawn], "tt"))
+    (_, rise, fall), = pn_ratio.delays(output, [drawn], nmos)
+
+    cell = typical().one("cell", "yq_hv_inv_1")
+    load = 4 * float(cell.one("pin", "A").attributes["capacitance"])
+    timing = cell.one("pin", "Y").one("timing")
+    tables = {kind: liberty.table(timing.one(kind))
+              for kind in ("cell_rise", "cell_fall", "rise_transition", "fall_transition")}
+    rising_slew = falling_slew = 0.1
+    for _ in range(20):
+        rising_slew, falling_slew = (tables["rise_transition"].at(falling_slew, load),
+                                     tables["fall_transition"].at(rising_slew, load))
+    table_rise = tables["cell_rise"].at(falling_slew, load)
+    table_fall = tables["cell_fall"].at(rising_slew, load)
+    assert table_rise == pytest.approx(rise * 1e9, rel=0.1), (table_rise, rise)
+    assert table_fall == pytest.approx(fall * 1e9, rel=0.1), (table_fall, fall)

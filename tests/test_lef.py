@@ -33,8 +33,8 @@ def test_tap_class(tmp_path):
 def test_antenna_areas_from_drawn_devices(tmp_path):
     text = written(tmp_path, yq_hv_inv_1.build())
     # gate: L (Wn + Wp); drain: the drain diffusion's length, Cnt.c + Cnt.a + Cnt.f, times Wn + Wp
-    assert numbers(text, "ANTENNAGATEAREA") == [pytest.approx(0.45 * (0.30 + 0.60))]
-    assert numbers(text, "ANTENNADIFFAREA") == [pytest.approx((0.07 + 0.16 + 0.11) * (0.30 + 0.60))]
+    assert numbers(text, "ANTENNAGATEAREA") == [pytest.approx(0.45 * (0.30 + 0.73))]
+    assert numbers(text, "ANTENNADIFFAREA") == [pytest.approx((0.07 + 0.16 + 0.11) * (0.30 + 0.73))]
 
 
 def test_antenna_cell_class_and_diode_area(tmp_path):

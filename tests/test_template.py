@@ -5,9 +5,9 @@ from cells.rules import nm
 
 
 def test_vertical_budget_adds_up_to_height():
-    assert sum(template.BUDGET) == template.HEIGHT == 4620
+    assert sum(template.BUDGET) == template.HEIGHT == 5040
     assert template.PMOS_TOP + template.TOP_SPAN == template.HEIGHT
-    assert (template.NMOS_TOP, template.PMOS_BOTTOM, template.PMOS_TOP) == (1170, 2410, 4210)
+    assert (template.NMOS_TOP, template.PMOS_BOTTOM, template.PMOS_TOP) == (1170, 2410, 4610)
 
 
 def test_bands_keep_their_rules():
@@ -40,21 +40,23 @@ def test_gate_contact_window_holds_two_tracks():
 
 @pytest.mark.parametrize("width, allowed", [
     (600, True),
-    # r = 1.95 on 10 nm: NAND4's PMOS halves of 0.295 fall under the least width
+    (730, True),
+    # r = 1.97 on 10 nm: NAND4's PMOS halves of 0.295 fall under the least width
     (590, False),
-    # r = 2.05 on 10 nm: NOR3's stack of 1.83 overfills the 1.80 row
-    (610, False),
+    # r = 2.47 on 10 nm: NOR3's stack of 2.22 overfills the 2.20 row
+    (740, False),
     # off the 10 nm grid, on either side
     (595, False),
-    (605, False),
+    (725, False),
+    (735, False),
 ])
 def test_ratio_range(width, allowed):
     assert template.pmos_width_allowed(width) is allowed
 
 
-def test_only_two_point_zero_fits_the_row():
+def test_ratios_from_two_to_two_point_four_three_fit_the_row():
     widths = range(template.LEAST_WIDTH, template.PMOS_SPAN, template.GRID)
-    assert [width for width in widths if template.pmos_width_allowed(width)] == [2 * template.LEAST_WIDTH]
+    assert [width for width in widths if template.pmos_width_allowed(width)] == list(range(600, 731, 10))
 
 
 def test_wide_nmos_keeps_clear_of_the_tap_psd():
@@ -79,8 +81,8 @@ def test_contacted_pitch():
 
 def test_tracks():
     tracks = template.metal1_tracks()
-    assert len(tracks) == 11
+    assert len(tracks) == 12
     clear = [y for y in tracks if y - nm("M1.a") // 2 - template.RAIL_WIDTH // 2 >= nm("M1.b")
              and template.HEIGHT - template.RAIL_WIDTH // 2 - y - nm("M1.a") // 2 >= nm("M1.b")]
-    assert len(clear) == 9
+    assert len(clear) == 10
     assert template.metal2_tracks(3 * template.SITE_WIDTH) == [240, 720, 1200]

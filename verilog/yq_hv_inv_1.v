@@ -6,7 +6,7 @@ module yq_hv_inv_1 (A, Y);
   output Y;
   assign Y = ~A;
   specify
-    (A => Y) = (0.303, 0.234);
+    (A => Y) = (0.271, 0.237);
   endspecify
 endmodule
 `endcelldefine
