@@ -30,6 +30,8 @@ VIA_REACH = nm("V1.a") // 2 + nm("V1.c")
 VIA_END_REACH = nm("V1.a") // 2 + nm("V1.c1")
 # signal Metal1 keeps half of M1.b and a step from a side edge
 PIN_EDGE = nm("M1.b") // 2 + template.GRID
+# diffusion columns of a strip, with and without contacts
+DIFFUSION = ("contact", "diffusion")
 
 
 @dataclass
@@ -102,25 +104,27 @@ def columns_across(columns):
     """The x centre of each column of a strip that starts at x = 0, and the strip's right end.
 
     columns is read left to right: "contact" for a contacted diffusion
-    column, anything else names the gate net of a gate column.
+    column, "diffusion" for an uncontacted one of the same width (which keeps
+    the contacted gate pitch in a series stack), anything else names the gate
+    net of a gate column.
     """
     x = 0
     centres = []
     previous = None
     for column in columns:
-        if column == "contact":
+        if column in DIFFUSION:
             x += nm("Cnt.c") if previous is None else nm("Cnt.f")
             centres.append(x + CONTACT // 2)
             x += CONTACT
         else:
-            if previous == "contact":
+            if previous in DIFFUSION:
                 x += nm("Cnt.f")
             elif previous is not None:
                 x += nm("Gat.b1")
             centres.append(x + GATE // 2)
             x += GATE
         previous = column
-    return centres, x + (nm("Cnt.c") if previous == "contact" else 0)
+    return centres, x + (nm("Cnt.c") if previous in DIFFUSION else 0)
 
 
 def strip(cell, left, y0, y1, columns):
@@ -146,6 +150,16 @@ def gate(cell, x, y0, y1):
 
 def poly_contact(cell, x, y):
     cell.rect("Cont", x - CONTACT // 2, y - CONTACT // 2, x + CONTACT // 2, y + CONTACT // 2)
+
+
+def input_pin(cell, name, gate, track, first):
+    """A gate contact at x = gate on the Metal1 track y = track, and the pin
+    along that track over the contact and the Metal2 tracks numbered first and first + 1."""
+    left, right = template.metal2_tracks(cell.width)[first:first + 2]
+    reach = CONTACT // 2 + nm("M1.c1")
+    poly_contact(cell, gate, track)
+    cell.pin(name, [(min(gate - reach, left - VIA_END_REACH), track - VIA_REACH,
+                     max(gate + reach, right + VIA_END_REACH), track + VIA_REACH)])
 
 
 def write_gds(cells, path):

@@ -167,7 +167,7 @@ def cell_text(cell, slews, loads):
         lines.append("    is_filler_cell : true;")
     powers = [power for _, power in cell["leakage"]]
     lines.append(f"    cell_leakage_power : {sum(powers) / len(powers) + 0.0:.6g};")
-    if cell["pins"] or cell["outputs"]:
+    if cell["pins"]:
         for condition, power in cell["leakage"]:
             lines += ["    leakage_power () {", f"      value : {power + 0.0:.6g};", f'      when : "{condition}";', "    }"]
     text = "\n".join(lines) + "\n"

@@ -13,7 +13,9 @@ POINT = (3, 3)
 
 
 def expression(function):
-    """A Liberty function ("!A", "A*B", "A+B", "(A*B)+C") as a Verilog expression."""
+    """A Liberty function ("!A", "A*B", "A+B", "(A*B)+C", "1") as a Verilog expression."""
+    if function.strip() in ("0", "1"):
+        return f"1'b{function.strip()}"
     text = function.replace("!", "~").replace("*", " & ").replace("+", " | ")
     return re.sub(r"\s+", " ", text).strip()
 

@@ -261,6 +261,86 @@ abutment check reported TGO.e and TGO.f where diode cells met each other and a
 fill cell across the shared rails of flipped rows, and its lvs check found the
 diode's anode on an untied substrate net.
 
+Logic cells
+-----------
+
+Each logic cell is sized for the worst-case drive of yq_hv_inv_1. A device in
+a series stack of k is k times the reference width of its type, and parallel
+devices keep it. Both rows follow one gate order, and each gate is one poly
+column across both rows. Where a parallel PMOS row needs a contact between two
+gates, the series NMOS stack below keeps that gate pitch with an uncontacted
+diffusion column of contact width.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 14 22 48
+
+   * - cell
+     - gate order
+     - devices
+     - wiring
+   * - yq_hv_buf_1
+     - A, then the inner net
+     - two stages of 0.30 and 0.73
+     - The output stage drives as the reference inverter does, as the _1
+       promises. The stages share their supply contacts, the inner net runs
+       from the first drains to the second gate's contact on 1.47, and X runs
+       as the inverter's Y on 3.57.
+   * - yq_hv_nand2_1
+     - A B, Y at A's end of the stack
+     - NMOS 2 x 0.60 in series, PMOS 2 x 0.73 in parallel
+     - The two PMOS share one drain between their gates. Y runs down from it
+       to a bar on the track at 1.05 over A's NMOS gate and the NMOS drain.
+   * - yq_hv_nand3_1
+     - A B C, Y at C's end of the stack
+     - NMOS 3 x 0.90 in series, PMOS 3 x 0.73 in parallel
+     - The PMOS columns are VDD, Y, VDD, Y. A bar between the upper input pin
+       and the PMOS contacts joins the two Y drains, and the inner VDD
+       column's two contacts sit above it. Y's pin reaches the last two Metal2
+       tracks on the track at 2.31.
+
+Tie cells
+---------
+
+yq_hv_tiehi_1 holds its output L_HI at VDD and yq_hv_tielo_1 holds L_LO at
+VSS. Each has two devices of the least width, 0.30, since a tie drives a
+constant, and the gate of each device is held through the other device rather
+than tied to a rail. In the tie-high, an NMOS from VSS with its gate on L_HI
+holds the PMOS gate low, and the PMOS from VDD holds L_HI high. The tie-low is
+the dual, a PMOS from VDD with its gate on L_LO that holds the NMOS gate high.
+The inner net has a DC path through one device only, so it settles at that
+device's rail and the output has one level.
+
+Both cells draw the same devices and differ in their Metal1.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 35 65
+
+   * - part of the tie cells
+     - reason
+   * - three sites, both strips from the same x, the NMOS drain at the left
+       and the PMOS drain at the right
+     - A strip of one gate is 1.13 long, more than the 0.75 that two sites
+       leave inside the Activ insets.
+   * - NMOS gate contact on the track at 1.47, in a pad 0.30 wide flush with
+       the right edge of the gate
+     - The gates lie above each other, and with contacts on 1.47 and 1.89
+       their poly would be 0.12 apart. The narrow pad moves the NMOS poly
+       away from the PMOS pad.
+   * - PMOS gate down to an arm at y = 1.80 and a pad on the track at 1.89
+       over the NMOS drain
+     - The arm keeps Gat.b above the NMOS pad, and the two pads are 0.19
+       apart across.
+   * - L_HI on the track at 1.47 over the Metal2 tracks at 0.72 and 1.20, and
+       up the PMOS drain column
+     - The bar ends M1.b short of the inner net, which runs straight up from
+       the NMOS drain to the PMOS gate contact.
+   * - L_LO on the track at 1.89 over the Metal2 tracks at 0.24 and 0.72, and
+       down the NMOS drain column
+     - The strips start 0.145 from the left edge, so that the PMOS drain
+       column of the inner net keeps M1.b from the end of the bar.
+
 Probes
 ------
 
@@ -338,59 +418,110 @@ flipped row, and they stand on signoff/pending until then.
 Cell sizes
 ----------
 
-Widths and heights are those of the prBoundary. The areas and the wiring
-capacitance (the sum of the extracted capacitors) are signoff's figures
-CELL.area_um2 and CELL.wiring_fF from ``make``, which runs ``signoff run
-signoff/yokeqa.toml``. The kit's sizes are read from its sg13g2_stdcell.lef,
-whose cells stand on a 0.48 by 3.78 site and tie their wells under the rails,
-so the kit has no tap cell. The kit's cells are 1.2 V cells on thin oxide, so
-the comparison shows the cost of the 3.3 V rules and not a like-for-like
-figure.
+Widths are those of the prBoundary, and every yq_hv cell is 5.04 high. The
+areas and the wiring capacitance (the sum of the extracted capacitors) are
+signoff's figures CELL.area_um2 and CELL.wiring_fF from ``make``, which runs
+``signoff run signoff/yokeqa.toml``. The kit's sizes are read from its
+sg13g2_stdcell.lef, whose cells are 3.78 high on a 0.48 site and tie their
+wells under the rails, so the kit has no tap cell. The kit's cells are 1.2 V
+cells on thin oxide with 0.13 gates, so the comparison shows the cost of the
+3.3 V devices and rules and not a like-for-like figure.
 
-.. list-table::
+.. list-table:: site heights
    :header-rows: 1
-   :widths: 18 10 10 12 12 20 18
+   :widths: 40 20 40
+
+   * - library
+     - site
+     - source
+   * - yq_hv
+     - 0.48 by 5.04
+     - cells/template.py
+   * - sg13g2_stdcell, the kit's 1.2 V cells
+     - 0.48 by 3.78
+     - the kit's sg13g2_stdcell.lef
+   * - sg13g2_stdcell_hv, the nearest public thick-oxide SG13G2 library
+     - 0.48 by 7.14
+     - its site CoreSiteHV in the open pull request "libs.ref: add
+       sg13g2_stdcell_hv — thick-oxide (3.3 V) standard cell library" to the
+       IHP open PDK, which is not installed here
+
+.. list-table:: ``make`` for yq_hv, sg13g2_stdcell.lef for the kit
+   :header-rows: 1
+   :widths: 18 10 12 12 30 18
 
    * - cell
      - width
-     - height
      - area (um2)
      - wiring (fF)
-     - kit cell
+     - kit cell and its width
      - kit area (um2)
    * - yq_hv_inv_1
      - 1.44
-     - 5.04
      - 7.2576
      - 0.99
-     - sg13g2_inv_1, 1.44 by 3.78
+     - sg13g2_inv_1, 1.44
      - 5.4432
+   * - yq_hv_buf_1
+     - 2.40
+     - 12.096
+     - 1.73
+     - sg13g2_buf_1, 1.92
+     - 7.2576
+   * - yq_hv_nand2_1
+     - 2.88
+     - 14.5152
+     - 1.51
+     - sg13g2_nand2_1, 1.92
+     - 7.2576
+   * - yq_hv_nand3_1
+     - 3.36
+     - 16.9344
+     - 2.34
+     - sg13g2_nand3_1, 2.40
+     - 9.072
+   * - yq_hv_tiehi_1
+     - 1.44
+     - 7.2576
+     - 0.91
+     - sg13g2_tiehi, 1.92
+     - 7.2576
+   * - yq_hv_tielo_1
+     - 1.44
+     - 7.2576
+     - 0.97
+     - sg13g2_tielo, 1.92
+     - 7.2576
    * - yq_hv_antenna_1
      - 2.40
-     - 5.04
      - 12.096
      - 0.38
-     - sg13g2_antennanp (an N+ and a P+ diode), 1.44 by 3.78
+     - sg13g2_antennanp (an N+ and a P+ diode), 1.44
      - 5.4432
    * - yq_hv_tap_1
      - 0.96
-     - 5.04
      - 4.8384
      - 0.12
      - none
      -
    * - yq_hv_fill_1
      - 0.48
-     - 5.04
      - 2.4192
      - 0.16
-     - sg13g2_fill_1, 0.48 by 3.78
+     - sg13g2_fill_1, 0.48
      - 1.8144
 
-In the extracted netlist of the run above, the capacitors on A sum to 0.49 fF
-and those on Y to 0.43 fF, each counting the 0.11 fF between A and Y. The
-inverter drawn on the first landing's template, four sites by 5.04 with its
-devices against the rails, had 9.6768 um2 and 1.42 fF of wiring in the same
-check, with 0.83 fF on A and 0.59 fF on Y. On the 4.62 row, before the ratio
-study returned the row to 5.04, the three-site inverter with r = 2.00 had
-6.6528 um2 and 0.92 fF.
+NAND2 takes six sites where its strip is 1.96 long. Its 0.60 NMOS reaches
+below y = 0.84, so it keeps the 0.255 inset from both sides (pSD.d beside a
+tap), and 2.47 does not fit five sites. NAND3's 0.90 NMOS keeps the same
+inset and fits seven. The buffer's two stages share their supply contacts in
+a strip of 1.96, which with the 0.105 inset on both sides needs 2.17 and so
+five sites. Each tie cell is one gate wide in each row and takes three sites.
+
+In the extracted netlist of the run above, the inverter's capacitors on A sum
+to 0.49 fF and those on Y to 0.43 fF, each counting the 0.11 fF between A and
+Y. The inverter drawn on the first landing's template, four sites by 5.04
+with its devices against the rails, had 9.6768 um2 and 1.42 fF of wiring in
+the same check, with 0.83 fF on A and 0.59 fF on Y. On the 4.62 row, before
+the ratio study returned the row to 5.04, the three-site inverter with
+r = 2.00 had 6.6528 um2 and 0.92 fF.

@@ -144,6 +144,9 @@ Characterisation budget
 -----------------------
 
 ``make benchmark`` characterises the library at both corners on two workers.
-On the four cells of this release so far it made 14 ngspice runs with 26 s of
-simulation in 13 s. Release one's budget of 12 minutes on two cores is
-measured when its cells are drawn, and stands on signoff/pending until then.
+On the nine cells drawn so far, which hold 7 of the 21 side states of release
+one's arcs, it made 48 ngspice runs with 302 s of simulation in 151 s. Each
+side state and input edge is one run of about 11 s at either corner, so
+release one's 84 such runs would take about 8 minutes on two cores against
+the budget of 12. The budget is measured when AOI21 and OAI22 are drawn, and
+stands on signoff/pending until then.

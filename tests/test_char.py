@@ -44,6 +44,10 @@ def test_implicit_and_and_postfix_negation():
     assert function({"A": True, "B": False}) and not function({"A": True, "B": True})
 
 
+def test_constant_output_has_no_arc():
+    assert logic.arcs((), {"L_HI": "1"}) == [] and logic.compile_function("0")({}) is False
+
+
 def test_xor_is_refused():
     with pytest.raises(logic.FunctionError, match="not unate"):
         logic.arcs(("A", "B"), {"Y": "A^B"})
@@ -230,5 +234,5 @@ def test_output_without_function_fails():
 
 
 def test_expression():
-    assert verilog.expression("!A") == "~A"
+    assert verilog.expression("!A") == "~A" and verilog.expression("1") == "1'b1"
     assert verilog.expression("!((A1*A2)+B1)") == "~((A1 & A2) | B1)"

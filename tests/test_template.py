@@ -86,3 +86,20 @@ def test_tracks():
              and template.HEIGHT - template.RAIL_WIDTH // 2 - y - nm("M1.a") // 2 >= nm("M1.b")]
     assert len(clear) == 10
     assert template.metal2_tracks(3 * template.SITE_WIDTH) == [240, 720, 1200]
+
+
+def test_uncontacted_column_keeps_the_contacted_pitch():
+    stacked, _ = draw.columns_across(("contact", "A", "diffusion", "B", "contact"))
+    parallel, length = draw.columns_across(("contact", "A", "contact", "B", "contact"))
+    assert stacked == parallel and stacked[3] - stacked[1] == draw.CONTACTED_PITCH
+    assert draw.columns_across(("contact", "A", "B", "contact"))[1] == length - draw.CONTACTED_PITCH + draw.STACKED_PITCH
+
+
+def test_input_pin_takes_a_via_on_two_metal2_tracks():
+    cell = draw.Cell("probe", 5 * template.SITE_WIDTH)
+    draw.input_pin(cell, "A", 1900, template.INPUT_TRACKS[0], 1)
+    (x0, y0, x1, y1), = cell.shapes["Metal1.pin"]
+    left, right = template.metal2_tracks(cell.width)[1:3]
+    assert (y0, y1) == (template.INPUT_TRACKS[0] - draw.VIA_REACH, template.INPUT_TRACKS[0] + draw.VIA_REACH)
+    assert x0 == left - draw.VIA_END_REACH and x1 == 1900 + draw.CONTACT // 2 + nm("M1.c1") > right
+    assert cell.shapes["Cont"] == [(1820, 1390, 1980, 1550)]
