@@ -6,7 +6,7 @@ CELLS := yq_hv_inv_1 yq_hv_buf_1 yq_hv_nand2_1 yq_hv_nand3_1 yq_hv_tiehi_1 yq_hv
 GDS := $(CELLS:%=build/gds/%.gds)
 SOURCES := $(wildcard cells/*.py)
 
-.PHONY: all cells lef extract liberty verilog signoff test pending probes benchmark clean
+.PHONY: all cells lef extract liberty verilog block picture signoff test pending probes benchmark clean
 .DELETE_ON_ERROR:
 
 all: signoff
@@ -34,8 +34,22 @@ liberty: extract lef
 verilog: liberty
 	$(RUN) -m char.verilog
 
+# the routed block, through OpenROAD-flow-scripts on the platform overlay, in one run folder
+BLOCK_RESULTS := build/block/run/results/ihp-sg13g2/yokeqa_block/base
+
+block: cells lef liberty
+	rm -rf build/block
+	$(RUN) -m block.overlay
+	$(MAKE) -C $(FLOW_HOME) DESIGN_CONFIG=$(CURDIR)/block/config.mk BLOCK_ROOT=$(CURDIR) \
+		WORK_HOME=$(CURDIR)/build/block/run NUM_CORES=$$(nproc)
+	cp $(BLOCK_RESULTS)/6_final.odb $(BLOCK_RESULTS)/6_final.gds build/block/
+
+picture: block
+	klayout -zz -rd gds=build/block/6_final.gds -rd png=build/block/6_final.png -r block/picture.py
+	@echo "wrote build/block/6_final.png"
+
 # the whole run; its last line is the verdict, which is kept for the end of make test
-signoff: cells lef liberty verilog
+signoff: cells lef liberty verilog block
 	signoff run signoff/yokeqa.toml 2>&1 | tee build/signoff.txt; test $${PIPESTATUS[0]} -eq 0
 
 pending:

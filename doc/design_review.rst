@@ -25,8 +25,9 @@ signoff/pending.
      - yq_hv_buf_1, yq_hv_nand2_1, yq_hv_tiehi_1 and yq_hv_tielo_1 are in
        release one, and the platform overlay names them in the flow's cell
        variables.
-     - The routed block's run through OpenROAD-flow-scripts and signoff's
-       routed check (pending).
+     - The routed block's run through OpenROAD-flow-scripts in ``make block``,
+       whose platform overlay names these cells, and signoff's routed check
+       in ``make``, which finds every row cell in the block.
    * - DR2
      - blocker
      - A drive deck with one 5 nm step of slack on the reference device lets
@@ -66,8 +67,9 @@ signoff/pending.
        every tie, against 20 um in LU.a and LU.b.
      - The tap script's argument keeps every cell, row ends included, within
        20 um of a tie of each well.
-     - A test on the tapped floorplan and the kit's DRC of the routed block
-       (pending).
+     - tests/test_block.py on the tapped floorplan (every site within 20 of
+       a tap of its row, with cases at 20 and just past it), and the kit's
+       DRC with its latch-up rules in signoff's routed check.
    * - DR6
      - major
      - Logical effort checked against input capacitance needs a tolerance
@@ -155,8 +157,9 @@ signoff/pending.
      - An open gap of three sites keeps ThickGateOx 1.11 apart but NWell only
        0.41 apart, under NW.b.
      - Every gap of one to three sites is filled, for NW.b and TGO.e.
-     - A test on the routed block's placement and the block's DRC (pending,
-       with the block).
+     - tests/test_block.py on the routed block (no row holds a stretch
+       without an instance, with a case of a one-site gap), and the kit's DRC
+       in signoff's routed check.
    * - DR13
      - major
      - At r = 2.40 NOR3's three series PMOS need 2.16 on a 1.80 row, and

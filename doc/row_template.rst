@@ -216,6 +216,19 @@ under TGO.e (0.86) up to two sites, and their NWell g - 1.03 apart, under NW.b
 (0.62) at three sites. Every gap of one to three sites is therefore filled
 (DR12).
 
+In the routed block, OpenROAD's tapcell places the taps with ``-distance 10``
+(block/overlay.py). It puts a tap every twice the distance along an inner row
+and starts every other row that much farther in, so that a row's first sites
+lie nearly twice the distance from the row's first tap. With 10 the farthest
+site of any row lies 19.465 from the NWell tie of the nearest tap in its own
+row, and with 10.5 it would lie 20.425 away, over LU.a and LU.b. The NWell
+tie is the narrower of the tap's two ties, so the substrate tie is nearer
+still. block/rows.py measures this on the tapped floorplan, and
+tests/test_block.py fails when any site of any row lies farther than 20 from
+every tap of its row, with cases exactly at 20 and 0.005 past it (DR5). The
+flow fills every gap with yq_hv_fill_1, and the same test fails when any
+stretch of a routed row holds no instance (DR12).
+
 Antenna diode cell
 ------------------
 

@@ -1,0 +1,120 @@
+import argparse
+import os
+import subprocess
+import sys
+from dataclasses import dataclass
+from pathlib import Path
+
+from cells import template
+from cells.yq_hv_tap_1 import NWELL_TIE_INSET
+
+TAP = "yq_hv_tap_1"
+# LU.a and LU.b, from any P+ or N+ Activ to its tie, in nm
+REACH = 20000
+DUMP = Path(__file__).with_name("placements.tcl")
+
+
+class RowError(ValueError):
+    pass
+
+
+@dataclass(frozen=True)
+class Row:
+    name: str
+    y: int
+    x0: int
+    x1: int
+    # (master, x0, x1) of every instance whose lower edge lies on the row
+    instances: tuple
+
+    @property
+    def taps(self):
+        return tuple(sorted(x0 for master, x0, _ in self.instances if master == TAP))
+
+
+def read(text):
+    """Rows and their instances, from the lines that block/placements.tcl writes."""
+    rows, instances = {}, []
+    for number, line in enumerate(text.splitlines(), 1):
+        words = line.split()
+        try:
+            if words[:1] == ["row"] and len(words) == 5:
+                rows[words[1]] = (int(words[2]), int(words[3]), int(words[4]))
+            elif words[:1] == ["instance"] and len(words) == 6:
+                instances.append((words[2], int(words[3]), int(words[4]), int(words[5])))
+            else:
+                raise ValueError
+        except ValueError:
+            raise RowError(f"line {number}: garbled {line!r}") from None
+    if not rows:
+        raise RowError("no row in the floorplan")
+    found = []
+    for name, (y, x0, x1) in rows.items():
+        placed = [(master, left, right) for master, left, bottom, right in instances if bottom == y and x0 <= left < x1]
+        found.append(Row(name, y, x0, x1, tuple(sorted(placed, key=lambda item: (item[1], item[2])))))
+    return found
+
+
+def farthest(row):
+    """The greatest distance from an edge of any site of the row to the nearest edge of a tap's
+    NWell tie, the narrower of its two ties."""
+    if not row.taps:
+        raise RowError(f"row {row.name} has no tap")
+    width = template.TAP_SITES * template.SITE_WIDTH
+    ties = [(x + NWELL_TIE_INSET, x + width - NWELL_TIE_INSET) for x in row.taps]
+    worst = 0
+    for site in range(row.x0, row.x1, template.SITE_WIDTH):
+        left, right = site, site + template.SITE_WIDTH
+        worst = max(worst, min(max(tie_left - left, right - tie_right, 0) for tie_left, tie_right in ties))
+    return worst
+
+
+def far_from_taps(rows):
+    """Rows in which some site lies farther than REACH from every tap of its row."""
+    return [(row.name, distance) for row in rows if (distance := farthest(row)) > REACH]
+
+
+def gaps(row):
+    """Stretches of the row that no instance covers, as (x0, x1)."""
+    found, edge = [], row.x0
+    for _, left, right in row.instances:
+        if left > edge:
+            found.append((edge, left))
+        edge = max(edge, right)
+    if edge < row.x1:
+        found.append((edge, row.x1))
+    return found
+
+
+def dump(odb):
+    result = subprocess.run(["openroad", "-no_init", "-no_splash", "-exit", str(DUMP)],
+                            env={**os.environ, "ODB": str(odb)}, capture_output=True, text=True)
+    if result.returncode:
+        raise RowError(f"openroad could not read {odb}: {result.stderr.strip() or result.stdout.strip()}")
+    return "\n".join(line for line in result.stdout.splitlines() if line.startswith(("row ", "instance ")))
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="taps within reach of every site, and rows filled end to end")
+    parser.add_argument("--filled", action="store_true", help="also fail on any stretch of a row with no instance")
+    parser.add_argument("odb", type=Path)
+    arguments = parser.parse_args(argv)
+    if not arguments.odb.is_file():
+        sys.exit(f"rows: no database {arguments.odb}")
+    try:
+        rows = read(dump(arguments.odb))
+        far = far_from_taps(rows)
+        worst = max(farthest(row) for row in rows)
+    except RowError as error:
+        sys.exit(f"rows: {error}")
+    open_rows = [(row.name, gap) for row in rows for gap in gaps(row)] if arguments.filled else []
+    print(f"{len(rows)} rows, the farthest site {worst / 1000:g} um from a tap's tie")
+    for name, distance in far:
+        print(f"row {name}: a site lies {distance / 1000:g} um from the nearest tap's tie, over {REACH / 1000:g}")
+    for name, (x0, x1) in open_rows:
+        print(f"row {name}: nothing from x = {x0 / 1000:g} to {x1 / 1000:g} um")
+    return 1 if far or open_rows else 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,39 @@
+module yokeqa_block (
+  input  [15:0] a,
+  input  [15:0] b,
+  input  [2:0]  hand,
+  output        greater,
+  output        equal,
+  output        less,
+  output        parity_a,
+  output        parity_b,
+  output        parity_xor,
+  output        hand_out,
+  output        tie_high,
+  output        tie_low
+);
+
+  // comparator
+  assign greater = a > b;
+  assign equal = a == b;
+  assign less = a < b;
+
+  // parity
+  assign parity_a = ^a;
+  assign parity_b = ^b;
+  assign parity_xor = ^(a ^ b);
+
+  // hand-instantiated cells
+  wire inverted;
+  wire buffered;
+  wire nand2_out;
+
+  (* keep *) yq_hv_tiehi_1 hand_tie_high (.L_HI(tie_high));
+  (* keep *) yq_hv_tielo_1 hand_tie_low (.L_LO(tie_low));
+  (* keep *) yq_hv_antenna_1 hand_antenna (.A(hand[0]));
+  (* keep *) yq_hv_inv_1 hand_inverter (.A(hand[0]), .Y(inverted));
+  (* keep *) yq_hv_buf_1 hand_buffer (.A(hand[1]), .X(buffered));
+  (* keep *) yq_hv_nand2_1 hand_nand2 (.A(inverted), .B(buffered), .Y(nand2_out));
+  (* keep *) yq_hv_nand3_1 hand_nand3 (.A(nand2_out), .B(hand[2]), .C(tie_high), .Y(hand_out));
+
+endmodule

@@ -1,0 +1,71 @@
+from pathlib import Path
+
+import pytest
+
+from block import rows
+
+ROOT = Path(__file__).parent.parent
+CASE = Path(__file__).parent / "cases" / "block"
+RESULTS = ROOT / "build" / "block" / "run" / "results" / "ihp-sg13g2" / "yokeqa_block" / "base"
+
+
+def read(name):
+    return rows.read((CASE / name).read_text())
+
+
+def test_site_exactly_at_the_reach_passes():
+    row, = read("one_tap_at_limit.txt")
+    assert rows.farthest(row) == rows.REACH and rows.far_from_taps([row]) == []
+
+
+def test_site_one_step_past_the_reach_fails():
+    row, = read("one_tap_past_limit.txt")
+    assert rows.far_from_taps([row]) == [("ROW_0", rows.REACH + 5)]
+
+
+@pytest.mark.parametrize("name", ["two_taps.txt", "two_taps_reversed.txt"])
+def test_each_site_takes_its_nearest_tap_in_either_order(name):
+    # the worst site lies midway between the ties at 5.495 and 38.665 um, on the
+    # site grid; either tap alone would leave a site 38.7 or 42.5 um away
+    row, = read(name)
+    assert row.taps == (4800, 38400)
+    assert rows.farthest(row) == 21600 + 480 - 5495 == 16585
+
+
+def test_row_without_a_tap_fails():
+    with pytest.raises(rows.RowError, match="row ROW_1 has no tap"):
+        rows.far_from_taps(read("no_tap.txt"))
+
+
+def test_garbled_dump_fails():
+    with pytest.raises(rows.RowError, match="line 2: garbled"):
+        read("garbled.txt")
+
+
+def test_empty_dump_fails():
+    with pytest.raises(rows.RowError, match="no row"):
+        rows.read("")
+
+
+def test_filled_row_has_no_gap_whatever_the_order_of_instances():
+    row, = read("filled.txt")
+    assert rows.gaps(row) == []
+
+
+def test_one_site_gap_is_found():
+    row, = read("one_site_gap.txt")
+    assert rows.gaps(row) == [(2400, 2880)]
+
+
+def test_tapped_floorplan_keeps_every_site_within_reach():
+    floorplan = RESULTS / "2_3_floorplan_tapcell.odb"
+    assert floorplan.is_file(), f"{floorplan} is missing; make block builds it"
+    found = rows.read(rows.dump(floorplan))
+    assert len(found) == 20 and rows.far_from_taps(found) == []
+
+
+def test_routed_block_fills_every_row():
+    final = RESULTS / "6_final.odb"
+    assert final.is_file(), f"{final} is missing; make block builds it"
+    found = rows.read(rows.dump(final))
+    assert [(row.name, gap) for row in found for gap in rows.gaps(row)] == []

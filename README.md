@@ -12,18 +12,30 @@ On a fresh machine, from the repository's root:
 |---|---|
 | `make` | builds every cell and view from source and runs `signoff run signoff/yokeqa.toml` whole |
 | `make test` | runs `make`, then the project's own tests, and prints signoff/pending and signoff's verdict |
+| `make block` | places and routes the test block with OpenROAD-flow-scripts on the yq_hv cells |
+| `make picture` | draws the routed block into build/block/6_final.png |
 
 CI runs .ci/run, which calls `make test`.
 
 ## Tools
 
-The project needs these tools on the PATH: `signoff` (the sign-off command), KLayout, Magic, Netgen, ngspice and OpenROAD, with the IHP SG13G2 kit under `$PDK_ROOT`. Python 3.11 or newer makes a virtual environment in build/venv with the packages of pyproject.toml (gdstk, klayout, networkx and pytest), all taken from PyPI.
+The project needs these tools on the PATH: `signoff` (the sign-off command), KLayout, Magic, Netgen, ngspice, OpenROAD, Yosys and Icarus Verilog, with the IHP SG13G2 kit under `$PDK_ROOT` and OpenROAD-flow-scripts under `$FLOW_HOME`. Python 3.11 or newer makes a virtual environment in build/venv with the packages of pyproject.toml (gdstk, klayout, networkx and pytest), all taken from PyPI.
 
 ## Sign-off
 
 Only a last line of `SIGNOFF PASS` from `signoff run signoff/yokeqa.toml` is signed off. `SIGNOFF OPEN` means that everything that failed stands on the list of open items, signoff/pending, with its reason.
 
-## Layout
+## Routed block
+
+block/ holds a combinational test block, yokeqa_block. It has a hand-instantiated part with one of each logic, tie and antenna cell, and a 16-bit comparator and parity datapath that Yosys maps onto the yq_hv cells alone. block/constraint.sdc holds every input-to-output path to a 6 ns virtual clock. `make block` assembles a platform overlay in build/block/platform from the kit's ihp-sg13g2 platform in `$FLOW_HOME` and the yq_hv views (block/overlay.py), runs OpenROAD-flow-scripts in build/block/run with OR_SEED 1 and one thread for each core, and copies 6_final.odb and 6_final.gds to build/block, where signoff's routed check reads them.
+
+| item | value |
+|---|---|
+| die and core | 136.32 by 141.12 um, with a core of 100.8 by 100.8 um in 20 rows |
+| cells in 6_final.odb | 134 NAND2, 64 inverters, 63 NAND3, 42 buffers, 2 tie-high, 1 tie-low, 1 antenna diode, 110 taps and 2,319 fills |
+| taps | tapcell -distance 10, every site within 19.465 um of a tap of its row |
+| run time on two cores | 58 s from synthesis to 6_final.gds, and 3.5 minutes for the whole of `taskset -c 0,1 make block` with the cells, their views and their characterisation |
+
 
 | path | contents |
 |---|---|
