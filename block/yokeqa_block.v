@@ -9,6 +9,7 @@ module yokeqa_block (
   output        parity_b,
   output        parity_xor,
   output        hand_out,
+  output        hand_compound,
   output        tie_high,
   output        tie_low
 );
@@ -35,5 +36,9 @@ module yokeqa_block (
   (* keep *) yq_hv_buf_1 hand_buffer (.A(hand[1]), .X(buffered));
   (* keep *) yq_hv_nand2_1 hand_nand2 (.A(inverted), .B(buffered), .Y(nand2_out));
   (* keep *) yq_hv_nand3_1 hand_nand3 (.A(nand2_out), .B(hand[2]), .C(tie_high), .Y(hand_out));
+
+  wire aoi21_out;
+  (* keep *) yq_hv_aoi21_1 hand_aoi21 (.A1(hand[0]), .A2(hand[1]), .B1(hand[2]), .Y(aoi21_out));
+  (* keep *) yq_hv_oai22_1 hand_oai22 (.A1(hand[0]), .A2(hand[2]), .B1(hand[1]), .B2(aoi21_out), .Y(hand_compound));
 
 endmodule

@@ -77,7 +77,10 @@ signoff/pending.
      - The study's delay at h = 4 for each pin and edge is compared with the
        Liberty arc at the same ramp and load, within 5 %, and signoff
        re-simulates the arcs.
-     - The logical-effort study's comparison test (pending).
+     - tests/test_logical_effort.py, which fails a Liberty with cell_rise
+       and cell_fall swapped. 21 of 28 arcs meet 5 %, and the other seven
+       are listed misses on signoff/pending (study/dr6_waveform), where the
+       study's gate-shaped input edge parts from the Liberty's straight ramp.
    * - DR7
      - minor
      - The vertical budget summed to 5.01, not 5.04, and with NWell 0.31

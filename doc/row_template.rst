@@ -311,6 +311,25 @@ diffusion column of contact width.
        and the PMOS contacts joins the two Y drains, and the inner VDD
        column's two contacts sit above it. Y's pin reaches the last two Metal2
        tracks on the track at 2.31.
+   * - yq_hv_aoi21_1
+     - A1 A2 B1, on the trails VSS, A1, n1, A2, Y, B1, VSS and p1, A1, VDD,
+       A2, p1, B1, Y
+     - NMOS A1 and A2 2 x 0.60 in series beside B1 0.30, PMOS 3 x 1.46
+     - Y has one NMOS drain, shared by A2 and B1, where the strip steps from
+       0.60 to 0.30 Act.c past A2's gate. A bar under the PMOS contacts joins
+       p1's two columns, with the VDD column's contacts raised above it.
+   * - yq_hv_oai22_1
+     - A1 A2 B2 B1, on the trails VDD, A1, p1, A2, Y, B2, p2, B1, VDD and n,
+       A1, Y, A2, n, B2, VSS, B1, n
+     - NMOS 4 x 0.60, PMOS 4 x 1.46, every device in a stack of two
+     - VDD holds both ends of the PMOS strip, so Y has a single PMOS drain.
+       Two bars join n's three columns, one under Y's NMOS contact and one
+       over the VSS contact, which keeps M1.e from the rail.
+
+Each order is one that both networks follow as trails, found by the
+Euler-path method of the reference "CMOS circuits and Euler-path layout"
+(section "Euler Path Layout for y = AB + CDE"), and the generator states it
+with its trails. Neither cell has a diffusion break.
 
 Tie cells
 ---------
@@ -493,6 +512,18 @@ cells on thin oxide with 0.13 gates, so the comparison shows the cost of the
      - 2.34
      - sg13g2_nand3_1, 2.40
      - 9.072
+   * - yq_hv_aoi21_1
+     - 3.36
+     - 16.9344
+     - 2.78
+     - sg13g2_a21oi_1, 2.40
+     - 9.072
+   * - yq_hv_oai22_1
+     - 4.32
+     - 21.7728
+     - 3.21
+     - none
+     -
    * - yq_hv_tiehi_1
      - 1.44
      - 7.2576
@@ -527,8 +558,10 @@ cells on thin oxide with 0.13 gates, so the comparison shows the cost of the
 NAND2 takes six sites where its strip is 1.96 long. Its 0.60 NMOS reaches
 below y = 0.84, so it keeps the 0.255 inset from both sides (pSD.d beside a
 tap), and 2.47 does not fit five sites. NAND3's 0.90 NMOS keeps the same
-inset and fits seven. The buffer's two stages share their supply contacts in
-a strip of 1.96, which with the 0.105 inset on both sides needs 2.17 and so
+inset and fits seven. AOI21's strip of 2.79 keeps that inset on its wide
+end and 0.105 on its narrow one, and OAI22's of 3.62 keeps it on both, so
+they take seven and nine sites. The buffer's two stages share their supply
+contacts in a strip of 1.96, which with the 0.105 inset on both sides needs 2.17 and so
 five sites. Each tie cell is one gate wide in each row and takes three sites.
 
 In the extracted netlist of the run above, the inverter's capacitors on A sum

@@ -140,13 +140,373 @@ that the tables give when they are followed round the chain. The tables give
 167.9 ps and 152.4 ps against the bench's 164.2 ps and 145.4 ps, inside the
 test's 10 %.
 
+Logical effort
+--------------
+
+The logical-effort bench, benches/logical_effort.py, runs as signoff's
+logical_effort bench on the extracted INV, NAND2, NAND3, AOI21, OAI22 and
+BUF at each corner, by the method of the reference "Static CMOS logic and
+logical effort" (section "Logical effort"). For each input pin, output edge
+and side state in which that pin alone switches the output, a chain of three
+copies of the gate runs at electrical effort h = 1 to 6. Each stage drives
+the same pin of h copies, one of them the next stage, so that the middle
+stage sees an edge shaped by its own kind of gate and a load of h times its
+own input capacitance. The middle stage's delay, 50 % to 50 %, is taken in
+the slowest side state at each h, and a straight line d = g h + p is fitted
+over the six points. tau is the slope of the inverter's line for the same
+output edge, so that the inverter's g is 1 for either edge. Each gate, pin
+and side state is one ngspice process with its six chains, and the processes
+share the cores.
+
+.. list-table:: ``signoff sim signoff/yokeqa.toml logical_effort``, tau in ps
+   :header-rows: 1
+   :widths: 40 20 20 20
+
+   * - corner
+     - rise
+     - fall
+     - mean, spec row limit
+   * - tt
+     - 40.88
+     - 32.96
+     - 36.92, at most 40
+   * - ss
+     - 60.29
+     - 50.73
+     - 55.51, at most 61
+
+The limits of tau are a quarter of the FO4 of the plan's trial inverter
+(yokeqa architecture, Row template), since FO4 = tau (4 + p) with p above
+zero. The spec rows on g take the largest g of each gate over its pins and
+edges, and hold it at or under the ratio of the gate's input capacitance to
+the inverter's from the drawn widths, which the width rule assumes, and
+above half of it, where a tau or an edge would be wrong. A buffer of two
+equal stages has a slope of one tau, so its g is held to 1.
+
+.. list-table:: ``signoff sim signoff/yokeqa.toml logical_effort``, tt and ss
+   :header-rows: 1
+   :widths: 12 6 8 10 10 10 10 12 10 12
+
+   * - gate
+     - pin
+     - output
+     - g at tt
+     - g at ss
+     - p at tt
+     - p at ss
+     - g from widths
+     - textbook g
+     - margin (%)
+   * - INV
+     - A
+     - rise
+     - 1.00
+     - 1.00
+     - 0.39
+     - 0.43
+     - 1.00
+     - 1
+     - 0
+   * - INV
+     - A
+     - fall
+     - 1.00
+     - 1.00
+     - 0.63
+     - 0.62
+     - 1.00
+     - 1
+     - 0
+   * - NAND2
+     - A
+     - rise
+     - 1.19
+     - 1.20
+     - 0.59
+     - 0.66
+     - 1.29
+     - 4/3
+     - 7
+   * - NAND2
+     - A
+     - fall
+     - 1.17
+     - 1.22
+     - 0.59
+     - 0.58
+     - 1.29
+     - 4/3
+     - 6
+   * - NAND2
+     - B
+     - rise
+     - 1.18
+     - 1.19
+     - 0.97
+     - 1.04
+     - 1.29
+     - 4/3
+     - 8
+   * - NAND2
+     - B
+     - fall
+     - 0.91
+     - 0.95
+     - 0.94
+     - 0.94
+     - 1.29
+     - 4/3
+     - 26
+   * - NAND3
+     - A
+     - rise
+     - 1.34
+     - 1.36
+     - 2.15
+     - 2.27
+     - 1.58
+     - 5/3
+     - 14
+   * - NAND3
+     - A
+     - fall
+     - 0.85
+     - 0.92
+     - 1.44
+     - 1.54
+     - 1.58
+     - 5/3
+     - 42
+   * - NAND3
+     - B
+     - rise
+     - 1.44
+     - 1.46
+     - 1.66
+     - 1.80
+     - 1.58
+     - 5/3
+     - 8
+   * - NAND3
+     - B
+     - fall
+     - 1.15
+     - 1.24
+     - 1.13
+     - 1.18
+     - 1.58
+     - 5/3
+     - 22
+   * - NAND3
+     - C
+     - rise
+     - 1.40
+     - 1.41
+     - 1.04
+     - 1.16
+     - 1.58
+     - 5/3
+     - 11
+   * - NAND3
+     - C
+     - fall
+     - 1.36
+     - 1.45
+     - 0.62
+     - 0.65
+     - 1.58
+     - 5/3
+     - 9
+   * - AOI21
+     - A1
+     - rise
+     - 1.40
+     - 1.39
+     - 1.91
+     - 2.01
+     - 2.00
+     - 2
+     - 30
+   * - AOI21
+     - A1
+     - fall
+     - 1.34
+     - 1.39
+     - 2.12
+     - 2.16
+     - 2.00
+     - 2
+     - 31
+   * - AOI21
+     - A2
+     - rise
+     - 1.34
+     - 1.34
+     - 1.49
+     - 1.57
+     - 2.00
+     - 2
+     - 33
+   * - AOI21
+     - A2
+     - fall
+     - 1.58
+     - 1.61
+     - 1.84
+     - 1.91
+     - 2.00
+     - 2
+     - 19
+   * - AOI21
+     - B1
+     - rise
+     - 1.54
+     - 1.54
+     - 1.03
+     - 1.13
+     - 1.71
+     - 5/3
+     - 10
+   * - AOI21
+     - B1
+     - fall
+     - 1.45
+     - 1.45
+     - 1.59
+     - 1.52
+     - 1.71
+     - 5/3
+     - 15
+   * - OAI22
+     - A1
+     - rise
+     - 1.27
+     - 1.27
+     - 1.46
+     - 1.48
+     - 2.00
+     - 2
+     - 36
+   * - OAI22
+     - A1
+     - fall
+     - 1.51
+     - 1.54
+     - 2.97
+     - 3.06
+     - 2.00
+     - 2
+     - 23
+   * - OAI22
+     - A2
+     - rise
+     - 1.65
+     - 1.67
+     - 0.82
+     - 0.86
+     - 2.00
+     - 2
+     - 17
+   * - OAI22
+     - A2
+     - fall
+     - 1.50
+     - 1.55
+     - 2.37
+     - 2.46
+     - 2.00
+     - 2
+     - 22
+   * - OAI22
+     - B1
+     - rise
+     - 1.29
+     - 1.27
+     - 2.27
+     - 2.41
+     - 2.00
+     - 2
+     - 35
+   * - OAI22
+     - B1
+     - fall
+     - 1.22
+     - 1.26
+     - 3.38
+     - 3.47
+     - 2.00
+     - 2
+     - 37
+   * - OAI22
+     - B2
+     - rise
+     - 1.61
+     - 1.62
+     - 1.59
+     - 1.69
+     - 2.00
+     - 2
+     - 19
+   * - OAI22
+     - B2
+     - fall
+     - 1.15
+     - 1.22
+     - 2.79
+     - 2.87
+     - 2.00
+     - 2
+     - 39
+   * - BUF
+     - A
+     - rise
+     - 0.85
+     - 0.91
+     - 2.09
+     - 2.14
+     - 1.00
+     - 1
+     - 9
+   * - BUF
+     - A
+     - fall
+     - 0.97
+     - 0.89
+     - 2.68
+     - 2.73
+     - 1.00
+     - 1
+     - 3
+
+
+The textbook values come from the same method with the reference's PMOS of
+twice the NMOS width, which gives 4/3 for NAND2 in its own text. They belong
+to another process and are shown only beside the measured ones. The margin
+is how far the larger of the two corners' g lies under the value from the
+drawn widths. Every gate with a series stack lies under that value on every
+pin and edge, by 6 % (NAND2 A fall) to 42 % (NAND3 A fall), so the width rule
+leaves that margin on each stack.
+
+The study meets the Liberty at h = 4 (DR6). tests/test_logical_effort.py
+runs the chains at tt at h = 4, looks up the typical Liberty's cell_rise or
+cell_fall at the input slew that the middle stage saw (20 % to 80 %) and at
+four times the Liberty's capacitance of the pin, and compares the two
+delays within 5 %. A Liberty with cell_rise and cell_fall swapped fails the
+comparison on more than half of the arcs. Of the 28 arcs, 21 lie within
+5 %. The other seven, INV A rise, NAND2 B rise, NAND3 A rise, AOI21 B1 rise
+and fall, OAI22 B2 fall and BUF A fall, part by 5 to 10 %. The load is not
+the cause. A sensing source on the middle stage's load measured the charge
+of the four loads within 0.5 % of four times the Liberty's capacitance on the
+14 arcs of INV, NAND2, NAND3 and BUF where it was read. The study drives
+each gate with a gate's edge, which the Liberty replaces by a straight ramp
+of the same 20 % to 80 % slew. The test lists these seven as misses, and
+signoff/pending holds them as study/dr6_waveform.
+
 Characterisation budget
 -----------------------
 
 ``make benchmark`` characterises the library at both corners on two workers.
-On the nine cells drawn so far, which hold 7 of the 21 side states of release
-one's arcs, it made 48 ngspice runs with 302 s of simulation in 151 s. Each
-side state and input edge is one run of about 11 s at either corner, so
-release one's 84 such runs would take about 8 minutes on two cores against
-the budget of 12. The budget is measured when AOI21 and OAI22 are drawn, and
-stands on signoff/pending until then.
+Under ``taskset -c 0,1 make benchmark``, the eleven cells of release one made
+120 ngspice runs with 1,262 s of simulation in 633 s, 10.6 minutes against the
+plan's budget of 12 minutes on two cores. OAI22's twelve side states, each
+with two input edges at two corners, take 48 of the runs.

@@ -7,7 +7,8 @@ import pytest
 
 ROOT = Path(__file__).parent.parent
 BENCH = Path(__file__).parent / "cases" / "block" / "bench.v"
-OUTPUTS = ("greater", "equal", "less", "parity_a", "parity_b", "parity_xor", "hand_out", "tie_high", "tie_low")
+OUTPUTS = ("greater", "equal", "less", "parity_a", "parity_b", "parity_xor", "hand_out", "hand_compound", "tie_high",
+           "tie_low")
 
 
 def parity(value):
@@ -18,9 +19,12 @@ def reference(a, b, hand):
     inverted = 1 - (hand & 1)
     buffered = (hand >> 1) & 1
     nand2 = 1 - (inverted & buffered)
+    first, second, third = hand & 1, (hand >> 1) & 1, (hand >> 2) & 1
+    aoi21 = 1 - ((first & second) | third)
+    compound = 1 - ((first | third) & (second | aoi21))
     return {"greater": int(a > b), "equal": int(a == b), "less": int(a < b),
             "parity_a": parity(a), "parity_b": parity(b), "parity_xor": parity(a ^ b),
-            "hand_out": 1 - (nand2 & (hand >> 2) & 1), "tie_high": 1, "tie_low": 0}
+            "hand_out": 1 - (nand2 & (hand >> 2) & 1), "hand_compound": compound, "tie_high": 1, "tie_low": 0}
 
 
 def vectors():
@@ -73,4 +77,4 @@ def test_parity_matches_reference(simulated):
 
 
 def test_hand_cells_match_reference(simulated):
-    check(simulated, ("hand_out", "tie_high", "tie_low"))
+    check(simulated, ("hand_out", "hand_compound", "tie_high", "tie_low"))

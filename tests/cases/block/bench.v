@@ -7,13 +7,13 @@ module bench;
   reg [15:0] a;
   reg [15:0] b;
   reg [2:0] hand;
-  wire greater, equal, less, parity_a, parity_b, parity_xor, hand_out, tie_high, tie_low;
+  wire greater, equal, less, parity_a, parity_b, parity_xor, hand_out, hand_compound, tie_high, tie_low;
 
   yokeqa_block block (
     .a(a), .b(b), .hand(hand),
     .greater(greater), .equal(equal), .less(less),
     .parity_a(parity_a), .parity_b(parity_b), .parity_xor(parity_xor),
-    .hand_out(hand_out), .tie_high(tie_high), .tie_low(tie_low)
+    .hand_out(hand_out), .hand_compound(hand_compound), .tie_high(tie_high), .tie_low(tie_low)
   );
 
   initial begin
@@ -25,8 +25,8 @@ module bench;
     for (index = 0; index < count; index = index + 1) begin
       {hand, a, b} = vectors[index];
       #1;
-      $display("%h %h %h %b %b %b %b %b %b %b %b %b", a, b, hand,
-               greater, equal, less, parity_a, parity_b, parity_xor, hand_out, tie_high, tie_low);
+      $display("%h %h %h %b %b %b %b %b %b %b %b %b %b", a, b, hand,
+               greater, equal, less, parity_a, parity_b, parity_xor, hand_out, hand_compound, tie_high, tie_low);
     end
     $display("end of vectors");
     $finish;

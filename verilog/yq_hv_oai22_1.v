@@ -1,0 +1,18 @@
+// written by char/verilog.py from yq_hv_tt_3p3V_25C.lib; do not edit
+`timescale 1ns/1ps
+`celldefine
+module yq_hv_oai22_1 (A1, A2, B1, B2, Y);
+  input A1;
+  input A2;
+  input B1;
+  input B2;
+  output Y;
+  assign Y = ~((A1 | A2) & (B1 | B2));
+  specify
+    (A1 => Y) = (0.260, 0.266);
+    (A2 => Y) = (0.280, 0.246);
+    (B1 => Y) = (0.296, 0.255);
+    (B2 => Y) = (0.315, 0.234);
+  endspecify
+endmodule
+`endcelldefine

@@ -32,7 +32,7 @@ block/ holds a combinational test block, yokeqa_block. It has a hand-instantiate
 | item | value |
 |---|---|
 | die and core | 136.32 by 141.12 um, with a core of 100.8 by 100.8 um in 20 rows |
-| cells in 6_final.odb | 134 NAND2, 64 inverters, 63 NAND3, 42 buffers, 2 tie-high, 1 tie-low, 1 antenna diode, 110 taps and 2,319 fills |
+| cells in 6_final.odb | 114 NAND2, 48 inverters, 44 NAND3, 43 buffers, 24 AOI21, 3 OAI22, 2 tie-high, 1 tie-low, 1 antenna diode, 110 taps and 2,420 fills |
 | taps | tapcell -distance 10, every site within 19.465 um of a tap of its row |
 | run time on two cores | 58 s from synthesis to 6_final.gds, and 3.5 minutes for the whole of `taskset -c 0,1 make block` with the cells, their views and their characterisation |
 
