@@ -1,20 +1,18 @@
 import os
 import re
-import subprocess
 import sys
 from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
 from pathlib import Path
 
 from cells.build import generator
-from char import logic
+from char import logic, spice
 
 GATES = ("yq_hv_inv_1", "yq_hv_nand2_1", "yq_hv_nand3_1", "yq_hv_aoi21_1", "yq_hv_oai22_1", "yq_hv_buf_1")
 REFERENCE = "yq_hv_inv_1"
 EFFORTS = (1, 2, 3, 4, 5, 6)
 # the effort at which the study meets the Liberty arcs (DR6)
 CHECKED_EFFORT = 4
-OSDI = ("psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi", "mosvar.osdi")
 # the ideal source's edges in ns; the first stage of each chain shapes them
 RISE_AT, FALL_AT, STOP_AT, RAMP = 0.2, 3.0, 6.0, 0.1
 
@@ -106,35 +104,15 @@ def deck(header, netlist, selected):
     return "\n".join(lines) + "\n"
 
 
-def spiceinit(folder):
-    root = os.environ.get("PDK_ROOT")
-    if not root:
-        raise BenchError("PDK_ROOT is not set")
-    models = Path(root) / "ihp-sg13g2/libs.tech/ngspice/osdi"
-    lines = ["set num_threads=1", "set ng_nomodcheck"]
-    for name in OSDI:
-        if not (models / name).is_file():
-            raise BenchError(f"no {models / name}")
-        lines.append(f"osdi {models / name}")
-    (Path(folder) / ".spiceinit").write_text("\n".join(lines) + "\n")
-
-
 def ngspice(folder, text):
-    folder = Path(folder)
-    spiceinit(folder)
-    (folder / "logical_effort.sp").write_text(text)
+    """Runs one deck; a failed measure is left to measured(), which names its case."""
     try:
-        result = subprocess.run(["ngspice", "-b", "logical_effort.sp"], cwd=folder, capture_output=True, text=True)
-    except OSError as error:
-        raise BenchError(f"ngspice does not run: {error}") from None
-    output = result.stdout + result.stderr
-    (folder / "logical_effort.log").write_text(output)
-    if result.returncode:
-        raise BenchError(f"ngspice ended with status {result.returncode}, see {folder / 'logical_effort.log'}")
-    # a failed measure is left to measured(), which names its case
-    for line in output.splitlines():
-        if re.match(r"\s*(error|fatal)\b(?!: measure)", line, re.IGNORECASE) or "simulation(s) aborted" in line.lower():
-            raise BenchError(f"ngspice: {line.strip()}")
+        output, errors = spice.run(folder, text, f"logical effort in {Path(folder).name}")
+    except spice.SimulationError as error:
+        raise BenchError(str(error)) from None
+    others = [line for line in errors if "measure" not in line.lower()]
+    if others or "simulation(s) aborted" in output.lower():
+        raise BenchError(f"ngspice: {others[0] if others else 'simulation aborted'}")
     return output
 
 
