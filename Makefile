@@ -6,7 +6,7 @@ CELLS := yq_hv_inv_1 yq_hv_buf_1 yq_hv_nand2_1 yq_hv_nand3_1 yq_hv_aoi21_1 yq_hv
 GDS := $(CELLS:%=build/gds/%.gds)
 SOURCES := $(wildcard cells/*.py)
 
-.PHONY: all cells lef extract liberty verilog block picture signoff test pending probes benchmark clean
+.PHONY: all cells lef library extract liberty verilog block picture qa signoff test pending probes benchmark clean
 .DELETE_ON_ERROR:
 
 all: signoff
@@ -23,6 +23,10 @@ build/gds/%.gds: $(SOURCES) $(VENV)/ready
 
 lef: $(GDS)
 	$(RUN) -m cells.lef
+
+# the library file through which the QA decks know yq_hv
+library: $(VENV)/ready
+	$(RUN) -m cells.library
 
 # the flat netlists with parasitics that signoff simulates, which the characteriser reads too
 extract: cells
@@ -49,14 +53,19 @@ picture: block
 	@echo "wrote build/block/6_final.png"
 
 # the whole run; its last line is the verdict, which is kept for the end of make test
-signoff: cells lef liberty verilog block
+signoff: cells lef library liberty verilog block
 	signoff run signoff/yokeqa.toml 2>&1 | tee build/signoff.txt; test $${PIPESTATUS[0]} -eq 0
+
+# the QA decks: yq_hv gates, the kit's library is reported with only an undecided cell failing
+qa: cells library
+	$(VENV)/bin/yokeqa check yq_hv
+	$(VENV)/bin/yokeqa check sg13g2_stdcell
 
 pending:
 	@echo "signoff/pending:"
 	@cat signoff/pending
 
-test: signoff
+test: signoff qa
 	$(RUN) -m pytest -q
 	@$(MAKE) --no-print-directory pending
 	@tail -n 1 build/signoff.txt

@@ -57,8 +57,10 @@ signoff/pending.
        nets with a bound on states visited, stages outside complementary
        static CMOS are not applicable with a reason, and an undecided cell
        fails in both modes.
-     - Euler-deck tests at the state bound and one past it, with a
-       no-transistor cell and a transmission-gate stage, and the kit findings
+     - tests/test_euler.py (the state bound at the worked case's count and
+       one under it, a no-transistor cell, a transmission-gate stage beside a
+       judged one, fingers merged), tests/test_check.py (the kit's 84 cells run
+       through ``yokeqa check`` with no undecided cell), and the kit findings
        report (pending).
    * - DR5
      - major

@@ -1,0 +1,2 @@
+.subckt probe_inv A Y VDD VSS
+.ends

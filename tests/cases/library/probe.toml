@@ -1,0 +1,32 @@
+name = "probe"
+mode = "gate"
+cells = ["probe_inv"]
+gds = "tests/cases/library/layout_stand_in"
+netlist = "tests/cases/library/cell.spice"
+
+[supplies]
+power = ["VDD"]
+ground = ["VSS"]
+
+[devices]
+sg13_hv_nmos = "nmos"
+sg13_hv_pmos = "pmos"
+
+[layers]
+activ = [1, 0]
+gate_poly = [5, 0]
+contact = [6, 0]
+metal1 = [8, 0]
+metal1_pin = [8, 2]
+metal1_label = [8, 25]
+via1 = [19, 0]
+metal2 = [10, 0]
+psd = [14, 0]
+nwell = [31, 0]
+
+[tracks]
+metal1 = { direction = "horizontal", pitch = 0.42, offset = 0.21 }
+metal2 = { direction = "vertical", pitch = 0.48, offset = 0.24 }
+
+[references]
+drive_1 = "probe_inv"

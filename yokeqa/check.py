@@ -1,0 +1,93 @@
+import argparse
+import json
+import sys
+from pathlib import Path
+
+from yokeqa import euler, layout, library, netlist
+
+# states the Euler search may visit in one cell; the kit's largest cell takes 1,816
+BOUND = 100000
+
+
+def compare(judgement, rows, ports):
+    """The Euler verdict of one cell from its netlist's judgement and its layout's gate columns.
+
+    The layout names only the nets that carry a label, so its named gate nets
+    must be ports of the netlist, and the two must count the same gate nets.
+    """
+    if judgement.status != "judged":
+        return judgement.status, judgement.reason
+    gates = {edge.gate for stage in judgement.stages for edge in stage.edges}
+    drawn = {column["net"] for row in rows.values() for column in row["columns"]}
+    outer = {net for net in gates if net in ports}
+    inner = gates - outer
+    unnamed = {net for net in drawn if net.startswith("$")}
+    # a port whose label the layout lacks reads as one more inner net there
+    if not drawn - unnamed <= outer or len(gates) != len(drawn):
+        return "undecided", (f"layout and netlist disagree on gate nets (netlist {' '.join(sorted(outer))} and "
+                             f"{len(inner)} inner, layout {' '.join(sorted(drawn - unnamed))} and {len(unnamed)} inner)")
+    if any(stage.status != "judged" for stage in judgement.stages):
+        return "partly judged", ("a stage is not a complementary gate, and the judged stages beside it are not "
+                                 "compared (review case R2)")
+    # fingers of one device stand side by side and read as one column
+    orders = {row: [net for index, net in enumerate(nets) if not index or nets[index - 1] != net]
+              for row, nets in ((row, [column["net"] for column in rows.get(row, {"columns": []})["columns"]])
+                                for row in euler.ROWS)}
+    if orders["nmos"] != orders["pmos"]:
+        return "finding", f"the rows' gate orders differ, NMOS {' '.join(orders['nmos'])} and PMOS {' '.join(orders['pmos'])}"
+    breaks = {row: max(rows.get(row, {"islands": 1})["islands"] - 1, 0) for row in euler.ROWS}
+    better = [choice for choice in judgement.front
+              if all(choice.breaks[row] <= breaks[row] for row in euler.ROWS) and choice.breaks != breaks]
+    if better:
+        least = better[0].breaks
+        return "finding", (f"{breaks['nmos']} NMOS and {breaks['pmos']} PMOS diffusion breaks, where the netlist "
+                           f"allows {least['nmos']} and {least['pmos']} (order {' '.join(better[0].order)})")
+    return "pass", f"{breaks['nmos']} NMOS and {breaks['pmos']} PMOS breaks, the least"
+
+
+def check(name, root, out):
+    loaded = library.load(root / "libraries" / f"{name}.toml", root)
+    columns = layout.run("gate_columns.rb", loaded, out / "gate_columns.json")
+    texts = {}
+    results = {}
+    for cell in loaded.cells:
+        path = loaded.netlist[cell]
+        if path not in texts:
+            texts[path] = netlist.read(path.read_text(), loaded.devices)
+        circuit = netlist.subcircuit(texts[path], cell)
+        judgement = euler.judge(circuit, {"power": loaded.power, "ground": loaded.ground}, BOUND)
+        status, reason = compare(judgement, columns[cell], set(circuit.ports))
+        results[cell] = {"status": status, "reason": reason, "states": judgement.visited,
+                         "least": judgement.least, "layout": columns[cell]}
+    return loaded, results
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="yokeqa", description="judge a cell library with the QA decks")
+    parser.add_argument("command", choices=["check"])
+    parser.add_argument("library", help="a file libraries/LIBRARY.toml")
+    parser.add_argument("--out", default="build/qa")
+    arguments = parser.parse_args(argv)
+    root, out = Path.cwd(), Path(arguments.out) / arguments.library
+    try:
+        loaded, results = check(arguments.library, root, out)
+    except (library.LibraryError, layout.DeckError, netlist.NetlistError) as error:
+        print(f"yokeqa: {error}", file=sys.stderr)
+        return 2
+    out.mkdir(parents=True, exist_ok=True)
+    (out / "report.json").write_text(json.dumps({"library": loaded.name, "mode": loaded.mode, "cells": results},
+                                                indent=1, default=str))
+    counts = {}
+    for cell, result in results.items():
+        counts[result["status"]] = counts.get(result["status"], 0) + 1
+        if result["status"] != "pass":
+            print(f"{result['status']:15} {cell:22} {result['reason']}")
+    failing = {"finding", "undecided"} if loaded.mode == "gate" else {"undecided"}
+    failed = sum(counts.get(status, 0) for status in failing)
+    summary = ", ".join(f"{count} {status}" for status, count in sorted(counts.items()))
+    print(f"euler {loaded.name} ({loaded.mode}): {summary}; report in {out / 'report.json'}")
+    return 1 if failed else 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

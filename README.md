@@ -12,6 +12,7 @@ On a fresh machine, from the repository's root:
 |---|---|
 | `make` | builds every cell and view from source and runs `signoff run signoff/yokeqa.toml` whole |
 | `make test` | runs `make`, then the project's own tests, and prints signoff/pending and signoff's verdict |
+| `make qa` | runs the QA decks, `yokeqa check yq_hv` and `yokeqa check sg13g2_stdcell`, into build/qa |
 | `make block` | places and routes the test block with OpenROAD-flow-scripts on the yq_hv cells |
 | `make picture` | draws the routed block into build/block/6_final.png |
 
@@ -39,9 +40,11 @@ block/ holds a combinational test block, yokeqa_block. It has a hand-instantiate
 
 | path | contents |
 |---|---|
-| cells/ | rule table, row template, drawing primitives, one generator and one schematic per cell, the LEF writer |
+| yokeqa/ | the QA decks' harness, which knows a library only through its file under libraries/ |
+| libraries/ | one file per library that the decks judge, yq_hv.toml and sg13g2_stdcell.toml |
+| cells/ | rule table, row template, drawing primitives, one generator and one schematic per cell, the LEF and library-file writers |
 | char/ | the characteriser, which simulates the extracted cells and writes Liberty at tt and ss, and the Verilog writer |
 | lef/, liberty/, verilog/ | the generated views, committed and compared with a fresh build by signoff |
 | signoff/ | the sign-off configuration, the locked limits and the list of open items |
 | tests/ | pytest tests, their inputs in tests/cases/ and the planted faults in tests/faults/ |
-| doc/ | the row template, the characterisation, the studies and the project's design review table |
+| doc/ | the row template, the characterisation, the studies, the QA decks and the project's design review table |
