@@ -105,15 +105,10 @@ def deck(header, netlist, selected):
 
 
 def ngspice(folder, text):
-    """Runs one deck; a failed measure is left to measured(), which names its case."""
     try:
-        output, errors = spice.run(folder, text, f"logical effort in {Path(folder).name}")
+        return spice.measured_run(folder, text, f"logical effort in {Path(folder).name}")
     except spice.SimulationError as error:
         raise BenchError(str(error)) from None
-    others = [line for line in errors if "measure" not in line.lower()]
-    if others or "simulation(s) aborted" in output.lower():
-        raise BenchError(f"ngspice: {others[0] if others else 'simulation aborted'}")
-    return output
 
 
 def measures(output):

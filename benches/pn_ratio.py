@@ -1,8 +1,9 @@
 import os
 import re
-import subprocess
 import sys
 from pathlib import Path
+
+from char import spice
 
 CELL = "yq_hv_inv_1"
 NMOS, PMOS = "sg13_hv_nmos", "sg13_hv_pmos"
@@ -11,7 +12,6 @@ FANOUT = 4
 LOWEST_RATIO, HIGHEST_RATIO = 1.0, 5.0
 # steps of r = 1/6 on Wn = 0.30; at tt, 10 nm steps move both ratios by less than 0.005
 STEP = 50
-OSDI = ("psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi", "mosvar.osdi")
 SUFFIXES = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15}
 
 # both edges of the ideal input, and the end, in ns; the driver shapes the
@@ -177,36 +177,12 @@ def deck(header, netlist, widths, corner):
     return "\n".join(lines) + "\n"
 
 
-def spiceinit(folder):
-    root = os.environ.get("PDK_ROOT")
-    if not root:
-        raise BenchError("PDK_ROOT is not set")
-    models = Path(root) / "ihp-sg13g2/libs.tech/ngspice/osdi"
-    lines = ["set num_threads=1", "set ng_nomodcheck"]
-    for name in OSDI:
-        if not (models / name).is_file():
-            raise BenchError(f"no {models / name}")
-        lines.append(f"osdi {models / name}")
-    (Path(folder) / ".spiceinit").write_text("\n".join(lines) + "\n")
-
-
 def ngspice(folder, name, text):
     """Run one deck in FOLDER and return its output."""
-    folder = Path(folder)
-    spiceinit(folder)
-    (folder / f"{name}.sp").write_text(text)
     try:
-        result = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, capture_output=True, text=True)
-    except OSError as error:
-        raise BenchError(f"ngspice does not run: {error}") from None
-    output = result.stdout + result.stderr
-    (folder / f"{name}.log").write_text(output)
-    if result.returncode:
-        raise BenchError(f"ngspice ended with status {result.returncode}, see {folder / name}.log")
-    for line in output.splitlines():
-        if re.match(r"\s*(error|fatal)\b(?!: measure)", line, re.IGNORECASE) or "simulation(s) aborted" in line.lower():
-            raise BenchError(f"ngspice: {line.strip()}")
-    return output
+        return spice.measured_run(folder, text, name)
+    except spice.SimulationError as error:
+        raise BenchError(str(error)) from None
 
 
 def measures(output):

@@ -51,7 +51,11 @@ def header(corner):
 
 def spiceinit():
     lines = ["set num_threads=1", "set ng_nomodcheck", "set norefvalue", "set numdgt=10"]
-    lines += [f"osdi {kit() / 'osdi' / name}" for name in OSDI]
+    for name in OSDI:
+        path = kit() / "osdi" / name
+        if not path.is_file():
+            raise SimulationError(f"no compiled model {path}")
+        lines.append(f"osdi {path}")
     return "\n".join(lines) + "\n"
 
 
@@ -123,3 +127,12 @@ def clean(errors, label):
     """Any error line that no missing record has explained voids the run."""
     if errors:
         raise SimulationError(f"{label}: {errors[0]}")
+
+
+def measured_run(folder, deck, label):
+    """Runs a bench's deck, whose failed measures its caller names; any other error voids the run."""
+    output, errors = run(folder, deck, label)
+    others = [line for line in errors if not re.search(r"\bmeasure\b|^\.meas", line, re.I)]
+    if others or "simulation(s) aborted" in output.lower():
+        raise SimulationError(f"{label}: {others[0] if others else 'simulation aborted'}")
+    return output

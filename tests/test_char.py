@@ -236,3 +236,23 @@ def test_output_without_function_fails():
 def test_expression():
     assert verilog.expression("!A") == "~A" and verilog.expression("1") == "1'b1"
     assert verilog.expression("!((A1*A2)+B1)") == "~((A1 & A2) | B1)"
+
+
+def test_missing_compiled_model_fails(tmp_path, monkeypatch):
+    (tmp_path / "ihp-sg13g2" / "libs.tech" / "ngspice" / "osdi").mkdir(parents=True)
+    monkeypatch.setenv("PDK_ROOT", str(tmp_path))
+    with pytest.raises(spice.SimulationError, match="no compiled model"):
+        spice.spiceinit()
+
+
+def test_bench_run_passes_a_failed_measure_to_its_caller(tmp_path):
+    deck = ("* rc\nV1 a 0 pwl(0 0 1n 1)\nR1 a b 1k\nC1 b 0 1p\n.tran 10p 5n\n"
+            ".meas tran late when v(b)=2\n.meas tran early when v(b)=0.5\n.end\n")
+    output = spice.measured_run(tmp_path, deck, "case")
+    assert re.search(r"early\s*=", output)
+
+
+def test_bench_run_fails_on_any_other_error(tmp_path):
+    deck = "* unknown model\nM1 d g 0 0 nokit_nmos w=1u l=1u\nV1 d 0 1\nV2 g 0 1\n.op\n.end\n"
+    with pytest.raises(spice.SimulationError):
+        spice.measured_run(tmp_path, deck, "case")
