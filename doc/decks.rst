@@ -146,6 +146,9 @@ for y = AB + CDE", with no break, the state bound at and one under its
 count, fingers, stages that are not applicable and unreadable netlists) and
 tests/test_check.py (one break over the least in either row, two columns
 swapped in either row, gate nets that disagree, and a missing GDS, a cell
-missing from its GDS and a gate with no net). The planted fault
-tests/faults/aoi21_extra_break.patch splits yq_hv_aoi21_1's NMOS strip after
-Y's column, and signoff's faults check runs ``yokeqa check yq_hv`` on it.
+missing from its GDS and a gate with no net). Two planted faults test the
+deck on the library. tests/faults/aoi21_extra_break.patch splits
+yq_hv_aoi21_1's NMOS strip after Y's column, and
+tests/faults/oai22_pmos_order.patch cuts yq_hv_oai22_1's B2 and B1 poly
+columns in the middle band and crosses them, so that its PMOS row reads
+A1 A2 B1 B2. signoff's faults check runs ``yokeqa check yq_hv`` on each.
