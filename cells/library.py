@@ -11,7 +11,8 @@ def um(value):
 
 def text():
     layers = {"activ": "Activ", "gate_poly": "GatPoly", "contact": "Cont", "metal1": "Metal1",
-              "metal1_pin": "Metal1.pin", "metal1_label": "Metal1.text", "psd": "pSD", "nwell": "NWell"}
+              "metal1_pin": "Metal1.pin", "metal1_label": "Metal1.text", "psd": "pSD", "nwell": "NWell",
+              "thick_oxide": "ThickGateOx"}
     # yq_hv draws no Via1 or Metal2, and the decks read the kit's numbers for them
     lines = ["# written by cells/library.py from cells/template.py and cells/draw.py; do not edit",
              'name = "yq_hv"',

@@ -34,12 +34,13 @@ Library files
      - each transistor model name, mapped to nmos or pmos
    * - layers
      - GDS layer and datatype of Activ, GatPoly, Cont, Metal1, its pin and
-       label layers, pSD and NWell
+       label layers, Via1, Metal2, pSD, NWell and ThickGateOx
    * - tracks
      - Metal1's horizontal and Metal2's vertical tracks, each with pitch and
        offset in um; the offset lies from zero up to the pitch
    * - references
-     - the reference inverter of each drive, which must be among the cells
+     - the reference inverter of each drive (key drive_N) or of one cell
+       (key the cell's name), which must be among the cells
 
 .. list-table::
    :header-rows: 1
@@ -57,9 +58,10 @@ Library files
 Running the decks
 -----------------
 
-``yokeqa check LIBRARY`` loads libraries/LIBRARY.toml, runs the decks, and
-writes build/qa/LIBRARY/report.json with one entry for each cell and a line
-for each cell that did not pass. ``make qa`` runs it on yq_hv and on the
+``yokeqa check LIBRARY`` loads libraries/LIBRARY.toml, runs the Euler-path
+deck and then the drive-sizing deck, and writes build/qa/LIBRARY/report.json
+with one entry for each deck and cell and a line for each cell that did not
+pass a deck. Each deck gives each cell one of the statuses below. ``make qa`` runs it on yq_hv and on the
 kit's library, and ``make test`` runs ``make qa``.
 
 .. list-table::
@@ -152,3 +154,96 @@ yq_hv_aoi21_1's NMOS strip after Y's column, and
 tests/faults/oai22_pmos_order.patch cuts yq_hv_oai22_1's B2 and B1 poly
 columns in the middle band and crosses them, so that its PMOS row reads
 A1 A2 B1 B2. signoff's faults check runs ``yokeqa check yq_hv`` on each.
+
+Drive-sizing deck
+-----------------
+
+The layout side is decks/devices.rb, a KLayout script in Ruby that extracts
+each cell's transistors with KLayout's MOS device extractor. A gate (poly
+over Activ) inside NWell and pSD is a PMOS, one outside both is an NMOS, and
+ThickGateOx over it makes it sg13_hv, otherwise sg13_lv. A gate in only one
+of NWell and pSD stops the run. Each device is reported with its model, W
+and L in whole nanometres, and the nets of its gate, source and drain, which
+follow Cont, Metal1, Via1 and Metal2 to Metal1's labels.
+
+The harness, yokeqa/drive.py, reads only those devices and the ports of the
+cell's LVS netlist. An output is a port that lies on a source or drain. Its
+stage is every device channel-connected to it through nets other than the
+supplies. The stage's NMOS form its pull-down to ground and its PMOS its
+pull-up to power. For every state of the network's gate nets, taken as
+independent, the devices that conduct are reduced to one L/W between the
+output and the supply. A dangling branch is dropped, series L/W add and
+parallel W/L add, all as exact fractions of nanometres. The largest L/W
+over the states that turn the network on is its worst case, and it is a
+finding when it exceeds the reference inverter's L/W of the same type.
+The reference is the inverter of the cell's drive (its name's last number)
+or the one the library file names for that cell, and its own worst case is
+found the same way. A uniform stack at k times the reference width equals
+the reference, and two parallel chains merge in the same reduction.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 80
+
+   * - status
+     - meaning
+   * - pass
+     - every network is at or under the reference's L/W; the reason gives
+       the least margin, 1 less the ratio of the worst L/W to the
+       reference's
+   * - finding
+     - a network's worst L/W exceeds the reference's; the reason names the
+       network furthest over, its worst state and both values
+   * - not applicable
+     - the cell has no transistor, no output on a diffusion, or an output
+       with only a pull-down or only a pull-up (a tie or a pass stage), or
+       a device on the other type's supply
+   * - undecided
+     - a network that conducts in some state is not series-parallel, its
+       gate nets have more than 4,096 states, no state turns it on, or the
+       layout does not label an output of the netlist
+
+A device of a model the library does not list, a W or L off the 5 nm grid,
+a garbled entry in the deck's report, and a cell with no reference
+inverter stop the run with exit 2. The report gives each network's worst
+state, its L/W as a fraction and a number, the reference's and the margin.
+
+.. list-table:: drive-deck run times, from the harness's own clock around
+   the deck and the judgement (``check.drive_deck``), on 2026-12-20
+   :header-rows: 1
+   :widths: 40 20 40
+
+   * - run
+     - time
+     - result
+   * - yq_hv, 11 cells
+     - 3.0 s
+     - 6 pass, 5 not applicable
+   * - sg13g2_stdcell, 84 cells
+     - 4.4 s
+     - 46 pass, 29 findings, 9 not applicable, none undecided
+
+Of each run, about 3.7 s is KLayout's start-up, which an empty script
+takes on this machine.
+
+In 28 of the kit's 29 findings the worst state conducts through a stack of
+k devices in series, and the worst L/W is k times the reference's, or up to
+2.31 times for a stack of two (a count made from the report with the deck's
+devices). The kit draws its stacks at the inverter's width.
+sg13g2_nand2_1, for example, puts two NMOS of 0.74 um in series against
+sg13g2_inv_1's single 0.74 um. The 29th is sg13g2_sighold, whose keeper
+devices are 0.70 um long in the kit's CDL, weak by design.
+
+The tests are in tests/test_drive.py. They cover stacks of two and three at
+exactly k times the reference and a step narrower at either end (DR2), two
+parallel chains of four and one finger of them a step narrower (DR3), the
+worst state picked in both orders, a bridge network, the state limit at
+and one past 12 gate nets, a tie, bad and garbled device entries, a missing
+and an unreadable layout, a garbled netlist, an unlabelled output and a
+cell with no reference inverter. Two checks compare the deck with a second
+source. The deck's W, L and terminals of yq_hv_oai22_1 (sg13_hv) and
+sg13g2_nand2_2 (sg13_lv) equal those of the netlist that ``signoff
+extract`` writes, and sg13g2_nand2_1's pull-down equals 2 x 0.13 / 0.74
+worked by hand from the kit's CDL. The planted fault
+tests/faults/oai22_pmos_narrow.patch narrows yq_hv_oai22_1's B1 PMOS to
+1.455 um, and signoff's faults check runs ``yokeqa check yq_hv`` on it.

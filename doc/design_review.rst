@@ -35,9 +35,10 @@ signoff/pending.
        a stack of k moves the equivalent L/W by about 1/k^2 of that slack.
      - No tolerance. The worst-case equivalent L/W of each network is
        compared with the reference's in exact arithmetic on the 5 nm grid.
-     - Drive-deck tests of a one-step narrowing in a two-stack and a
-       three-stack, in both orders of the worst pick, and the [[fault]]
-       entries for OAI22 and NOR3 (pending).
+     - tests/test_drive.py (a one-step narrowing of either end of a
+       two-stack and of a three-stack, stacks at exactly k times the
+       reference, and the worst state picked in both orders), the [[fault]]
+       oai22_pmos_narrow, and the [[fault]] for NOR3 (pending, with NOR3).
    * - DR3
      - major
      - NAND4's NMOS is drawn as two chains of four 0.60 devices. A per-path
@@ -46,8 +47,10 @@ signoff/pending.
      - The schematic writes the two chains as drawn, the drive deck reduces
        each network series-parallel, and r stays within 2.00 to 2.43.
      - tests/test_template.py (the r range fits NOR3's PMOS stack and
-       NAND4's PMOS halves), and the drive-deck split-stack test and NAND4's
-       LVS and drive results (pending).
+       NAND4's PMOS halves), tests/test_drive.py (two parallel chains of
+       four 0.60 um devices equal the reference, and one finger a step
+       narrower is a finding), and NAND4's LVS and drive results (pending,
+       with NAND4).
    * - DR4
      - blocker
      - An Euler search bounded at 8 gate columns cannot judge 24 of the kit's

@@ -93,11 +93,13 @@ def test_gate_with_no_net_fails_with_the_cell_named(tmp_path):
 
 
 def test_yq_hv_passes_the_euler_deck(tmp_path):
-    loaded, results = check.check("yq_hv", ROOT, tmp_path)
+    loaded, decks = check.check("yq_hv", ROOT, tmp_path)
+    results = decks["euler"]
     assert {result["status"] for result in results.values()} <= {"pass", "not applicable"}
     assert results["yq_hv_aoi21_1"]["status"] == "pass" and results["yq_hv_oai22_1"]["status"] == "pass"
 
 
 def test_kit_runs_through_with_no_undecided_cell(tmp_path):
-    loaded, results = check.check("sg13g2_stdcell", ROOT, tmp_path)
-    assert len(results) == 84 and not [cell for cell, result in results.items() if result["status"] == "undecided"]
+    loaded, decks = check.check("sg13g2_stdcell", ROOT, tmp_path)
+    for results in decks.values():
+        assert len(results) == 84 and not [cell for cell, result in results.items() if result["status"] == "undecided"]

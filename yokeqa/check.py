@@ -3,7 +3,7 @@ import json
 import sys
 from pathlib import Path
 
-from yokeqa import euler, layout, library, netlist
+from yokeqa import drive, euler, layout, library, netlist
 
 # states the Euler search may visit in one cell; the kit's largest cell takes 1,816
 BOUND = 100000
@@ -45,21 +45,63 @@ def compare(judgement, rows, ports):
     return "pass", f"{breaks['nmos']} NMOS and {breaks['pmos']} PMOS breaks, the least"
 
 
-def check(name, root, out):
-    loaded = library.load(root / "libraries" / f"{name}.toml", root)
+def euler_deck(loaded, out, circuits):
     columns = layout.run("gate_columns.rb", loaded, out / "gate_columns.json")
-    texts = {}
     results = {}
     for cell in loaded.cells:
-        path = loaded.netlist[cell]
-        if path not in texts:
-            texts[path] = netlist.read(path.read_text(), loaded.devices)
-        circuit = netlist.subcircuit(texts[path], cell)
+        circuit = circuits[cell]
         judgement = euler.judge(circuit, {"power": loaded.power, "ground": loaded.ground}, BOUND)
         status, reason = compare(judgement, columns[cell], set(circuit.ports))
         results[cell] = {"status": status, "reason": reason, "states": judgement.visited,
                          "least": judgement.least, "layout": columns[cell]}
-    return loaded, results
+    return results
+
+
+def drive_deck(loaded, out, circuits):
+    report = layout.run("devices.rb", loaded, out / "devices.json")
+    found = {cell: drive.devices(cell, report[cell], loaded.devices) for cell in loaded.cells}
+    references = {}
+    results = {}
+    for cell in loaded.cells:
+        ports = circuits[cell].ports
+        networks = drive.networks(cell, found[cell], ports, loaded.power, loaded.ground)
+        # an output that the layout does not label would drop out of the judgement unseen
+        supplies = set(loaded.power) | set(loaded.ground)
+        driven = {net for device in circuits[cell].transistors for net in (device.source, device.drain)}
+        unlabelled = sorted(set(ports) & driven - supplies - {network.output for network in networks})
+        if unlabelled:
+            status, reason, networks = "undecided", f"the layout labels no output {', '.join(unlabelled)}", []
+        elif not found[cell] or all(network.status == "not applicable" for network in networks):
+            status, reason, networks = drive.judge(cell, found[cell], ports, loaded.power, loaded.ground, {})
+        else:
+            name = drive.reference_of(cell, loaded.references)
+            if name not in references:
+                references[name] = drive.reference_values(name, found[name], circuits[name].ports,
+                                                          loaded.power, loaded.ground)
+            status, reason, networks = drive.judge(cell, found[cell], ports, loaded.power, loaded.ground,
+                                                   references[name])
+        results[cell] = {"status": status, "reason": reason,
+                         "networks": [drive.record(network) for network in networks]}
+    return results
+
+
+DECKS = (("euler", euler_deck), ("drive", drive_deck))
+
+
+def check(name, root, out):
+    loaded = library.load(root / "libraries" / f"{name}.toml", root)
+    return loaded, run(loaded, out)
+
+
+def run(loaded, out):
+    texts = {}
+    circuits = {}
+    for cell in loaded.cells:
+        path = loaded.netlist[cell]
+        if path not in texts:
+            texts[path] = netlist.read(path.read_text(), loaded.devices)
+        circuits[cell] = netlist.subcircuit(texts[path], cell)
+    return {deck: judge(loaded, out, circuits) for deck, judge in DECKS}
 
 
 def main(argv=None):
@@ -70,22 +112,25 @@ def main(argv=None):
     arguments = parser.parse_args(argv)
     root, out = Path.cwd(), Path(arguments.out) / arguments.library
     try:
-        loaded, results = check(arguments.library, root, out)
-    except (library.LibraryError, layout.DeckError, netlist.NetlistError) as error:
+        loaded, decks = check(arguments.library, root, out)
+    except (library.LibraryError, layout.DeckError, netlist.NetlistError, drive.DriveError) as error:
         print(f"yokeqa: {error}", file=sys.stderr)
         return 2
     out.mkdir(parents=True, exist_ok=True)
-    (out / "report.json").write_text(json.dumps({"library": loaded.name, "mode": loaded.mode, "cells": results},
+    (out / "report.json").write_text(json.dumps({"library": loaded.name, "mode": loaded.mode, "decks": decks},
                                                 indent=1, default=str))
-    counts = {}
-    for cell, result in results.items():
-        counts[result["status"]] = counts.get(result["status"], 0) + 1
-        if result["status"] != "pass":
-            print(f"{result['status']:15} {cell:22} {result['reason']}")
     failing = {"finding", "undecided"} if loaded.mode == "gate" else {"undecided"}
-    failed = sum(counts.get(status, 0) for status in failing)
-    summary = ", ".join(f"{count} {status}" for status, count in sorted(counts.items()))
-    print(f"euler {loaded.name} ({loaded.mode}): {summary}; report in {out / 'report.json'}")
+    failed = 0
+    for deck, results in decks.items():
+        counts = {}
+        for cell, result in results.items():
+            counts[result["status"]] = counts.get(result["status"], 0) + 1
+            if result["status"] != "pass":
+                print(f"{deck:6} {result['status']:15} {cell:22} {result['reason']}")
+        failed += sum(counts.get(status, 0) for status in failing)
+        summary = ", ".join(f"{count} {status}" for status, count in sorted(counts.items()))
+        print(f"{deck} {loaded.name} ({loaded.mode}): {summary}")
+    print(f"report in {out / 'report.json'}")
     return 1 if failed else 0
 
 

@@ -5,7 +5,7 @@ from dataclasses import dataclass
 from pathlib import Path
 
 LAYERS = ("activ", "gate_poly", "contact", "metal1", "metal1_pin", "metal1_label", "via1", "metal2", "psd",
-          "nwell")
+          "nwell", "thick_oxide")
 TRACKS = {"metal1": "horizontal", "metal2": "vertical"}
 KINDS = ("nmos", "pmos", "diode")
 MODES = ("gate", "report")

@@ -23,6 +23,7 @@ via1 = [19, 0]
 metal2 = [10, 0]
 psd = [14, 0]
 nwell = [31, 0]
+thick_oxide = [44, 0]
 
 [tracks]
 metal1 = { direction = "horizontal", pitch = 0.42, offset = 0.21 }

@@ -1,0 +1,84 @@
+# klayout -b -r decks/devices.rb -rd cells=NAME=GDS,... -rd layers=activ:1/0,... -rd out=FILE
+require "json"
+
+def layer_spec(text, key)
+  entry = text.split(",").map { |item| item.split(":") }.find { |name, _| name == key }
+  raise "no layer #{key}" unless entry
+  entry[1].split("/").map(&:to_i)
+end
+
+# W and L come from the extractor in micrometres; the report gives whole nanometres
+def nanometres(cell, device, key)
+  value = device.parameter(key) * 1000
+  raise "#{cell}: device #{device.expanded_name} has #{key} = #{value} nm, off the 1 nm grid" if (value - value.round).abs > 1e-6
+  value.round
+end
+
+report = {}
+# the kit's cells share one GDS, read once
+layouts = {}
+$cells.split(",").each do |pair|
+  name, path = pair.split("=", 2)
+  raise "#{name}: no GDS #{path}" unless path && File.file?(path)
+  layout = layouts[path] ||= begin
+    RBA::Layout::new.tap { |read| read.read(path) }
+  rescue => error
+    raise "#{name}: the layout #{path} cannot be read (#{error.message.lines.first.strip})"
+  end
+  cell = layout.cell(name)
+  raise "#{name}: no such cell in #{path}" unless cell
+
+  netlist = RBA::LayoutToNetlist::new(RBA::RecursiveShapeIterator::new(layout, cell, []))
+  layers = {}
+  %w(activ gate_poly contact metal1 via1 metal2 nwell psd thick_oxide).each do |key|
+    layers[key] = netlist.make_layer(layout.layer(*layer_spec($layers, key)), key)
+  end
+  label = netlist.make_text_layer(layout.layer(*layer_spec($layers, "metal1_label")), "label")
+
+  # devices by well and oxide
+  gate = layers["activ"] & layers["gate_poly"]
+  diffusion = layers["activ"] - layers["gate_poly"]
+  pmos_gate = gate & layers["nwell"] & layers["psd"]
+  nmos_gate = gate - layers["nwell"] - layers["psd"]
+  stray = gate - pmos_gate - nmos_gate
+  raise "#{name}: a gate at #{stray.bbox} is neither in NWell and pSD nor out of both" unless stray.is_empty?
+  thick = layers["thick_oxide"]
+  { "sg13_hv_nmos" => nmos_gate & thick, "sg13_lv_nmos" => nmos_gate - thick,
+    "sg13_hv_pmos" => pmos_gate & thick, "sg13_lv_pmos" => pmos_gate - thick }.each do |model, region|
+    netlist.extract_devices(RBA::DeviceExtractorMOS3Transistor::new(model),
+                            { "SD" => diffusion, "G" => region, "P" => layers["gate_poly"] })
+  end
+
+  # nets through contacts and the first two metals
+  netlist.register(diffusion, "diffusion")
+  netlist.connect(diffusion)
+  netlist.connect(layers["gate_poly"])
+  netlist.connect(layers["metal1"])
+  netlist.connect(layers["metal2"])
+  netlist.connect(diffusion, layers["contact"])
+  netlist.connect(layers["gate_poly"], layers["contact"])
+  netlist.connect(layers["contact"], layers["metal1"])
+  netlist.connect(layers["metal1"], layers["via1"])
+  netlist.connect(layers["via1"], layers["metal2"])
+  netlist.connect(layers["metal1"], label)
+  netlist.extract_netlist
+
+  circuit = netlist.netlist.circuit_by_name(name) || netlist.netlist.top_circuits.first
+  devices = []
+  if circuit
+    circuit.each_device do |device|
+      terminals = {}
+      %w(G S D).each do |terminal|
+        net = device.net_for_terminal(terminal)
+        raise "#{name}: device #{device.expanded_name} has no net on #{terminal}" unless net
+        terminals[terminal] = net.expanded_name
+      end
+      devices << { "name" => device.expanded_name, "model" => device.device_class.name,
+                   "w" => nanometres(name, device, "W"), "l" => nanometres(name, device, "L"),
+                   "gate" => terminals["G"], "source" => terminals["S"], "drain" => terminals["D"],
+                   "x" => device.trans.disp.x.round(3), "y" => device.trans.disp.y.round(3) }
+    end
+  end
+  report[name] = { "devices" => devices.sort_by { |device| [device["model"], device["x"], device["y"]] } }
+end
+File.write($out, JSON.pretty_generate(report))

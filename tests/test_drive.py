@@ -1,0 +1,216 @@
+import dataclasses
+import subprocess
+from collections import Counter
+from fractions import Fraction
+from pathlib import Path
+
+import pytest
+
+from yokeqa import check, drive, layout, library, netlist
+
+ROOT = Path(__file__).parent.parent
+REFERENCE = {"nmos": Fraction(450, 300), "pmos": Fraction(450, 730)}
+
+
+def nmos(gate, source, drain, width):
+    return drive.Device(f"n{gate}{source}{drain}", "nmos", "sg13_hv_nmos", width, 450, gate, source, drain)
+
+
+def pmos(gate, source, drain, width):
+    return drive.Device(f"p{gate}{source}{drain}", "pmos", "sg13_hv_pmos", width, 450, gate, source, drain)
+
+
+def series(make, gates, widths, top, bottom):
+    nets = [top] + [f"{make.__name__}{index}" for index in range(1, len(gates))] + [bottom]
+    return [make(gate, nets[index], nets[index + 1], width) for index, (gate, width) in enumerate(zip(gates, widths))]
+
+
+def nand(widths):
+    gates = [chr(ord("A") + index) for index in range(len(widths))]
+    return series(nmos, gates, widths, "Y", "VSS") + [pmos(gate, "VDD", "Y", 730) for gate in gates], gates
+
+
+def verdict(devices, inputs, reference=REFERENCE):
+    return drive.judge("probe", devices, ("Y", *inputs, "VDD", "VSS"), ["VDD"], ["VSS"], reference)
+
+
+@pytest.mark.parametrize("widths", [(600, 600), (900, 900, 900)])
+def test_stack_at_k_times_the_reference_equals_it(widths):
+    devices, gates = nand(widths)
+    status, reason, networks = verdict(devices, gates)
+    assert status == "pass" and reason.startswith("least margin 0.00%")
+    assert all(network.worst == network.reference for network in networks)
+
+
+@pytest.mark.parametrize("widths", [(595, 600), (600, 595), (895, 900, 900), (900, 900, 895)])
+def test_one_step_narrower_in_a_stack_is_a_finding(widths):
+    devices, gates = nand(widths)
+    status, reason, _ = verdict(devices, gates)
+    assert status == "finding" and reason.startswith("Y's pull-down has L/W")
+
+
+def split_nand4(widths):
+    gates = ("A", "B", "C", "D")
+    chains = series(nmos, gates, widths[:4], "Y", "VSS") + series(nmos, gates[::-1], widths[4:], "Y", "VSS")
+    chains = [dataclasses.replace(device, source=device.source.replace("nmos", "left"),
+                                  drain=device.drain.replace("nmos", "left")) if index < 4 else
+              dataclasses.replace(device, source=device.source.replace("nmos", "right"),
+                                  drain=device.drain.replace("nmos", "right"))
+              for index, device in enumerate(chains)]
+    return chains + [pmos(gate, "VDD", "Y", 730) for gate in gates], gates
+
+
+def test_two_parallel_chains_merge_into_one_stack():
+    devices, gates = split_nand4([600] * 8)
+    status, _, networks = verdict(devices, gates)
+    assert status == "pass" and networks[0].worst == Fraction(3, 2)
+
+
+def test_one_narrow_finger_of_two_chains_is_a_finding():
+    devices, gates = split_nand4([600] * 7 + [595])
+    assert verdict(devices, gates)[0] == "finding"
+
+
+def aoi21(stack, branch):
+    return [nmos("A1", "Y", "n", stack[0]), nmos("A2", "n", "VSS", stack[1]), nmos("B1", "Y", "VSS", branch),
+            pmos("A1", "VDD", "p", 1460), pmos("A2", "VDD", "p", 1460), pmos("B1", "p", "Y", 1460)]
+
+
+def test_worst_state_is_the_weak_branch_alone():
+    status, _, networks = verdict(aoi21((600, 600), 290), ("A1", "A2", "B1"))
+    down = networks[0]
+    assert status == "finding" and down.worst == Fraction(450, 290)
+    assert down.state["B1"] == 1 and not (down.state["A1"] and down.state["A2"])
+
+
+def test_worst_state_is_the_weak_stack_alone():
+    status, _, networks = verdict(aoi21((590, 600), 300), ("A1", "A2", "B1"))
+    down = networks[0]
+    assert status == "finding" and down.worst == Fraction(450, 590) + Fraction(450, 600)
+    assert down.state == {"A1": 1, "A2": 1, "B1": 0}
+
+
+@pytest.mark.parametrize("nmos_width, pmos_width, named", [(290, 720, "pull-down"), (295, 700, "pull-up")])
+def test_finding_names_the_network_furthest_over(nmos_width, pmos_width, named):
+    devices = [nmos("A", "Y", "VSS", nmos_width), pmos("A", "VDD", "Y", pmos_width)]
+    status, reason, _ = verdict(devices, ("A",))
+    assert status == "finding" and reason.startswith(f"Y's {named}")
+
+
+def test_bridge_network_is_undecided():
+    devices = [nmos("A", "Y", "a", 600), nmos("B", "Y", "b", 600), nmos("C", "a", "b", 600),
+               nmos("D", "a", "VSS", 600), nmos("E", "b", "VSS", 600)]
+    devices += [pmos(gate, "VDD", "Y", 730) for gate in "ABCDE"]
+    status, reason, _ = verdict(devices, tuple("ABCDE"))
+    assert status == "undecided" and "not series-parallel" in reason
+
+
+@pytest.mark.parametrize("count, status", [(12, "pass"), (13, "undecided")])
+def test_state_limit(count, status):
+    gates = [f"I{index}" for index in range(count)]
+    devices = [nmos(gate, "Y", "VSS", 300) for gate in gates]
+    devices += series(pmos, gates, [730 * count] * count, "Y", "VDD")
+    assert verdict(devices, gates)[0] == status
+
+
+def test_tie_output_is_not_applicable():
+    devices = [pmos("n", "VDD", "Y", 730), nmos("Y", "n", "VSS", 300)]
+    status, reason, _ = verdict(devices, ())
+    assert status == "not applicable" and "only a pull-up" in reason
+
+
+MODELS = {"sg13_hv_nmos": "nmos", "sg13_hv_pmos": "pmos"}
+ENTRY = {"name": "$1", "model": "sg13_hv_nmos", "w": 300, "l": 450, "gate": "A", "source": "VSS", "drain": "Y"}
+
+
+@pytest.mark.parametrize("change, message", [
+    ({"w": None}, "W = None"),
+    ({"w": 303}, "W = 303 nm, not a positive step of 5 nm"),
+    ({"model": "sg13_lv_nmos"}, "which the library does not list"),
+    ({"gate": ""}, "a terminal with no net"),
+])
+def test_bad_device_entry_fails(change, message):
+    with pytest.raises(drive.DriveError, match=message):
+        drive.devices("probe", {"devices": [{**ENTRY, **change}]}, MODELS)
+
+
+def test_garbled_device_entry_fails():
+    entry = dict(ENTRY)
+    del entry["drain"]
+    with pytest.raises(drive.DriveError, match="garbled"):
+        drive.devices("probe", {"devices": [entry]}, MODELS)
+
+
+def loaded(name, cells):
+    found = library.load(ROOT / "libraries" / f"{name}.toml", ROOT)
+    return dataclasses.replace(found, cells=cells, gds={cell: found.gds[cell] for cell in cells},
+                               netlist={cell: found.netlist[cell] for cell in cells})
+
+
+def test_missing_layout_fails(tmp_path):
+    found = loaded("yq_hv", ("yq_hv_inv_1",))
+    found = dataclasses.replace(found, gds={"yq_hv_inv_1": tmp_path / "none.gds"})
+    with pytest.raises(layout.DeckError, match="yq_hv_inv_1: no GDS"):
+        layout.run("devices.rb", found, tmp_path / "devices.json")
+
+
+def test_garbled_netlist_fails(tmp_path):
+    found = loaded("yq_hv", ("yq_hv_inv_1",))
+    found = dataclasses.replace(found, netlist={"yq_hv_inv_1": ROOT / "tests" / "cases" / "euler" / "garbled.spice"})
+    with pytest.raises(netlist.NetlistError):
+        check.run(found, tmp_path)
+
+
+def test_cell_without_a_reference_inverter_fails(tmp_path):
+    found = dataclasses.replace(loaded("yq_hv", ("yq_hv_inv_1", "yq_hv_nand2_1")),
+                                references={"drive_2": "yq_hv_inv_1"})
+    with pytest.raises(drive.DriveError, match="yq_hv_inv_1: no reference inverter for its drive"):
+        check.run(found, tmp_path)
+
+
+def test_unlabelled_output_is_undecided(tmp_path):
+    found = loaded("yq_hv", ("yq_hv_inv_1",))
+    text = (ROOT / "cells" / "yq_hv_inv_1.spice").read_text().replace(" Y ", " Z ").replace(" Y\n", " Z\n")
+    (tmp_path / "renamed.spice").write_text(text)
+    found = dataclasses.replace(found, netlist={"yq_hv_inv_1": tmp_path / "renamed.spice"})
+    result = check.run(found, tmp_path)["drive"]["yq_hv_inv_1"]
+    assert result["status"] == "undecided" and "labels no output Z" in result["reason"]
+
+
+def test_kit_nand2_pull_down_against_a_hand_calculation(tmp_path):
+    # the kit's CDL gives sg13g2_nand2_1 two NMOS of w = 0.74 um and l = 0.13 um in series
+    result = check.run(loaded("sg13g2_stdcell", ("sg13g2_inv_1", "sg13g2_nand2_1")), tmp_path)["drive"]
+    down = next(entry for entry in result["sg13g2_nand2_1"]["networks"] if entry["network"] == "pull-down")
+    assert Fraction(down["worst"]) == 2 * Fraction(130, 740)
+    assert Fraction(down["reference"]) == Fraction(130, 740)
+
+
+def sizes(devices, ports):
+    def net(name):
+        return name if name in ports else "inner"
+    return Counter((device.kind, device.width, device.length, net(device.gate),
+                    tuple(sorted((net(device.source), net(device.drain))))) for device in devices)
+
+
+@pytest.mark.parametrize("name, cell", [("yq_hv", "yq_hv_oai22_1"), ("sg13g2_stdcell", "sg13g2_nand2_2")])
+def test_deck_sizes_match_signoff_extract(tmp_path, name, cell):
+    found = loaded(name, (cell,))
+    extracted = ROOT / "build" / "extracted" / f"{cell}.spice"
+    if name != "yq_hv":
+        subprocess.run(["signoff", "extract", "signoff/yokeqa.toml", cell], cwd=ROOT, check=True,
+                       capture_output=True)
+    assert extracted.is_file(), f"{extracted} is missing; make extract writes it"
+    report = layout.run("devices.rb", found, tmp_path / "devices.json")
+    devices = drive.devices(cell, report[cell], found.devices)
+    circuit = netlist.subcircuit(netlist.read(extracted.read_text(), found.devices), cell)
+    ports = set(circuit.ports)
+    assert len(devices) == len(circuit.transistors) >= 8
+    assert {device.model for device in devices} == set(found.devices) - {"dantenna"}
+    assert sizes(devices, ports) == sizes(circuit.transistors, ports)
+
+
+def test_unreadable_layout_fails(tmp_path):
+    (tmp_path / "garbled.gds").write_text("not a layout\n")
+    found = dataclasses.replace(loaded("yq_hv", ("yq_hv_inv_1",)), gds={"yq_hv_inv_1": tmp_path / "garbled.gds"})
+    with pytest.raises(layout.DeckError, match="yq_hv_inv_1: the layout .* cannot be read"):
+        layout.run("devices.rb", found, tmp_path / "devices.json")

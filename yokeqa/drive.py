@@ -1,0 +1,255 @@
+import re
+from dataclasses import dataclass
+from fractions import Fraction
+
+import networkx as nx
+
+# states of one network's gate nets that the deck enumerates; the kit's widest network has 5 gate nets
+STATE_LIMIT = 1 << 12
+GRID = 5
+NETWORKS = (("pull-down", "nmos", "ground"), ("pull-up", "pmos", "power"))
+
+
+class DriveError(ValueError):
+    pass
+
+
+class Undecided(Exception):
+    pass
+
+
+@dataclass(frozen=True)
+class Device:
+    name: str
+    kind: str
+    model: str
+    width: int
+    length: int
+    gate: str
+    source: str
+    drain: str
+
+    @property
+    def resistance(self):
+        return Fraction(self.length, self.width)
+
+
+@dataclass(frozen=True)
+class Network:
+    output: str
+    name: str
+    kind: str
+    status: str
+    reason: str
+    worst: Fraction = None
+    state: dict = None
+    reference: Fraction = None
+
+    @property
+    def margin(self):
+        return 1 - self.worst / self.reference
+
+
+def devices(cell, report, models):
+    """The deck's devices of one cell, each on the 5 nm grid and of a model the library lists."""
+    found = []
+    for entry in report.get("devices", []):
+        try:
+            name, model = entry["name"], entry["model"]
+            width, length = entry["w"], entry["l"]
+            gate, source, drain = entry["gate"], entry["source"], entry["drain"]
+        except (KeyError, TypeError):
+            raise DriveError(f"{cell}: a device entry of the deck's report is garbled: {entry!r}") from None
+        if model not in models or models[model] not in ("nmos", "pmos"):
+            raise DriveError(f"{cell}: device {name} is {model}, which the library does not list as a transistor")
+        for key, value in (("W", width), ("L", length)):
+            if not isinstance(value, int) or isinstance(value, bool) or value <= 0 or value % GRID:
+                raise DriveError(f"{cell}: device {name} has {key} = {value!r} nm, not a positive step of {GRID} nm")
+        if not all(isinstance(net, str) and net for net in (gate, source, drain)):
+            raise DriveError(f"{cell}: device {name} has a terminal with no net")
+        found.append(Device(name, models[model], model, width, length, gate, source, drain))
+    return found
+
+
+def resistance(conducting, top, bottom):
+    """The L/W between top and bottom of resistors L/W, reduced series-parallel; None when none conducts."""
+    graph = nx.MultiGraph()
+    for device in conducting:
+        first, second = device.source, device.drain
+        if first != second:
+            graph.add_edge(first, second, value=device.resistance)
+    if top not in graph or bottom not in graph or not nx.has_path(graph, top, bottom):
+        return None
+    graph = graph.subgraph(nx.node_connected_component(graph, top)).copy()
+    changed = True
+    while changed:
+        changed = False
+        # a branch that leads nowhere carries no current
+        for node in list(graph.nodes):
+            if node not in (top, bottom) and graph.degree(node) == 1:
+                graph.remove_node(node)
+                changed = True
+        for first, second in list({tuple(edge) for edge in graph.edges()}):
+            count = graph.number_of_edges(first, second)
+            if count > 1:
+                values = [data["value"] for data in graph.get_edge_data(first, second).values()]
+                graph.remove_edges_from([(first, second)] * count)
+                graph.add_edge(first, second, value=1 / sum(1 / value for value in values))
+                changed = True
+        for node in list(graph.nodes):
+            if node in (top, bottom) or graph.degree(node) != 2:
+                continue
+            (_, left, one), (_, right, other) = graph.edges(node, data=True)
+            if left == right:
+                continue
+            graph.remove_node(node)
+            graph.add_edge(left, right, value=one["value"] + other["value"])
+            changed = True
+    if graph.number_of_nodes() == 2 and graph.number_of_edges() == 1:
+        return next(iter(graph.edges(data=True)))[2]["value"]
+    raise Undecided(f"the conducting devices between {top} and {bottom} are not series-parallel "
+                    f"({graph.number_of_nodes()} nodes and {graph.number_of_edges()} devices left)")
+
+
+def stage(output, found, supplies):
+    """The devices channel-connected to the output through nets that are not supplies."""
+    graph = nx.Graph()
+    for index, device in enumerate(found):
+        for net in (device.source, device.drain):
+            if net not in supplies:
+                graph.add_edge(("device", index), ("net", net))
+    if ("net", output) not in graph:
+        return []
+    return [found[index] for role, index in nx.node_connected_component(graph, ("net", output)) if role == "device"]
+
+
+def worst(network, output, supply, kind):
+    """The largest L/W over the input states that turn the network on, and that state."""
+    gates = sorted({device.gate for device in network})
+    if 1 << len(gates) > STATE_LIMIT:
+        raise Undecided(f"{len(gates)} gate nets, over the {STATE_LIMIT} states that the deck enumerates")
+    terminal = "supply:" + supply[0]
+    largest, state = None, None
+    for number in range(1 << len(gates)):
+        levels = {gate: number >> index & 1 for index, gate in enumerate(gates)}
+        on = 1 if kind == "nmos" else 0
+        conducting = []
+        for device in network:
+            if levels[device.gate] == on:
+                ends = [terminal if net in supply else net for net in (device.source, device.drain)]
+                conducting.append(Device(device.name, device.kind, device.model, device.width, device.length,
+                                         device.gate, *ends))
+        value = resistance(conducting, output, terminal)
+        if value is not None and (largest is None or value > largest):
+            largest, state = value, levels
+    return largest, state
+
+
+def outputs(ports, found, supplies):
+    diffusion = {net for device in found for net in (device.source, device.drain)}
+    return [port for port in ports if port in diffusion and port not in supplies]
+
+
+def reference_of(cell, references):
+    """The reference inverter of a cell: its own entry, or the inverter of its drive."""
+    if cell in references:
+        return references[cell]
+    drive = re.search(r"_(\d+)$", cell)
+    if drive and f"drive_{drive.group(1)}" in references:
+        return references[f"drive_{drive.group(1)}"]
+    raise DriveError(f"{cell}: no reference inverter for its drive")
+
+
+def networks(cell, found, ports, power, ground):
+    """Each output's pull-down and pull-up with their worst states, before the reference is known."""
+    supplies = set(power) | set(ground)
+    judged = []
+    for output in outputs(ports, found, supplies):
+        devices_of_stage = stage(output, found, supplies)
+        wrong = [device for device in devices_of_stage
+                 if {device.source, device.drain} & set(power if device.kind == "nmos" else ground)]
+        sides = {name: [device for device in devices_of_stage if device.kind == kind]
+                 for name, kind, _ in NETWORKS}
+        reached = [name for name, _, side in NETWORKS
+                   if any(net in (ground if side == "ground" else power)
+                          for device in sides[name] for net in (device.source, device.drain))]
+        if wrong:
+            reason = (f"{wrong[0].kind.upper()} {wrong[0].name} of {output}'s stage has a terminal on a supply "
+                      f"of the other type")
+        elif len(reached) < 2:
+            reason = f"{output} has {'only a ' + reached[0] if reached else 'no pull-down or pull-up'} (a tie or a pass stage)"
+        else:
+            reason = ""
+        if reason:
+            judged.append(Network(output, "stage", "", "not applicable", reason))
+            continue
+        for name, kind, side in NETWORKS:
+            supply = sorted(ground if side == "ground" else power)
+            try:
+                value, state = worst(sides[name], output, supply, kind)
+            except Undecided as error:
+                judged.append(Network(output, name, kind, "undecided", str(error)))
+                continue
+            if value is None:
+                judged.append(Network(output, name, kind, "undecided", f"no input state turns {output}'s {name} on"))
+                continue
+            judged.append(Network(output, name, kind, "judged", "", value, state))
+    return judged
+
+
+def reference_values(reference, found, ports, power, ground):
+    """The reference inverter's L/W of each type, from its own worst state."""
+    values = {}
+    for network in networks(reference, found, ports, power, ground):
+        if network.status != "judged":
+            raise DriveError(f"{reference}: the reference inverter's {network.name} is "
+                             f"{network.status} ({network.reason})")
+        values[network.kind] = network.worst
+    if set(values) != {"nmos", "pmos"}:
+        raise DriveError(f"{reference}: the reference inverter has no judged pull-down and pull-up")
+    return values
+
+
+def judge(cell, found, ports, power, ground, reference):
+    """The drive verdict of one cell against its reference inverter's L/W of each type."""
+    if not found:
+        return "not applicable", "no transistor", []
+    judged = networks(cell, found, ports, power, ground)
+    if not judged:
+        return "not applicable", "no output is on a diffusion", []
+    results = []
+    for network in judged:
+        if network.status == "judged":
+            network = Network(network.output, network.name, network.kind, "judged", "", network.worst,
+                              network.state, reference[network.kind])
+        results.append(network)
+    undecided = [network for network in results if network.status == "undecided"]
+    if undecided:
+        first = undecided[0]
+        return "undecided", f"{first.output}'s {first.name}: {first.reason}", results
+    weak = [network for network in results if network.status == "judged" and network.worst > network.reference]
+    if weak:
+        first = max(weak, key=lambda network: network.worst / network.reference)
+        return "finding", (f"{first.output}'s {first.name} has L/W {float(first.worst):.4f} in its worst state "
+                           f"({describe(first.state)}), over the reference's {float(first.reference):.4f}"), results
+    if all(network.status == "not applicable" for network in results):
+        return "not applicable", results[0].reason, results
+    least = min((network for network in results if network.status == "judged"), key=lambda network: network.margin)
+    return "pass", f"least margin {float(least.margin):.2%}, {least.output}'s {least.name}", results
+
+
+def describe(state):
+    return " ".join(f"{gate}={level}" for gate, level in sorted(state.items()))
+
+
+def record(network):
+    entry = {"output": network.output, "network": network.name, "status": network.status}
+    if network.reason:
+        entry["reason"] = network.reason
+    if network.worst is not None:
+        entry.update({"state": describe(network.state), "worst": str(network.worst),
+                      "worst_value": float(network.worst)})
+    if network.reference is not None:
+        entry.update({"reference": str(network.reference), "reference_value": float(network.reference),
+                      "margin": float(network.margin)})
+    return entry

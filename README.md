@@ -41,6 +41,7 @@ block/ holds a combinational test block, yokeqa_block. It has a hand-instantiate
 | path | contents |
 |---|---|
 | yokeqa/ | the QA decks' harness, which knows a library only through its file under libraries/ |
+| decks/ | the QA decks' KLayout scripts in Ruby, which the harness runs in batch |
 | libraries/ | one file per library that the decks judge, yq_hv.toml and sg13g2_stdcell.toml |
 | cells/ | rule table, row template, drawing primitives, one generator and one schematic per cell, the LEF and library-file writers |
 | char/ | the characteriser, which simulates the extracted cells and writes Liberty at tt and ss, and the Verilog writer |
