@@ -3,6 +3,7 @@ from pathlib import Path
 
 from cells import draw, template
 from cells.build import CELLS
+from cells.rules import nm
 
 
 def um(value):
@@ -32,13 +33,20 @@ def text():
              "",
              "[layers]"]
     lines += [f"{key} = [{draw.LAYERS[name][0]}, {draw.LAYERS[name][1]}]" for key, name in layers.items()]
-    lines += ["via1 = [19, 0]", "metal2 = [10, 0]"]
+    lines += ["via1 = [19, 0]", "metal2 = [10, 0]", "metal2_label = [10, 25]"]
     lines += ["",
               "[tracks]",
               f'metal1 = {{ direction = "horizontal", pitch = {um(template.METAL1_PITCH)}, '
               f'offset = {um(template.METAL1_OFFSET)} }}',
               f'metal2 = {{ direction = "vertical", pitch = {um(template.METAL2_PITCH)}, '
               f'offset = {um(template.METAL2_OFFSET)} }}',
+              "",
+              "# the Via1 and Metal1 rules V1.a, V1.c, V1.c1 and M1.a of the rule table, in um",
+              "[rules]",
+              f"via1_size = {um(nm('V1.a'))}",
+              f"via1_enclosure = {um(nm('V1.c'))}",
+              f"via1_endcap = {um(nm('V1.c1'))}",
+              f"metal1_width = {um(nm('M1.a'))}",
               "",
               "# the reference inverter of each drive",
               "[references]",

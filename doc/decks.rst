@@ -34,10 +34,14 @@ Library files
      - each transistor model name, mapped to nmos or pmos
    * - layers
      - GDS layer and datatype of Activ, GatPoly, Cont, Metal1, its pin and
-       label layers, Via1, Metal2, pSD, NWell and ThickGateOx
+       label layers, Via1, Metal2 and its label layer, pSD, NWell and
+       ThickGateOx
    * - tracks
      - Metal1's horizontal and Metal2's vertical tracks, each with pitch and
        offset in um; the offset lies from zero up to the pitch
+   * - rules
+     - Via1's size (V1.a), its Metal1 enclosure (V1.c) and endcap (V1.c1),
+       and Metal1's least width (M1.a), in um, each a whole number of nm
    * - references
      - the reference inverter of each drive (key drive_N) or of one cell
        (key the cell's name), which must be among the cells
@@ -58,10 +62,10 @@ Library files
 Running the decks
 -----------------
 
-``yokeqa check LIBRARY`` loads libraries/LIBRARY.toml, runs the Euler-path
-deck and then the drive-sizing deck, and writes build/qa/LIBRARY/report.json
-with one entry for each deck and cell and a line for each cell that did not
-pass a deck. Each deck gives each cell one of the statuses below. ``make qa`` runs it on yq_hv and on the
+``yokeqa check LIBRARY`` loads libraries/LIBRARY.toml, runs the Euler-path,
+drive-sizing and pin-access decks, and writes build/qa/LIBRARY/report.json
+with the library's tracks, one entry for each deck and cell, and a line for
+each cell that did not pass a deck. Each deck gives each cell one of the statuses below. ``make qa`` runs it on yq_hv and on the
 kit's library, and ``make test`` runs ``make qa``.
 
 .. list-table::
@@ -247,3 +251,87 @@ extract`` writes, and sg13g2_nand2_1's pull-down equals 2 x 0.13 / 0.74
 worked by hand from the kit's CDL. The planted fault
 tests/faults/oai22_pmos_narrow.patch narrows yq_hv_oai22_1's B1 PMOS to
 1.455 um, and signoff's faults check runs ``yokeqa check yq_hv`` on it.
+
+Pin-access deck
+---------------
+
+The layout side is decks/pin_access.rb, a KLayout script in Ruby that the
+harness runs with the library's tracks and rules in nanometres. For each
+Metal1 label it takes the Metal1 shape under the label and the Metal1.pin
+shapes within it, and merges those of one name into the pin. A label on no
+Metal1, or on Metal1 with no pin shape, stops the run with the cell and the
+label named. A name that is labelled only on Metal2 is reported as such.
+
+A Metal2 hit is a vertical Metal2 track on which a Via1 with its Metal1
+enclosures fits wholly inside the pin. With the kit's rules that is a box of
+0.29 by 0.21 um centred on the track, its endcaps across the track or along
+it. A Metal1 hit is a horizontal Metal1 track along which a Metal1 wire of
+the least width (0.16 um), centred on the track, lies inside the pin for one
+via's enclosure length (0.29 um). The deck finds both by cutting a strip
+along the track out of the pin, so the fit is exact in whole nanometres and
+a pin that meets the box's edge still counts.
+
+The harness, yokeqa/pins.py, takes the signal pins from the ports of the
+cell's LVS netlist. A signal pin with no Metal1 label, or a garbled entry
+in the deck's report, stops the run with exit 2. The supply pins are listed
+as not judged.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 80
+
+   * - status
+     - meaning
+   * - pass
+     - every signal pin has at least 2 Metal2 hits and 1 Metal1 hit; the
+       reason names the pin with the fewest
+   * - finding
+     - a signal pin has fewer, or is labelled on Metal2 alone; the reason
+       lists each such pin with its counts
+   * - not applicable
+     - the cell has no signal pin
+
+yq_hv is judged on the row template's tracks (Metal1 at y = 0.21 + 0.42 k
+and Metal2 at x = 0.24 + 0.48 k, in um) and the kit's library on its tech
+LEF's (offsets 0), and report.json records the tracks used (DR8).
+
+.. list-table:: pin-deck run times, from the harness's own clock around the
+   deck and the judgement (``pins.deck``), on 2026-12-20
+   :header-rows: 1
+   :widths: 40 20 40
+
+   * - run
+     - time
+     - result
+   * - yq_hv, 11 cells
+     - 4.0 s
+     - 9 pass, 2 not applicable (tap and fill)
+   * - sg13g2_stdcell, 84 cells
+     - 4.7 s
+     - 3 pass, 75 findings, 6 not applicable
+
+Most of each run is KLayout's start-up. The whole of ``yokeqa check`` with
+the three decks took 11.6 s on yq_hv and 16.1 s on the kit's library, from
+/usr/bin/time on the same day.
+
+Of the kit's 283 signal pins, 251 hold one Metal2 hit on its own tracks
+and 18 none, so 75 of its cells fall under the plan's least of two. 43 pins
+hold no Metal1 hit, and the shorter side of each one's bounding box is 0.23
+to 0.285 um, under the wire's 0.29 um. One
+pin, sg13g2_sdfbbp_1's D, is labelled on Metal2 alone in the kit's GDS.
+The three cells that pass are sg13g2_inv_8, sg13g2_inv_16 and
+sg13g2_buf_16.
+
+The tests are in tests/test_pins.py. They cover a pin at exactly two
+Metal2 hits and one Metal1 hit, a step short at either end or at either
+edge, a pin one step off its track either way, a via turned along a narrow
+pin, a Metal1 wire at, a step under and a step off its length, a pin in two
+pieces, the least pin named in both orders, and the failures below. The
+second source is sg13g2_inv_1 of the kit on its tech LEF's tracks, whose
+hits equal a count worked out in the test from its pin coordinates (A
+holds Metal2 at x = 0.48 and Metal1 at y = 1.68, Y holds Metal2 at
+x = 0.96 and no Metal1 track). A missing pin label, a label on no Metal1
+or on Metal1 with no pin shape, a garbled track or rule variable, a garbled
+entry and a garbled netlist fail. The planted fault
+tests/faults/pin_off_track.patch moves yq_hv_inv_1's A pin 5 nm to the
+right, and signoff's faults check runs ``yokeqa check yq_hv`` on it.

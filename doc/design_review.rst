@@ -101,8 +101,10 @@ signoff/pending.
        offset, where sg13g2_inv_1's pins hold no Via1 on any track.
      - Each library is judged on its own tracks, the kit's from its tech LEF,
        and the report names them.
-     - A pin-deck test on sg13g2_inv_1 against a count worked out from its
-       coordinates (pending).
+     - tests/test_pins.py, test_kit_inverter_on_the_kit_tracks, where the
+       deck's hits on sg13g2_inv_1 on the tech LEF's tracks equal a count
+       worked out from its pin coordinates, and the tracks that report.json
+       records for each library.
    * - R1
      - major
      - A cell LEF without gate areas hides antennas. A 1 mm Metal2 wire on

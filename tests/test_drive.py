@@ -173,7 +173,7 @@ def test_unlabelled_output_is_undecided(tmp_path):
     text = (ROOT / "cells" / "yq_hv_inv_1.spice").read_text().replace(" Y ", " Z ").replace(" Y\n", " Z\n")
     (tmp_path / "renamed.spice").write_text(text)
     found = dataclasses.replace(found, netlist={"yq_hv_inv_1": tmp_path / "renamed.spice"})
-    result = check.run(found, tmp_path)["drive"]["yq_hv_inv_1"]
+    result = check.drive_deck(found, tmp_path, check.circuits_of(found))["yq_hv_inv_1"]
     assert result["status"] == "undecided" and "labels no output Z" in result["reason"]
 
 

@@ -27,6 +27,7 @@ def test_probe_library_loads():
     ("[references]\ndrive_1 = \"probe_inv\"\n", "", "no references"),
     ("nwell = [31, 0]\n", "", "no nwell"),
     ("pitch = 0.42, ", "", "no pitch"),
+    ("via1_endcap = 0.05\n", "", "no via1_endcap"),
 ])
 def test_missing_key_fails(tmp_path, old, new, message):
     with pytest.raises(library.LibraryError, match=message):
@@ -55,6 +56,8 @@ def test_unset_variable_in_a_path_fails(tmp_path, monkeypatch):
     ('drive_1 = "probe_inv"', 'drive_1 = "probe_nand2"', "not among the cells"),
     ("cells = [", "cells = [7, ", "not a list of names"),
     ("pitch = 0.42", "pitch = \"0.42\"", "pitch is not float"),
+    ("pitch = 0.42", "pitch = 0.4205", "not whole nm"),
+    ("via1_size = 0.19", "via1_size = \"0.19\"", "via1_size is not float"),
     ("name = ", "name = = ", "variant.toml"),
 ])
 def test_garbled_entry_fails(tmp_path, old, new, message):
@@ -84,3 +87,13 @@ def test_kit_library_file_loads():
     loaded = library.load(ROOT / "libraries" / "sg13g2_stdcell.toml", ROOT)
     assert len(loaded.cells) == 84 and loaded.mode == "report"
     assert loaded.tracks["metal2"].pitch == 0.48
+
+
+@pytest.mark.parametrize("value, fits", [("0.001", True), ("0", False), ("0.1905", False)])
+def test_rule_limits(tmp_path, value, fits):
+    path = variant(tmp_path, "via1_size = 0.19", f"via1_size = {value}")
+    if fits:
+        assert library.load(path, ROOT).rules["via1_size"] == 1
+    else:
+        with pytest.raises(library.LibraryError, match="not a positive whole number of nm"):
+            library.load(path, ROOT)

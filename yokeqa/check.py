@@ -3,7 +3,7 @@ import json
 import sys
 from pathlib import Path
 
-from yokeqa import drive, euler, layout, library, netlist
+from yokeqa import drive, euler, layout, library, netlist, pins
 
 # states the Euler search may visit in one cell; the kit's largest cell takes 1,816
 BOUND = 100000
@@ -85,7 +85,7 @@ def drive_deck(loaded, out, circuits):
     return results
 
 
-DECKS = (("euler", euler_deck), ("drive", drive_deck))
+DECKS = (("euler", euler_deck), ("drive", drive_deck), ("pins", pins.deck))
 
 
 def check(name, root, out):
@@ -93,7 +93,7 @@ def check(name, root, out):
     return loaded, run(loaded, out)
 
 
-def run(loaded, out):
+def circuits_of(loaded):
     texts = {}
     circuits = {}
     for cell in loaded.cells:
@@ -101,6 +101,11 @@ def run(loaded, out):
         if path not in texts:
             texts[path] = netlist.read(path.read_text(), loaded.devices)
         circuits[cell] = netlist.subcircuit(texts[path], cell)
+    return circuits
+
+
+def run(loaded, out):
+    circuits = circuits_of(loaded)
     return {deck: judge(loaded, out, circuits) for deck, judge in DECKS}
 
 
@@ -113,12 +118,14 @@ def main(argv=None):
     root, out = Path.cwd(), Path(arguments.out) / arguments.library
     try:
         loaded, decks = check(arguments.library, root, out)
-    except (library.LibraryError, layout.DeckError, netlist.NetlistError, drive.DriveError) as error:
+    except (library.LibraryError, layout.DeckError, netlist.NetlistError, drive.DriveError, pins.PinError) as error:
         print(f"yokeqa: {error}", file=sys.stderr)
         return 2
     out.mkdir(parents=True, exist_ok=True)
-    (out / "report.json").write_text(json.dumps({"library": loaded.name, "mode": loaded.mode, "decks": decks},
-                                                indent=1, default=str))
+    tracks = {key: {"direction": track.direction, "pitch": track.pitch, "offset": track.offset}
+              for key, track in loaded.tracks.items()}
+    (out / "report.json").write_text(json.dumps({"library": loaded.name, "mode": loaded.mode, "tracks": tracks,
+                                                 "decks": decks}, indent=1, default=str))
     failing = {"finding", "undecided"} if loaded.mode == "gate" else {"undecided"}
     failed = 0
     for deck, results in decks.items():

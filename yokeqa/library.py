@@ -4,11 +4,13 @@ import tomllib
 from dataclasses import dataclass
 from pathlib import Path
 
-LAYERS = ("activ", "gate_poly", "contact", "metal1", "metal1_pin", "metal1_label", "via1", "metal2", "psd",
+LAYERS = ("activ", "gate_poly", "contact", "metal1", "metal1_pin", "metal1_label", "via1", "metal2", "metal2_label",
+          "psd",
           "nwell", "thick_oxide")
 TRACKS = {"metal1": "horizontal", "metal2": "vertical"}
 KINDS = ("nmos", "pmos", "diode")
 MODES = ("gate", "report")
+RULES = ("via1_size", "via1_enclosure", "via1_endcap", "metal1_width")
 
 
 class LibraryError(ValueError):
@@ -34,6 +36,7 @@ class Library:
     devices: dict
     layers: dict
     tracks: dict
+    rules: dict
     references: dict
 
 
@@ -126,9 +129,19 @@ def load(path, root=None):
             raise LibraryError(f"{source}: tracks.{key} runs {given}, where the decks read {direction} tracks")
         pitch = need(entry, "pitch", float, f"{source} tracks.{key}")
         offset = need(entry, "offset", float, f"{source} tracks.{key}")
+        if any(abs(value * 1000 - round(value * 1000)) > 1e-6 for value in (pitch, offset)):
+            raise LibraryError(f"{source}: tracks.{key} has pitch {pitch} and offset {offset}, not whole nm")
         if pitch <= 0 or not 0 <= offset < pitch:
             raise LibraryError(f"{source}: tracks.{key} has pitch {pitch} and offset {offset}")
         tracks[key] = Track(direction, pitch, offset)
+
+    rules = {}
+    table = need(data, "rules", dict, source)
+    for key in RULES:
+        value = need(table, key, float, f"{source} rules")
+        if value <= 0 or abs(value * 1000 - round(value * 1000)) > 1e-6:
+            raise LibraryError(f"{source}: rules.{key} is {value}, not a positive whole number of nm")
+        rules[key] = round(value * 1000)
 
     references = need(data, "references", dict, source)
     for drive, cell in references.items():
@@ -137,4 +150,5 @@ def load(path, root=None):
     if not references:
         raise LibraryError(f"{source}: no reference inverter")
 
-    return Library(name, mode, cells, gds, netlist, power, ground, dict(devices), layers, tracks, dict(references))
+    return Library(name, mode, cells, gds, netlist, power, ground, dict(devices), layers, tracks, rules,
+                   dict(references))

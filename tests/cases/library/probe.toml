@@ -21,6 +21,7 @@ metal1_pin = [8, 2]
 metal1_label = [8, 25]
 via1 = [19, 0]
 metal2 = [10, 0]
+metal2_label = [10, 25]
 psd = [14, 0]
 nwell = [31, 0]
 thick_oxide = [44, 0]
@@ -28,6 +29,12 @@ thick_oxide = [44, 0]
 [tracks]
 metal1 = { direction = "horizontal", pitch = 0.42, offset = 0.21 }
 metal2 = { direction = "vertical", pitch = 0.48, offset = 0.24 }
+
+[rules]
+via1_size = 0.19
+via1_enclosure = 0.01
+via1_endcap = 0.05
+metal1_width = 0.16
 
 [references]
 drive_1 = "probe_inv"
