@@ -101,3 +101,236 @@ def test_yq_hv_passes_the_euler_deck(tmp_path):
 def test_kit_runs_through_with_no_undecided_cell(tmp_path):
     loaded, results = check.check("sg13g2_stdcell", ROOT, tmp_path)
     assert len(results) == 84 and not [cell for cell, result in results.items() if result["status"] == "undecided"]
+
+
+
+def beside(name):
+    circuit = netlist.subcircuit(netlist.read((CASE / "beside.spice").read_text(), HV), name)
+    return euler.judge(circuit, SUPPLIES, check.BOUND), set(circuit.ports)
+
+
+def strips(text):
+    """A row written as its islands split by |, each its diffusion nets and gate nets in turn.
+
+    A / splits one island into strips that a tap rail joins.
+    """
+    columns = []
+    islands = text.split("|")
+    for number, island in enumerate(islands):
+        for tokens in (strip.split() for strip in island.split("/")):
+            for index in range(1, len(tokens), 2):
+                columns.append({"island": number, "x": float(len(columns)), "net": tokens[index],
+                                "left": tokens[index - 1], "right": tokens[index + 1]})
+    return {"islands": len(islands), "columns": columns}
+
+
+def contact(cell, x, y, net):
+    cell.add(gdstk.rectangle((x - 0.08, y - 0.08), (x + 0.08, y + 0.08), layer=6))
+    cell.add(gdstk.rectangle((x - 0.15, y - 0.15), (x + 0.15, y + 0.15), layer=8))
+    cell.add(gdstk.Label(net, (x, y), layer=8, texttype=25))
+
+
+def draw(library_gds, name, nmos, pmos):
+    """The two rows as strips() reads them, with a contact and a label on every net not named $."""
+    cell = library_gds.new_cell(name)
+    end = 0.0
+    for text, bottom, top, pad in ((nmos, 0.5, 1.5, 0.0), (pmos, 3.0, 4.5, 5.0)):
+        x = 0.0
+        for island in text.split("|"):
+            if not island.split():
+                continue
+            start = x
+            for index, net in enumerate(island.split()):
+                if index % 2:
+                    cell.add(gdstk.rectangle((x, min(bottom, pad) - 0.2), (x + 0.2, max(top, pad) + 0.2), layer=5))
+                    cell.add(gdstk.rectangle((x - 0.08, pad - 0.2), (x + 0.28, pad + 0.2), layer=5))
+                    contact(cell, x + 0.1, pad, net)
+                    x += 0.2
+                else:
+                    if not net.startswith("$"):
+                        contact(cell, x + 0.3, (bottom + top) / 2, net)
+                    x += 0.6
+            cell.add(gdstk.rectangle((start, bottom), (x, top), layer=1))
+            x += 0.6
+        end = max(end, x)
+    cell.add(gdstk.rectangle((-0.5, 2.6), (end + 0.5, 5.6), layer=31))
+    return cell
+
+
+def run_deck(folder, library_gds):
+    path = folder / "probe.gds"
+    library_gds.write_gds(path)
+    names = tuple(cell.name for cell in library_gds.cells)
+    loaded = library.load(ROOT / "tests" / "cases" / "library" / "probe.toml", ROOT)
+    loaded = dataclasses.replace(loaded, cells=names, gds={name: path for name in names})
+    report = layout.run("gate_columns.rb", loaded, folder / "out.json")
+    return {name: check.read_rows(name, report[name]) for name in names}
+
+
+def clocked(row, broken, whole):
+    def rail(text):
+        return text.replace("VSS", "VDD").replace("EN", "ENB")
+    return (broken, rail(whole)) if row == "nmos" else (whole, rail(broken))
+
+
+TGATE_WHOLE = ("VSS A Y A VSS | D S Q", "VDD A Y A VDD | D SB Q")
+TGATE_SPLIT = ("VSS A Y | D S Q | Y A VSS", "VDD A Y | D SB Q | Y A VDD")
+TGATE_NEEDLESS = [
+    ("VSS A Y | Y A VSS | D S Q", "VDD A Y A VDD | D SB Q", "1 NMOS and 0 PMOS"),
+    ("VSS A Y A VSS | D S Q", "VDD A Y | Y A VDD | D SB Q", "0 NMOS and 1 PMOS"),
+]
+BESIDE = [
+    ("Y A VSS | VSS EN $ B Z", "Y A VSS EN $ B Z", "finding"),
+    ("VSS A Y | VSS EN $ B Z", "Y A VSS EN $ B Z", "pass"),
+    ("Z B $ EN VSS | VSS A Y", "Z B $ EN VSS A Y", "finding"),
+    ("Z B $ EN VSS | Y A VSS", "Z B $ EN VSS A Y", "pass"),
+]
+DRAWN = ([TGATE_WHOLE, TGATE_SPLIT] + [(nmos, pmos) for nmos, pmos, _ in TGATE_NEEDLESS]
+         + [clocked(row, broken, whole) for row in euler.ROWS for broken, whole, _ in BESIDE])
+
+
+@pytest.fixture(scope="module")
+def drawn(tmp_path_factory):
+    # one KLayout run for every drawn case, since each run takes seconds to start
+    library_gds = gdstk.Library(unit=1e-6, precision=1e-9)
+    names = {pair: draw(library_gds, f"probe_{index}", *pair).name for index, pair in enumerate(DRAWN)}
+    rows = run_deck(tmp_path_factory.mktemp("drawn"), library_gds)
+    return {pair: rows[name] for pair, name in names.items()}
+
+
+def test_deck_reads_the_diffusion_nets_beside_each_gate(drawn):
+    sides = [(column["left"], column["net"], column["right"])
+             for column in drawn[clocked("nmos", *BESIDE[2][:2])]["nmos"]["columns"]]
+    inner = sides[0][2]
+    assert sides == [("Z", "B", inner), (inner, "EN", "VSS"), ("VSS", "A", "Y")]
+    # the uncontacted diffusion between two gates is a net of its own
+    assert inner.startswith("$")
+
+
+def test_transmission_gate_beside_an_inverter_with_no_needless_break_passes(drawn):
+    judgement, ports = beside("tgate")
+    status, reason = check.compare(judgement, drawn[TGATE_WHOLE], ports)
+    assert status == "pass" and reason.endswith("with the stage of XNT XPT left out")
+
+
+@pytest.mark.parametrize("nmos, pmos, counts", TGATE_NEEDLESS)
+def test_transmission_gate_beside_an_inverter_with_a_needless_break_is_a_finding(drawn, nmos, pmos, counts):
+    judgement, ports = beside("tgate")
+    status, reason = check.compare(judgement, drawn[nmos, pmos], ports)
+    assert status == "finding" and reason.startswith(f"{counts} diffusion breaks, where the netlist allows 0 and 0")
+
+
+def test_fingers_split_by_a_transmission_gate_read_as_two_runs(drawn):
+    judgement, ports = beside("tgate")
+    assert check.compare(judgement, drawn[TGATE_SPLIT], ports)[0] == "pass"
+
+
+@pytest.mark.parametrize("row", euler.ROWS)
+@pytest.mark.parametrize("broken, whole, status", BESIDE)
+def test_break_beside_a_clocked_inverter_is_a_finding_only_on_one_net(drawn, row, broken, whole, status):
+    judgement, ports = beside("clocked")
+    found, reason = check.compare(judgement, drawn[clocked(row, broken, whole)], ports)
+    supply = "VSS" if row == "nmos" else "VDD"
+    assert found == status
+    assert (f"needless {row.upper()} break" in reason and f"both carry {supply}" in reason) == (status == "finding")
+    assert reason.endswith("with the stage of XNB XNE XPB XPE left out")
+
+
+@pytest.mark.parametrize("nmos, pmos, counts", [
+    ("VSS A Y / VSS A Y | D S Q", "VDD A Y A VDD | D SB Q", "1 NMOS and 0 PMOS"),
+    ("VSS A Y A VSS | D S Q", "VDD A Y / VDD A Y | D SB Q", "0 NMOS and 1 PMOS"),
+])
+def test_strips_that_a_tap_rail_joins_into_one_island_are_apart(nmos, pmos, counts):
+    judgement, ports = beside("tgate")
+    status, reason = check.compare(judgement, {"nmos": strips(nmos), "pmos": strips(pmos)}, ports)
+    assert status == "finding" and reason.startswith(f"{counts} diffusion breaks, where the netlist allows 0 and 0")
+
+
+@pytest.mark.parametrize("nmos, pmos", [("W C VSS A Y", "Y A VDD C W"), ("Y A VSS C W", "W C VDD A Y")])
+def test_judged_columns_in_another_order_beside_a_clocked_inverter_is_a_finding(nmos, pmos):
+    judgement, ports = beside("pair")
+    rows = {"nmos": strips(f"{nmos} | VSS EN $1 B Z"), "pmos": strips(f"{pmos} | VDD ENB $2 B Z")}
+    status, reason = check.compare(judgement, rows, ports)
+    assert status == "finding" and "the rows' gate orders differ" in reason
+
+
+def test_clock_and_inverted_clock_in_one_column_pass():
+    judgement, ports = beside("pair")
+    rows = {"nmos": strips("W C VSS A Y | VSS EN $1 B Z"), "pmos": strips("W C VDD A Y | VDD ENB $2 B Z")}
+    assert check.compare(judgement, rows, ports)[0] == "pass"
+
+
+def test_layout_that_judges_another_stage_is_undecided():
+    judgement, ports = beside("clocked")
+    # the inverter's NMOS source reaches no supply in the layout
+    rows = {"nmos": strips("Y A $9 | VSS EN $1 B Z"), "pmos": strips("Y A VDD ENB $2 B Z")}
+    status, reason = check.compare(judgement, rows, ports)
+    assert status == "undecided" and "disagree on the judged stages (netlist 1" in reason and "layout 0" in reason
+
+
+@pytest.mark.parametrize("change, words", [
+    (lambda column: column.pop("left"), "has no diffusion net on its left"),
+    (lambda column: column.update(right=""), "has a garbled diffusion net on its right: ''"),
+    (lambda column: column.update(left=7), "has a garbled diffusion net on its left: 7"),
+    (lambda column: column.update(island=1), "lies on island 1 of 1"),
+])
+def test_garbled_or_missing_diffusion_net_in_the_report_fails(change, words):
+    rows = {"nmos": strips("VSS A Y"), "pmos": strips("VDD A Y")}
+    change(rows["pmos"]["columns"][0])
+    with pytest.raises(layout.DeckError, match=f"gate_columns.rb: probe_beside: the pmos gate at x = 0.0 {words}"):
+        check.read_rows("probe_beside", rows)
+
+
+@pytest.mark.parametrize("change, words", [
+    (lambda rows: rows.pop("pmos"), "the report does not hold the two rows nmos and pmos"),
+    (lambda rows: rows["nmos"].pop("islands"), "the nmos row has no island count or no column list"),
+    (lambda rows: rows["nmos"]["columns"][0].pop("x"), "a column of the nmos row has no position"),
+    (lambda rows: rows["nmos"]["columns"][0].update(x=5.0), "the nmos columns are not ordered left to right at x = 1.0"),
+    (lambda rows: rows["nmos"]["columns"][1].update(net=None), "the nmos gate at x = 1.0 has no gate net"),
+])
+def test_garbled_row_in_the_report_fails(change, words):
+    rows = {"nmos": strips("VSS A Y A VSS"), "pmos": strips("VDD A Y A VDD")}
+    change(rows)
+    with pytest.raises(layout.DeckError, match=f"gate_columns.rb: probe_beside: {words}"):
+        check.read_rows("probe_beside", rows)
+
+
+def uncovered(cell):
+    # poly over the whole diffusion right of the NMOS gate
+    cell.add(gdstk.rectangle((0.8, -0.2), (1.4, 1.7), layer=5))
+
+
+def crossed(cell):
+    # a poly arm from the NMOS gate across the diffusion on its left
+    cell.add(gdstk.rectangle((0, 0.95), (0.6, 1.05), layer=5))
+
+
+def pronged(cell):
+    # Activ in two uncontacted prongs left of the NMOS gate
+    for bottom, top in ((0.5, 0.9), (1.1, 1.5)):
+        cell.add(gdstk.rectangle((0, bottom), (0.6, top), layer=1))
+    cell.add(gdstk.rectangle((0.6, 0.5), (1.4, 1.5), layer=1))
+    cell.add(gdstk.rectangle((0.6, -0.2), (0.8, 1.7), layer=5))
+    cell.add(gdstk.rectangle((0.52, -0.2), (0.88, 0.2), layer=5))
+    contact(cell, 0.7, 0.0, "A")
+    contact(cell, 1.1, 1.0, "Y")
+
+
+@pytest.mark.parametrize("nmos, change, words", [
+    ("VSS A $", uncovered, "the nmos gate at x = 1.0 has no diffusion on its right"),
+    ("VSS A Y", crossed, "the nmos gate at x = 0.4 has diffusion beside it at neither side"),
+    ("", pronged, "the nmos gate at x = 0.7 has 2 diffusion nets on its left"),
+])
+def test_gate_whose_diffusion_cannot_be_read_fails_with_the_cell_named(tmp_path, nmos, change, words):
+    library_gds = gdstk.Library(unit=1e-6, precision=1e-9)
+    change(draw(library_gds, "probe_beside", nmos, "VDD A Y"))
+    with pytest.raises(layout.DeckError, match=f"probe_beside: {words}"):
+        run_deck(tmp_path, library_gds)
+
+
+def test_kit_cells_with_a_stage_left_out_are_judged_on_their_runs(tmp_path):
+    loaded, results = check.check("sg13g2_stdcell", ROOT, tmp_path)
+    left_out = {cell: result for cell, result in results.items() if "left out" in result}
+    assert len(left_out) == 25
+    assert {result["status"] for result in left_out.values()} <= {"pass", "finding"}
+    assert all(result["reason"].endswith("left out") for result in left_out.values())

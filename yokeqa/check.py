@@ -1,6 +1,7 @@
 import argparse
 import json
 import sys
+from dataclasses import dataclass
 from pathlib import Path
 
 from yokeqa import euler, layout, library, netlist
@@ -9,11 +10,128 @@ from yokeqa import euler, layout, library, netlist
 BOUND = 100000
 
 
+@dataclass(frozen=True)
+class Drawn:
+    name: str
+    kind: str
+    gate: str
+    source: str
+    drain: str
+    fingers: int = 1
+    multiplier: int = 1
+
+
+def readable(value):
+    return isinstance(value, str) and bool(value) and value == value.strip()
+
+
+def read_rows(cell, rows):
+    """The gate columns of one cell in the deck's report, checked whole."""
+    def fail(problem):
+        return layout.DeckError(f"gate_columns.rb: {cell}: {problem}")
+    if not isinstance(rows, dict) or sorted(rows) != sorted(euler.ROWS):
+        raise fail("the report does not hold the two rows nmos and pmos")
+    for row in euler.ROWS:
+        if not isinstance(rows[row], dict):
+            raise fail(f"the {row} row is not a table")
+        islands, columns = rows[row].get("islands"), rows[row].get("columns")
+        if not isinstance(islands, int) or isinstance(islands, bool) or islands < 0 or not isinstance(columns, list):
+            raise fail(f"the {row} row has no island count or no column list")
+        before = None
+        for column in columns:
+            x = column.get("x") if isinstance(column, dict) else None
+            if not isinstance(x, (int, float)) or isinstance(x, bool):
+                raise fail(f"a column of the {row} row has no position")
+            if before is not None and x < before:
+                raise fail(f"the {row} columns are not ordered left to right at x = {x}")
+            before = x
+            island = column.get("island")
+            if not isinstance(island, int) or isinstance(island, bool) or not 0 <= island < islands:
+                raise fail(f"the {row} gate at x = {x} lies on island {island!r} of {islands}")
+            if not readable(column.get("net")):
+                raise fail(f"the {row} gate at x = {x} has no gate net")
+            for side in ("left", "right"):
+                if side not in column:
+                    raise fail(f"the {row} gate at x = {x} has no diffusion net on its {side}")
+                if not readable(column[side]):
+                    raise fail(f"the {row} gate at x = {x} has a garbled diffusion net on its {side}: {column[side]!r}")
+    return rows
+
+
+def drawn_stages(rows, supplies):
+    """The layout's own stages from its gate columns, each with the reason it is left out or none.
+
+    Each column stands as one device between the diffusion nets on its two
+    sides, so the layout is split and classified as the netlist is.
+    """
+    power, ground = set(supplies["power"]), set(supplies["ground"])
+    devices, places = [], {}
+    for row in euler.ROWS:
+        for index, column in enumerate(rows[row]["columns"]):
+            device = Drawn(f"{row[0].upper()}{column['x']}", row, column["net"], column["left"], column["right"])
+            devices.append(device)
+            places[id(device)] = (row, index)
+    found = []
+    for group in euler.stages(devices, power | ground):
+        reason, _ = euler.classify(group, euler.merge(group), power, ground)
+        found.append((reason, [places[id(device)] for device in group]))
+    return found
+
+
+def listed(nets, named):
+    names = sorted(net for net in nets if net in named)
+    return f"{' '.join(names) or 'no named net'} and {len(nets) - len(names)} inner"
+
+
+def unmatched(judgement, drawn, rows, ports):
+    """Why the judged stages of the netlist and of the layout cannot stand for each other, or nothing."""
+    judged = [stage for stage in judgement.stages if stage.status == "judged"]
+    kept = [places for reason, places in drawn if not reason]
+    netlist_gates = {edge.gate for stage in judged for edge in stage.edges}
+    layout_gates = {rows[row]["columns"][index]["net"] for places in kept for row, index in places}
+    named = {net for net in layout_gates if not net.startswith("$")}
+    if len(kept) == len(judged) and named <= netlist_gates & ports and len(layout_gates) == len(netlist_gates):
+        return ""
+    return (f"layout and netlist disagree on the judged stages (netlist {len(judged)} with gate nets "
+            f"{listed(netlist_gates, ports)}, layout {len(kept)} with gate nets {listed(layout_gates, named)})")
+
+
+def runs(rows, marked):
+    """The gate orders and breaks of the judged columns, and the needless breaks beside the others.
+
+    Two adjacent columns share a strip when they lie on one island and face
+    one diffusion net, and a break lies between them otherwise. Breaks count
+    between adjacent judged columns only. A break between a judged column and
+    a column left out is needless only where the diffusion nets on its two
+    sides are the same net.
+    """
+    orders, breaks, needless = {}, {}, []
+    for row in euler.ROWS:
+        columns = rows[row]["columns"]
+        nets = [column["net"] for index, column in enumerate(columns) if (row, index) in marked]
+        orders[row] = [net for index, net in enumerate(nets) if not index or nets[index - 1] != net]
+        breaks[row] = 0
+        for index, (before, after) in enumerate(zip(columns, columns[1:])):
+            # a tap rail can join two strips into one island, with a gap between them
+            shared = before["right"] == after["left"]
+            if before["island"] == after["island"] and shared:
+                continue
+            sides = ((row, index) in marked, (row, index + 1) in marked)
+            if all(sides):
+                breaks[row] += 1
+            elif any(sides) and shared:
+                needless.append(f"{row.upper()} break between x = {before['x']} and {after['x']}, where a judged "
+                                f"column and a column left out both carry {before['right']}")
+    return orders, breaks, needless
+
+
 def compare(judgement, rows, ports):
     """The Euler verdict of one cell from its netlist's judgement and its layout's gate columns.
 
     The layout names only the nets that carry a label, so its named gate nets
     must be ports of the netlist, and the two must count the same gate nets.
+    A cell with a stage left out is judged on the runs of its judged columns
+    (review case R2).
     """
     if judgement.status != "judged":
         return judgement.status, judgement.reason
@@ -26,22 +144,36 @@ def compare(judgement, rows, ports):
     if not drawn - unnamed <= outer or len(gates) != len(drawn):
         return "undecided", (f"layout and netlist disagree on gate nets (netlist {' '.join(sorted(outer))} and "
                              f"{len(inner)} inner, layout {' '.join(sorted(drawn - unnamed))} and {len(unnamed)} inner)")
-    if any(stage.status != "judged" for stage in judgement.stages):
-        return "partly judged", ("a stage is not a complementary gate, and the judged stages beside it are not "
-                                 "compared (review case R2)")
-    # fingers of one device stand side by side and read as one column
-    orders = {row: [net for index, net in enumerate(nets) if not index or nets[index - 1] != net]
-              for row, nets in ((row, [column["net"] for column in rows.get(row, {"columns": []})["columns"]])
-                                for row in euler.ROWS)}
+    left_out = [stage for stage in judgement.stages if stage.status != "judged"]
+    if left_out:
+        stages = drawn_stages(rows, judgement.supplies)
+        disagreement = unmatched(judgement, stages, rows, ports)
+        if disagreement:
+            return "undecided", disagreement
+        orders, breaks, needless = runs(rows, {place for reason, places in stages if not reason for place in places})
+        devices = " and of ".join(" ".join(stage.devices) for stage in left_out)
+        suffix = f", with the stage{'s' if len(left_out) > 1 else ''} of {devices} left out"
+    else:
+        # fingers of one device stand side by side and read as one column
+        orders = {row: [net for index, net in enumerate(nets) if not index or nets[index - 1] != net]
+                  for row, nets in ((row, [column["net"] for column in rows.get(row, {"columns": []})["columns"]])
+                                    for row in euler.ROWS)}
+        breaks = {row: max(rows.get(row, {"islands": 1})["islands"] - 1, 0) for row in euler.ROWS}
+        needless, suffix = [], ""
     if orders["nmos"] != orders["pmos"]:
-        return "finding", f"the rows' gate orders differ, NMOS {' '.join(orders['nmos'])} and PMOS {' '.join(orders['pmos'])}"
-    breaks = {row: max(rows.get(row, {"islands": 1})["islands"] - 1, 0) for row in euler.ROWS}
+        return "finding", (f"the rows' gate orders differ, NMOS {' '.join(orders['nmos'])} and "
+                           f"PMOS {' '.join(orders['pmos'])}{suffix}")
+    if needless:
+        return "finding", f"a needless {needless[0]}{suffix}"
     better = [choice for choice in judgement.front
               if all(choice.breaks[row] <= breaks[row] for row in euler.ROWS) and choice.breaks != breaks]
     if better:
         least = better[0].breaks
         return "finding", (f"{breaks['nmos']} NMOS and {breaks['pmos']} PMOS diffusion breaks, where the netlist "
-                           f"allows {least['nmos']} and {least['pmos']} (order {' '.join(better[0].order)})")
+                           f"allows {least['nmos']} and {least['pmos']} (order {' '.join(better[0].order)}){suffix}")
+    if left_out:
+        return "pass", (f"{breaks['nmos']} NMOS and {breaks['pmos']} PMOS breaks between judged columns, which no "
+                        f"gate order of the judged stages betters{suffix}")
     return "pass", f"{breaks['nmos']} NMOS and {breaks['pmos']} PMOS breaks, the least"
 
 
@@ -56,9 +188,16 @@ def check(name, root, out):
             texts[path] = netlist.read(path.read_text(), loaded.devices)
         circuit = netlist.subcircuit(texts[path], cell)
         judgement = euler.judge(circuit, {"power": loaded.power, "ground": loaded.ground}, BOUND)
-        status, reason = compare(judgement, columns[cell], set(circuit.ports))
+        rows = read_rows(cell, columns.get(cell))
+        status, reason = compare(judgement, rows, set(circuit.ports))
         results[cell] = {"status": status, "reason": reason, "states": judgement.visited,
-                         "least": judgement.least, "layout": columns[cell]}
+                         "least": judgement.least, "layout": rows}
+        left_out = [stage for stage in judgement.stages if stage.status != "judged"]
+        if judgement.status == "judged" and left_out:
+            results[cell]["left out"] = [{"devices": stage.devices, "reason": stage.reason} for stage in left_out]
+            for why, places in drawn_stages(rows, judgement.supplies):
+                for row, index in places:
+                    rows[row]["columns"][index]["stage"] = why or "judged"
     return loaded, results
 
 

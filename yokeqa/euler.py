@@ -41,6 +41,7 @@ class Judgement:
     least: dict
     front: tuple
     visited: int
+    supplies: dict
 
     @property
     def best(self):
@@ -376,7 +377,7 @@ def judge(cell, supplies, bound):
     """The least diffusion breaks of each row of a cell, from its netlist."""
     power, ground = set(supplies["power"]), set(supplies["ground"])
     if not cell.transistors:
-        return Judgement(cell.name, "not applicable", "no transistor", (), {}, (), 0)
+        return Judgement(cell.name, "not applicable", "no transistor", (), {}, (), 0, supplies)
     found = []
     for devices in stages(cell.transistors, power | ground):
         edges = merge(devices)
@@ -387,19 +388,19 @@ def judge(cell, supplies, bound):
     edges = [edge for stage in found if stage.status == "judged" for edge in stage.edges]
     if not edges:
         return Judgement(cell.name, "not applicable", "no stage is a complementary static CMOS gate",
-                         found, {}, (), 0)
+                         found, {}, (), 0, supplies)
     search = Search(bound)
     try:
         for layout in layouts(edges):
             search.run(layout)
     except Unshared as error:
         return Judgement(cell.name, "undecided", f"no gate order is shared by both rows, {error}",
-                         found, {}, (), search.visited)
+                         found, {}, (), search.visited, supplies)
     except Undecided:
         return Judgement(cell.name, "undecided", f"the search reached its bound of {bound} states",
-                         found, {}, (), search.visited)
+                         found, {}, (), search.visited, supplies)
     front = tuple(Choice({"nmos": pair[0], "pmos": pair[1]}, tuple(gate for gate, _ in placed),
                          {row: tuple(tuple(strip) for strip in islands(placed, row)) for row in ROWS})
                   for pair, placed in sorted(search.front.items()))
     least = {row: min(choice.breaks[row] for choice in front) for row in ROWS}
-    return Judgement(cell.name, "judged", "", found, least, front, search.visited)
+    return Judgement(cell.name, "judged", "", found, least, front, search.visited, supplies)
