@@ -127,9 +127,16 @@ signoff/pending.
        columns of judged stages, with the least count searched over the same
        stages. Beside a stage that is not applicable, a break is a finding
        only where both sides carry the same net.
-     - An Euler-deck test with a transmission-gate stage beside an inverter,
-       once with a needless break and once without (pending, with the Euler
-       deck).
+     - tests/test_check.py, where a transmission gate beside an inverter of
+       two fingers passes with no needless break and is a finding with one in
+       either row (test_transmission_gate_beside_an_inverter_with_no_needless_break_passes
+       and test_transmission_gate_beside_an_inverter_with_a_needless_break_is_a_finding),
+       and a break beside a clocked inverter is a finding with the same
+       supply on both sides and passes with different nets, the judged column
+       on either side and the break in either row
+       (test_break_beside_a_clocked_inverter_is_a_finding_only_on_one_net).
+       test_clock_and_inverted_clock_in_one_column_pass covers the
+       flip-flop's clocked stage.
    * - DR9
      - major
      - The side overhangs are set by a logic cell at an open row end (NW.c1
