@@ -14,109 +14,144 @@ PROBE = ROOT / "tests" / "cases" / "library" / "probe.toml"
 EXACT = (0.095, 1.365, 0.865, 1.575)
 
 
-def probe(tmp_path, shapes, labels=(("A", 0.4, 1.47),), ports="A"):
-    """A one-cell library whose cell is Metal1 and Metal1.pin rectangles, with Metal1 labels."""
-    gds = gdstk.Library(unit=1e-6, precision=1e-9)
-    cell = gds.new_cell("probe_inv")
-    for layer, datatype, box in shapes:
-        cell.add(gdstk.rectangle(box[:2], box[2:], layer=layer, datatype=datatype))
-    for text, x, y, *layer in labels:
-        number, texttype = layer if layer else (8, 25)
-        cell.add(gdstk.Label(text, (x, y), layer=number, texttype=texttype))
-    gds.write_gds(tmp_path / "probe.gds")
-    (tmp_path / "probe.spice").write_text(f".subckt probe_inv {ports} VDD VSS\n.ends\n")
-    found = library.load(PROBE, ROOT)
-    return dataclasses.replace(found, gds={"probe_inv": tmp_path / "probe.gds"},
-                               netlist={"probe_inv": tmp_path / "probe.spice"})
-
-
 def pin(*boxes):
     return [(8, datatype, box) for box in boxes for datatype in (0, 2)]
-
-
-def hits(tmp_path, shapes, **keywords):
-    found = probe(tmp_path, shapes, **keywords)
-    report = layout.run("pin_access.rb", found, tmp_path / "pins.json", **pins.variables(found))
-    entry = report["probe_inv"]["pins"]["A"]
-    return entry["metal2"], entry["metal1"]
 
 
 def shifted(box, dx=0.0, dy=0.0):
     return (box[0] + dx, box[1] + dy, box[2] + dx, box[3] + dy)
 
 
-def test_pin_at_both_limits_holds_two_metal2_and_one_metal1_hit(tmp_path):
-    assert hits(tmp_path, pin(EXACT)) == ([0.24, 0.72], [1.47])
+def write_cell(gds, name, shapes, labels):
+    cell = gds.new_cell(name)
+    for layer, datatype, box in shapes:
+        cell.add(gdstk.rectangle(box[:2], box[2:], layer=layer, datatype=datatype))
+    for text, x, y, *layer in labels:
+        number, texttype = layer if layer else (8, 25)
+        cell.add(gdstk.Label(text, (x, y), layer=number, texttype=texttype))
 
 
-@pytest.mark.parametrize("box", [(0.1, 1.365, 0.865, 1.575), (0.095, 1.365, 0.86, 1.575)])
-def test_pin_a_step_short_at_either_end_loses_a_metal2_hit(tmp_path, box):
-    assert len(hits(tmp_path, pin(box))[0]) == 1
+def probe(directory, cells):
+    """A library of probe cells, each Metal1 and Metal1.pin rectangles with labels and pins A and B."""
+    gds = gdstk.Library(unit=1e-6, precision=1e-9)
+    for name, (shapes, labels) in cells.items():
+        write_cell(gds, name, shapes, labels)
+    gds.write_gds(directory / "probe.gds")
+    (directory / "probe.spice").write_text("".join(f".subckt {name} A B VDD VSS\n.ends\n" for name in cells))
+    found = library.load(PROBE, ROOT)
+    return dataclasses.replace(found, cells=tuple(cells), gds={name: directory / "probe.gds" for name in cells},
+                               netlist={name: directory / "probe.spice" for name in cells})
 
 
-@pytest.mark.parametrize("box", [(0.095, 1.37, 0.865, 1.575), (0.095, 1.365, 0.865, 1.57)])
-def test_pin_a_step_low_or_short_loses_the_via_across_it(tmp_path, box):
-    assert hits(tmp_path, pin(box))[0] == []
+A = (("A", 0.4, 1.47),)
+TWO = (("A", 0.4, 1.47), ("B", 0.4, 1.89))
 
 
-@pytest.mark.parametrize("dx", [0.005, -0.005])
-def test_pin_one_step_off_its_track_loses_a_hit(tmp_path, dx):
-    assert len(hits(tmp_path, pin(shifted(EXACT, dx)))[0]) == 1
+def rows(wide):
+    return pin(*((0.095, low, 1.345 if name == wide else 0.865, high)
+                 for name, (low, high) in {"A": (1.365, 1.575), "B": (1.785, 1.995)}.items()))
 
 
-def test_via_along_a_narrow_vertical_pin(tmp_path):
+# every probe cell that the deck reads without failing, run through it once
+CASES = {
+    "exact": (pin(EXACT), A),
+    "short_left": (pin((0.1, 1.365, 0.865, 1.575)), A),
+    "short_right": (pin((0.095, 1.365, 0.86, 1.575)), A),
+    "short_foot": (pin((0.095, 1.37, 0.865, 1.575)), A),
+    "short_head": (pin((0.095, 1.365, 0.865, 1.57)), A),
+    "right_step": (pin(shifted(EXACT, 0.005)), A),
+    "left_step": (pin(shifted(EXACT, -0.005)), A),
+    "turned": (pin((0.135, 1.3, 0.345, 1.59)), (("A", 0.24, 1.4),)),
+    "wire": (pin((0.1, 1.39, 0.39, 1.55)), (("A", 0.2, 1.47),)),
+    "wire_short": (pin((0.1, 1.39, 0.385, 1.55)), (("A", 0.2, 1.47),)),
+    "wire_off": (pin((0.1, 1.395, 0.39, 1.555)), (("A", 0.2, 1.47),)),
+    "pieces_flush": (pin((0.095, 1.365, 0.5, 1.575), (0.5, 1.365, 0.865, 1.575)), A),
+    "pieces_notched": (pin((0.095, 1.365, 0.5, 1.575), (0.5, 1.37, 0.865, 1.575)), A),
+    "supplies": (pin(EXACT, (0, -0.22, 1.44, 0.22)), A + (("VSS", 0.7, 0),)),
+    "wide_a": (rows("A"), TWO),
+    "wide_b": (rows("B"), TWO),
+    "metal2_alone": ([(10, 0, EXACT), (10, 2, EXACT)], (("A", 0.4, 1.47, 10, 25),)),
+}
+
+
+@pytest.fixture(scope="module")
+def report(tmp_path_factory):
+    directory = tmp_path_factory.mktemp("pins")
+    found = probe(directory, CASES)
+    return layout.run("pin_access.rb", found, directory / "pins.json", **pins.variables(found))
+
+
+def hits(report, case, name="A"):
+    entry = report[case]["pins"][name]
+    return entry["metal2"], entry["metal1"]
+
+
+def judged(report, case, ports="A"):
+    return pins.judge(case, report[case], ports.split() + ["VDD", "VSS"], {"VDD", "VSS"})
+
+
+def test_pin_at_both_limits_holds_two_metal2_and_one_metal1_hit(report):
+    assert hits(report, "exact") == ([0.24, 0.72], [1.47])
+
+
+@pytest.mark.parametrize("case", ["short_left", "short_right"])
+def test_pin_a_step_short_at_either_end_loses_a_metal2_hit(report, case):
+    assert len(hits(report, case)[0]) == 1
+
+
+@pytest.mark.parametrize("case", ["short_foot", "short_head"])
+def test_pin_a_step_low_or_short_loses_the_via_across_it(report, case):
+    assert hits(report, case)[0] == []
+
+
+@pytest.mark.parametrize("case", ["right_step", "left_step"])
+def test_pin_one_step_off_its_track_loses_a_hit(report, case):
+    assert len(hits(report, case)[0]) == 1
+
+
+def test_via_along_a_narrow_vertical_pin(report):
     # 0.21 um wide and 0.29 um tall on the track x = 0.24: only the turned via fits
-    assert hits(tmp_path, pin((0.135, 1.3, 0.345, 1.59)), labels=(("A", 0.24, 1.4),))[0] == [0.24]
+    assert hits(report, "turned")[0] == [0.24]
 
 
-@pytest.mark.parametrize("box, count", [
-    ((0.1, 1.39, 0.39, 1.55), 1),
-    ((0.1, 1.39, 0.385, 1.55), 0),
-    ((0.1, 1.395, 0.39, 1.555), 0),
-])
-def test_metal1_hit_needs_a_wire_of_one_via_length_on_the_track(tmp_path, box, count):
-    assert len(hits(tmp_path, pin(box), labels=(("A", 0.2, 1.47),))[1]) == count
+@pytest.mark.parametrize("case, count", [("wire", 1), ("wire_short", 0), ("wire_off", 0)])
+def test_metal1_hit_needs_a_wire_of_one_via_length_on_the_track(report, case, count):
+    assert len(hits(report, case)[1]) == count
 
 
-@pytest.mark.parametrize("right_bottom, expected", [(1.365, ([0.24, 0.72], [1.47])), (1.37, ([0.24], [1.47]))])
-def test_hits_across_two_pieces_of_one_pin(tmp_path, right_bottom, expected):
+@pytest.mark.parametrize("case, expected", [("pieces_flush", ([0.24, 0.72], [1.47])),
+                                            ("pieces_notched", ([0.24], [1.47]))])
+def test_hits_across_two_pieces_of_one_pin(report, case, expected):
     # the pin in two rectangles that meet at x = 0.5, the right one flush or a step short at its foot
-    shapes = pin((0.095, 1.365, 0.5, 1.575), (0.5, right_bottom, 0.865, 1.575))
-    assert hits(tmp_path, shapes) == expected
+    assert hits(report, case) == expected
 
 
-def judged(tmp_path, shapes, **keywords):
-    found = probe(tmp_path, shapes, **keywords)
-    report = layout.run("pin_access.rb", found, tmp_path / "pins.json", **pins.variables(found))
-    return pins.judge("probe_inv", report["probe_inv"], keywords.get("ports", "A").split() + ["VDD", "VSS"],
-                      {"VDD", "VSS"})
-
-
-def test_pin_at_the_limits_passes_and_supplies_are_not_judged(tmp_path):
-    shapes = pin(EXACT, (0, -0.22, 1.44, 0.22))
-    status, reason, results = judged(tmp_path, shapes, labels=(("A", 0.4, 1.47), ("VSS", 0.7, 0)))
+def test_pin_at_the_limits_passes_and_supplies_are_not_judged(report):
+    status, reason, results = judged(report, "supplies")
     assert status == "pass" and reason == "least 2 Metal2 and 1 Metal1 hits, on A"
     assert results["VSS"] == {"status": "not judged, a supply pin"}
 
 
-@pytest.mark.parametrize("wide, least", [("A", "B"), ("B", "A")])
-def test_least_pin_is_named_in_both_orders(tmp_path, wide, least):
+@pytest.mark.parametrize("case, wide, least", [("wide_a", "A", "B"), ("wide_b", "B", "A")])
+def test_least_pin_is_named_in_both_orders(report, case, wide, least):
     # the wide pin holds three Metal2 tracks and the other two
-    rows = {"A": (1.365, 1.575), "B": (1.785, 1.995)}
-    shapes = pin(*((0.095, low, 1.345 if name == wide else 0.865, high) for name, (low, high) in rows.items()))
-    labels = (("A", 0.4, 1.47), ("B", 0.4, 1.89))
-    status, reason, results = judged(tmp_path, shapes, labels=labels, ports="A B")
+    status, reason, results = judged(report, case, "A B")
     assert len(results[wide]["metal2"]) == 3 and len(results[least]["metal2"]) == 2
     assert status == "pass" and reason.endswith(f"on {least}")
 
 
-@pytest.mark.parametrize("box, message", [
-    ((0.1, 1.365, 0.865, 1.575), "A has 1 Metal2 hit and 1 Metal1 hit"),
-    ((0.1, 1.39, 0.39, 1.55), "A has 0 Metal2 hits and 1 Metal1 hit"),
+@pytest.mark.parametrize("case, message", [
+    ("short_left", "A has 1 Metal2 hit and 1 Metal1 hit"),
+    ("wire", "A has 0 Metal2 hits and 1 Metal1 hit"),
 ])
-def test_short_pin_is_a_finding(tmp_path, box, message):
-    status, reason, _ = judged(tmp_path, pin(box), labels=(("A", 0.2, 1.47),))
+def test_short_pin_is_a_finding(report, case, message):
+    status, reason, _ = judged(report, case)
     assert status == "finding" and reason.startswith(message)
+
+
+def test_pin_labelled_on_metal2_alone_is_a_finding(report):
+    status, reason, _ = judged(report, "metal2_alone")
+    assert status == "finding" and reason.startswith("A is labelled on Metal2 alone")
 
 
 def test_kit_inverter_on_the_kit_tracks():
@@ -133,34 +168,30 @@ def test_kit_inverter_on_the_kit_tracks():
     assert (entries["Y"]["metal2"], entries["Y"]["metal1"]) == ([0.96], [])
 
 
-def test_missing_pin_label_fails(tmp_path):
-    with pytest.raises(pins.PinError, match="probe_inv: no Metal1 label for pin B"):
-        judged(tmp_path, pin(EXACT), ports="A B")
+def test_missing_pin_label_fails(report):
+    with pytest.raises(pins.PinError, match="exact: no Metal1 label for pin B"):
+        judged(report, "exact", "A B")
+
+
+def failing(tmp_path, shapes, **variables):
+    found = probe(tmp_path, {"probe_inv": (shapes, A)})
+    with pytest.raises(layout.DeckError) as error:
+        layout.run("pin_access.rb", found, tmp_path / "pins.json", **{**pins.variables(found), **variables})
+    return str(error.value)
 
 
 def test_label_on_metal1_without_a_pin_shape_fails(tmp_path):
-    with pytest.raises(layout.DeckError, match="probe_inv: the label A marks Metal1 with no pin shape"):
-        hits(tmp_path, [(8, 0, EXACT)])
+    assert "probe_inv: the label A marks Metal1 with no pin shape" in failing(tmp_path, [(8, 0, EXACT)])
 
 
 def test_label_on_no_metal1_fails(tmp_path):
-    with pytest.raises(layout.DeckError, match="probe_inv: the label A lies on no Metal1"):
-        hits(tmp_path, [(10, 0, EXACT), (10, 2, EXACT)])
-
-
-def test_pin_labelled_on_metal2_alone_is_a_finding(tmp_path):
-    shapes = [(10, 0, EXACT), (10, 2, EXACT)]
-    status, reason, _ = judged(tmp_path, shapes, labels=(("A", 0.4, 1.47, 10, 25),))
-    assert status == "finding" and reason.startswith("A is labelled on Metal2 alone")
+    assert "probe_inv: the label A lies on no Metal1" in failing(tmp_path, [(10, 0, EXACT), (10, 2, EXACT)])
 
 
 @pytest.mark.parametrize("name, value", [("metal1_track", "420/x"), ("metal2_track", "480"), ("via", "190/10"),
                                          ("metal1_track", "0/0")])
 def test_garbled_track_or_rule_definition_fails(tmp_path, name, value):
-    found = probe(tmp_path, pin(EXACT))
-    variables = {**pins.variables(found), name: value}
-    with pytest.raises(layout.DeckError, match="pin_access.rb"):
-        layout.run("pin_access.rb", found, tmp_path / "pins.json", **variables)
+    assert failing(tmp_path, pin(EXACT), **{name: value}).startswith("pin_access.rb: ")
 
 
 def test_garbled_deck_entry_fails():
@@ -178,7 +209,7 @@ def test_yq_hv_passes_every_deck(tmp_path):
 
 
 def test_garbled_netlist_fails(tmp_path):
-    found = dataclasses.replace(probe(tmp_path, pin(EXACT)),
+    found = dataclasses.replace(probe(tmp_path, {"probe_inv": (pin(EXACT), A)}),
                                 netlist={"probe_inv": ROOT / "tests" / "cases" / "euler" / "garbled.spice"})
     with pytest.raises(netlist.NetlistError):
         check.run(found, tmp_path)
