@@ -276,6 +276,8 @@ def main(argv=None):
         failed += sum(counts.get(status, 0) for status in failing)
         summary = ", ".join(f"{count} {status}" for status, count in sorted(counts.items()))
         print(f"{deck} {loaded.name} ({loaded.mode}): {summary}")
+    print("tracks " + ", ".join(f"{key} {track.direction} at {track.offset:g} + {track.pitch:g} k um"
+                                for key, track in loaded.tracks.items()))
     print(f"report in {out / 'report.json'}")
     return 1 if failed else 0
 
