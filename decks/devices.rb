@@ -1,11 +1,5 @@
 # klayout -b -r decks/devices.rb -rd cells=NAME=GDS,... -rd layers=activ:1/0,... -rd out=FILE
-require "json"
-
-def layer_spec(text, key)
-  entry = text.split(",").map { |item| item.split(":") }.find { |name, _| name == key }
-  raise "no layer #{key}" unless entry
-  entry[1].split("/").map(&:to_i)
-end
+require_relative "cells"
 
 # W and L come from the extractor in micrometres; the report gives whole nanometres
 def nanometres(cell, device, key)
@@ -14,20 +8,7 @@ def nanometres(cell, device, key)
   value.round
 end
 
-report = {}
-# the kit's cells share one GDS, read once
-layouts = {}
-$cells.split(",").each do |pair|
-  name, path = pair.split("=", 2)
-  raise "#{name}: no GDS #{path}" unless path && File.file?(path)
-  layout = layouts[path] ||= begin
-    RBA::Layout::new.tap { |read| read.read(path) }
-  rescue => error
-    raise "#{name}: the layout #{path} cannot be read (#{error.message.lines.first.strip})"
-  end
-  cell = layout.cell(name)
-  raise "#{name}: no such cell in #{path}" unless cell
-
+each_cell do |name, layout, cell|
   netlist = RBA::LayoutToNetlist::new(RBA::RecursiveShapeIterator::new(layout, cell, []))
   layers = {}
   %w(activ gate_poly contact metal1 via1 metal2 nwell psd thick_oxide).each do |key|
@@ -44,9 +25,9 @@ $cells.split(",").each do |pair|
   raise "#{name}: a gate at #{stray.bbox} is neither in NWell and pSD nor out of both" unless stray.is_empty?
   thick = layers["thick_oxide"]
   { "sg13_hv_nmos" => nmos_gate & thick, "sg13_lv_nmos" => nmos_gate - thick,
-    "sg13_hv_pmos" => pmos_gate & thick, "sg13_lv_pmos" => pmos_gate - thick }.each do |model, region|
+    "sg13_hv_pmos" => pmos_gate & thick, "sg13_lv_pmos" => pmos_gate - thick }.each do |model, gates_of_model|
     netlist.extract_devices(RBA::DeviceExtractorMOS3Transistor::new(model),
-                            { "SD" => diffusion, "G" => region, "P" => layers["gate_poly"] })
+                            { "SD" => diffusion, "G" => gates_of_model, "P" => layers["gate_poly"] })
   end
 
   # nets through contacts and the first two metals
@@ -79,6 +60,5 @@ $cells.split(",").each do |pair|
                    "x" => device.trans.disp.x.round(3), "y" => device.trans.disp.y.round(3) }
     end
   end
-  report[name] = { "devices" => devices.sort_by { |device| [device["model"], device["x"], device["y"]] } }
+  { "devices" => devices.sort_by { |device| [device["model"], device["x"], device["y"]] } }
 end
-File.write($out, JSON.pretty_generate(report))

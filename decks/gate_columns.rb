@@ -1,32 +1,10 @@
 # klayout -b -r decks/gate_columns.rb -rd cells=NAME=GDS,... -rd layers=activ:1/0,... -rd out=FILE
-require "json"
+require_relative "cells"
 
-def layer_spec(text, key)
-  entry = text.split(",").map { |item| item.split(":") }.find { |name, _| name == key }
-  raise "no layer #{key}" unless entry
-  entry[1].split("/").map(&:to_i)
-end
-
-def region(layout, cell, spec)
-  RBA::Region::new(cell.begin_shapes_rec(layout.layer(*spec)))
-end
-
-report = {}
-$cells.split(",").each do |pair|
-  name, path = pair.split("=", 2)
-  raise "#{name}: no GDS #{path}" unless path && File.file?(path)
-  layout = RBA::Layout::new
-  begin
-    layout.read(path)
-  rescue => error
-    raise "#{name}: the layout #{path} cannot be read (#{error.message.lines.first.strip})"
-  end
-  cell = layout.cell(name)
-  raise "#{name}: no such cell in #{path}" unless cell
-
-  activ = region(layout, cell, layer_spec($layers, "activ"))
-  poly = region(layout, cell, layer_spec($layers, "gate_poly"))
-  nwell = region(layout, cell, layer_spec($layers, "nwell"))
+each_cell do |name, layout, cell|
+  activ = region(layout, cell, "activ")
+  poly = region(layout, cell, "gate_poly")
+  nwell = region(layout, cell, "nwell")
   gates = (poly & activ).merged
   diffusion = (activ - poly).merged
 
@@ -92,6 +70,5 @@ $cells.split(",").each do |pair|
     end
     rows[row] = { "islands" => ordered.size, "columns" => columns.sort_by { |column| column["x"] } }
   end
-  report[name] = rows
+  rows
 end
-File.write($out, JSON.pretty_generate(report))

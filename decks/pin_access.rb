@@ -1,12 +1,6 @@
 # klayout -b -r decks/pin_access.rb -rd cells=NAME=GDS,... -rd layers=activ:1/0,... -rd out=FILE
 #   -rd metal1_track=PITCH/OFFSET -rd metal2_track=PITCH/OFFSET -rd via=SIZE/ENCLOSURE/ENDCAP -rd wire=WIDTH (nm)
-require "json"
-
-def layer_spec(text, key)
-  entry = text.split(",").map { |item| item.split(":") }.find { |name, _| name == key }
-  raise "no layer #{key}" unless entry
-  entry[1].split("/").map(&:to_i)
-end
+require_relative "cells"
 
 def numbers(name, text, count)
   values = (text || "").split("/")
@@ -46,22 +40,11 @@ raise "a track pitch is not positive" unless metal1_pitch > 0 && metal2_pitch > 
 enclosed = [[via_size + 2 * via_endcap, via_size + 2 * via_enclosure], [via_size + 2 * via_enclosure, via_size + 2 * via_endcap]]
 run_length = via_size + 2 * via_endcap
 
-report = {}
-layouts = {}
-$cells.split(",").each do |pair|
-  name, path = pair.split("=", 2)
-  raise "#{name}: no GDS #{path}" unless path && File.file?(path)
-  layout = layouts[path] ||= begin
-    RBA::Layout::new.tap { |read| read.read(path) }
-  rescue => error
-    raise "#{name}: the layout #{path} cannot be read (#{error.message.lines.first.strip})"
-  end
-  cell = layout.cell(name)
-  raise "#{name}: no such cell in #{path}" unless cell
+each_cell do |name, layout, cell|
   raise "#{name}: the layout's database unit is not 1 nm" unless (layout.dbu - 0.001).abs < 1e-9
 
-  metal1 = RBA::Region::new(cell.begin_shapes_rec(layout.layer(*layer_spec($layers, "metal1")))).merged
-  pins = RBA::Region::new(cell.begin_shapes_rec(layout.layer(*layer_spec($layers, "metal1_pin")))).merged
+  metal1 = region(layout, cell, "metal1").merged
+  pins = region(layout, cell, "metal1_pin").merged
   labels = RBA::Texts::new(cell.begin_shapes_rec(layout.layer(*layer_spec($layers, "metal1_label"))))
 
   found = {}
@@ -96,6 +79,5 @@ $cells.split(",").each do |pair|
                     "metal1" => metal1_hits.map { |y| (y * layout.dbu).round(3) },
                     "box" => [box.left, box.bottom, box.right, box.top].map { |value| (value * layout.dbu).round(3) } }
   end
-  report[name] = { "pins" => result }
+  { "pins" => result }
 end
-File.write($out, JSON.pretty_generate(report))

@@ -97,7 +97,10 @@ the same words with their own meanings.
      - fails, fails
 
 A deck that cannot run, a library file that fails its check and a netlist
-line that cannot be read stop the run with exit 2.
+line that cannot be read stop the run with exit 2. The three KLayout decks
+read their cells through decks/cells.rb, which reads each GDS file once and
+stops with the cell named on a missing GDS, a layout it cannot read or a
+cell missing from its GDS.
 
 Euler-path deck
 ---------------
@@ -312,8 +315,8 @@ and an unreadable layout, a garbled netlist, an unlabelled output and a
 cell with no reference inverter. Two checks compare the deck with a second
 source. The deck's W, L and terminals of yq_hv_oai22_1 (sg13_hv) and
 sg13g2_nand2_2 (sg13_lv) equal those of the netlist that ``signoff
-extract`` writes, and sg13g2_nand2_1's pull-down equals 2 x 0.13 / 0.74
-worked by hand from the kit's CDL. The planted fault
+extract`` writes, and sg13g2_nand2_1's pull-down equals 2 x 0.13 / 0.74,
+worked out in the test from the widths in the kit's CDL. The planted fault
 tests/faults/oai22_pmos_narrow.patch narrows yq_hv_oai22_1's B1 PMOS to
 1.455 um, and signoff's faults check runs ``yokeqa check yq_hv`` on it.
 
