@@ -243,7 +243,8 @@ stage is every device channel-connected to it through nets other than the
 supplies. The stage's NMOS form its pull-down to ground and its PMOS its
 pull-up to power. For every state of the network's gate nets, taken as
 independent, the devices that conduct are reduced to one L/W between the
-output and the supply. A dangling branch is dropped, series L/W add and
+output and the supply. A gate tied to a supply keeps that level in every
+state. A dangling branch is dropped, series L/W add and
 parallel W/L add, all as exact fractions of nanometres. The largest L/W
 over the states that turn the network on is its worst case, and it is a
 finding when it exceeds the reference inverter's L/W of the same type.
@@ -309,7 +310,8 @@ devices are 0.70 um long in the kit's CDL, weak by design.
 The tests are in tests/test_drive.py. They cover stacks of two and three at
 exactly k times the reference and a step narrower at either end (DR2), two
 parallel chains of four and one finger of them a step narrower (DR3), the
-worst state picked in both orders, a bridge network, the state limit at
+worst state picked in both orders, a gate tied to a supply, a bridge
+network, the state limit at
 and one past 12 gate nets, a tie, bad and garbled device entries, a missing
 and an unreadable layout, a garbled netlist, an unlabelled output and a
 cell with no reference inverter. Two checks compare the deck with a second

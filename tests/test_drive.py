@@ -97,6 +97,13 @@ def test_finding_names_the_network_furthest_over(nmos_width, pmos_width, named):
     assert status == "finding" and reason.startswith(f"Y's {named}")
 
 
+def test_gate_tied_to_a_supply_keeps_its_level_in_every_state():
+    # the NMOS tied on stands beside A in every state, so the pull-down is at worst 0.45 / 0.60
+    devices = [nmos("A", "Y", "VSS", 290), nmos("VDD", "Y", "VSS", 600), pmos("A", "VDD", "Y", 730)]
+    status, _, networks = verdict(devices, ("A",))
+    assert status == "pass" and networks[0].worst == Fraction(450, 600) and networks[0].state == {"A": 0}
+
+
 def test_bridge_network_is_undecided():
     devices = [nmos("A", "Y", "a", 600), nmos("B", "Y", "b", 600), nmos("C", "a", "b", 600),
                nmos("D", "a", "VSS", 600), nmos("E", "b", "VSS", 600)]

@@ -123,15 +123,19 @@ def stage(output, found, supplies):
     return [found[index] for role, index in nx.node_connected_component(graph, ("net", output)) if role == "device"]
 
 
-def worst(network, output, supply, kind):
-    """The largest L/W over the input states that turn the network on, and that state."""
-    gates = sorted({device.gate for device in network})
+def worst(network, output, supply, kind, fixed):
+    """The largest L/W over the input states that turn the network on, and that state.
+
+    fixed holds the level of each supply net, which a gate tied to it keeps in every state.
+    """
+    gates = sorted({device.gate for device in network} - set(fixed))
     if 1 << len(gates) > STATE_LIMIT:
         raise Undecided(f"{len(gates)} gate nets, over the {STATE_LIMIT} states that the deck enumerates")
     terminal = "supply:" + supply[0]
     largest, state = None, None
     for number in range(1 << len(gates)):
-        levels = {gate: number >> index & 1 for index, gate in enumerate(gates)}
+        free = {gate: number >> index & 1 for index, gate in enumerate(gates)}
+        levels = {**fixed, **free}
         on = 1 if kind == "nmos" else 0
         conducting = []
         for device in network:
@@ -141,7 +145,7 @@ def worst(network, output, supply, kind):
                                          device.gate, *ends))
         value = resistance(conducting, output, terminal)
         if value is not None and (largest is None or value > largest):
-            largest, state = value, levels
+            largest, state = value, free
     return largest, state
 
 
@@ -186,7 +190,8 @@ def networks(cell, found, ports, power, ground):
         for name, kind, side in NETWORKS:
             supply = sorted(ground if side == "ground" else power)
             try:
-                value, state = worst(sides[name], output, supply, kind)
+                value, state = worst(sides[name], output, supply, kind,
+                                     {**{net: 1 for net in power}, **{net: 0 for net in ground}})
             except Undecided as error:
                 judged.append(Network(output, name, kind, "undecided", str(error)))
                 continue
