@@ -311,16 +311,16 @@ The tests are in tests/test_drive.py. They cover stacks of two and three at
 exactly k times the reference and a step narrower at either end (DR2), two
 parallel chains of four and one finger of them a step narrower (DR3), the
 worst state picked in both orders, a gate tied to a supply, a bridge
-network, the state limit at
-and one past 12 gate nets, a tie, bad and garbled device entries, a missing
-and an unreadable layout, a garbled netlist, an unlabelled output and a
-cell with no reference inverter. Two checks compare the deck with a second
-source. The deck's W, L and terminals of yq_hv_oai22_1 (sg13_hv) and
-sg13g2_nand2_2 (sg13_lv) equal those of the netlist that ``signoff
-extract`` writes, and sg13g2_nand2_1's pull-down equals 2 x 0.13 / 0.74,
-worked out in the test from the widths in the kit's CDL. The planted fault
-tests/faults/oai22_pmos_narrow.patch narrows yq_hv_oai22_1's B1 PMOS to
-1.455 um, and signoff's faults check runs ``yokeqa check yq_hv`` on it.
+network, the state limit at and one past 12 gate nets, a tie, bad and
+garbled device entries, a missing and an unreadable layout, a garbled
+netlist, an unlabelled output and a cell with no reference inverter. Two
+checks compare the deck with a second source. The deck's W, L and terminals
+of yq_hv_oai22_1 (sg13_hv) and sg13g2_nand2_2 (sg13_lv) equal those of the
+netlist that ``signoff extract`` writes, and sg13g2_nand2_1's pull-down
+equals 2 x 0.13 / 0.74, worked out in the test from the widths in the kit's
+CDL. The planted fault tests/faults/oai22_pmos_narrow.patch narrows
+yq_hv_oai22_1's B1 PMOS to 1.455 um, and signoff's faults check runs
+``yokeqa check yq_hv`` on it.
 
 Pin-access deck
 ---------------
