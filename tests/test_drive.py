@@ -31,7 +31,8 @@ def nand(widths):
 
 
 def verdict(devices, inputs, reference=REFERENCE):
-    return drive.judge("probe", devices, ("Y", *inputs, "VDD", "VSS"), ["VDD"], ["VSS"], reference)
+    networks = drive.networks(devices, ("Y", *inputs, "VDD", "VSS"), ["VDD"], ["VSS"])
+    return drive.judge(devices, networks, reference)
 
 
 @pytest.mark.parametrize("widths", [(600, 600), (900, 900, 900)])

@@ -203,22 +203,22 @@ def drive_deck(loaded, out, circuits):
     results = {}
     for cell in loaded.cells:
         ports = circuits[cell].ports
-        networks = drive.networks(cell, found[cell], ports, loaded.power, loaded.ground)
+        networks = drive.networks(found[cell], ports, loaded.power, loaded.ground)
         # an output that the layout does not label would drop out of the judgement unseen
         supplies = set(loaded.power) | set(loaded.ground)
         driven = {net for device in circuits[cell].transistors for net in (device.source, device.drain)}
         unlabelled = sorted(set(ports) & driven - supplies - {network.output for network in networks})
         if unlabelled:
             status, reason, networks = "undecided", f"the layout labels no output {', '.join(unlabelled)}", []
-        elif not found[cell] or all(network.status == "not applicable" for network in networks):
-            status, reason, networks = drive.judge(cell, found[cell], ports, loaded.power, loaded.ground, {})
         else:
-            name = drive.reference_of(cell, loaded.references)
-            if name not in references:
-                references[name] = drive.reference_values(name, found[name], circuits[name].ports,
-                                                          loaded.power, loaded.ground)
-            status, reason, networks = drive.judge(cell, found[cell], ports, loaded.power, loaded.ground,
-                                                   references[name])
+            reference = {}
+            if any(network.status == "judged" for network in networks):
+                name = drive.reference_of(cell, loaded.references)
+                if name not in references:
+                    references[name] = drive.reference_values(name, found[name], circuits[name].ports,
+                                                              loaded.power, loaded.ground)
+                reference = references[name]
+            status, reason, networks = drive.judge(found[cell], networks, reference)
         results[cell] = {"status": status, "reason": reason,
                          "networks": [drive.record(network) for network in networks]}
     return results

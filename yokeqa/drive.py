@@ -164,7 +164,7 @@ def reference_of(cell, references):
     raise DriveError(f"{cell}: no reference inverter for its drive")
 
 
-def networks(cell, found, ports, power, ground):
+def networks(found, ports, power, ground):
     """Each output's pull-down and pull-up with their worst states, before the reference is known."""
     supplies = set(power) | set(ground)
     judged = []
@@ -205,7 +205,7 @@ def networks(cell, found, ports, power, ground):
 def reference_values(reference, found, ports, power, ground):
     """The reference inverter's L/W of each type, from its own worst state."""
     values = {}
-    for network in networks(reference, found, ports, power, ground):
+    for network in networks(found, ports, power, ground):
         if network.status != "judged":
             raise DriveError(f"{reference}: the reference inverter's {network.name} is "
                              f"{network.status} ({network.reason})")
@@ -215,11 +215,10 @@ def reference_values(reference, found, ports, power, ground):
     return values
 
 
-def judge(cell, found, ports, power, ground, reference):
+def judge(found, judged, reference):
     """The drive verdict of one cell against its reference inverter's L/W of each type."""
     if not found:
         return "not applicable", "no transistor", []
-    judged = networks(cell, found, ports, power, ground)
     if not judged:
         return "not applicable", "no output is on a diffusion", []
     results = []
