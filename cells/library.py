@@ -21,6 +21,8 @@ def text():
              "cells = [" + ", ".join(f'"{name}"' for name in CELLS) + "]",
              'gds = "build/gds/{cell}.gds"',
              'netlist = "cells/{cell}.spice"',
+             "# the kit's layer properties, against which the decks check every layer below",
+             'layer_map = "$PDK_ROOT/ihp-sg13g2/libs.tech/klayout/tech/sg13g2.lyp"',
              "",
              "[supplies]",
              'power = ["VDD"]',

@@ -10,9 +10,24 @@ def region(layout, cell, key)
   RBA::Region::new(cell.begin_shapes_rec(layout.layer(*layer_spec($layers, key))))
 end
 
-# each cell of -rd cells with its layout, and one JSON report of what the block returns for each
+# shapes and texts on each layer of -rd layers, in the cell and below it
+def census(layout, cell)
+  $layers.split(",").map { |item| item.split(":").first }.to_h do |key|
+    shapes = cell.begin_shapes_rec(layout.layer(*layer_spec($layers, key)))
+    count = 0
+    until shapes.at_end?
+      count += 1
+      shapes.next
+    end
+    [key, count]
+  end
+end
+
+# each cell of -rd cells with its layout, and one JSON report of what the block returns for each,
+# beside the census of each cell's layers
 def each_cell
   report = {}
+  shapes = {}
   # the kit's cells share one GDS, read once
   layouts = {}
   $cells.split(",").each do |pair|
@@ -25,7 +40,12 @@ def each_cell
     end
     cell = layout.cell(name)
     raise "#{name}: no such cell in #{path}" unless cell
-    report[name] = yield(name, layout, cell)
+    shapes[name] = census(layout, cell)
+    begin
+      report[name] = yield(name, layout, cell)
+    rescue => error
+      raise "#{path}: #{error.message}"
+    end
   end
-  File.write($out, JSON.pretty_generate(report))
+  File.write($out, JSON.pretty_generate({ "cells" => report, "shapes" => shapes }))
 end

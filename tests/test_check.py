@@ -1,4 +1,6 @@
 import dataclasses
+import json
+import subprocess
 from pathlib import Path
 
 import gdstk
@@ -73,10 +75,10 @@ def test_missing_gds_fails_with_the_cell_named(tmp_path):
         layout.run("gate_columns.rb", probe_library(tmp_path, "probe_inv", tmp_path / "none.gds"), tmp_path / "out.json")
 
 
-def test_cell_missing_from_the_gds_fails(tmp_path):
+def test_cell_missing_from_the_gds_fails_with_the_file_named(tmp_path):
     gds = ROOT / "build" / "gds" / "yq_hv_inv_1.gds"
     assert gds.is_file(), f"{gds} is missing; make cells builds it"
-    with pytest.raises(layout.DeckError, match="probe_inv: no such cell"):
+    with pytest.raises(layout.DeckError, match=f"probe_inv: no such cell in {gds}$"):
         layout.run("gate_columns.rb", probe_library(tmp_path, "probe_inv", gds), tmp_path / "out.json")
 
 
@@ -93,14 +95,14 @@ def test_gate_with_no_net_fails_with_the_cell_named(tmp_path):
 
 
 def test_yq_hv_passes_the_euler_deck(tmp_path):
-    loaded, decks = check.check("yq_hv", ROOT, tmp_path)
+    loaded, decks, _ = check.check("yq_hv", ROOT, tmp_path)
     results = decks["euler"]
     assert {result["status"] for result in results.values()} <= {"pass", "not applicable"}
     assert results["yq_hv_aoi21_1"]["status"] == "pass" and results["yq_hv_oai22_1"]["status"] == "pass"
 
 
 def test_kit_runs_through_with_no_undecided_cell(tmp_path):
-    loaded, decks = check.check("sg13g2_stdcell", ROOT, tmp_path)
+    loaded, decks, _ = check.check("sg13g2_stdcell", ROOT, tmp_path)
     for results in decks.values():
         assert len(results) == 84 and not [cell for cell, result in results.items() if result["status"] == "undecided"]
 
@@ -330,7 +332,7 @@ def test_gate_whose_diffusion_cannot_be_read_fails_with_the_cell_named(tmp_path,
 
 
 def test_kit_cells_with_a_stage_left_out_are_judged_on_their_runs(tmp_path):
-    loaded, decks = check.check("sg13g2_stdcell", ROOT, tmp_path)
+    loaded, decks, _ = check.check("sg13g2_stdcell", ROOT, tmp_path)
     results = decks["euler"]
     left_out = {cell: result for cell, result in results.items() if "left out" in result}
     assert len(left_out) == 25
@@ -338,11 +340,129 @@ def test_kit_cells_with_a_stage_left_out_are_judged_on_their_runs(tmp_path):
     assert all(result["reason"].endswith("left out") for result in left_out.values())
 
 
-@pytest.mark.xfail(strict=True, reason="listed miss on signoff/pending (deck/euler_runs): breaks inside the runs "
-                                       "are held to the least of all judged stages together")
 def test_needless_break_inside_a_run_is_a_finding():
     # the three inverters need one NMOS break between them, and the layout spends it between A and B,
     # which share VSS, while C stands apart beyond the transmission gate
     judgement, ports = beside("three")
     rows = {"nmos": strips("Y A VSS | VSS B Z | D S Q | W C VSS"), "pmos": strips("Y A VDD B Z | D SB Q | W C VDD")}
     assert check.compare(judgement, rows, ports)[0] == "finding"
+
+
+THREE_AT_LEAST = ("Y A VSS B Z | W C VSS", "Y A VDD B Z | W C VDD")
+THREE_PAST_LEAST = ("Y A VSS | VSS B Z | W C VSS", "Y A VDD B Z | W C VDD")
+TWO_AT_LEAST = ("U E VSS F V", "U E VDD F V")
+TWO_PAST_LEAST = ("U E VSS | VSS F V", "U E VDD F V")
+
+
+@pytest.mark.parametrize("first_three", [True, False])
+@pytest.mark.parametrize("three, two, status", [
+    (THREE_AT_LEAST, TWO_AT_LEAST, "pass"),
+    (THREE_PAST_LEAST, TWO_AT_LEAST, "finding"),
+    (THREE_AT_LEAST, TWO_PAST_LEAST, "finding"),
+])
+def test_each_run_is_held_to_the_least_of_its_own_stages(three, two, status, first_three):
+    # the three inverters need one break in each row and the two need none, while all five together
+    # need two, so a break past a run's own least leaves the cell within the least of all five
+    judgement, ports = beside("five")
+    assert judgement.least == {"nmos": 2, "pmos": 2}
+    rows = {}
+    for row, (mine, theirs, gate) in zip(euler.ROWS, zip(three, two, ("D S Q", "D SB Q"))):
+        runs = (mine, gate, theirs) if first_three else (theirs, gate, mine)
+        rows[row] = strips(" | ".join(runs))
+    found, reason = check.compare(judgement, rows, ports)
+    assert found == status
+    if status == "finding":
+        assert "PMOS diffusion breaks among the judged columns between x = " in reason
+        assert "where their own stages allow" in reason and reason.endswith("with the stage of XNT XPT left out")
+
+
+def test_two_finger_cell_names_an_arrangement_of_fingers_that_reaches_the_least():
+    # with each device's two fingers side by side the PMOS chain breaks twice, as on the kit's nor3_2
+    circuit = netlist.subcircuit(netlist.read((CASE / "fingers.spice").read_text(), HV), "nor3_fingers")
+    judgement, ports = euler.judge(circuit, SUPPLIES, check.BOUND), set(circuit.ports)
+    side_by_side = {"nmos": strips("VSS A Y A VSS B Y B VSS C Y C VSS"),
+                    "pmos": strips("VDD A p1 A VDD | p1 B p2 B p1 | p2 C Y C p2")}
+    status, reason = check.compare(judgement, side_by_side, ports)
+    assert status == "finding"
+    assert reason == ("0 NMOS and 2 PMOS diffusion breaks, where the netlist allows 0 and 0 "
+                      "(gate columns in the order A B C C B A)")
+    # the named arrangement, drawn, is one strip in each row
+    choice = judgement.front[0]
+    drawn = {row: strips(" ".join(choice.islands[row][0])) for row in euler.ROWS}
+    assert [column["net"] for column in drawn["pmos"]["columns"]] == list(choice.order)
+    assert check.compare(judgement, drawn, ports) == ("pass", "0 NMOS and 0 PMOS breaks, the least")
+
+
+def test_klayout_message_is_passed_on_whole():
+    text = ("ERROR: RuntimeError: /tmp/nokit.gds: probe: a gate at (0,0;1,1) is neither in NWell and pSD nor out "
+            "of both\n  decks/devices.rb:20:in `block in <main>'\n  decks/cells.rb:40:in `each_cell'\n")
+    assert layout.message(text) == ("/tmp/nokit.gds: probe: a gate at (0,0;1,1) is neither in NWell and pSD nor "
+                                    "out of both")
+
+
+def test_gate_in_pSD_alone_stops_the_run_with_the_whole_message(tmp_path):
+    library_gds = gdstk.Library(unit=1e-6, precision=1e-9)
+    cell = draw(library_gds, "probe_inv", "VSS A Y", "VDD A Y")
+    cell.add(gdstk.rectangle((-0.5, 0.3), (2.0, 1.7), layer=14))
+    path = tmp_path / "probe.gds"
+    library_gds.write_gds(path)
+    with pytest.raises(layout.DeckError, match=f"devices.rb: {path}: probe_inv: a gate at .* is neither in NWell "
+                                               "and pSD nor out of both$"):
+        layout.run("devices.rb", probe_library(tmp_path, "probe_inv", path), tmp_path / "out.json")
+
+
+def test_unreadable_gds_names_the_file_and_the_reason(tmp_path):
+    path = tmp_path / "garbled.gds"
+    path.write_text("not a layout\n")
+    with pytest.raises(layout.DeckError, match=f"probe_inv: the layout {path} cannot be read "
+                                               r"\(Stream has unknown format: .*\)$"):
+        layout.run("gate_columns.rb", probe_library(tmp_path, "probe_inv", path), tmp_path / "out.json")
+
+
+@pytest.mark.parametrize("spice, cell, words", [
+    ("garbled.spice", "probe_inv", "line 2: cannot read the number '0.3x'"),
+    ("aoi_ab_cde.spice", "probe_inv", "cell probe_inv is not in the netlist"),
+])
+def test_netlist_that_cannot_be_read_names_the_file(spice, cell, words):
+    path = CASE / spice
+    found = dataclasses.replace(probe_library(None, cell, path), netlist={cell: path})
+    with pytest.raises(netlist.NetlistError, match=f"{path}: {words}"):
+        check.circuits_of(found)
+
+
+@pytest.mark.parametrize("key, layer", [("activ", 1), ("gate_poly", 5)])
+def test_layout_with_no_shape_on_a_device_layer_stops_the_run(tmp_path, key, layer):
+    # yq_hv_inv_1 with every shape of one layer taken out, as a library file with that layer's number wrong reads it
+    source = ROOT / "build" / "gds" / "yq_hv_inv_1.gds"
+    assert source.is_file(), f"{source} is missing; make cells builds it"
+    cells = gdstk.read_gds(source)
+    for cell in cells.cells:
+        cell.filter([(layer, 0)], remove=True)
+    path = tmp_path / "stripped.gds"
+    cells.write_gds(path)
+    found = library.load(ROOT / "libraries" / "yq_hv.toml", ROOT)
+    found = dataclasses.replace(found, cells=("yq_hv_inv_1",), gds={"yq_hv_inv_1": path})
+    with pytest.raises(layout.DeckError, match=f"{path}: yq_hv_inv_1: layer {key} \\({layer}/0\\) holds no shape, "
+                                               "where the netlist .*yq_hv_inv_1.spice has 2 transistors"):
+        check.run(found, tmp_path)
+
+
+def test_report_lists_the_layers_with_no_shape_in_any_cell(tmp_path):
+    _, _, empty = check.check("yq_hv", ROOT, tmp_path)
+    # yq_hv draws no Via1 and no Metal2
+    assert empty == ["via1", "metal2", "metal2_label"]
+
+
+@pytest.mark.parametrize("report, words", [
+    ({"cells": {"probe_inv": {}}}, "holds no cells or no census of their layers"),
+    ({"cells": {"probe_inv": {}}, "shapes": {"probe_inv": {"activ": "2"}}}, "census of probe_inv's layers .* garbled"),
+    ({"cells": {"probe_inv": {}}, "shapes": {}}, "no result for probe_inv"),
+])
+def test_deck_report_without_a_whole_census_fails(tmp_path, monkeypatch, report, words):
+    def deck(arguments, **_):
+        out = next(argument[4:] for argument in arguments if argument.startswith("out="))
+        Path(out).write_text(json.dumps(report))
+        return subprocess.CompletedProcess(arguments, 0, "", "")
+    monkeypatch.setattr(layout.subprocess, "run", deck)
+    with pytest.raises(layout.DeckError, match=f"gate_columns.rb: .*{words}"):
+        layout.run("gate_columns.rb", probe_library(tmp_path, "probe_inv", tmp_path / "none.gds"), tmp_path / "out.json")

@@ -4,8 +4,10 @@ from collections import Counter
 from fractions import Fraction
 from pathlib import Path
 
+import gdstk
 import pytest
 
+import drawing
 from yokeqa import check, drive, layout, library, netlist
 
 ROOT = Path(__file__).parent.parent
@@ -128,7 +130,8 @@ def test_tie_output_is_not_applicable():
 
 
 MODELS = {"sg13_hv_nmos": "nmos", "sg13_hv_pmos": "pmos"}
-ENTRY = {"name": "$1", "model": "sg13_hv_nmos", "w": 300, "l": 450, "gate": "A", "source": "VSS", "drain": "Y"}
+ENTRY = {"name": "$1", "model": "sg13_hv_nmos", "w": 300, "l": 450, "gate": "A", "source": "VSS", "drain": "Y",
+         "x": 0.655, "y": 0.75}
 
 
 @pytest.mark.parametrize("change, message", [
@@ -138,7 +141,7 @@ ENTRY = {"name": "$1", "model": "sg13_hv_nmos", "w": 300, "l": 450, "gate": "A",
     ({"gate": ""}, "a terminal with no net"),
 ])
 def test_bad_device_entry_fails(change, message):
-    with pytest.raises(drive.DriveError, match=message):
+    with pytest.raises(drive.DriveError, match=r"probe: device \$1 at \(0\.655, 0\.75\) .*" + message):
         drive.devices("probe", {"devices": [{**ENTRY, **change}]}, MODELS)
 
 
@@ -181,13 +184,13 @@ def test_unlabelled_output_is_undecided(tmp_path):
     text = (ROOT / "cells" / "yq_hv_inv_1.spice").read_text().replace(" Y ", " Z ").replace(" Y\n", " Z\n")
     (tmp_path / "renamed.spice").write_text(text)
     found = dataclasses.replace(found, netlist={"yq_hv_inv_1": tmp_path / "renamed.spice"})
-    result = check.drive_deck(found, tmp_path, check.circuits_of(found))["yq_hv_inv_1"]
+    result = check.drive_deck(found, tmp_path, check.circuits_of(found))[0]["yq_hv_inv_1"]
     assert result["status"] == "undecided" and "labels no output Z" in result["reason"]
 
 
 def test_kit_nand2_pull_down_against_a_hand_calculation(tmp_path):
     # the kit's CDL gives sg13g2_nand2_1 two NMOS of w = 0.74 um and l = 0.13 um in series
-    result = check.run(loaded("sg13g2_stdcell", ("sg13g2_inv_1", "sg13g2_nand2_1")), tmp_path)["drive"]
+    result = check.run(loaded("sg13g2_stdcell", ("sg13g2_inv_1", "sg13g2_nand2_1")), tmp_path)[0]["drive"]
     down = next(entry for entry in result["sg13g2_nand2_1"]["networks"] if entry["network"] == "pull-down")
     assert Fraction(down["worst"]) == 2 * Fraction(130, 740)
     assert Fraction(down["reference"]) == Fraction(130, 740)
@@ -222,3 +225,123 @@ def test_unreadable_layout_fails(tmp_path):
     found = dataclasses.replace(loaded("yq_hv", ("yq_hv_inv_1",)), gds={"yq_hv_inv_1": tmp_path / "garbled.gds"})
     with pytest.raises(layout.DeckError, match="yq_hv_inv_1: the layout .* cannot be read"):
         layout.run("devices.rb", found, tmp_path / "devices.json")
+
+
+def tie(gate, output):
+    return [nmos(gate, output, "VSS", 300), pmos(gate, "VDD", output, 730)]
+
+
+@pytest.mark.parametrize("gate, output, words", [
+    ("VSS", "L_HI", "L_HI is a constant: L_HI's pull-down is never on, with its gates on VSS"),
+    ("VDD", "L_LO", "L_LO is a constant: L_LO's pull-up is never on, with its gates on VDD"),
+])
+def test_inverter_with_its_gates_on_a_rail_is_a_constant(gate, output, words):
+    devices = tie(gate, output)
+    networks = drive.networks(devices, (output, "VDD", "VSS"), ["VDD"], ["VSS"])
+    # no reference is given, and none is needed
+    assert drive.judge(devices, networks, {}) == ("not applicable", words, networks)
+
+
+def test_pull_down_on_an_input_beside_a_pull_up_on_a_rail_is_judged():
+    devices = [nmos("A", "Y", "VSS", 300), pmos("VSS", "VDD", "Y", 730)]
+    status, reason, networks = verdict(devices, ("A",))
+    assert status == "pass" and [network.status for network in networks] == ["judged", "judged"]
+    assert networks[1].state == {}
+
+
+def test_pull_up_on_an_input_beside_a_pull_down_held_off_floats():
+    devices = [nmos("VSS", "Y", "VSS", 300), pmos("A", "VDD", "Y", 730)]
+    status, reason, _ = verdict(devices, ("A",))
+    assert (status, reason) == ("finding", "Y's pull-down is never on, with its gates on VSS, and its pull-up is "
+                                           "off at A=1, where Y floats")
+
+
+def test_network_held_off_by_one_gate_of_a_stack_floats():
+    devices = [nmos("A", "Y", "n", 600), nmos("VSS", "n", "VSS", 600), pmos("A", "VDD", "Y", 730)]
+    status, reason, _ = verdict(devices, ("A",))
+    assert status == "finding" and reason.startswith("Y's pull-down is never on, with a gate on VSS")
+
+
+INVERTER = [nmos("A", "Y", "VSS", 300), pmos("A", "VDD", "Y", 730)]
+
+
+@pytest.mark.parametrize("layout, missing, reached", [
+    ([nmos("A", "$3", "VSS", 300), pmos("A", "VDD", "Y", 730)], "pull-down", "only a pull-up"),
+    ([nmos("A", "Y", "VSS", 300), pmos("A", "VDD", "$3", 730)], "pull-up", "only a pull-down"),
+])
+def test_output_cut_off_one_network_is_a_finding(layout, missing, reached):
+    networks = drive.networks(layout, ("A", "Y", "VDD", "VSS"), ["VDD"], ["VSS"], INVERTER)
+    status, reason, _ = drive.judge(layout, networks, REFERENCE)
+    assert (status, reason) == ("finding", f"Y's {missing} is missing: the layout's Y reaches {reached}, where the "
+                                           f"netlist's stage of Y has a pull-down and a pull-up")
+
+
+def test_tie_with_one_network_in_the_netlist_too_is_not_applicable():
+    devices = [pmos("n", "VDD", "Y", 730), nmos("Y", "n", "VSS", 300)]
+    networks = drive.networks(devices, ("Y", "VDD", "VSS"), ["VDD"], ["VSS"], devices)
+    assert drive.judge(devices, networks, {})[:2] == ("not applicable", "Y has only a pull-up (a tie or a pass stage)")
+
+
+def test_layout_that_reaches_a_network_the_netlist_lacks_is_a_finding():
+    tie_up = [pmos("n", "VDD", "Y", 730), nmos("Y", "n", "VSS", 300)]
+    layout = tie_up + [nmos("n", "Y", "VSS", 300)]
+    networks = drive.networks(layout, ("Y", "VDD", "VSS"), ["VDD"], ["VSS"], tie_up)
+    status, reason, _ = drive.judge(layout, networks, REFERENCE)
+    assert status == "finding" and reason.startswith("Y's pull-down is not in the netlist")
+
+
+DRAWN = {
+    "inverter": ("A", "A", "Y", ("nmos", "pmos")),
+    "tie_high": ("VSS", "VSS", "L_HI", ("nmos", "pmos")),
+    "tie_low": ("VDD", "VDD", "L_LO", ("nmos", "pmos")),
+    "pull_up_on": ("A", "VSS", "Y", ("nmos", "pmos")),
+    "pull_down_off": ("VSS", "A", "Y", ("nmos", "pmos")),
+    "no_pull_down": ("A", "A", "Y", ("pmos",)),
+    "no_pull_up": ("A", "A", "Y", ("nmos",)),
+}
+TIES = ("tie_high", "tie_low")
+
+
+@pytest.fixture(scope="module")
+def drawn(tmp_path_factory):
+    # every drawn cell in one GDS and one run of the three decks
+    folder = tmp_path_factory.mktemp("drawn")
+    cells = gdstk.Library(unit=1e-6, precision=1e-9)
+    for name, (nmos_gate, pmos_gate, output, drains) in DRAWN.items():
+        drawing.inverter(cells, name, nmos_gate, pmos_gate, output, drains)
+    cells.write_gds(folder / "drawn.gds")
+    found = library.load(ROOT / "tests" / "cases" / "library" / "probe.toml", ROOT)
+    names = tuple(DRAWN)
+    spice = ROOT / "tests" / "cases" / "drive" / "outputs.spice"
+    # the ties name no reference inverter, since they need none
+    found = dataclasses.replace(found, cells=names, gds={name: folder / "drawn.gds" for name in names},
+                                netlist={name: spice for name in names},
+                                references={name: "inverter" for name in names if name not in TIES})
+    return found, check.run(found, folder)[0]
+
+
+@pytest.mark.parametrize("mode", ["gate", "report"])
+def test_drawn_ties_pass_every_deck_in_either_mode(drawn, mode):
+    _, decks = drawn
+    ties = {deck: {cell: results[cell] for cell in TIES} for deck, results in decks.items()}
+    assert check.failed(mode, ties) == 0
+    assert ties["drive"]["tie_high"]["reason"] == "L_HI is a constant: L_HI's pull-down is never on, with its gates on VSS"
+    assert ties["drive"]["tie_low"]["reason"] == "L_LO is a constant: L_LO's pull-up is never on, with its gates on VDD"
+
+
+@pytest.mark.parametrize("cell, status, words", [
+    ("inverter", "pass", "least margin 0.00%"),
+    ("pull_up_on", "pass", "least margin 0.00%"),
+    ("pull_down_off", "finding", "Y's pull-down is never on, with its gates on VSS, and its pull-up is off at A=1"),
+    ("no_pull_down", "finding", "Y's pull-down is missing: the layout's Y reaches only a pull-up"),
+    ("no_pull_up", "finding", "Y's pull-up is missing: the layout's Y reaches only a pull-down"),
+])
+def test_drawn_outputs_in_the_drive_deck(drawn, cell, status, words):
+    result = drawn[1]["drive"][cell]
+    assert result["status"] == status and result["reason"].startswith(words)
+
+
+def test_drawn_cell_with_a_network_cut_off_fails_a_gate_run(drawn):
+    _, decks = drawn
+    cut = {deck: {cell: results[cell] for cell in ("no_pull_down",)} for deck, results in decks.items()}
+    assert (check.failed("gate", cut), check.failed("report", cut)) == (1, 0)

@@ -2,7 +2,7 @@ from pathlib import Path
 
 import pytest
 
-from yokeqa import library
+from yokeqa import check, library
 
 ROOT = Path(__file__).parent.parent
 PROBE = Path(__file__).parent / "cases" / "library" / "probe.toml"
@@ -97,3 +97,68 @@ def test_rule_limits(tmp_path, value, fits):
     else:
         with pytest.raises(library.LibraryError, match="not a positive whole number of nm"):
             library.load(path, ROOT)
+
+
+def run_main(tmp_path, monkeypatch, text):
+    # the library file in a folder of its own, its paths made absolute, and yokeqa check run there
+    text = text.replace('"tests/cases/', f'"{ROOT}/tests/cases/')
+    (tmp_path / "libraries").mkdir()
+    (tmp_path / "libraries" / "variant.toml").write_text(text)
+    monkeypatch.chdir(tmp_path)
+    return check.main(["check", "variant"])
+
+
+@pytest.mark.parametrize("old, new, words", [
+    ("thick_oxide = [44, 0]\n", "thick_oxide = [44, 0]\nmetal3 = [30, 0]\n", "layers: unknown key metal3"),
+    ("[references]", "[refrences]", "unknown key refrences, where the decks read name, mode"),
+    ("[rules]\n", "[rules]\nvia1_spacing = 0.22\n", "rules: unknown key via1_spacing"),
+    ("pitch = 0.42, offset", "pitch = 0.42, ofset = 0.21, offset", "tracks.metal1: unknown key ofset"),
+    ('ground = ["VSS"]', 'ground = ["VSS"]\nsubstrate = ["VSUB"]', "supplies: unknown key substrate"),
+    ('drive_1 = "probe_inv"', 'drive_one = "probe_inv"', "reference drive_one is neither drive_N nor one of the cells"),
+])
+def test_unknown_key_fails_with_exit_2(tmp_path, monkeypatch, capsys, old, new, words):
+    text = PROBE.read_text()
+    assert old in text
+    assert run_main(tmp_path, monkeypatch, text.replace(old, new)) == 2
+    error = capsys.readouterr().err
+    assert "libraries/variant.toml" in error and words in error
+
+
+@pytest.mark.parametrize("name, key, kit_name, kit_layer", [
+    ("yq_hv", "via1", "Via1.drawing", "19/0"),
+    ("yq_hv", "metal2", "Metal2.drawing", "10/0"),
+    ("yq_hv", "metal2_label", "Metal2.text", "10/25"),
+    ("sg13g2_stdcell", "activ", "Activ.drawing", "1/0"),
+    ("sg13g2_stdcell", "gate_poly", "GatPoly.drawing", "5/0"),
+])
+def test_layer_off_the_kit_layer_map_fails(tmp_path, name, key, kit_name, kit_layer):
+    text = (ROOT / "libraries" / f"{name}.toml").read_text()
+    number, datatype = kit_layer.split("/")
+    old = f"{key} = [{number}, {datatype}]"
+    assert old in text
+    path = tmp_path / f"{name}.toml"
+    path.write_text(text.replace(old, f"{key} = [99, 0]"))
+    with pytest.raises(library.LibraryError, match=f"{name}.toml: layer {key} is 99/0, where the layer map gives "
+                                                   f"{kit_name} as {kit_layer}"):
+        library.load(path, ROOT)
+
+
+def test_layer_off_the_kit_layer_map_fails_with_exit_2(tmp_path, monkeypatch, capsys):
+    text = PROBE.read_text().replace("via1 = [19, 0]", "via1 = [19, 1]")
+    assert run_main(tmp_path, monkeypatch, text) == 2
+    assert "layer via1 is 19/1, where the layer map gives Via1.drawing as 19/0" in capsys.readouterr().err
+
+
+@pytest.mark.parametrize("old, new, words", [
+    ('layer_map = "$PDK_ROOT/ihp-sg13g2/libs.tech/klayout/tech/sg13g2.lyp"\n', "", "no layer_map"),
+    ("klayout/tech/sg13g2.lyp", "klayout/tech/nokit.lyp", "nokit.lyp does not exist"),
+    ('"$PDK_ROOT/ihp-sg13g2/libs.tech/klayout/tech/sg13g2.lyp"', '"tests/cases/library/cell.spice"',
+     "cell.spice cannot be read"),
+    ('"$PDK_ROOT/ihp-sg13g2/libs.tech/klayout/tech/sg13g2.lyp"', '"tests/cases/library/no_layers.lyp"',
+     "no_layers.lyp names no layer"),
+    ('"$PDK_ROOT/ihp-sg13g2/libs.tech/klayout/tech/sg13g2.lyp"', '"tests/cases/library/no_via.lyp"',
+     "the layer map holds no Via1.drawing for layer via1"),
+])
+def test_missing_or_garbled_layer_map_fails(tmp_path, old, new, words):
+    with pytest.raises(library.LibraryError, match=words.replace(".", r"\.")):
+        library.load(variant(tmp_path, old, new), ROOT)

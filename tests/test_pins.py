@@ -202,7 +202,7 @@ def test_garbled_deck_entry_fails():
 
 
 def test_yq_hv_passes_every_deck(tmp_path):
-    _, decks = check.check("yq_hv", ROOT, tmp_path)
+    _, decks, _ = check.check("yq_hv", ROOT, tmp_path)
     for results in decks.values():
         assert {result["status"] for result in results.values()} <= {"pass", "not applicable"}
     assert decks["pins"]["yq_hv_inv_1"]["status"] == "pass"

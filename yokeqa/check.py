@@ -4,6 +4,8 @@ import sys
 from dataclasses import dataclass
 from pathlib import Path
 
+import networkx as nx
+
 from yokeqa import drive, euler, layout, library, netlist, pins
 
 # states the Euler search may visit in one cell; the kit's largest cell takes 1,816
@@ -62,7 +64,8 @@ def drawn_stages(rows, supplies):
     """The layout's own stages from its gate columns, each with the reason it is left out or none.
 
     Each column stands as one device between the diffusion nets on its two
-    sides, so the layout is split and classified as the netlist is.
+    sides, so the layout is split and classified as the netlist is. Each stage
+    comes with its places and its merged edges.
     """
     power, ground = set(supplies["power"]), set(supplies["ground"])
     devices, places = [], {}
@@ -73,8 +76,9 @@ def drawn_stages(rows, supplies):
             places[id(device)] = (row, index)
     found = []
     for group in euler.stages(devices, power | ground):
-        reason, _ = euler.classify(group, euler.merge(group), power, ground)
-        found.append((reason, [places[id(device)] for device in group]))
+        edges = euler.merge(group)
+        reason, _ = euler.classify(group, edges, power, ground)
+        found.append((reason, [places[id(device)] for device in group], edges))
     return found
 
 
@@ -86,7 +90,7 @@ def listed(nets, named):
 def unmatched(judgement, drawn, rows, ports):
     """Why the judged stages of the netlist and of the layout cannot stand for each other, or nothing."""
     judged = [stage for stage in judgement.stages if stage.status == "judged"]
-    kept = [places for reason, places in drawn if not reason]
+    kept = [places for reason, places, _ in drawn if not reason]
     netlist_gates = {edge.gate for stage in judged for edge in stage.edges}
     layout_gates = {rows[row]["columns"][index]["net"] for places in kept for row, index in places}
     named = {net for net in layout_gates if not net.startswith("$")}
@@ -96,21 +100,36 @@ def unmatched(judgement, drawn, rows, ports):
             f"{listed(netlist_gates, ports)}, layout {len(kept)} with gate nets {listed(layout_gates, named)})")
 
 
+@dataclass
+class Run:
+    row: str
+    columns: list
+    breaks: int = 0
+
+
 def runs(rows, marked):
-    """The gate orders and breaks of the judged columns, and the needless breaks beside the others.
+    """The gate orders and breaks of the judged columns, the needless breaks beside the others, and the runs.
 
     Two adjacent columns share a strip when they lie on one island and face
     one diffusion net, and a break lies between them otherwise. Breaks count
-    between adjacent judged columns only. A break between a judged column and
-    a column left out is needless only where the diffusion nets on its two
-    sides are the same net.
+    between adjacent judged columns only, each in the run of judged columns
+    that holds both. A break between a judged column and a column left out is
+    needless only where the diffusion nets on its two sides are the same net.
     """
-    orders, breaks, needless = {}, {}, []
+    orders, breaks, needless, found = {}, {}, [], []
     for row in euler.ROWS:
         columns = rows[row]["columns"]
         nets = [column["net"] for index, column in enumerate(columns) if (row, index) in marked]
         orders[row] = [net for index, net in enumerate(nets) if not index or nets[index - 1] != net]
         breaks[row] = 0
+        owner = {}
+        for index in range(len(columns)):
+            if (row, index) not in marked:
+                continue
+            if index - 1 not in owner:
+                found.append(Run(row, []))
+            found[-1].columns.append(index)
+            owner[index] = found[-1]
         for index, (before, after) in enumerate(zip(columns, columns[1:])):
             # a tap rail can join two strips into one island, with a gap between them
             shared = before["right"] == after["left"]
@@ -119,10 +138,46 @@ def runs(rows, marked):
             sides = ((row, index) in marked, (row, index + 1) in marked)
             if all(sides):
                 breaks[row] += 1
+                owner[index].breaks += 1
             elif any(sides) and shared:
                 needless.append(f"{row.upper()} break between x = {before['x']} and {after['x']}, where a judged "
                                 f"column and a column left out both carry {before['right']}")
-    return orders, breaks, needless
+    return orders, breaks, needless, found
+
+
+def joined(stages, found):
+    """The judged layout stages that share a run of judged columns, each group with its runs."""
+    stage_of = {place: number for number, (reason, places, _) in enumerate(stages) if not reason
+                for place in places}
+    graph = nx.Graph()
+    graph.add_nodes_from(number for number, (reason, _, _) in enumerate(stages) if not reason)
+    for run in found:
+        members = [stage_of[run.row, index] for index in run.columns]
+        graph.add_edges_from(zip(members, members[1:]))
+    for group in sorted((sorted(component) for component in nx.connected_components(graph)), key=min):
+        yield group, [run for run in found if stage_of[run.row, run.columns[0]] in group]
+
+
+def judge_runs(stages, found, rows):
+    """A finding or an undecided search in one group of runs against the least of its own stages, or nothing."""
+    for group, members in joined(stages, found):
+        spots = [rows[run.row]["columns"][index]["x"] for run in members for index in run.columns]
+        where = f"the judged columns between x = {min(spots)} and {max(spots)}"
+        try:
+            front, _ = euler.least([edge for number in group for edge in stages[number][2]], BOUND)
+        except euler.Unshared as error:
+            return "undecided", f"no gate order of {where} is shared by both rows, {error}"
+        except euler.Undecided:
+            return "undecided", f"the search over {where} reached its bound of {BOUND} states"
+        drawn = {row: sum(run.breaks for run in members if run.row == row) for row in euler.ROWS}
+        better = [choice for choice in front
+                  if all(choice.breaks[row] <= drawn[row] for row in euler.ROWS) and choice.breaks != drawn]
+        if better:
+            least = better[0].breaks
+            return "finding", (f"{drawn['nmos']} NMOS and {drawn['pmos']} PMOS diffusion breaks among {where}, "
+                               f"where their own stages allow {least['nmos']} and {least['pmos']} "
+                               f"(gate columns in the order {' '.join(better[0].order)})")
+    return None
 
 
 def compare(judgement, rows, ports):
@@ -131,7 +186,8 @@ def compare(judgement, rows, ports):
     The layout names only the nets that carry a label, so its named gate nets
     must be ports of the netlist, and the two must count the same gate nets.
     A cell with a stage left out is judged on the runs of its judged columns
-    (review case R2).
+    (review case R2), all of them against the least of every judged stage and
+    each group of runs against the least of its own stages (review case R5).
     """
     if judgement.status != "judged":
         return judgement.status, judgement.reason
@@ -145,12 +201,15 @@ def compare(judgement, rows, ports):
         return "undecided", (f"layout and netlist disagree on gate nets (netlist {' '.join(sorted(outer))} and "
                              f"{len(inner)} inner, layout {' '.join(sorted(drawn - unnamed))} and {len(unnamed)} inner)")
     left_out = [stage for stage in judgement.stages if stage.status != "judged"]
+    within = None
     if left_out:
         stages = drawn_stages(rows, judgement.supplies)
         disagreement = unmatched(judgement, stages, rows, ports)
         if disagreement:
             return "undecided", disagreement
-        orders, breaks, needless = runs(rows, {place for reason, places in stages if not reason for place in places})
+        marked = {place for reason, places, _ in stages if not reason for place in places}
+        orders, breaks, needless, found = runs(rows, marked)
+        within = judge_runs(stages, found, rows)
         devices = " and of ".join(" ".join(stage.devices) for stage in left_out)
         suffix = f", with the stage{'s' if len(left_out) > 1 else ''} of {devices} left out"
     else:
@@ -170,15 +229,35 @@ def compare(judgement, rows, ports):
     if better:
         least = better[0].breaks
         return "finding", (f"{breaks['nmos']} NMOS and {breaks['pmos']} PMOS diffusion breaks, where the netlist "
-                           f"allows {least['nmos']} and {least['pmos']} (order {' '.join(better[0].order)}){suffix}")
+                           f"allows {least['nmos']} and {least['pmos']} (gate columns in the order "
+                           f"{' '.join(better[0].order)}){suffix}")
+    if within:
+        return within[0], within[1] + suffix
     if left_out:
         return "pass", (f"{breaks['nmos']} NMOS and {breaks['pmos']} PMOS breaks between judged columns, which no "
-                        f"gate order of the judged stages betters{suffix}")
+                        f"gate order of the judged stages betters, in each run or in all{suffix}")
     return "pass", f"{breaks['nmos']} NMOS and {breaks['pmos']} PMOS breaks, the least"
+
+
+def drawn_devices(loaded, circuits, shapes):
+    """Stops the run where a cell's netlist has transistors and its layout no Activ or no GatPoly."""
+    for cell in loaded.cells:
+        count = len(circuits[cell].transistors)
+        for key in ("activ", "gate_poly"):
+            if count and not shapes[cell][key]:
+                layer = "/".join(str(number) for number in loaded.layers[key])
+                raise layout.DeckError(f"{loaded.gds[cell]}: {cell}: layer {key} ({layer}) holds no shape, where "
+                                       f"the netlist {loaded.netlist[cell]} has {count} transistors")
+
+
+def unused(loaded, shapes):
+    """The library's layers that hold no shape in any of its cells."""
+    return [key for key in loaded.layers if not any(shapes[cell][key] for cell in loaded.cells)]
 
 
 def euler_deck(loaded, out, circuits):
     columns = layout.run("gate_columns.rb", loaded, out / "gate_columns.json")
+    drawn_devices(loaded, circuits, columns.shapes)
     results = {}
     for cell in loaded.cells:
         circuit = circuits[cell]
@@ -190,20 +269,22 @@ def euler_deck(loaded, out, circuits):
         left_out = [stage for stage in judgement.stages if stage.status != "judged"]
         if judgement.status == "judged" and left_out:
             results[cell]["left out"] = [{"devices": stage.devices, "reason": stage.reason} for stage in left_out]
-            for why, places in drawn_stages(rows, judgement.supplies):
+            for why, places, _ in drawn_stages(rows, judgement.supplies):
                 for row, index in places:
                     rows[row]["columns"][index]["stage"] = why or "judged"
-    return results
+    return results, columns.shapes
 
 
 def drive_deck(loaded, out, circuits):
     report = layout.run("devices.rb", loaded, out / "devices.json")
-    found = {cell: drive.devices(cell, report[cell], loaded.devices) for cell in loaded.cells}
+    drawn_devices(loaded, circuits, report.shapes)
+    found = {cell: drive.devices(f"{loaded.gds[cell]}: {cell}", report[cell], loaded.devices)
+             for cell in loaded.cells}
     references = {}
     results = {}
     for cell in loaded.cells:
         ports = circuits[cell].ports
-        networks = drive.networks(found[cell], ports, loaded.power, loaded.ground)
+        networks = drive.networks(found[cell], ports, loaded.power, loaded.ground, circuits[cell].transistors)
         # an output that the layout does not label would drop out of the judgement unseen
         supplies = set(loaded.power) | set(loaded.ground)
         driven = {net for device in circuits[cell].transistors for net in (device.source, device.drain)}
@@ -221,7 +302,7 @@ def drive_deck(loaded, out, circuits):
             status, reason, networks = drive.judge(found[cell], networks, reference)
         results[cell] = {"status": status, "reason": reason,
                          "networks": [drive.record(network) for network in networks]}
-    return results
+    return results, report.shapes
 
 
 DECKS = (("euler", euler_deck), ("drive", drive_deck), ("pins", pins.deck))
@@ -229,7 +310,7 @@ DECKS = (("euler", euler_deck), ("drive", drive_deck), ("pins", pins.deck))
 
 def check(name, root, out):
     loaded = library.load(root / "libraries" / f"{name}.toml", root)
-    return loaded, run(loaded, out)
+    return (loaded, *run(loaded, out))
 
 
 def circuits_of(loaded):
@@ -237,15 +318,28 @@ def circuits_of(loaded):
     circuits = {}
     for cell in loaded.cells:
         path = loaded.netlist[cell]
-        if path not in texts:
-            texts[path] = netlist.read(path.read_text(), loaded.devices)
-        circuits[cell] = netlist.subcircuit(texts[path], cell)
+        try:
+            if path not in texts:
+                texts[path] = netlist.read(path.read_text(), loaded.devices)
+            circuits[cell] = netlist.subcircuit(texts[path], cell)
+        except netlist.NetlistError as error:
+            raise netlist.NetlistError(f"{path}: {error}") from None
     return circuits
 
 
 def run(loaded, out):
+    """Each deck's verdict on every cell, and the library's layers that hold no shape in any cell."""
     circuits = circuits_of(loaded)
-    return {deck: judge(loaded, out, circuits) for deck, judge in DECKS}
+    decks, shapes = {}, {}
+    for deck, judge in DECKS:
+        decks[deck], shapes = judge(loaded, out, circuits)
+    return decks, unused(loaded, shapes)
+
+
+def failed(mode, decks):
+    """The count of cell verdicts that fail a run in the library's mode."""
+    failing = {"finding", "undecided"} if mode == "gate" else {"undecided"}
+    return sum(result["status"] in failing for results in decks.values() for result in results.values())
 
 
 def main(argv=None):
@@ -256,30 +350,31 @@ def main(argv=None):
     arguments = parser.parse_args(argv)
     root, out = Path.cwd(), Path(arguments.out) / arguments.library
     try:
-        loaded, decks = check(arguments.library, root, out)
+        loaded, decks, empty = check(arguments.library, root, out)
     except (library.LibraryError, layout.DeckError, netlist.NetlistError, drive.DriveError, pins.PinError) as error:
         print(f"yokeqa: {error}", file=sys.stderr)
         return 2
     out.mkdir(parents=True, exist_ok=True)
     tracks = {key: {"direction": track.direction, "pitch": track.pitch, "offset": track.offset}
               for key, track in loaded.tracks.items()}
+    files = {cell: {"gds": str(loaded.gds[cell]), "netlist": str(loaded.netlist[cell])} for cell in loaded.cells}
     (out / "report.json").write_text(json.dumps({"library": loaded.name, "mode": loaded.mode, "tracks": tracks,
-                                                 "decks": decks}, indent=1, default=str))
-    failing = {"finding", "undecided"} if loaded.mode == "gate" else {"undecided"}
-    failed = 0
+                                                 "unused layers": empty, "files": files, "decks": decks},
+                                                indent=1, default=str))
     for deck, results in decks.items():
         counts = {}
         for cell, result in results.items():
             counts[result["status"]] = counts.get(result["status"], 0) + 1
             if result["status"] != "pass":
                 print(f"{deck:6} {result['status']:15} {cell:22} {result['reason']}")
-        failed += sum(counts.get(status, 0) for status in failing)
         summary = ", ".join(f"{count} {status}" for status, count in sorted(counts.items()))
         print(f"{deck} {loaded.name} ({loaded.mode}): {summary}")
+    if empty:
+        print(f"layers with no shape in any cell: {', '.join(empty)}")
     print("tracks " + ", ".join(f"{key} {track.direction} at {track.offset:g} + {track.pitch:g} k um"
                                 for key, track in loaded.tracks.items()))
     print(f"report in {out / 'report.json'}")
-    return 1 if failed else 0
+    return 1 if failed(loaded.mode, decks) else 0
 
 
 if __name__ == "__main__":

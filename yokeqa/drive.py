@@ -50,23 +50,27 @@ class Network:
         return 1 - self.worst / self.reference
 
 
-def devices(cell, report, models):
-    """The deck's devices of one cell, each on the 5 nm grid and of a model the library lists."""
+def devices(where, report, models):
+    """The deck's devices of one cell, each on the 5 nm grid and of a model the library lists.
+
+    where names the cell and its layout in every error.
+    """
     found = []
     for entry in report.get("devices", []):
         try:
             name, model = entry["name"], entry["model"]
             width, length = entry["w"], entry["l"]
             gate, source, drain = entry["gate"], entry["source"], entry["drain"]
+            device = f"device {name} at ({entry['x']}, {entry['y']})"
         except (KeyError, TypeError):
-            raise DriveError(f"{cell}: a device entry of the deck's report is garbled: {entry!r}") from None
+            raise DriveError(f"{where}: a device entry of the deck's report is garbled: {entry!r}") from None
         if model not in models or models[model] not in ("nmos", "pmos"):
-            raise DriveError(f"{cell}: device {name} is {model}, which the library does not list as a transistor")
+            raise DriveError(f"{where}: {device} is {model}, which the library does not list as a transistor")
         for key, value in (("W", width), ("L", length)):
             if not isinstance(value, int) or isinstance(value, bool) or value <= 0 or value % GRID:
-                raise DriveError(f"{cell}: device {name} has {key} = {value!r} nm, not a positive step of {GRID} nm")
+                raise DriveError(f"{where}: {device} has {key} = {value!r} nm, not a positive step of {GRID} nm")
         if not all(isinstance(net, str) and net for net in (gate, source, drain)):
-            raise DriveError(f"{cell}: device {name} has a terminal with no net")
+            raise DriveError(f"{where}: {device} has a terminal with no net")
         found.append(Device(name, models[model], model, width, length, gate, source, drain))
     return found
 
@@ -124,7 +128,7 @@ def stage(output, found, supplies):
 
 
 def worst(network, output, supply, kind, fixed):
-    """The largest L/W over the input states that turn the network on, and that state.
+    """The largest L/W over the input states that turn the network on, that state, and a state that leaves it off.
 
     fixed holds the level of each supply net, which a gate tied to it keeps in every state.
     """
@@ -132,7 +136,7 @@ def worst(network, output, supply, kind, fixed):
     if 1 << len(gates) > STATE_LIMIT:
         raise Undecided(f"{len(gates)} gate nets, over the {STATE_LIMIT} states that the deck enumerates")
     terminal = "supply:" + supply[0]
-    largest, state = None, None
+    largest, state, off = None, None, None
     for number in range(1 << len(gates)):
         free = {gate: number >> index & 1 for index, gate in enumerate(gates)}
         levels = {**fixed, **free}
@@ -144,9 +148,11 @@ def worst(network, output, supply, kind, fixed):
                 conducting.append(Device(device.name, device.kind, device.model, device.width, device.length,
                                          device.gate, *ends))
         value = resistance(conducting, output, terminal)
-        if value is not None and (largest is None or value > largest):
+        if value is None:
+            off = off or free
+        elif largest is None or value > largest:
             largest, state = value, free
-    return largest, state
+    return largest, state, off
 
 
 def outputs(ports, found, supplies):
@@ -164,9 +170,27 @@ def reference_of(cell, references):
     raise DriveError(f"{cell}: no reference inverter for its drive")
 
 
-def networks(found, ports, power, ground):
-    """Each output's pull-down and pull-up with their worst states, before the reference is known."""
+def reached(devices, power, ground):
+    """The networks of a stage that reach their supply: its NMOS to ground and its PMOS to power."""
+    return [name for name, kind, side in NETWORKS
+            if any(net in (ground if side == "ground" else power)
+                   for device in devices if device.kind == kind for net in (device.source, device.drain))]
+
+
+def phrase(networks):
+    if len(networks) == 2:
+        return "a pull-down and a pull-up"
+    return f"only a {networks[0]}" if networks else "neither a pull-down nor a pull-up"
+
+
+def networks(found, ports, power, ground, netlist=None):
+    """Each output's pull-down and pull-up with their worst states, before the reference is known.
+
+    netlist holds the transistors of the cell's LVS netlist, whose stage of
+    each output must reach the same networks as the layout's (review case R3).
+    """
     supplies = set(power) | set(ground)
+    fixed = {**{net: 1 for net in power}, **{net: 0 for net in ground}}
     judged = []
     for output in outputs(ports, found, supplies):
         devices_of_stage = stage(output, found, supplies)
@@ -174,32 +198,72 @@ def networks(found, ports, power, ground):
                  if {device.source, device.drain} & set(power if device.kind == "nmos" else ground)]
         sides = {name: [device for device in devices_of_stage if device.kind == kind]
                  for name, kind, _ in NETWORKS}
-        reached = [name for name, _, side in NETWORKS
-                   if any(net in (ground if side == "ground" else power)
-                          for device in sides[name] for net in (device.source, device.drain))]
+        drawn = reached(devices_of_stage, power, ground)
+        schematic = drawn if netlist is None else reached(stage(output, netlist, supplies), power, ground)
         if wrong:
-            reason = (f"{wrong[0].kind.upper()} {wrong[0].name} of {output}'s stage has a terminal on a supply "
-                      f"of the other type")
-        elif len(reached) < 2:
-            reason = f"{output} has {'only a ' + reached[0] if reached else 'no pull-down or pull-up'} (a tie or a pass stage)"
-        else:
-            reason = ""
-        if reason:
-            judged.append(Network(output, "stage", "", "not applicable", reason))
+            judged.append(Network(output, "stage", "", "not applicable",
+                                  f"{wrong[0].kind.upper()} {wrong[0].name} of {output}'s stage has a terminal "
+                                  f"on a supply of the other type"))
             continue
+        if drawn != schematic:
+            missing = [name for name in schematic if name not in drawn]
+            extra = [name for name in drawn if name not in schematic]
+            names, words = (missing, "missing") if missing else (extra, "not in the netlist")
+            judged.append(Network(output, "stage", "", "finding",
+                                  f"{output}'s {' and '.join(names)} {'is' if len(names) == 1 else 'are'} {words}: "
+                                  f"the layout's {output} reaches {phrase(drawn)}, where the netlist's stage of "
+                                  f"{output} has {phrase(schematic)}"))
+            continue
+        if len(drawn) < 2:
+            judged.append(Network(output, "stage", "", "not applicable",
+                                  f"{output} has {phrase(drawn)} (a tie or a pass stage)"))
+            continue
+        worst_of = {}
         for name, kind, side in NETWORKS:
             supply = sorted(ground if side == "ground" else power)
             try:
-                value, state = worst(sides[name], output, supply, kind,
-                                     {**{net: 1 for net in power}, **{net: 0 for net in ground}})
+                worst_of[name] = worst(sides[name], output, supply, kind, fixed)
             except Undecided as error:
-                judged.append(Network(output, name, kind, "undecided", str(error)))
+                worst_of[name] = error
+        constant = fixed_output(output, sides, worst_of, supplies)
+        if constant:
+            judged.append(constant)
+            continue
+        for name, kind, _ in NETWORKS:
+            if isinstance(worst_of[name], Undecided):
+                judged.append(Network(output, name, kind, "undecided", str(worst_of[name])))
                 continue
+            value, state, _ = worst_of[name]
             if value is None:
                 judged.append(Network(output, name, kind, "undecided", f"no input state turns {output}'s {name} on"))
                 continue
             judged.append(Network(output, name, kind, "judged", "", value, state))
     return judged
+
+
+def fixed_output(output, sides, found, supplies):
+    """The verdict on an output that a network never drives, because gates on a rail hold it off, or nothing.
+
+    With the other network on in every state the output is a constant (review
+    case R4), and otherwise the output floats whenever that network is off.
+    """
+    if any(isinstance(value, Undecided) for value in found.values()):
+        return None
+    dead = {name: sorted({device.gate for device in sides[name] if device.gate in supplies})
+            for name, _, _ in NETWORKS if found[name][0] is None}
+    if not dead or not all(dead.values()):
+        return None
+    if len(dead) == 2:
+        return Network(output, "stage", "", "finding", f"neither {output}'s pull-down nor its pull-up is ever on")
+    (name, rails), = dead.items()
+    tied = "its gates" if all(device.gate in supplies for device in sides[name]) else "a gate"
+    held = f"{output}'s {name} is never on, with {tied} on {' and '.join(rails)}"
+    other = next(other for other, _, _ in NETWORKS if other != name)
+    off = found[other][2]
+    if off is None:
+        return Network(output, "stage", "", "not applicable", f"{output} is a constant: {held}")
+    return Network(output, "stage", "", "finding",
+                   f"{held}, and its {other} is off at {describe(off)}, where {output} floats")
 
 
 def reference_values(reference, found, ports, power, ground):
@@ -231,6 +295,9 @@ def judge(found, judged, reference):
     if undecided:
         first = undecided[0]
         return "undecided", f"{first.output}'s {first.name}: {first.reason}", results
+    broken = [network for network in results if network.status == "finding"]
+    if broken:
+        return "finding", broken[0].reason, results
     weak = [network for network in results if network.status == "judged" and network.worst > network.reference]
     if weak:
         first = max(weak, key=lambda network: network.worst / network.reference)

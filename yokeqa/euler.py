@@ -220,21 +220,28 @@ def compositions(total, limits):
 def layouts(edges):
     """Each way of giving every gate net the same number of columns in both rows.
 
-    A gate net stands in as many columns as the row with more distinct devices
-    of that net has. The other row splits its merged devices into finger groups
-    to fill those columns, and a row with too few fingers leaves no shared order.
+    A gate net with as many fingers in one row as in the other stands in one
+    column for each finger, since two fingers of a device side by side return
+    to the net they started from. A gate net whose rows hold different numbers
+    of fingers stands in as many columns as the row with more distinct devices
+    of that net has, and the other row splits its merged devices into finger
+    groups to fill those columns; a row with too few fingers leaves no shared
+    order.
     """
     rows = {row: [edge for edge in edges if edge.kind == row] for row in ROWS}
     choices = []
     for gate in sorted({edge.gate for edge in edges}):
         own = {row: [edge for edge in rows[row] if edge.gate == gate] for row in ROWS}
+        fingers = {row: sum(edge.count for edge in own[row]) for row in ROWS}
+        if fingers["nmos"] == fingers["pmos"]:
+            choices.append([tuple([(edge, edge.count) for edge in own[row]] for row in ROWS)])
+            continue
         columns = max(len(own[row]) for row in ROWS)
         per_row = []
         for row in ROWS:
-            fingers = sum(edge.count for edge in own[row])
-            if fingers < columns:
-                raise Unshared(f"gate net {gate} stands in {columns} columns but has {fingers} "
-                                 f"{row.upper()} finger{'s' if fingers != 1 else ''}")
+            if fingers[row] < columns:
+                raise Unshared(f"gate net {gate} stands in {columns} columns but has {fingers[row]} "
+                               f"{row.upper()} finger{'s' if fingers[row] != 1 else ''}")
             splits = compositions(columns, [edge.count for edge in own[row]])
             per_row.append([list(zip(own[row], split)) for split in splits])
         choices.append(list(itertools.product(*per_row)))
@@ -373,6 +380,25 @@ def islands(placed, row):
     return strips
 
 
+def least(edges, bound):
+    """Every pair of NMOS and PMOS breaks that no shared order of the edges' columns beats in both rows.
+
+    Raises Unshared where no order is shared and Undecided at the bound; the
+    count of states visited is the second value.
+    """
+    search = Search(bound)
+    try:
+        for layout in layouts(edges):
+            search.run(layout)
+    except (Unshared, Undecided) as error:
+        error.visited = search.visited
+        raise
+    front = tuple(Choice({"nmos": pair[0], "pmos": pair[1]}, tuple(gate for gate, _ in placed),
+                         {row: tuple(tuple(strip) for strip in islands(placed, row)) for row in ROWS})
+                  for pair, placed in sorted(search.front.items()))
+    return front, search.visited
+
+
 def judge(cell, supplies, bound):
     """The least diffusion breaks of each row of a cell, from its netlist."""
     power, ground = set(supplies["power"]), set(supplies["ground"])
@@ -389,18 +415,13 @@ def judge(cell, supplies, bound):
     if not edges:
         return Judgement(cell.name, "not applicable", "no stage is a complementary static CMOS gate",
                          found, {}, (), 0, supplies)
-    search = Search(bound)
     try:
-        for layout in layouts(edges):
-            search.run(layout)
+        front, visited = least(edges, bound)
     except Unshared as error:
         return Judgement(cell.name, "undecided", f"no gate order is shared by both rows, {error}",
-                         found, {}, (), search.visited, supplies)
-    except Undecided:
+                         found, {}, (), error.visited, supplies)
+    except Undecided as error:
         return Judgement(cell.name, "undecided", f"the search reached its bound of {bound} states",
-                         found, {}, (), search.visited, supplies)
-    front = tuple(Choice({"nmos": pair[0], "pmos": pair[1]}, tuple(gate for gate, _ in placed),
-                         {row: tuple(tuple(strip) for strip in islands(placed, row)) for row in ROWS})
-                  for pair, placed in sorted(search.front.items()))
-    least = {row: min(choice.breaks[row] for choice in front) for row in ROWS}
-    return Judgement(cell.name, "judged", "", found, least, front, search.visited, supplies)
+                         found, {}, (), error.visited, supplies)
+    floor = {row: min(choice.breaks[row] for choice in front) for row in ROWS}
+    return Judgement(cell.name, "judged", "", found, floor, front, visited, supplies)

@@ -1,12 +1,17 @@
 import os
 import re
 import tomllib
+import xml.etree.ElementTree as ElementTree
 from dataclasses import dataclass
 from pathlib import Path
 
-LAYERS = ("activ", "gate_poly", "contact", "metal1", "metal1_pin", "metal1_label", "via1", "metal2", "metal2_label",
-          "psd",
-          "nwell", "thick_oxide")
+# each layer that the decks read, by the name of its entry in the kit's layer properties
+LAYERS = {"activ": "Activ.drawing", "gate_poly": "GatPoly.drawing", "contact": "Cont.drawing",
+          "metal1": "Metal1.drawing", "metal1_pin": "Metal1.pin", "metal1_label": "Metal1.text",
+          "via1": "Via1.drawing", "metal2": "Metal2.drawing", "metal2_label": "Metal2.text", "psd": "pSD.drawing",
+          "nwell": "NWell.drawing", "thick_oxide": "ThickGateOx.drawing"}
+KEYS = ("name", "mode", "cells", "gds", "netlist", "layer_map", "supplies", "devices", "layers", "tracks", "rules",
+        "references")
 TRACKS = {"metal1": "horizontal", "metal2": "vertical"}
 KINDS = ("nmos", "pmos", "diode")
 MODES = ("gate", "report")
@@ -68,6 +73,33 @@ def names(table, key, source):
     return tuple(value)
 
 
+def known(table, keys, source):
+    """A table that holds only the given keys; a misspelt or unknown key fails."""
+    unknown = sorted(set(table) - set(keys))
+    if unknown:
+        raise LibraryError(f"{source}: unknown key{'s' if len(unknown) > 1 else ''} {', '.join(unknown)}, "
+                           f"where the decks read {', '.join(keys)}")
+
+
+def layer_map(path, source):
+    """The GDS layer and datatype of each named entry of a KLayout layer properties file."""
+    if not path.is_file():
+        raise LibraryError(f"{source}: layer_map {path} does not exist")
+    try:
+        tree = ElementTree.parse(path)
+    except ElementTree.ParseError as error:
+        raise LibraryError(f"{source}: layer_map {path} cannot be read ({error})") from None
+    found = {}
+    for entry in tree.iter("properties"):
+        name = (entry.findtext("name") or "").strip()
+        spec = re.match(r"\s*(\d+)/(\d+)", entry.findtext("source") or "")
+        if name and spec:
+            found[name] = (int(spec.group(1)), int(spec.group(2)))
+    if not found:
+        raise LibraryError(f"{source}: layer_map {path} names no layer")
+    return found
+
+
 def files(pattern, cells, root, source, key):
     """The file of each cell; one path for all cells, or a pattern with {cell}."""
     found = {}
@@ -92,6 +124,7 @@ def load(path, root=None):
         raise LibraryError(f"{source}: {error}") from None
     root = Path(root) if root else Path.cwd()
 
+    known(data, KEYS, source)
     name = need(data, "name", str, source)
     mode = need(data, "mode", str, source)
     if mode not in MODES:
@@ -103,6 +136,7 @@ def load(path, root=None):
     netlist = files(need(data, "netlist", str, source), cells, root, source, "netlist")
 
     supplies = need(data, "supplies", dict, source)
+    known(supplies, ("power", "ground"), f"{source} supplies")
     power, ground = names(supplies, "power", source), names(supplies, "ground", source)
 
     devices = need(data, "devices", dict, source)
@@ -111,19 +145,29 @@ def load(path, root=None):
     if not {"nmos", "pmos"} <= set(devices.values()):
         raise LibraryError(f"{source}: devices names no model of one kind")
 
+    kit = Path(expand(need(data, "layer_map", str, source), source))
+    kit = layer_map(kit if kit.is_absolute() else root / kit, source)
     layers = {}
     table = need(data, "layers", dict, source)
-    for key in LAYERS:
+    known(table, LAYERS, f"{source} layers")
+    for key, kit_name in LAYERS.items():
         value = need(table, key, list, f"{source} layers")
         if len(value) != 2 or not all(isinstance(item, int) and not isinstance(item, bool) and item >= 0
                                       for item in value):
             raise LibraryError(f"{source}: layer {key} is not [layer, datatype]")
+        if kit_name not in kit:
+            raise LibraryError(f"{source}: the layer map holds no {kit_name} for layer {key}")
+        if tuple(value) != kit[kit_name]:
+            raise LibraryError(f"{source}: layer {key} is {value[0]}/{value[1]}, where the layer map gives "
+                               f"{kit_name} as {kit[kit_name][0]}/{kit[kit_name][1]}")
         layers[key] = tuple(value)
 
     tracks = {}
     table = need(data, "tracks", dict, source)
+    known(table, TRACKS, f"{source} tracks")
     for key, direction in TRACKS.items():
         entry = need(table, key, dict, f"{source} tracks")
+        known(entry, ("direction", "pitch", "offset"), f"{source} tracks.{key}")
         given = need(entry, "direction", str, f"{source} tracks.{key}")
         if given != direction:
             raise LibraryError(f"{source}: tracks.{key} runs {given}, where the decks read {direction} tracks")
@@ -137,6 +181,7 @@ def load(path, root=None):
 
     rules = {}
     table = need(data, "rules", dict, source)
+    known(table, RULES, f"{source} rules")
     for key in RULES:
         value = need(table, key, float, f"{source} rules")
         if value <= 0 or abs(value * 1000 - round(value * 1000)) > 1e-6:
@@ -145,6 +190,8 @@ def load(path, root=None):
 
     references = need(data, "references", dict, source)
     for drive, cell in references.items():
+        if not re.fullmatch(r"drive_\d+", drive) and drive not in cells:
+            raise LibraryError(f"{source}: reference {drive} is neither drive_N nor one of the cells")
         if not isinstance(cell, str) or cell not in cells:
             raise LibraryError(f"{source}: reference {drive} names {cell!r}, which is not among the cells")
     if not references:

@@ -75,4 +75,4 @@ def deck(loaded, out, circuits):
     for cell in loaded.cells:
         status, reason, pins = judge(cell, report[cell], circuits[cell].ports, supplies)
         results[cell] = {"status": status, "reason": reason, "pins": pins}
-    return results
+    return results, report.shapes

@@ -36,3 +36,19 @@ XPC W C VDD VDD sg13_hv_pmos w=0.73u l=0.45u ng=1 m=1
 XNT D S Q VSS sg13_hv_nmos w=0.30u l=0.45u ng=1 m=1
 XPT D SB Q VDD sg13_hv_pmos w=0.73u l=0.45u ng=1 m=1
 .ends
+* three inverters, from A to Y, B to Z and C to W, a transmission gate from D to Q, and two inverters,
+* from E to U and F to V
+.subckt five A B C D E F Q S SB U V W Y Z VDD VSS
+XNA Y A VSS VSS sg13_hv_nmos w=0.30u l=0.45u ng=1 m=1
+XPA Y A VDD VDD sg13_hv_pmos w=0.73u l=0.45u ng=1 m=1
+XNB Z B VSS VSS sg13_hv_nmos w=0.30u l=0.45u ng=1 m=1
+XPB Z B VDD VDD sg13_hv_pmos w=0.73u l=0.45u ng=1 m=1
+XNC W C VSS VSS sg13_hv_nmos w=0.30u l=0.45u ng=1 m=1
+XPC W C VDD VDD sg13_hv_pmos w=0.73u l=0.45u ng=1 m=1
+XNT D S Q VSS sg13_hv_nmos w=0.30u l=0.45u ng=1 m=1
+XPT D SB Q VDD sg13_hv_pmos w=0.73u l=0.45u ng=1 m=1
+XNE U E VSS VSS sg13_hv_nmos w=0.30u l=0.45u ng=1 m=1
+XPE U E VDD VDD sg13_hv_pmos w=0.73u l=0.45u ng=1 m=1
+XNF V F VSS VSS sg13_hv_nmos w=0.30u l=0.45u ng=1 m=1
+XPF V F VDD VDD sg13_hv_pmos w=0.73u l=0.45u ng=1 m=1
+.ends
