@@ -3,9 +3,10 @@ QA decks
 
 The decks judge a library through its file under libraries/ and nothing
 else. yokeqa/library.py reads the file and checks it whole before any deck
-runs. A missing key, a file named for a cell that does not exist, an unset
-variable in a path, or an entry of the wrong form stops the run with the
-file and the key named.
+runs. A missing key, an unknown or misspelt key, a file named for a cell
+that does not exist, an unset variable in a path, an entry of the wrong
+form and a layer whose number differs from the kit's stop the run with exit
+2, with the file and the key named.
 
 Library files
 -------------
@@ -28,6 +29,9 @@ Library files
      - the layout and the LVS netlist, one file for all cells or a pattern
        with {cell}; paths are relative to the repository's root and may hold
        environment variables such as $PDK_ROOT
+   * - layer_map
+     - the kit's KLayout layer properties, sg13g2.lyp, against which every
+       entry of layers is checked by name
    * - supplies
      - the power and ground net names
    * - devices
@@ -35,7 +39,8 @@ Library files
    * - layers
      - GDS layer and datatype of Activ, GatPoly, Cont, Metal1, its pin and
        label layers, Via1, Metal2 and its label layer, pSD, NWell and
-       ThickGateOx
+       ThickGateOx, each equal to the layer map's entry of that name
+       (Activ.drawing, Metal1.pin, Metal1.text, Metal2.text and so on)
    * - tracks
      - Metal1's horizontal and Metal2's vertical tracks, each with pitch and
        offset in um; the offset lies from zero up to the pitch
@@ -44,7 +49,8 @@ Library files
        and Metal1's least width (M1.a), in um, each a whole number of nm
    * - references
      - the reference inverter of each drive (key drive_N) or of one cell
-       (key the cell's name), which must be among the cells
+       (key the cell's name), which must be among the cells; a cell whose
+       outputs are all constant needs none
 
 .. list-table::
    :header-rows: 1
@@ -64,8 +70,9 @@ Running the decks
 
 ``yokeqa check LIBRARY`` loads libraries/LIBRARY.toml, runs the Euler-path,
 drive-sizing and pin-access decks, and writes build/qa/LIBRARY/report.json
-with the library's tracks, one entry for each deck and cell, and a line for
-each cell that did not pass a deck. ``make qa`` runs it on yq_hv and on
+with the library's tracks, each cell's GDS and netlist file, the layers
+that hold no shape in any cell (``unused layers``), one entry for each deck
+and cell, and a line for each cell that did not pass a deck. ``make qa`` runs it on yq_hv and on
 the kit's library, and ``make test`` runs ``make qa``. Each deck gives each
 cell one status. The Euler-path deck's are below, and the other decks use
 the same words with their own meanings.
@@ -83,7 +90,8 @@ the same words with their own meanings.
      - passes, passes
    * - finding
      - a row has more diffusion breaks between judged columns than some gate
-       order allows, the two rows read their judged gates in different
+       order allows, in the whole cell or in one group of runs beside a
+       stage left out, the two rows read their judged gates in different
        orders, or a break beside a stage left out has the same net on both
        sides
      - fails, passes
@@ -96,11 +104,18 @@ the same words with their own meanings.
        different gate nets or judge different stages
      - fails, fails
 
-A deck that cannot run, a library file that fails its check and a netlist
-line that cannot be read stop the run with exit 2. The three KLayout decks
-read their cells through decks/cells.rb, which reads each GDS file once and
-stops with the cell named on a missing GDS, a layout it cannot read or a
-cell missing from its GDS.
+The exit status is 0 when the run passes, 1 when a cell fails it in the
+library's mode, and 2 when the run stops. A deck that cannot run, a library
+file that fails its check and a netlist line that cannot be read stop the
+run, and the message names the file, the cell and the place in it (a line
+of the netlist, a position in the layout, a pin or a device). The three
+KLayout decks read their cells through decks/cells.rb, which reads each GDS
+file once, stops on a missing GDS, a layout it cannot read or a cell
+missing from its GDS, and puts the GDS file's name before every error that
+a deck raises on a cell. The harness passes KLayout's message on whole. A
+cell whose netlist has transistors and whose layout holds no shape on Activ
+or on GatPoly stops the run with the layer named, since every gate of the
+cell would be missing from the decks' view.
 
 Euler-path deck
 ---------------
@@ -130,6 +145,19 @@ every pair of NMOS and PMOS break counts that no other shared order beats
 in both rows. It counts every state it enters, and at 100,000 states the cell
 is undecided. The largest of the kit's cells, sg13g2_sdfbbp_1, takes 1,816.
 
+A gate net with as many fingers in the NMOS row as in the PMOS row stands
+in one column for each finger, and each finger is a device of its own in
+the search. Two fingers of a device side by side lead from a net back to
+the same net, so a cell of two-finger devices reaches its least only in
+an order that parts the fingers, and the reason of a finding names that
+order column by column. On the kit's sg13g2_nor3_2 it reads "gate columns
+in the order A B C C B A", where the kit draws each device's two fingers
+side by side and its PMOS row breaks once. A gate net whose rows hold
+different numbers of fingers (the kit has one, A of sg13g2_buf_4, with one
+NMOS finger and two PMOS fingers) stands in as many columns as the row with
+more distinct devices of that net has, and the other row's merged fingers
+fill those columns in groups.
+
 The two sides meet in yokeqa/check.py. The layout names only its labelled
 nets, so its named gate nets must be ports of the netlist and the two must
 count the same gate nets. Fingers of one device side by side read as one
@@ -138,13 +166,14 @@ one, and it is a finding when some shared order of the netlist has no more
 breaks in either row and fewer in one.
 
 A cell with a stage that is not applicable is judged on the runs of its
-judged columns (review case R2). Inner nets of the layout cannot be matched
-by name to the netlist's, so the harness splits the layout into stages of
-its own, with each column as one device between its two diffusion nets, and
-classifies them as it does the netlist. The layout and the netlist must
-judge the same number of stages on the same number of gate nets, and the
-layout's named gate nets of judged stages must be ports of the netlist,
-or the cell is undecided.
+judged columns (review case R2). A run is a stretch of adjacent judged
+columns in one row between columns left out. Inner nets of the layout
+cannot be matched by name to the netlist's, so the harness splits the
+layout into stages of its own, with each column as one device between its
+two diffusion nets, and classifies them as it does the netlist. The layout
+and the netlist must judge the same number of stages on the same number of
+gate nets, and the layout's named gate nets of judged stages must be ports
+of the netlist, or the cell is undecided.
 
 .. list-table::
    :header-rows: 1
@@ -159,7 +188,7 @@ or the cell is undecided.
      - a break
    * - a break between two judged columns
      - counted against the netlist's least, searched over the judged stages
-       only
+       only, and against the least of the stages of its own runs
    * - a break between a judged column and a column left out
      - a finding when the diffusion nets on its two sides are the same net,
        and not counted otherwise
@@ -171,17 +200,33 @@ clocked stage with the clock on its NMOS gate and the inverted clock on its
 PMOS gate does not read as an order difference. The reason of a pass or a
 finding names the devices of each stage left out, and the cell's entry in
 report.json lists those stages with their reasons and marks each column
-with its layout stage. The count is held to the least of all judged stages
-together, so a run whose own columns could do with fewer breaks still
-passes while the cell's count stays within that least. The test
-test_needless_break_inside_a_run_is_a_finding keeps that case as a listed
-miss, and signoff/pending holds it as deck/euler_runs. The kit's 25 cells
-with a stage left out (flip-flops, latches, clock gates, multiplexers, and
-tristate inverters and buffers) all pass.
+with its layout stage.
 
-.. list-table:: Euler-deck run times, from the harness's own clock around
-   the deck and the judgement (``check.euler_deck``), on 2026-12-20 while a
-   CI run shared the machine
+The count of all judged columns together is held to the least of all judged
+stages. That least leaves room for a needless break inside one run, since
+the runs are not joined across the stages left out, so each run is also
+held to the least of its own stages (review case R5). Runs that share a
+layout stage, in either row, form one group. For each group the search
+runs again over the group's own layout stages, and the breaks counted
+inside the group's runs must not exceed a pair that the search finds. A
+finding names the group by the positions of its first and last judged
+columns.
+
+Of the kit's 25 cells with a stage left out (flip-flops, latches, clock
+gates, multiplexers, and tristate inverters and buffers), 14 pass and 11
+are findings. In nine of them (sg13g2_dfrbp_1, dfrbpq_1, lgcp_1, sdfbbp_1,
+sdfrbp_1, sdfrbp_2, sdfrbpq_1, sdfrbpq_2 and slgcp_1) a group of runs near
+the output holds one break more than its own stages need in one row, most
+often between a NAND of the reset and the output inverter that its output
+drives. In sg13g2_dfrbp_2 and dfrbpq_2 the count of all judged columns
+exceeds the least of all judged stages, which the search over single
+fingers finds at one NMOS and one PMOS break, against two and two, and two
+and one, when fingers were merged. Before these repairs all 25 passed, and
+the kit's Euler count was 69 pass and 6 findings.
+
+.. list-table:: Euler-deck run times, from a clock around the deck and the
+   judgement (``check.euler_deck``), in one run of each deck of
+   ``check.DECKS`` on 2026-12-20 with the machine otherwise idle
    :header-rows: 1
    :widths: 40 20 40
 
@@ -189,13 +234,14 @@ tristate inverters and buffers) all pass.
      - time
      - result
    * - yq_hv, 11 cells
-     - 3.7 s
+     - 2.9 s
      - 6 pass, 5 not applicable
    * - sg13g2_stdcell, 84 cells
-     - 5.4 s
-     - 69 pass, 6 findings, 9 not applicable, none undecided
+     - 4.1 s
+     - 58 pass, 17 findings, 9 not applicable, none undecided
    * - the kit's KLayout DRC (sg13g2_maximal.drc, one thread) on the same 84
-       cells placed side by side
+       cells placed side by side, at the Euler deck's first landing while a
+       CI run shared the machine
      - 18.1 s
      - one error of the maximal rule set, for comparison only
 
@@ -217,8 +263,18 @@ that a tap rail joins, judged columns in another order in either row, the
 clock and the inverted clock in one column, a layout that judges another
 stage, and a report with a missing or garbled net, row, island or
 position. Drawn gates with no diffusion on one side, with diffusion at
-neither side and with two diffusion nets on one side stop the deck. Two
-planted faults test the deck on the library.
+neither side and with two diffusion nets on one side stop the deck. For
+review case R5, row tables of three inverters, a transmission gate and two
+inverters (tests/cases/euler/beside.spice, cell five) hold each group of
+runs at its own least, which is one break in each row for the three and
+none for the two, while all five together allow two. Each group at its
+least passes, and one break past it in either group is a finding, with the
+three first and with the two first. The listed miss of release one,
+test_needless_break_inside_a_run_is_a_finding, now passes. A NOR3 whose
+devices have two fingers each (tests/cases/euler/fingers.spice) with the
+fingers side by side is a finding that names the order A B C C B A, and
+that order, drawn as the search placed it, passes. Two planted faults test
+the deck on the library.
 tests/faults/aoi21_extra_break.patch splits yq_hv_aoi21_1's NMOS strip
 after Y's column and moves B1's PMOS device and NMOS drain contact with
 the column, and
@@ -237,11 +293,16 @@ of NWell and pSD stops the run. Each device is reported with its model, W
 and L in whole nanometres, and the nets of its gate, source and drain, which
 follow Cont, Metal1, Via1 and Metal2 to Metal1's labels.
 
-The harness, yokeqa/drive.py, reads only those devices and the ports of the
-cell's LVS netlist. An output is a port that lies on a source or drain. Its
-stage is every device channel-connected to it through nets other than the
-supplies. The stage's NMOS form its pull-down to ground and its PMOS its
-pull-up to power. For every state of the network's gate nets, taken as
+The harness, yokeqa/drive.py, reads those devices, the ports of the cell's
+LVS netlist and the netlist's transistors. An output is a port that lies
+on a source or drain. Its stage is every device channel-connected to it
+through nets other than the supplies. The stage's NMOS form its pull-down
+to ground and its PMOS its pull-up to power. The layout's stage of each
+output must reach the same networks as the netlist's stage of that port,
+so an output that a cut drain contact or strap has parted from one of its
+networks is a finding that names the missing network (review case R3). An
+output whose netlist stage has only one network too, as in the kit's ties,
+is not applicable. For every state of the network's gate nets, taken as
 independent, the devices that conduct are reduced to one L/W between the
 output and the supply. A gate tied to a supply keeps that level in every
 state. A dangling branch is dropped, series L/W add and
@@ -252,6 +313,15 @@ The reference is the inverter of the cell's drive (its name's last number)
 or the one the library file names for that cell, and its own worst case is
 found the same way. A uniform stack at k times the reference width equals
 the reference, and two parallel chains merge in the same reduction.
+
+A network that no state turns on because gates on a supply rail hold it
+off makes its output a constant when the other network is on in every
+state. Some libraries draw a tie cell so, as an inverter with its input on
+a rail (review case R4). The output is not applicable, with a reason that
+names the network that is never on and the rail, and a cell whose outputs
+are all constant needs no reference inverter. When the other network
+depends on an input, the output floats while that network is off, and the
+cell is a finding.
 
 .. list-table::
    :header-rows: 1
@@ -264,25 +334,29 @@ the reference, and two parallel chains merge in the same reduction.
        the least margin, 1 less the ratio of the worst L/W to the
        reference's
    * - finding
-     - a network's worst L/W exceeds the reference's; the reason names the
-       network furthest over, its worst state and both values
+     - a network's worst L/W exceeds the reference's, and the reason names
+       the network furthest over, its worst state and both values; or an
+       output reaches fewer or other networks than the netlist's stage; or
+       a network held off by a rail leaves its output floating
    * - not applicable
-     - the cell has no transistor, no output on a diffusion, or an output
-       with only a pull-down or only a pull-up (a tie or a pass stage), or
-       a device on the other type's supply
+     - the cell has no transistor, no output on a diffusion, or its outputs
+       are ties with one network in the netlist and in the layout,
+       constants held by gates on a rail, or stages with a device on the
+       other type's supply
    * - undecided
      - a network that conducts in some state is not series-parallel, its
-       gate nets have more than 4,096 states, no state turns it on, or the
-       layout does not label an output of the netlist
+       gate nets have more than 4,096 states, no state turns it on and no
+       gate on a rail explains it, or the layout does not label an output
+       of the netlist
 
 A device of a model the library does not list, a W or L off the 5 nm grid,
 a garbled entry in the deck's report, and a cell with no reference
-inverter stop the run with exit 2. The report gives each network's worst
+inverter stop the run with exit 2, and the message names the GDS file, the
+cell and the device's position. The report gives each network's worst
 state, its L/W as a fraction and a number, the reference's and the margin.
 
-.. list-table:: drive-deck run times, from the harness's own clock around
-   the deck and the judgement (``check.drive_deck``), on 2026-12-20 while a
-   CI run shared the machine
+.. list-table:: drive-deck run times, from a clock around the deck and the
+   judgement (``check.drive_deck``), in the same run as the Euler deck's
    :header-rows: 1
    :widths: 40 20 40
 
@@ -290,14 +364,14 @@ state, its L/W as a fraction and a number, the reference's and the margin.
      - time
      - result
    * - yq_hv, 11 cells
-     - 3.9 s
+     - 3.6 s
      - 6 pass, 5 not applicable
    * - sg13g2_stdcell, 84 cells
-     - 6.0 s
+     - 5.4 s
      - 46 pass, 29 findings, 9 not applicable, none undecided
 
 Of each run, about 3.7 s is KLayout's start-up, which an empty script
-takes on this machine.
+took on this machine at the drive deck's first landing.
 
 In 28 of the kit's 29 findings the worst state conducts through a stack of
 k devices in series, and the worst L/W is k times the reference's, or up to
@@ -313,14 +387,31 @@ parallel chains of four and one finger of them a step narrower (DR3), the
 worst state picked in both orders, a gate tied to a supply, a bridge
 network, the state limit at and one past 12 gate nets, a tie, bad and
 garbled device entries, a missing and an unreadable layout, a garbled
-netlist, an unlabelled output and a cell with no reference inverter. Two
-checks compare the deck with a second source. The deck's W, L and terminals
+netlist, an unlabelled output and a cell with no reference inverter. On
+devices written in the test they cover an output with its pull-down or its
+pull-up cut off, a tie with one network in the netlist too, a layout that
+reaches a network the netlist lacks, the tie-high with both gates on VSS
+and the tie-low with both on VDD, and the case just past them, where one
+device's gate is on a rail and the other's on an input: with the pull-up
+held on it is judged and passes, and with the pull-down held off the
+output floats and it is a finding. tests/drawing.py draws the same cases as
+small sg13_hv cells with gdstk (netlists in tests/cases/drive/outputs.spice),
+and one run of the three decks on them gives the same verdicts. The drawn
+ties pass every deck in gate and in report mode, with no reference
+inverter named for them, and the cell with its pull-down cut off fails a
+gate run and passes a report run. Two checks compare the deck with a second
+source. The deck's W, L and terminals
 of yq_hv_oai22_1 (sg13_hv) and sg13g2_nand2_2 (sg13_lv) equal those of the
 netlist that ``signoff extract`` writes, and sg13g2_nand2_1's pull-down
 equals 2 x 0.13 / 0.74, worked out in the test from the widths in the kit's
-CDL. The planted fault tests/faults/oai22_pmos_narrow.patch narrows
-yq_hv_oai22_1's B1 PMOS to 1.455 um, and signoff's faults check runs
-``yokeqa check yq_hv`` on it.
+CDL. Two planted faults test the deck on the library.
+tests/faults/oai22_pmos_narrow.patch narrows yq_hv_oai22_1's B1 PMOS to
+1.455 um, and tests/faults/aoi21_output_off_pull_down.patch trims Y's Metal1
+of yq_hv_aoi21_1 0.165 um on the left, so that Y reaches its NMOS drain no
+more but keeps its two Metal2 tracks and its Metal1 track (review case R3).
+That cell passes the Euler and pin decks, and the drive deck reports "Y's
+pull-down is missing". signoff's faults check runs ``yokeqa check yq_hv``
+on each.
 
 Pin-access deck
 ---------------
@@ -365,9 +456,8 @@ yq_hv is judged on the row template's tracks (Metal1 at y = 0.21 + 0.42 k
 and Metal2 at x = 0.24 + 0.48 k, in um) and the kit's library on its tech
 LEF's (offsets 0), and report.json records the tracks used (DR8).
 
-.. list-table:: pin-deck run times, from the harness's own clock around the
-   deck and the judgement (``pins.deck``), on 2026-12-20 while a CI run
-   shared the machine
+.. list-table:: pin-deck run times, from a clock around the deck and the
+   judgement (``pins.deck``), in the same run as the Euler deck's
    :header-rows: 1
    :widths: 40 20 40
 
@@ -378,12 +468,12 @@ LEF's (offsets 0), and report.json records the tracks used (DR8).
      - 4.0 s
      - 9 pass, 2 not applicable (tap and fill)
    * - sg13g2_stdcell, 84 cells
-     - 3.1 s
+     - 3.8 s
      - 3 pass, 75 findings, 6 not applicable
 
 Most of each run is KLayout's start-up. The whole of ``yokeqa check`` with
-the three decks took 11.1 s on yq_hv and 14.9 s on the kit's library, from
-/usr/bin/time in the same session.
+the three decks took 9.2 s on yq_hv and 13.2 s on the kit's library, from
+/usr/bin/time right after that run.
 
 Of the kit's 283 signal pins, 251 hold one Metal2 hit on its own tracks
 and 18 none, so 75 of its cells fall under the plan's least of two. 43 pins
@@ -406,3 +496,76 @@ or on Metal1 with no pin shape, a garbled track or rule variable, a garbled
 entry and a garbled netlist fail. The planted fault
 tests/faults/pin_off_track.patch moves yq_hv_inv_1's A pin 5 nm to the
 right, and signoff's faults check runs ``yokeqa check yq_hv`` on it.
+
+Bad input
+---------
+
+A library drawn elsewhere reaches the decks through a file that its user
+writes, so the harness refuses what it cannot trust before any deck runs
+(review case R6). Each case below stops the run with exit 2, and its
+message names the file and the key, layer, cell or line.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 60
+
+   * - input
+     - message
+   * - an unknown key in the library file or one of its tables, such as a
+       ``metal3`` layer or a misspelt ``[refrences]``
+     - the file, the table and the unknown key, with the keys that the
+       decks read
+   * - a layer whose number differs from the kit's layer map
+     - the file, the key, its number and the layer map's entry, as in
+       "layer via1 is 99/0, where the layer map gives Via1.drawing as 19/0"
+   * - a cell whose netlist has transistors and whose layout holds no shape
+       on Activ or GatPoly
+     - the GDS file, the cell, the layer and the netlist
+   * - a GDS that cannot be read, or one without the named cell
+     - the cell, the GDS file and KLayout's whole message
+   * - an error that a deck raises on a cell, such as a gate in NWell
+       without pSD
+     - the GDS file, the cell, the place and the whole message
+   * - a netlist line that cannot be read, or a cell missing from the
+       netlist
+     - the netlist file, the line and its text, or the cell
+
+A layer that the library draws on no cell is not an error, since yq_hv
+draws no Via1 or Metal2 and the kit's library no ThickGateOx, and
+report.json lists such layers under ``unused layers``. A layer on a wrong
+number therefore fails against the layer map even where no cell draws on
+it.
+
+The tests are in tests/test_library.py (each unknown key through
+``yokeqa check`` with exit 2, Via1, Metal2 and Metal2's label of yq_hv and
+Activ and GatPoly of the kit's library on 99/0, a datatype one off through
+``yokeqa check``, and a layer map that is missing, garbled, empty or
+without an entry) and tests/test_check.py (KLayout's message kept whole, a
+gate in pSD alone, an unreadable GDS, a cell missing from its GDS, a
+garbled netlist line and a missing subcircuit, yq_hv_inv_1 with its Activ
+or its GatPoly taken out, yq_hv's unused layers, and a deck report with a
+missing or garbled census of the layers).
+
+What the decks do not judge
+---------------------------
+
+The review of release one ran the decks on random layout faults of the
+yq_hv cells. The faults that passed every deck there fall under the limits
+below, which the decks do not state.
+
+- The drive deck sizes only the stages that drive an output port. The inner
+  stages of a multi-stage cell, such as the buffer's first stage, are not
+  held to the reference.
+- The reference inverter defines the L/W that every other cell is held to,
+  so a reference drawn narrower than its schematic passes the drive deck,
+  and with it every cell sized to it. Only LVS ties the reference to its
+  schematic.
+- The Euler deck leaves out every stage that is not a complementary static
+  CMOS gate (transmission gates, clocked inverters, ties) and judges the
+  breaks beside them only where both sides carry one net.
+- A gate net with more fingers in one row than in the other is searched
+  with merged fingers, so its least is the least of that coarser model.
+- The pin deck judges pins on Metal1 tracks and Metal2 tracks over them,
+  and reports a pin labelled on Metal2 alone without judging it.
+- None of the decks checks the kit's layout rules or LVS, which signoff
+  does for yq_hv.

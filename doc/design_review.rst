@@ -4,7 +4,11 @@ Design review
 The plan was reviewed before any design work, and the findings DR1 to DR8
 below were fixed in the plan. A second review of the plan brought the cases
 R1 and R2. The review of the template change at the first landing brought
-DR9 to DR12, and the review of the lower row brought DR13 and DR14. Each row names the test or run that covers the finding. A covering
+DR9 to DR12, and the review of the lower row brought DR13 and DR14. The
+review of release one ran the decks on random layout faults and on
+libraries that the project did not draw, and brought R3 to R6 and the
+finger-order case, entered here as R7. Each row names the test or run that
+covers the finding. A covering
 test that is not built yet is marked pending, and its part stands on
 signoff/pending.
 
@@ -141,10 +145,8 @@ signoff/pending.
        on either side and the break in either row
        (test_break_beside_a_clocked_inverter_is_a_finding_only_on_one_net).
        test_clock_and_inverted_clock_in_one_column_pass covers the
-       flip-flop's clocked stage. A needless break inside one run still
-       passes while the cell's count stays within the least of all judged
-       stages (test_needless_break_inside_a_run_is_a_finding, a listed miss,
-       pending as deck/euler_runs).
+       flip-flop's clocked stage. A needless break inside one run is
+       covered under R5.
    * - DR9
      - major
      - The side overhangs are set by a logic cell at an open row end (NW.c1
@@ -203,3 +205,82 @@ signoff/pending.
        ``make probes``, which draw the inverter with full fingers in their
        copy. On the 5.04 row the PMOS finger is 2.20 and the NWell's top
        bound 0.19.
+   * - R3
+     - major
+     - An output cut off one of its networks passes every deck.
+       yq_hv_aoi21_1 with Y's Metal1 trimmed 0.165 on the left no longer
+       reaches its NMOS drain but keeps its Metal2 and Metal1 tracks, and
+       the drive deck calls Y a tie.
+     - The drive deck compares each output's networks in the layout with
+       the netlist's stage of that port, and an output that reaches fewer
+       networks than the netlist's stage is a finding that names the
+       missing one. A tie with one network in the netlist too stays not
+       applicable.
+     - The [[fault]] aoi21_output_off_pull_down ("Y's pull-down is
+       missing"), tests/test_drive.py on written devices
+       (test_output_cut_off_one_network_is_a_finding with either network
+       cut, test_tie_with_one_network_in_the_netlist_too_is_not_applicable)
+       and on drawn cells (test_drawn_outputs_in_the_drive_deck, cells
+       no_pull_down and no_pull_up).
+   * - R4
+     - minor
+     - A tie cell drawn as an inverter with its gates on a rail is
+       undecided, because no state turns one network on, so a report run
+       fails and the cell needs a reference inverter.
+     - An output whose network gates on a rail hold off, while the other is
+       always on, is a constant and not applicable, with the network and
+       the rail named, and needs no reference. If the other network depends
+       on an input, the output floats and the cell is a finding.
+     - tests/test_drive.py: test_inverter_with_its_gates_on_a_rail_is_a_constant,
+       test_drawn_ties_pass_every_deck_in_either_mode (gate and report, no
+       reference named for the ties), and the cases just past them,
+       test_pull_down_on_an_input_beside_a_pull_up_on_a_rail_is_judged and
+       test_pull_up_on_an_input_beside_a_pull_down_held_off_floats, also
+       drawn.
+   * - R5
+     - major
+     - Beside a stage left out, a needless break inside one run passes
+       while the cell's count stays within the least of all judged stages
+       together.
+     - Each group of runs that share a layout stage is held to the least
+       that the search finds over its own stages.
+     - tests/test_check.py: test_needless_break_inside_a_run_is_a_finding,
+       no longer a listed miss, and
+       test_each_run_is_held_to_the_least_of_its_own_stages (two runs with
+       leasts of one and none, each at its least and one past it, in both
+       orders).
+   * - R6
+     - major
+     - Bad input passes or misleads. Unknown keys are ignored, a wrong
+       layer number passes where nothing is drawn on it, Activ on a wrong
+       number makes 75 kit cells undecided with a reason that points at
+       nothing, KLayout's messages are cut at their first " in ", and a
+       missing cell or an unreadable netlist line is reported without its
+       file.
+     - Unknown keys and layers that differ from the kit's layer map stop
+       the run with exit 2, a cell with transistors and no Activ or GatPoly
+       stops it with the layer named, messages are passed on whole with the
+       file, cell and place, and report.json lists the layers that hold no
+       shape.
+     - tests/test_library.py (test_unknown_key_fails_with_exit_2,
+       test_layer_off_the_kit_layer_map_fails and its exit-2 case,
+       test_missing_or_garbled_layer_map_fails) and tests/test_check.py
+       (test_klayout_message_is_passed_on_whole,
+       test_gate_in_pSD_alone_stops_the_run_with_the_whole_message,
+       test_unreadable_gds_names_the_file_and_the_reason,
+       test_cell_missing_from_the_gds_fails_with_the_file_named,
+       test_netlist_that_cannot_be_read_names_the_file,
+       test_layout_with_no_shape_on_a_device_layer_stops_the_run,
+       test_report_lists_the_layers_with_no_shape_in_any_cell).
+   * - R7
+     - minor
+     - On the kit's nor3_2 and nor4_2 the Euler deck names the order A B C
+       as reaching the least, but with each device's two fingers side by
+       side that order breaks the PMOS row. Merged fingers were searched as
+       one column that leads from one net to the other.
+     - Where both rows hold the same number of fingers of a gate net, each
+       finger is a column of its own in the search, and the reason names
+       the columns in order (A B C C B A on nor3_2).
+     - tests/test_check.py,
+       test_two_finger_cell_names_an_arrangement_of_fingers_that_reaches_the_least,
+       where the named order, drawn, passes.
