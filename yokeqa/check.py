@@ -158,6 +158,12 @@ def joined(stages, found):
         yield group, [run for run in found if stage_of[run.row, run.columns[0]] in group]
 
 
+def betters(front, drawn):
+    """A choice of the search with no more breaks than drawn in either row and fewer in one, or None."""
+    return next((choice for choice in front
+                 if all(choice.breaks[row] <= drawn[row] for row in euler.ROWS) and choice.breaks != drawn), None)
+
+
 def judge_runs(stages, found, rows):
     """A finding or an undecided search in one group of runs against the least of its own stages, or nothing."""
     for group, members in joined(stages, found):
@@ -170,13 +176,11 @@ def judge_runs(stages, found, rows):
         except euler.Undecided:
             return "undecided", f"the search over {where} reached its bound of {BOUND} states"
         drawn = {row: sum(run.breaks for run in members if run.row == row) for row in euler.ROWS}
-        better = [choice for choice in front
-                  if all(choice.breaks[row] <= drawn[row] for row in euler.ROWS) and choice.breaks != drawn]
+        better = betters(front, drawn)
         if better:
-            least = better[0].breaks
             return "finding", (f"{drawn['nmos']} NMOS and {drawn['pmos']} PMOS diffusion breaks among {where}, "
-                               f"where their own stages allow {least['nmos']} and {least['pmos']} "
-                               f"(gate columns in the order {' '.join(better[0].order)})")
+                               f"where their own stages allow {better.breaks['nmos']} and {better.breaks['pmos']} "
+                               f"(gate columns in the order {' '.join(better.order)})")
     return None
 
 
@@ -224,13 +228,11 @@ def compare(judgement, rows, ports):
                            f"PMOS {' '.join(orders['pmos'])}{suffix}")
     if needless:
         return "finding", f"a needless {needless[0]}{suffix}"
-    better = [choice for choice in judgement.front
-              if all(choice.breaks[row] <= breaks[row] for row in euler.ROWS) and choice.breaks != breaks]
+    better = betters(judgement.front, breaks)
     if better:
-        least = better[0].breaks
         return "finding", (f"{breaks['nmos']} NMOS and {breaks['pmos']} PMOS diffusion breaks, where the netlist "
-                           f"allows {least['nmos']} and {least['pmos']} (gate columns in the order "
-                           f"{' '.join(better[0].order)}){suffix}")
+                           f"allows {better.breaks['nmos']} and {better.breaks['pmos']} (gate columns in the order "
+                           f"{' '.join(better.order)}){suffix}")
     if within:
         return within[0], within[1] + suffix
     if left_out:
