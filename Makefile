@@ -6,7 +6,7 @@ CELLS := yq_hv_inv_1 yq_hv_buf_1 yq_hv_nand2_1 yq_hv_nand3_1 yq_hv_aoi21_1 yq_hv
 GDS := $(CELLS:%=build/gds/%.gds)
 SOURCES := $(wildcard cells/*.py)
 
-.PHONY: all cells lef library extract liberty verilog block picture qa signoff test pending probes benchmark clean
+.PHONY: all cells lef library extract waveform liberty verilog block picture qa signoff test pending probes benchmark clean
 .DELETE_ON_ERROR:
 
 all: signoff
@@ -32,6 +32,11 @@ library: $(VENV)/ready
 extract: cells
 	signoff extract signoff/yokeqa.toml
 
+# the gate-shaped input edge, measured on the extracted inverter; the characteriser and
+# signoff read the committed copy, signoff/waveform.toml, which signoff compares with this one
+waveform: extract
+	$(RUN) -m char.waveform
+
 liberty: extract lef
 	$(RUN) -m char.characterise
 
@@ -53,7 +58,7 @@ picture: block
 	@echo "wrote build/block/6_final.png"
 
 # the whole run; its last line is the verdict, which is kept for the end of make test
-signoff: cells lef library liberty verilog block
+signoff: cells lef library waveform liberty verilog block
 	signoff run signoff/yokeqa.toml 2>&1 | tee build/signoff.txt; test $${PIPESTATUS[0]} -eq 0
 
 # the QA decks: yq_hv gates, the kit's library is reported with only an undecided cell failing

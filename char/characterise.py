@@ -9,7 +9,7 @@ from pathlib import Path
 
 from cells.build import CELLS, generator
 from cells.lef import CLASSES
-from char import liberty, logic, spice
+from char import liberty, logic, spice, waveform
 
 # input slews in ns (20 % to 80 %) and output loads in pF; the corners of the
 # table bound what the routed block may ask of a _1 cell at ss
@@ -27,6 +27,9 @@ SETTLED = 0.01
 DRIVER = 2e4
 LEAST_STEP = 2e-12
 BIASES = 12
+POINTS = tuple((i, j) for i in range(len(SLEWS)) for j in range(len(LOADS)))
+# the table's corner points, on which the side states of an arc are screened
+CORNERS = ((0, 0), (0, len(LOADS) - 1), (len(SLEWS) - 1, 0), (len(SLEWS) - 1, len(LOADS) - 1))
 
 
 class CharacteriseError(RuntimeError):
@@ -62,6 +65,7 @@ def workers():
 
 
 def ramp(slew):
+    """A straight ramp's whole length for the slew, in s, which sets the time step."""
     return slew * 1e-9 / (UPPER - LOWER)
 
 
@@ -77,76 +81,119 @@ def instance(subcircuit, nets):
     return f"Xcell {' '.join(nets[port] for port in subcircuit.ports)} {subcircuit.name}"
 
 
-def arc_deck(job, subcircuit):
+def arc_deck(job, subcircuit, shape, points=POINTS):
+    """The table points of one arc, the input driven by the gate-shaped edge scaled to each slew."""
     vdd = job.corner.vdd
     low, high = (0.0, vdd) if job.edge == "rise" else (vdd, 0.0)
     nets = {port: port for port in subcircuit.ports}
+    edge = " ".join(f"{{{START:g}+{time:.4f}*unit}} {low + share * (high - low):.6g}" for time, share in shape)
     lines = [f"* {job.label}", spice.header(job.corner), f".include {subcircuit.path}",
-             ".param ramp=1e-10 load=1e-15",
+             ".param unit=1e-10 load=1e-15",
              f"Vsupply VDD 0 {vdd:g}", "Vground VSS 0 0",
-             f"Vpin {job.arc.pin} 0 pwl(0 {low:g} {START:g} {low:g} {{{START:g}+ramp}} {high:g})"]
+             f"Vpin {job.arc.pin} 0 pwl(0 {low:g} {edge})"]
     lines += [f"Vside{name} {name} 0 {vdd if value else 0:g}" for name, value in job.state]
     lines += [instance(subcircuit, nets), f"Cload {job.arc.output} 0 {{load}}", ".control"]
     direction = job.output_edge
     first, second = (LOWER, UPPER) if direction == "rise" else (UPPER, LOWER)
-    for i, slew in enumerate(SLEWS):
-        for j, load in enumerate(LOADS):
-            stop = START + ramp(slew) + settle(load)
-            longest = step(slew, load)
-            lines += [f"alterparam ramp={ramp(slew):.6e}", f"alterparam load={load * 1e-12:.6e}", "reset",
-                      f"tran {longest:.3e} {stop:.6e} 0 {longest:.3e}",
-                      f"meas tran delay trig v({job.arc.pin}) val={vdd / 2:g} {job.edge}=1 "
-                      f"targ v({job.arc.output}) val={vdd / 2:g} {direction}=1",
-                      f"meas tran transition trig v({job.arc.output}) val={first * vdd:g} {direction}=1 "
-                      f"targ v({job.arc.output}) val={second * vdd:g} {direction}=1",
-                      f"meas tran supply integ i(vsupply) from={START:g} to={stop:.6e}",
-                      f"meas tran charge integ i(vpin) from={START:g} to={stop:.6e}",
-                      f"meas tran final find v({job.arc.output}) at={stop - longest:.6e}",
-                      f"meas tran leakage find i(vsupply) at={stop - longest:.6e}",
-                      f'echo "point {i} {j} $&delay $&transition $&supply $&charge $&final $&leakage"',
-                      "destroy all"]
+    for i, j in points:
+        slew, load = SLEWS[i], LOADS[j]
+        stop = START + window(shape, slew, load)
+        longest = step(slew, load)
+        lines += [f"alterparam unit={slew * 1e-9:.6e}", f"alterparam load={load * 1e-12:.6e}", "reset",
+                  f"tran {longest:.3e} {stop:.6e} 0 {longest:.3e}",
+                  f"meas tran delay trig v({job.arc.pin}) val={vdd / 2:g} {job.edge}=1 "
+                  f"targ v({job.arc.output}) val={vdd / 2:g} {direction}=1",
+                  f"meas tran transition trig v({job.arc.output}) val={first * vdd:g} {direction}=1 "
+                  f"targ v({job.arc.output}) val={second * vdd:g} {direction}=1",
+                  f"meas tran supply integ i(vsupply) from={START:g} to={stop:.6e}",
+                  f"meas tran charge integ i(vpin) from={START:g} to={stop:.6e}",
+                  f"meas tran final find v({job.arc.output}) at={stop - longest:.6e}",
+                  f'echo "point {i} {j} $&delay $&transition $&supply $&charge $&final"',
+                  "destroy all"]
     lines += [".endc", ".end", ""]
     return "\n".join(lines)
 
 
-def measure_arc(job, subcircuit, root):
-    """Delay, transition, internal energy and input capacitance at every table point of one arc."""
-    output, errors = spice.run(root / job.corner.name / job.cell / job.folder, arc_deck(job, subcircuit), job.label)
-    results = figures(job, spice.records(output, "point", 2, 6, job.label), errors)
+def measure_arc(job, subcircuit, root, shape, points=POINTS):
+    """Delay, transition, internal energy and input capacitance at the given table points of one arc."""
+    folder = root / job.corner.name / job.cell / (job.folder if points == POINTS else f"{job.folder}_corners")
+    output, errors = spice.run(folder, arc_deck(job, subcircuit, shape, points), job.label)
+    results = figures(job, spice.records(output, "point", 2, 5, job.label), errors, points)
     spice.clean(errors, job.label)
     return results
 
 
-def figures(job, found, errors):
+def slowest(screened):
+    """The side state whose delays at the screened points add up to the most; a tie keeps the first."""
+    chosen, most = None, None
+    for state, results in screened.items():
+        total = sum(figures[0] for figures in results.values())
+        if most is None or total > most:
+            chosen, most = state, total
+    return chosen
+
+
+def measure_slowest(jobs, subcircuit, root, shape):
+    """The slowest side state of one arc and input edge, its whole table, and the count of ngspice runs.
+
+    With more than one side state, each is screened on the table's corner
+    points and only the slowest is run over all 49 (DR15).
+    """
+    if len(jobs) == 1:
+        return jobs[0].state, measure_arc(jobs[0], subcircuit, root, shape), 1
+    screened = {job.state: measure_arc(job, subcircuit, root, shape, CORNERS) for job in jobs}
+    state = slowest(screened)
+    job, = (job for job in jobs if job.state == state)
+    return state, measure_arc(job, subcircuit, root, shape), len(jobs) + 1
+
+
+def figures(job, found, errors, points=POINTS):
+    """Delay and transition in ns, the supply's energy less the load's in pJ, and the input's capacitance in pF.
+
+    The final state's leakage over the window is taken off later, from the DC
+    leakage of that state; the supply current at the window's end carries
+    numerical noise of up to 0.1 uA, which over 3 ns is a few fJ.
+    """
     vdd = job.corner.vdd
     rises = job.output_edge == "rise"
     results = {}
-    for i, slew in enumerate(SLEWS):
-        for j, load in enumerate(LOADS):
-            point = f"{job.label}, slew {slew} ns, load {load} pF"
-            if found.get((str(i), str(j))) is None:
-                raise CharacteriseError(f"{point}: a measurement did not trigger ({errors[0] if errors else 'no record'})")
-            delay, transition, supply, charge, final, leakage = found[(str(i), str(j))]
-            if abs(final - (vdd if rises else 0.0)) > SETTLED * vdd:
-                raise CharacteriseError(f"{point}: the output ends at {final:.3f} V, not settled")
-            if transition <= 0:
-                raise CharacteriseError(f"{point}: transition {transition:.3e} s is not positive")
-            window = settle(load) + ramp(slew)
-            energy = -vdd * (supply - leakage * window)
-            if rises:
-                energy -= load * 1e-12 * vdd * vdd
-            capacitance = (-charge if job.edge == "rise" else charge) / vdd
-            if capacitance <= 0:
-                raise CharacteriseError(f"{point}: the input drew no charge")
-            results[(i, j)] = (delay * 1e9, transition * 1e9, energy * 1e12, capacitance * 1e12)
+    for i, j in points:
+        slew, load = SLEWS[i], LOADS[j]
+        point = f"{job.label}, slew {slew} ns, load {load} pF"
+        if found.get((str(i), str(j))) is None:
+            raise CharacteriseError(f"{point}: a measurement did not trigger ({errors[0] if errors else 'no record'})")
+        delay, transition, supply, charge, final = found[(str(i), str(j))]
+        if abs(final - (vdd if rises else 0.0)) > SETTLED * vdd:
+            raise CharacteriseError(f"{point}: the output ends at {final:.3f} V, not settled")
+        if transition <= 0:
+            raise CharacteriseError(f"{point}: transition {transition:.3e} s is not positive")
+        energy = -vdd * supply
+        if rises:
+            energy -= load * 1e-12 * vdd * vdd
+        capacitance = (-charge if job.edge == "rise" else charge) / vdd
+        if capacitance <= 0:
+            raise CharacteriseError(f"{point}: the input drew no charge")
+        results[(i, j)] = (delay * 1e9, transition * 1e9, energy * 1e12, capacitance * 1e12)
     return results
 
 
-def worst(by_state):
-    """Per table point, the side state with the longest delay, with that state's other figures."""
-    points = next(iter(by_state.values())).keys()
-    return {point: max((results[point] for results in by_state.values()), key=lambda figures: figures[0])
-            for point in points}
+def window(shape, slew, load):
+    """The time over which a point's supply energy is integrated, the whole edge and the settling, in s."""
+    return shape[-1][0] * slew * 1e-9 + settle(load)
+
+
+def without_leakage(results, job, leakage, shape):
+    """A point's figures with the final state's leakage over its window taken off the energy.
+
+    leakage maps each input state's condition to its power in pW.
+    """
+    final = dict(job.state)
+    final[job.arc.pin] = job.edge == "rise"
+    power = leakage[logic.when(tuple(sorted(final.items())))] * 1e-12
+    table = {}
+    for (i, j), (delay, transition, energy, capacitance) in results.items():
+        table[(i, j)] = (delay, transition, energy - power * window(shape, SLEWS[i], LOADS[j]) * 1e12, capacitance)
+    return table
 
 
 def leakage_deck(cell, corner, subcircuit, inputs):
@@ -232,7 +279,7 @@ def timed(function, *arguments):
     return function(*arguments), time.monotonic() - start
 
 
-def characterise(names, corners, extracted, lef_folder, root, jobs):
+def characterise(names, corners, extracted, lef_folder, root, jobs, shape):
     """Every figure of every cell at every corner, the simulations shared across the workers."""
     cells, tasks = {}, []
     with ThreadPoolExecutor(max_workers=jobs) as pool:
@@ -250,11 +297,10 @@ def characterise(names, corners, extracted, lef_folder, root, jobs):
                 tasks.append(((name, corner.name, "leakage"),
                               pool.submit(timed, measure_leakage, name, corner, subcircuit, cell.INPUTS, root)))
                 for arc in arcs:
-                    for state in arc.states:
-                        for edge in ("rise", "fall"):
-                            job = Job(name, corner, arc, state, edge)
-                            tasks.append(((name, corner.name, arc, state, edge),
-                                          pool.submit(timed, measure_arc, job, subcircuit, root)))
+                    for edge in ("rise", "fall"):
+                        states = [Job(name, corner, arc, state, edge) for state in arc.states]
+                        tasks.append(((name, corner.name, arc, edge),
+                                      pool.submit(timed, measure_slowest, states, subcircuit, root, shape)))
                 for pin in cell.INPUTS:
                     if not any(arc.pin == pin for arc in arcs):
                         tasks.append(((name, corner.name, pin),
@@ -262,25 +308,27 @@ def characterise(names, corners, extracted, lef_folder, root, jobs):
         done = {key: task.result() for key, task in tasks}
     results = {key: result for key, (result, _) in done.items()}
     simulated = sum(seconds for _, seconds in done.values())
-    libraries = {corner.name: [assemble(name, cells[name], corner, results) for name in names] for corner in corners}
-    return libraries, len(done), simulated
+    runs = sum(result[2] if len(key) == 4 else 1 for key, result in results.items())
+    libraries = {corner.name: [assemble(name, cells[name], corner, results, shape) for name in names]
+                 for corner in corners}
+    return libraries, runs, simulated
 
 
-def assemble(name, cell, corner, results):
+def assemble(name, cell, corner, results, shape):
     entry = {"name": name, "area": cell["area"], "kind": cell["kind"],
              "leakage": results[(name, corner.name, "leakage")], "pins": {}, "outputs": {}}
+    leakage = dict(entry["leakage"])
     capacitances = {pin: {"rise": [], "fall": []} for pin in cell["inputs"]}
     for output, function in cell["function"].items():
         timing = []
         for arc in (arc for arc in cell["arcs"] if arc.output == output):
             tables = {}
             for edge in ("rise", "fall"):
-                by_state = {state: results[(name, corner.name, arc, state, edge)] for state in arc.states}
-                chosen = worst(by_state)
-                for figures in by_state.values():
-                    capacitances[arc.pin][edge] += [value[3] for value in figures.values()]
-                job = Job(name, corner, arc, arc.states[0], edge)
-                tables[job.output_edge] = chosen
+                state, table, _ = results[(name, corner.name, arc, edge)]
+                job = Job(name, corner, arc, state, edge)
+                table = without_leakage(table, job, leakage, shape)
+                capacitances[arc.pin][edge] += [value[3] for value in table.values()]
+                tables[job.output_edge] = table
             timing.append({"pin": arc.pin, "sense": arc.sense, "rise": tables["rise"], "fall": tables["fall"]})
         entry["outputs"][output] = {"function": function, "timing": timing}
     for pin in cell["inputs"]:
@@ -300,6 +348,7 @@ def main(argv=None):
     parser.add_argument("--out", default="build/liberty")
     parser.add_argument("--runs", default="build/char")
     parser.add_argument("--jobs", type=int, default=workers())
+    parser.add_argument("--waveform", default=str(waveform.OUT), help="the input edge, a [models] waveform")
     parser.add_argument("--corner", action="append", help="a corner of the locked limits (default: all)")
     parser.add_argument("cells", nargs="*", default=CELLS)
     arguments = parser.parse_args(argv)
@@ -311,9 +360,10 @@ def main(argv=None):
         corners = [corner for corner in corners if corner.name in arguments.corner]
     start = time.monotonic()
     try:
+        shape = waveform.load(arguments.waveform)
         libraries, runs, simulated = characterise(arguments.cells, corners, arguments.extracted, arguments.lef,
-                                                  Path(arguments.runs), arguments.jobs)
-    except (CharacteriseError, spice.SimulationError, logic.FunctionError) as error:
+                                                  Path(arguments.runs), arguments.jobs, shape)
+    except (CharacteriseError, spice.SimulationError, logic.FunctionError, waveform.WaveformError) as error:
         sys.exit(f"characterisation failed: {error}")
     out = Path(arguments.out)
     out.mkdir(parents=True, exist_ok=True)

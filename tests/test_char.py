@@ -18,7 +18,7 @@ def job(edge="rise", arc=INVERTER):
 
 
 def records(final, transition=1e-10, charge=-5e-15):
-    return {(str(i), str(j)): [1e-10, transition, -1e-14, charge, final, -1e-12]
+    return {(str(i), str(j)): [1e-10, transition, -1e-14, charge, final]
             for i in range(len(characterise.SLEWS)) for j in range(len(characterise.LOADS))}
 
 
@@ -95,29 +95,62 @@ def test_missing_measurement_names_cell_arc_and_point():
 
 
 def test_rise_energy_leaves_out_the_load():
-    # the supplies give 10 fJ more than the load's C V2, with no leakage
+    # the supplies give 10 fJ more than the load's C V2
     found = records(final=3.3, charge=5e-15)
     load = characterise.LOADS[0] * 1e-12
     for key in found:
         found[key][2] = -(10e-15 + load * 3.3 * 3.3) / 3.3
-        found[key][5] = 0.0
     energy = characterise.figures(job("fall"), found, [])[(0, 0)][2]
     assert energy == pytest.approx(0.010)
 
 
-# worst side state
+def test_final_state_leakage_is_taken_off_over_the_window():
+    # the input rises and the inverter's final state is A high, leaking 3 uW over the point's window
+    shape = [(0.0, 0.0), (1.0, 0.5), (2.0, 1.0)]
+    table = {(0, 0): (0.1, 0.2, 0.030, 0.002)}
+    leakage = {"!A": 1e6, "A": 3e6}
+    window = characterise.window(shape, characterise.SLEWS[0], characterise.LOADS[0])
+    energy = characterise.without_leakage(table, job("rise"), leakage, shape)[(0, 0)][2]
+    assert energy == pytest.approx(0.030 - 3e-6 * window * 1e12)
 
-def test_worst_state_picks_the_longest_delay_in_either_order():
-    slow, fast = {(0, 0): (0.3, 0.5, 1.0, 2.0)}, {(0, 0): (0.2, 0.9, 3.0, 4.0)}
-    assert characterise.worst({"slow": slow, "fast": fast})[(0, 0)] == (0.3, 0.5, 1.0, 2.0)
-    assert characterise.worst({"fast": fast, "slow": slow})[(0, 0)] == (0.3, 0.5, 1.0, 2.0)
+
+# the slowest side state, screened on the table's corner points
+
+def test_slowest_state_has_the_greatest_delays_in_either_order():
+    slow = {point: (0.3, 0.5, 1.0, 2.0) for point in characterise.CORNERS}
+    fast = {point: (0.2, 0.9, 3.0, 4.0) for point in characterise.CORNERS}
+    assert characterise.slowest({"slow": slow, "fast": fast}) == "slow"
+    assert characterise.slowest({"fast": fast, "slow": slow}) == "slow"
 
 
-def test_worst_state_is_taken_point_by_point():
-    first = {(0, 0): (0.3, 0, 0, 0), (0, 1): (0.1, 0, 0, 0)}
-    second = {(0, 0): (0.2, 0, 0, 0), (0, 1): (0.4, 0, 0, 0)}
-    chosen = characterise.worst({"first": first, "second": second})
-    assert chosen[(0, 0)][0] == 0.3 and chosen[(0, 1)][0] == 0.4
+def test_slowest_state_adds_up_its_corner_points():
+    # the first is slower at three corners, the second by more at the fourth
+    first = {point: (0.3, 0, 0, 0) for point in characterise.CORNERS}
+    first[characterise.CORNERS[-1]] = (2.0, 0, 0, 0)
+    second = {point: (0.2, 0, 0, 0) for point in characterise.CORNERS[:3]}
+    second[characterise.CORNERS[-1]] = (2.4, 0, 0, 0)
+    assert characterise.slowest({"first": first, "second": second}) == "second"
+
+
+def test_tie_keeps_the_first_state():
+    same = {point: (0.3, 0, 0, 0) for point in characterise.CORNERS}
+    assert characterise.slowest({"first": dict(same), "second": dict(same)}) == "first"
+    assert characterise.slowest({"second": dict(same), "first": dict(same)}) == "second"
+
+
+def test_screening_runs_the_whole_table_for_the_slowest_state_only(monkeypatch):
+    arc = logic.arcs(("A1", "A2", "B1"), {"Y": "!((A1*A2)+B1)"})[2]
+    jobs = [characterise.Job("yq_hv_aoi21_1", TT, arc, state, "rise") for state in arc.states]
+    runs = []
+
+    def measure(job, subcircuit, root, shape, points=characterise.POINTS):
+        runs.append((job.state, len(points)))
+        delay = 0.5 if job.state == arc.states[1] else 0.2
+        return {point: (delay, 0.1, 0.01, 0.002) for point in points}
+    monkeypatch.setattr(characterise, "measure_arc", measure)
+    state, table, count = characterise.measure_slowest(jobs, None, None, None)
+    assert state == arc.states[1] and len(table) == 49 and count == 4
+    assert runs == [(arc.states[0], 4), (arc.states[1], 4), (arc.states[2], 4), (arc.states[1], 49)]
 
 
 # inputs of the run

@@ -11,12 +11,12 @@ TYPICAL = ROOT / "build" / "liberty" / "yq_hv_tt_3p3V_25C.lib"
 EXTRACTED = ROOT / "build" / "extracted"
 TOLERANCE = 0.05
 # arcs whose study delay at h = 4 lies more than 5 % from the Liberty, listed
-# as misses (signoff/pending, study/dr6_waveform). The study drives each gate
-# with a gate's edge and the Liberty with a straight ramp of the same 20 % to
-# 80 % slew, and on these arcs the two part by 5 to 10 %.
-MISSES = {("yq_hv_inv_1", "A", "rise"), ("yq_hv_nand2_1", "B", "rise"), ("yq_hv_nand3_1", "A", "rise"),
-          ("yq_hv_aoi21_1", "B1", "rise"), ("yq_hv_aoi21_1", "B1", "fall"), ("yq_hv_oai22_1", "B2", "fall"),
-          ("yq_hv_buf_1", "A", "fall")}
+# as misses (signoff/pending, study/dr6_waveform). The Liberty is characterised
+# with the edge of an inverter driving four copies of itself, and the study
+# drives each gate with its own kind of gate under its own load; on these arcs
+# the table lies 6.9 to 10.5 % above the study.
+MISSES = {("yq_hv_aoi21_1", "B1", "fall"), ("yq_hv_buf_1", "A", "fall"), ("yq_hv_oai22_1", "B2", "fall"),
+          ("yq_hv_nand3_1", "C", "rise")}
 
 
 def disagreements(chosen, library, tolerance=TOLERANCE):

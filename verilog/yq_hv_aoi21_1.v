@@ -8,9 +8,9 @@ module yq_hv_aoi21_1 (A1, A2, B1, Y);
   output Y;
   assign Y = ~((A1 & A2) | B1);
   specify
-    (A1 => Y) = (0.280, 0.228);
-    (A2 => Y) = (0.264, 0.248);
-    (B1 => Y) = (0.283, 0.262);
+    (A1 => Y) = (0.283, 0.230);
+    (A2 => Y) = (0.266, 0.254);
+    (B1 => Y) = (0.293, 0.262);
   endspecify
 endmodule
 `endcelldefine

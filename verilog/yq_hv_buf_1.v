@@ -6,7 +6,7 @@ module yq_hv_buf_1 (A, X);
   output X;
   assign X = A;
   specify
-    (A => X) = (0.283, 0.303);
+    (A => X) = (0.282, 0.302);
   endspecify
 endmodule
 `endcelldefine

@@ -6,7 +6,7 @@ module yq_hv_inv_1 (A, Y);
   output Y;
   assign Y = ~A;
   specify
-    (A => Y) = (0.271, 0.237);
+    (A => Y) = (0.283, 0.243);
   endspecify
 endmodule
 `endcelldefine

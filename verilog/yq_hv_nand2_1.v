@@ -7,8 +7,8 @@ module yq_hv_nand2_1 (A, B, Y);
   output Y;
   assign Y = ~(A & B);
   specify
-    (A => Y) = (0.281, 0.205);
-    (B => Y) = (0.295, 0.184);
+    (A => Y) = (0.294, 0.207);
+    (B => Y) = (0.310, 0.185);
   endspecify
 endmodule
 `endcelldefine

@@ -8,9 +8,9 @@ module yq_hv_nand3_1 (A, B, C, Y);
   output Y;
   assign Y = ~(A & B & C);
   specify
-    (A => Y) = (0.336, 0.164);
-    (B => Y) = (0.318, 0.179);
-    (C => Y) = (0.294, 0.188);
+    (A => Y) = (0.356, 0.165);
+    (B => Y) = (0.335, 0.180);
+    (C => Y) = (0.309, 0.190);
   endspecify
 endmodule
 `endcelldefine
