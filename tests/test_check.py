@@ -94,15 +94,26 @@ def test_gate_with_no_net_fails_with_the_cell_named(tmp_path):
         layout.run("gate_columns.rb", probe_library(tmp_path, "probe_inv", path), tmp_path / "out.json")
 
 
-def test_yq_hv_passes_the_euler_deck(tmp_path):
-    loaded, decks, _ = check.check("yq_hv", ROOT, tmp_path)
+@pytest.fixture(scope="module")
+def proof_set(tmp_path_factory):
+    # one run of the three decks on each library serves every test below that reads it
+    return check.check("yq_hv", ROOT, tmp_path_factory.mktemp("yq_hv"))
+
+
+@pytest.fixture(scope="module")
+def kit(tmp_path_factory):
+    return check.check("sg13g2_stdcell", ROOT, tmp_path_factory.mktemp("sg13g2_stdcell"))
+
+
+def test_yq_hv_passes_the_euler_deck(proof_set):
+    loaded, decks, _ = proof_set
     results = decks["euler"]
     assert {result["status"] for result in results.values()} <= {"pass", "not applicable"}
     assert results["yq_hv_aoi21_1"]["status"] == "pass" and results["yq_hv_oai22_1"]["status"] == "pass"
 
 
-def test_kit_runs_through_with_no_undecided_cell(tmp_path):
-    loaded, decks, _ = check.check("sg13g2_stdcell", ROOT, tmp_path)
+def test_kit_runs_through_with_no_undecided_cell(kit):
+    loaded, decks, _ = kit
     for results in decks.values():
         assert len(results) == 84 and not [cell for cell, result in results.items() if result["status"] == "undecided"]
 
@@ -331,8 +342,8 @@ def test_gate_whose_diffusion_cannot_be_read_fails_with_the_cell_named(tmp_path,
         run_deck(tmp_path, library_gds)
 
 
-def test_kit_cells_with_a_stage_left_out_are_judged_on_their_runs(tmp_path):
-    loaded, decks, _ = check.check("sg13g2_stdcell", ROOT, tmp_path)
+def test_kit_cells_with_a_stage_left_out_are_judged_on_their_runs(kit):
+    loaded, decks, _ = kit
     results = decks["euler"]
     left_out = {cell: result for cell, result in results.items() if "left out" in result}
     assert len(left_out) == 25
@@ -447,10 +458,10 @@ def test_layout_with_no_shape_on_a_device_layer_stops_the_run(tmp_path, key, lay
         check.run(found, tmp_path)
 
 
-def test_report_lists_the_layers_with_no_shape_in_any_cell(tmp_path):
-    _, _, empty = check.check("yq_hv", ROOT, tmp_path)
-    # yq_hv draws no Via1 and no Metal2
-    assert empty == ["via1", "metal2", "metal2_label"]
+def test_report_lists_the_layers_with_no_shape_in_any_cell(proof_set, kit):
+    _, _, empty = proof_set
+    # yq_hv draws no Via1 and no Metal2, and the kit's library no ThickGateOx
+    assert empty == ["via1", "metal2", "metal2_label"] and kit[2] == ["thick_oxide"]
 
 
 @pytest.mark.parametrize("report, words", [
