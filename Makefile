@@ -6,7 +6,7 @@ CELLS := yq_hv_inv_1 yq_hv_buf_1 yq_hv_nand2_1 yq_hv_nand3_1 yq_hv_aoi21_1 yq_hv
 GDS := $(CELLS:%=build/gds/%.gds)
 SOURCES := $(wildcard cells/*.py)
 
-.PHONY: all cells lef library extract waveform liberty verilog block picture qa signoff test pending probes benchmark clean
+.PHONY: all cells lef library extract waveform liberty verilog block picture antenna qa signoff test pending probes benchmark clean
 .DELETE_ON_ERROR:
 
 all: signoff
@@ -56,6 +56,14 @@ block: cells lef liberty
 picture: block
 	klayout -zz -rd gds=build/block/6_final.gds -rd png=build/block/6_final.png -r block/picture.py
 	@echo "wrote build/block/6_final.png"
+
+# the antenna diode's insertion on the 1 mm wire of the antenna test, in its own OpenROAD run
+# on the block's platform overlay
+antenna: $(VENV)/ready
+	$(RUN) -m block.overlay
+	mkdir -p build/antenna
+	PLATFORM_DIR=build/block/platform DEF=tests/cases/antenna/wire_with_room.def REPAIRED_DEF=build/antenna/repaired.def \
+		openroad -exit -no_init block/antenna.tcl 2>&1 | tee build/antenna/antenna.log; test $${PIPESTATUS[0]} -eq 0
 
 # the whole run; its last line is the verdict, which is kept for the end of make test
 signoff: cells lef library waveform liberty verilog block
