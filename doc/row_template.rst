@@ -274,6 +274,35 @@ abutment check reported TGO.e and TGO.f where diode cells met each other and a
 fill cell across the shared rails of flipped rows, and its lvs check found the
 diode's anode on an untied substrate net.
 
+No net of the routed block's 100 um core can break the kit's antenna ratio,
+so ``make antenna`` shows the diode's insertion in an OpenROAD run of its own
+on the block's platform overlay. The run reads the antenna test's 1 mm Metal2
+wire on yq_hv_inv_1's A, with room in its row for the diode, and calls
+repair_antennas with no cell named, as the flow does. OpenROAD inserts
+yq_hv_antenna_1, the overlay LEF's only CORE ANTENNACELL, beside the inverter.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 30 30
+
+   * - Metal2 on A in ``make antenna``
+     - before repair
+     - after repair
+   * - cumulative area ratio
+     - 431.61
+     - 432.41
+   * - required ratio
+     - 200
+     - 4840
+   * - net violations
+     - 1
+     - 0
+
+repair_antennas removes the routes of the net that it repairs, and the router
+draws again only what joins the net's pins, so the run puts the drawn wire
+back beside the router's joint to the diode before it checks again. The ratio
+after repair includes that joint.
+
 Logic cells
 -----------
 

@@ -15,6 +15,7 @@ On a fresh machine, from the repository's root:
 | `make qa` | runs the QA decks, `yokeqa check yq_hv` and `yokeqa check sg13g2_stdcell`, into build/qa |
 | `make block` | places and routes the test block with OpenROAD-flow-scripts on the yq_hv cells |
 | `make picture` | draws the routed block into build/block/6_final.png |
+| `make antenna` | runs OpenROAD on the block's platform overlay over the 1 mm wire of the antenna test, before and after repair_antennas, into build/antenna |
 
 CI runs .ci/run, which calls `make test`.
 
