@@ -122,8 +122,11 @@ signoff/pending.
      - tests/test_antenna.py, where the same wire gives one violation with
        the written LEF, none without its gate area, none with the diode cell
        on the net and one again when the diode's LEF loses its area, and the
-       [[fault]] lef_without_gate_area. The platform overlay's naming of the
-       diode cell for repair_antennas is pending with the routed block.
+       [[fault]] lef_without_gate_area. tests/test_antenna_repair.py covers
+       the platform overlay's diode: on the overlay, OpenROAD's
+       repair_antennas, given no cell as in the flow, inserts
+       yq_hv_antenna_1 on the same wire, and check_antennas then finds none
+       with the wire in place.
    * - R2
      - major
      - The Euler deck's findings are defined on whole rows. A correct
