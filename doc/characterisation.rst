@@ -16,6 +16,9 @@ Running it
 
    * - command
      - result
+   * - ``make waveform``
+     - measures the input edge on the extracted inverter and writes
+       build/waveform/waveform.toml
    * - ``make liberty``
      - extracts the cells and writes build/liberty/yq_hv_tt_3p3V_25C.lib and
        build/liberty/yq_hv_ss_3p0V_125C.lib
@@ -25,8 +28,9 @@ Running it
      - characterises the whole library on two workers in a folder of its own
        and prints the number of ngspice runs and the time
 
-The committed files under liberty/ and verilog/ are copies of these, and
-signoff's rebuilt check compares them with a fresh build. The corners are
+The committed files under liberty/ and verilog/ and signoff/waveform.toml
+are copies of these, and signoff's rebuilt check compares them with a fresh
+build. The corners are
 read from the locked signoff/yokeqa.limits.toml, so the characteriser and
 signoff simulate the same process, supply and temperature.
 
@@ -42,8 +46,8 @@ Corners and tables
    * - corners
      - tt at 3.3 V and 25 C, ss at 3.0 V and 125 C
    * - input slew (ns)
-     - 0.02, 0.05, 0.12, 0.3, 0.7, 1.5, 3.0, from 20 % to 80 % of a straight
-       ramp
+     - 0.02, 0.05, 0.12, 0.3, 0.7, 1.5, 3.0, from 20 % to 80 % of the input
+       edge below
    * - load (pF)
      - 0.001, 0.0025, 0.006, 0.014, 0.03, 0.06, 0.12
    * - thresholds
@@ -54,11 +58,84 @@ Corners and tables
    * - units
      - ns, pF, pJ for internal energy, pW for leakage
 
-Each arc is one ngspice process that runs all 49 points of its table in
-turn, with one thread. The processes are shared across a pool of workers,
-one for each core that the machine gives the run. A point's longest time
-step is a tenth of the input ramp or of the load's time constant behind
-20 kohm, whichever is shorter, and never under 2 ps.
+Each arc and input edge is one ngspice process that runs all 49 points of
+its table in turn, with one thread. The processes are shared across a pool
+of workers, one for each core that the machine gives the run. A point's
+longest time step is a tenth of a straight ramp of the point's slew (slew
+over 0.6) or of the load's time constant behind 20 kohm, whichever is
+shorter, and never under 2 ps.
+
+Input edge
+----------
+
+The input is driven with the edge of a gate, not a straight ramp.
+char/waveform.py runs a chain of the extracted yq_hv_inv_1 at tt, each stage
+driving the next and three more copies, each of which drives four copies of
+its own, so that the third stage's output drives four copies of itself
+under their own load. It samples that output every 0.5 ps and takes the time
+at which each edge reaches 1, 2, 5, 10, 15, 20 % and so on up to 99 % of
+its swing, after the overshoot at its start. Each edge's times are counted
+from its 1 % point in units of its own 20 % to 80 % time. The shape is the
+mean of the rising and the falling edge, which part by at most 0.1 unit up
+to 95 % and by up to 0.62 unit in the slow last few percent, with its ends
+at 0 and 100 % carried on the slope of the first and the last two samples.
+The shape is written to signoff/waveform.toml as signoff's [models]
+waveform, which signoff/yokeqa.toml includes.
+
+.. list-table:: the input edge, signoff/waveform.toml from ``make waveform``
+   :header-rows: 1
+   :widths: 50 50
+
+   * - share of the swing
+     - time in units of the 20 % to 80 % time
+   * - 0, 10 %, 20 %
+     - 0, 0.40, 0.60
+   * - 50 %
+     - 1.07
+   * - 80 %, 90 %, 95 %
+     - 1.60, 1.87, 2.17
+   * - 98 %, 99 %, 100 %
+     - 3.23, 3.74, 4.26
+
+For each point the characteriser scales the shape so that its 20 % to 80 %
+time is the point's slew, and mirrors it for a falling input. signoff's arcs
+check scales the same waveform by the library's slew thresholds in the same
+way, which its decks under build/signoff/yokeqa/models show (a 50 ps point
+puts 0.66 V and 2.64 V 50 ps apart). A gate's edge reaches its last 20 % far
+more slowly than a ramp, so the whole edge, 4.26 times the slew, and not the
+ramp's 1.67 times, is part of every point's window.
+
+.. list-table:: signoff's arcs check at tt and ss, before and after the
+   gate-shaped edge, from ``signoff run signoff/yokeqa.toml`` in CI and
+   ``--only arcs,liberty,rebuilt,logic`` after the change
+   :header-rows: 1
+   :widths: 30 35 35
+
+   * - edge
+     - items passed
+     - delays, median and largest difference to ngspice
+   * - straight ramp
+     - 208 of 208
+     - 0.07 %, 1.2 % (NAND3 B fall at ss)
+   * - gate-shaped edge
+     - 196 of 196
+     - 0.04 %, 3.9 % (OAI22 A1 rise at tt)
+
+The largest difference after the change comes from the screening of side
+states below. At that one point of OAI22's A1 rise (slew 0.12 ns, load
+2.5 fF) the screened state's delay is 96.8 ps and the slowest state's
+100.7 ps, within signoff's 5 %.
+
+Side states
+-----------
+
+An arc with more than one side state, in which its input alone switches the
+output, is screened. Each side state runs on the table's four corner points
+(0.02 and 3.0 ns by 1 and 120 fF), the state whose four delays add up to
+the most is taken as the slowest, and only that state runs over all 49
+points (DR15). A tie keeps the state that comes first. Each output edge of
+an arc holds the tables of its one slowest state, so the table follows one
+side state and not the slowest state point by point.
 
 Figures
 -------
@@ -70,14 +147,13 @@ Figures
    * - figure
      - how it is measured
    * - delay and transition
-     - for every input, output and input edge, in every side state in which
-       that input alone switches the output. The table holds, point by
-       point, the side state with the longest delay, with that state's
-       transition and energy.
+     - for every input, output and input edge, in the slowest side state of
+       the screening above, with that state's transition and energy
    * - internal energy
-     - the supply's energy from the start of the input ramp until the
+     - the supply's energy from the start of the input edge until the
        output has settled, less the final state's leakage over that window,
-       and less the load's C V\ :sup:`2` where the output rises
+       and less the load's C V\ :sup:`2` where the output rises. The final
+       state's leakage is its DC figure from the leakage run below.
    * - pin capacitance
      - the charge that the input source gives over its swing, divided by
        the swing, averaged over every point and side state of the input's
@@ -92,6 +168,15 @@ biases across the swing, integrated into a charge. A ramp would not serve
 there. The kit's diode models carry a transit time of 0.7 us, with which
 ngspice's time step falls to femtoseconds in reverse bias and the transient
 current settles near 3.6 uA, against a DC current of 0.48 nA at 3.3 V.
+
+The leakage taken off the energy was at first the supply current at the
+window's last time step. After a fast edge that current carries numerical
+noise of up to 0.13 uA, which over the 3.7 ns window of a 2.5 fF point is
+1.6 fJ, so the inverter's rise energy at 0.02 ns read 19.61, 18.67, 21.42
+and 21.99 fJ at 1, 2.5, 6 and 14 fF. With the final state's DC leakage,
+about 0.1 pA, the same runs give 19.61, 20.25, 20.78 and 21.12 fJ, within
+0.5 % of a run of the second simulation below with the same straight ramp
+(DR16).
 
 A cell with no input and no output, a tap or a fill, gets its area,
 dont_touch, dont_use and, for the fill, is_filler_cell. Its leakage is
@@ -140,7 +225,15 @@ calculation or a second deck.
      - the diode's junction charge over the swing from its C(V), A's wiring,
        and the transit time times the reverse current of a DC run
      - 10 %
-   * - yq_hv_inv_1 rise and fall energy at tt, 0.12 ns and 0.014 pF
-     - a second deck with one pulse, the supply's energy split at the
-       pulse's middle
-     - 10 % or 1 fJ, each edge on its own
+   * - every energy point of yq_hv_inv_1 (A) and yq_hv_nand2_1 (A and B) at
+       tt, each edge on its own
+     - tests/test_energy.py, one pulse per point with the same input edge,
+       the supply's energy taken over each half of the pulse with quiet
+       stretches longer than the characteriser's settling, and each input
+       level's leakage from a DC sweep
+     - 5 % or 1 fJ, whichever is larger
+
+A garbled table, a missing table and a table on another index fail the
+energy test, and a point 0.01 fJ past its bound is a finding in its tests of
+the bound. Energy need not grow with the load, and fall energies may be
+negative.

@@ -7,8 +7,10 @@ R1 and R2. The review of the template change at the first landing brought
 DR9 to DR12, and the review of the lower row brought DR13 and DR14. The
 review of release one ran the decks on random layout faults and on
 libraries that the project did not draw, and brought R3 to R6 and the
-finger-order case, entered here as R7. Each row names the test or run that
-covers the finding. A covering
+finger-order case, entered here as R7. The review of the plan for the
+repairs, the findings report, release two and the packaging brought DR15
+to DR20, of which DR15 to DR17 are recorded here with the repairs. Each row
+names the test or run that covers the finding. A covering
 test that is not built yet is marked pending, and its part stands on
 signoff/pending.
 
@@ -287,3 +289,43 @@ signoff/pending.
      - tests/test_check.py,
        test_two_finger_cell_names_an_arrangement_of_fingers_that_reaches_the_least,
        where the named order, drawn, passes.
+   * - DR15
+     - blocker
+     - Release one's characterisation took 633 s of the 12-minute budget on
+       two cores, and release two's 24 more side states would take about 19
+       minutes at that rate.
+     - Each arc's side states are screened on the table's four corner points,
+       and only the slowest runs over all 49 points.
+     - tests/test_char.py (the slowest state with unequal delays in both
+       orders, a state slower at one corner by more than the other is at
+       three, a tie, and a screening that runs the whole table for the
+       slowest state only), signoff's arcs check, and ``taskset -c 0,1 make
+       benchmark`` before and after in doc/studies.rst. Release two's figure
+       is pending with release two.
+   * - DR16
+     - major
+     - A rule that energy grows with load fails the correct inverter, and the
+       typical Liberty's rise energy of yq_hv_inv_1 at 0.02 ns read 7 % low
+       at 2.5 fF against a second simulation.
+     - No monotonic rule. The characteriser takes the final state's leakage
+       from its DC figure instead of the supply current at the window's end,
+       and every energy point of the inverter and NAND2 is held within 5 %
+       or 1 fJ of a second simulation, each edge on its own.
+     - tests/test_energy.py (every point of yq_hv_inv_1 A and yq_hv_nand2_1 A
+       and B at tt against one pulse per point, the bound just past 5 % and
+       just past 1 fJ, each edge on its own, and a garbled, missing or
+       re-indexed table).
+   * - DR17
+     - major
+     - No net of the 100 um core can break the kit's antenna ratio, so the
+       routed block cannot show the diode's insertion.
+     - A run of its own on the 1 mm Metal2 wire with the block's platform
+       overlay: check_antennas finds the violation, repair_antennas inserts
+       yq_hv_antenna_1, and check_antennas then finds none.
+     - ``make antenna`` (block/antenna.tcl) and tests/test_antenna_repair.py,
+       which fails when no diode or another cell is inserted, when a
+       violation is left with the drawn wire put back on the net after
+       routing, and when OpenROAD's output cannot be read. repair_antennas
+       removes the routes of the net that it repairs, and the router does not
+       draw again a wire that ends at no pin, so the script puts the drawn
+       wire back before the second check.

@@ -136,9 +136,15 @@ or a swapped rise and fall would break.
 
 tests/test_char_sources.py compares the bench's FO4 rise and fall at tt with
 the typical Liberty at a load of four input capacitances and at the slews
-that the tables give when they are followed round the chain. The tables give
-167.9 ps and 152.4 ps against the bench's 164.2 ps and 145.4 ps, inside the
-test's 10 %.
+that the tables give when they are followed round the chain. With the
+straight ramp the tables gave 167.9 ps and 152.4 ps against the bench's
+164.2 ps and 145.4 ps, inside the test's 10 %. With the gate-shaped input
+edge they give 179.6 ps and 160.5 ps, and the fall lies 10.3 % above the
+bench's, so the test is a listed miss and signoff/pending holds it as
+char/fo4_tables. The edge adds about 5 % to the inverter's delays in the
+tables, and the output transitions that feed the next stage round the chain
+grow with it, while signoff's arcs check agrees with the tables to 0.1 % on
+the inverter.
 
 Logical effort
 --------------
@@ -492,21 +498,86 @@ runs the chains at tt at h = 4, looks up the typical Liberty's cell_rise or
 cell_fall at the input slew that the middle stage saw (20 % to 80 %) and at
 four times the Liberty's capacitance of the pin, and compares the two
 delays within 5 %. A Liberty with cell_rise and cell_fall swapped fails the
-comparison on more than half of the arcs. Of the 28 arcs, 21 lie within
-5 %. The other seven, INV A rise, NAND2 B rise, NAND3 A rise, AOI21 B1 rise
-and fall, OAI22 B2 fall and BUF A fall, part by 5 to 10 %. The load is not
-the cause. A sensing source on the middle stage's load measured the charge
-of the four loads within 0.5 % of four times the Liberty's capacitance on the
-14 arcs of INV, NAND2, NAND3 and BUF where it was read. The study drives
-each gate with a gate's edge, which the Liberty replaces by a straight ramp
-of the same 20 % to 80 % slew. The test lists these seven as misses, and
-signoff/pending holds them as study/dr6_waveform.
+comparison on more than half of the arcs.
+
+With a straight ramp in the Liberty, 21 of the 28 arcs lay within 5 %, and
+seven, INV A rise, NAND2 B rise, NAND3 A rise, AOI21 B1 rise and fall, OAI22
+B2 fall and BUF A fall, parted by 5 to 10 %. The load was not the cause. A
+sensing source on the middle stage's load measured the charge of the four
+loads within 0.5 % of four times the Liberty's capacitance on the 14 arcs of
+INV, NAND2, NAND3 and BUF where it was read. The Liberty is now
+characterised with the edge of yq_hv_inv_1 driving four copies of itself
+(doc/characterisation.rst, Input edge), and the same comparison, run again
+at tt on the new typical Liberty, puts 24 arcs within 5 %. The table lies
+above the study on the four left.
+
+.. list-table:: DR6 at h = 4 and tt, the arcs outside 5 % with the gate-shaped
+   edge, from the chains of tests/test_logical_effort.py
+   :header-rows: 1
+   :widths: 40 20 20 20
+
+   * - arc
+     - study (ps)
+     - Liberty (ps)
+     - difference
+   * - AOI21 B1 fall
+     - 243.9
+     - 269.5
+     - 10.5 %
+   * - BUF A fall
+     - 216.5
+     - 235.0
+     - 8.6 %
+   * - OAI22 B2 fall
+     - 244.5
+     - 263.0
+     - 7.6 %
+   * - NAND3 C rise
+     - 270.1
+     - 288.8
+     - 6.9 %
+
+Of the seven arcs of the straight ramp, INV A rise, NAND2 B rise, NAND3 A
+rise and AOI21 B1 rise now lie within 5 %. The study drives each gate with
+its own kind of gate under a load of its own kind, where the Liberty's edge
+is always an inverter's under four inverters. The test lists the four as
+misses, and signoff/pending holds them as study/dr6_waveform.
 
 Characterisation budget
 -----------------------
 
 ``make benchmark`` characterises the library at both corners on two workers.
-Under ``taskset -c 0,1 make benchmark``, the eleven cells of release one made
-120 ngspice runs with 1,262 s of simulation in 633 s, 10.6 minutes against the
-plan's budget of 12 minutes on two cores. OAI22's twelve side states, each
-with two input edges at two corners, take 48 of the runs.
+At release one, under ``taskset -c 0,1 make benchmark``, the eleven cells
+made 120 ngspice runs with 1,262 s of simulation in 633 s, 10.6 minutes
+against the plan's budget of 12 minutes on two cores. OAI22's twelve side
+states, each with two input edges at two corners, took 48 of the runs.
+
+Each arc's side states are now screened on the table's four corner points,
+and only the slowest runs over all 49 (DR15). A screening run is a
+twelfth of a full one, so an arc of s side states costs about 1 + s / 12
+full runs instead of s. The gate-shaped input edge lengthens every point's
+window by about 2.6 times the slew.
+
+.. list-table:: ``taskset -c 0,1 make benchmark``, release one, on
+   2026-12-20; the time is the characteriser's own, from its start to its
+   Liberty
+   :header-rows: 1
+   :widths: 28 24 24 24
+
+   * - run
+     - ngspice runs
+     - simulation (s)
+     - time (s)
+   * - straight ramp, every side state over all 49 points
+     - 120
+     - 1,156
+     - 578
+   * - gate-shaped edge, side states screened
+     - 140
+     - 1,106
+     - 555
+
+The second run had another job's block flow on the machine's other cores
+for part of its time. Release one has few side states (AOI21's B1 three and
+OAI22's pins three each), so the screening saves little there. Release two
+adds 24 side states, and its figure waits for release two's cells.
