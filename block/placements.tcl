@@ -7,9 +7,10 @@ proc nm {value} {
 }
 foreach row [$block getRows] {
   set box [$row getBBox]
-  puts "row [$row getName] [nm [$box yMin]] [nm [$box xMin]] [nm [$box xMax]]"
+  puts "row [$row getName] [nm [$box yMin]] [nm [$box xMin]] [nm [$box xMax]] [$row getOrient]"
 }
 foreach instance [$block getInsts] {
   set box [$instance getBBox]
-  puts "instance [$instance getName] [[$instance getMaster] getName] [nm [$box xMin]] [nm [$box yMin]] [nm [$box xMax]]"
+  puts "instance [$instance getName] [[$instance getMaster] getName] [nm [$box xMin]] [nm [$box yMin]] [nm [$box xMax]]\
+    [$instance getOrient] [$instance getPlacementStatus]"
 }

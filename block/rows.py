@@ -12,10 +12,22 @@ TAP = "yq_hv_tap_1"
 # LU.a and LU.b, from any P+ or N+ Activ to its tie, in nm
 REACH = 20000
 DUMP = Path(__file__).with_name("placements.tcl")
+# the placement states that the placers, tapcell and filling leave alone
+FIXED = ("FIRM", "LOCKED")
 
 
 class RowError(ValueError):
     pass
+
+
+@dataclass(frozen=True)
+class Instance:
+    name: str
+    master: str
+    x0: int
+    x1: int
+    orient: str
+    status: str
 
 
 @dataclass(frozen=True)
@@ -24,12 +36,13 @@ class Row:
     y: int
     x0: int
     x1: int
-    # (master, x0, x1) of every instance whose lower edge lies on the row
+    orient: str
+    # every instance whose lower edge lies on the row, from left to right
     instances: tuple
 
     @property
     def taps(self):
-        return tuple(sorted(x0 for master, x0, _ in self.instances if master == TAP))
+        return tuple(sorted(instance.x0 for instance in self.instances if instance.master == TAP))
 
 
 def read(text):
@@ -38,10 +51,11 @@ def read(text):
     for number, line in enumerate(text.splitlines(), 1):
         words = line.split()
         try:
-            if words[:1] == ["row"] and len(words) == 5:
-                rows[words[1]] = (int(words[2]), int(words[3]), int(words[4]))
-            elif words[:1] == ["instance"] and len(words) == 6:
-                instances.append((words[2], int(words[3]), int(words[4]), int(words[5])))
+            if words[:1] == ["row"] and len(words) == 6:
+                rows[words[1]] = (int(words[2]), int(words[3]), int(words[4]), words[5])
+            elif words[:1] == ["instance"] and len(words) == 8:
+                name, master, x0, y, x1, orient, status = words[1:]
+                instances.append((int(y), Instance(name, master, int(x0), int(x1), orient, status)))
             else:
                 raise ValueError
         except ValueError:
@@ -49,9 +63,10 @@ def read(text):
     if not rows:
         raise RowError("no row in the floorplan")
     found = []
-    for name, (y, x0, x1) in rows.items():
-        placed = [(master, left, right) for master, left, bottom, right in instances if bottom == y and x0 <= left < x1]
-        found.append(Row(name, y, x0, x1, tuple(sorted(placed, key=lambda item: (item[1], item[2])))))
+    for name, (y, x0, x1, orient) in rows.items():
+        placed = [instance for bottom, instance in instances if bottom == y and x0 <= instance.x0 < x1]
+        placed.sort(key=lambda instance: (instance.x0, instance.x1))
+        found.append(Row(name, y, x0, x1, orient, tuple(placed)))
     return found
 
 
@@ -77,12 +92,40 @@ def far_from_taps(rows):
 def gaps(row):
     """Stretches of the row that no instance covers, as (x0, x1)."""
     found, edge = [], row.x0
-    for _, left, right in row.instances:
-        if left > edge:
-            found.append((edge, left))
-        edge = max(edge, right)
+    for instance in row.instances:
+        if instance.x0 > edge:
+            found.append((edge, instance.x0))
+        edge = max(edge, instance.x1)
     if edge < row.x1:
         found.append((edge, row.x1))
+    return found
+
+
+def misplaced(rows, ends):
+    """The row-end cells, given as (instance, master, row, side), that do not sit fixed at
+    that end of that row in the row's orientation, each with what is wrong."""
+    found = []
+    for name, master, row_name, side in ends:
+        row = next((row for row in rows if row.name == row_name), None)
+        if row is None:
+            found.append((name, f"no row {row_name}"))
+            continue
+        instance = next((instance for instance in row.instances if instance.name == name), None)
+        if instance is None:
+            found.append((name, f"not in row {row_name}"))
+            continue
+        wrong = []
+        if instance.master != master:
+            wrong.append(f"a {instance.master}")
+        edge, end = (instance.x0, row.x0) if side == "left" else (instance.x1, row.x1)
+        if edge != end:
+            wrong.append(f"from x = {instance.x0 / 1000:g} to {instance.x1 / 1000:g} um, off the {side} end")
+        if instance.orient != row.orient:
+            wrong.append(f"{instance.orient} in a row of {row.orient}")
+        if instance.status not in FIXED:
+            wrong.append(f"not fixed ({instance.status})")
+        if wrong:
+            found.append((name, ", ".join(wrong)))
     return found
 
 
