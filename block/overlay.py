@@ -12,6 +12,18 @@ KIT = "$(FLOW_HOME)/platforms/ihp-sg13g2"
 # 10.5 leaves a site 20.4 um from its row's nearest tie, over LU.a and LU.b
 TAP_DISTANCE = 10
 
+# cells fixed at the open ends of rows before tapcell, with no endcap, so that the
+# routed block's DRC sees their side overhangs at a row end (DR9); the even rows
+# are R0 and the odd rows MX
+ROW_ENDS = (
+    ("row_end_antenna", "yq_hv_antenna_1", "ROW_8", "left"),
+    ("row_end_nand3", "yq_hv_nand3_1", "ROW_8", "right"),
+    ("row_end_antenna_flipped", "yq_hv_antenna_1", "ROW_9", "left"),
+    ("row_end_inverter_flipped", "yq_hv_inv_1", "ROW_9", "right"),
+    ("row_end_inverter", "yq_hv_inv_1", "ROW_10", "left"),
+    ("row_end_nand3_flipped", "yq_hv_nand3_1", "ROW_11", "left"),
+)
+
 
 def um(value):
     return f"{value / 1000:g}"
@@ -89,7 +101,36 @@ def tracks():
 
 
 def tapcell():
+    ends = "\n".join(f"  {instance} {master} {row} {side}" for instance, master, row, side in ROW_ENDS)
     return f"""# written by block/overlay.py; do not edit
+# the row-end cells
+set block [ord::get_db_block]
+foreach {{name master row_name side}} {{
+{ends}
+}} {{
+  set instance [$block findInst $name]
+  if {{$instance eq "NULL" || [[$instance getMaster] getName] ne $master}} {{
+    error "tapcell: no $master named $name for the end of $row_name"
+  }}
+  set row ""
+  foreach candidate [$block getRows] {{
+    if {{[$candidate getName] eq $row_name}} {{
+      set row $candidate
+    }}
+  }}
+  if {{$row eq ""}} {{
+    error "tapcell: no row $row_name"
+  }}
+  set box [$row getBBox]
+  if {{$side eq "left"}} {{
+    set x [$box xMin]
+  }} else {{
+    set x [expr {{[$box xMax] - [[$instance getMaster] getWidth]}}]
+  }}
+  $instance setOrient [$row getOrient]
+  $instance setLocation $x [$box yMin]
+  $instance setPlacementStatus FIRM
+}}
 tapcell -distance {TAP_DISTANCE} -tapcell_master yq_hv_tap_1
 """
 

@@ -11,7 +11,8 @@ module yokeqa_block (
   output        hand_out,
   output        hand_compound,
   output        tie_high,
-  output        tie_low
+  output        tie_low,
+  output [3:0]  row_end
 );
 
   // comparator
@@ -40,5 +41,13 @@ module yokeqa_block (
   wire aoi21_out;
   (* keep *) yq_hv_aoi21_1 hand_aoi21 (.A1(hand[0]), .A2(hand[1]), .B1(hand[2]), .Y(aoi21_out));
   (* keep *) yq_hv_oai22_1 hand_oai22 (.A1(hand[0]), .A2(hand[2]), .B1(hand[1]), .B2(aoi21_out), .Y(hand_compound));
+
+  // row-end cells, which the tap script fixes at the open ends of rows
+  (* keep *) yq_hv_inv_1 row_end_inverter (.A(hand[1]), .Y(row_end[0]));
+  (* keep *) yq_hv_inv_1 row_end_inverter_flipped (.A(hand[2]), .Y(row_end[1]));
+  (* keep *) yq_hv_nand3_1 row_end_nand3 (.A(hand[0]), .B(hand[1]), .C(hand[2]), .Y(row_end[2]));
+  (* keep *) yq_hv_nand3_1 row_end_nand3_flipped (.A(row_end[0]), .B(row_end[1]), .C(hand[0]), .Y(row_end[3]));
+  (* keep *) yq_hv_antenna_1 row_end_antenna (.A(hand[1]));
+  (* keep *) yq_hv_antenna_1 row_end_antenna_flipped (.A(hand[2]));
 
 endmodule

@@ -2,7 +2,7 @@ from pathlib import Path
 
 import pytest
 
-from block import rows
+from block import overlay, rows
 
 ROOT = Path(__file__).parent.parent
 CASE = Path(__file__).parent / "cases" / "block"
@@ -57,6 +57,21 @@ def test_one_site_gap_is_found():
     assert rows.gaps(row) == [(2400, 2880)]
 
 
+def test_row_end_cells_off_their_ends_are_found():
+    found = read("row_ends.txt")
+    ends = [("end_left", "yq_hv_inv_1", "ROW_0", "left"), ("end_right", "yq_hv_nand3_1", "ROW_0", "right"),
+            ("flipped_left", "yq_hv_antenna_1", "ROW_1", "left"), ("flipped_right", "yq_hv_inv_1", "ROW_1", "right"),
+            ("tap_1", "yq_hv_inv_1", "ROW_1", "left"), ("end_left", "yq_hv_inv_1", "ROW_1", "left"),
+            ("end_left", "yq_hv_inv_1", "ROW_2", "left")]
+    assert rows.misplaced(found, ends) == [
+        ("end_right", "not fixed (PLACED)"),
+        ("flipped_left", "R0 in a row of MX"),
+        ("flipped_right", "from x = 7.68 to 9.12 um, off the right end"),
+        ("tap_1", "a yq_hv_tap_1, from x = 4.8 to 5.76 um, off the left end"),
+        ("end_left", "not in row ROW_1"),
+        ("end_left", "no row ROW_2")]
+
+
 def test_tapped_floorplan_keeps_every_site_within_reach():
     floorplan = RESULTS / "2_3_floorplan_tapcell.odb"
     assert floorplan.is_file(), f"{floorplan} is missing; make block builds it"
@@ -69,3 +84,15 @@ def test_routed_block_fills_every_row():
     assert final.is_file(), f"{final} is missing; make block builds it"
     found = rows.read(rows.dump(final))
     assert [(row.name, gap) for row in found for gap in rows.gaps(row)] == []
+
+
+def test_routed_block_fixes_each_row_end_cell():
+    final = RESULTS / "6_final.odb"
+    assert final.is_file(), f"{final} is missing; make block builds it"
+    found = rows.read(rows.dump(final))
+    assert rows.misplaced(found, overlay.ROW_ENDS) == []
+    # each kind at an open end of an unflipped and of a flipped row
+    orients = {row.name: row.orient for row in found}
+    kinds = {(master, orients[row]) for _, master, row, _ in overlay.ROW_ENDS}
+    assert kinds == {(master, orient) for master in ("yq_hv_inv_1", "yq_hv_nand3_1", "yq_hv_antenna_1")
+                     for orient in ("R0", "MX")}
