@@ -82,6 +82,7 @@ clean:
 benchmark: extract lef
 	$(RUN) -m char.characterise --jobs 2 --runs build/benchmark/runs --out build/benchmark/liberty
 
-# one template number at a time moved past its bound, each in a copy under build/probe
+# one template number at a time moved past its bound, each in a copy under build/probe;
+# the row-end probes run the block's flow in their copies, on the committed Liberty
 probes: cells
 	$(RUN) -m cells.probe

@@ -1,5 +1,7 @@
 import argparse
 import json
+import os
+import re
 import shutil
 import subprocess
 import sys
@@ -44,17 +46,37 @@ PROBES = [
     ("contact_to_gate", [(RULES, '"Cnt.f": Rule(0.11, MINIMUM)', '"Cnt.f": Rule(0.105, MINIMUM)')], "Cnt.f"),
 ]
 
+# the side overhangs and the oxide beside the diode's hole are bound by a cell at
+# an open row end, which only the routed block builds (DR9), so these probes run
+# the block's flow in the copy and then signoff's routed check
+ROUTED = [
+    ("nwell_side", [(TEMPLATE, 'NWELL_SIDE = nm("NW.c1") - ACTIV_INSET',
+                     'NWELL_SIDE = nm("NW.c1") - ACTIV_INSET - GRID')], "NW.c1"),
+    ("psd_side", [(TEMPLATE, 'PSD_SIDE = nm("pSD.c") - ACTIV_INSET', 'PSD_SIDE = nm("pSD.c") - ACTIV_INSET - GRID')], "pSD.c"),
+    ("oxide_side", [(TEMPLATE, 'THICK_OXIDE_BEYOND = nm("TGO.a") - ACTIV_INSET',
+                     'THICK_OXIDE_BEYOND = nm("TGO.a") - ACTIV_INSET - GRID')], "TGO.a"),
+    ("diode_oxide", [(ANTENNA, 'RING = nm("TGO.f") - template.THICK_OXIDE_BEYOND',
+                      'RING = nm("TGO.f") - template.THICK_OXIDE_BEYOND - template.GRID')], "TGO.f"),
+]
+# the routed check names at most this many rules in the text of its DRC item
+LISTED = 4
+BLOCK_RESULTS = Path("build/block/run/results/ihp-sg13g2/yokeqa_block/base")
+
 
 class ProbeError(Exception):
     pass
 
 
-def reported(path):
-    """The rules that failed in signoff's drc and abutment checks."""
+def read_checks(path):
     try:
-        checks = dict(json.loads(Path(path).read_text())["checks"])
+        return dict(json.loads(Path(path).read_text())["checks"])
     except (OSError, ValueError, KeyError, TypeError) as error:
         raise ProbeError(f"{path}: no signoff report ({error})") from None
+
+
+def reported(path):
+    """The rules that failed in signoff's drc and abutment checks."""
+    checks = read_checks(path)
     rules = set()
     for check in CHECKS:
         result = checks.get(check)
@@ -68,7 +90,31 @@ def reported(path):
     return sorted(rules)
 
 
-def run(name, edits, root, out, python):
+def reported_routed(path):
+    """The rules that failed in the DRC of signoff's routed check, which names them in
+    the text of its one drc item, and lvs where the wiring failed."""
+    result = read_checks(path).get("routed")
+    if not isinstance(result, dict) or result.get("status") not in ("pass", "fail"):
+        raise ProbeError(f"{path}: check routed did not run")
+    rules, drc = set(), False
+    for item in result.get("items", []):
+        name, status, text = item.get("name", ""), item.get("status"), item.get("text", "")
+        if name.startswith("drc/") and status == "fail":
+            found = re.findall(r"(?:^|; )([^\s:;]+): \d+ of '", text)
+            if not found:
+                raise ProbeError(f"{path}: routed item {name} names no rule in {text!r}")
+            rules.update(found)
+        elif name == "lvs" and status == "fail":
+            rules.add("lvs")
+        elif status != "pass":
+            raise ProbeError(f"{path}: routed item {name} is {status}: {text}")
+        drc = drc or name.startswith("drc/")
+    if not drc:
+        raise ProbeError(f"{path}: the routed check has no drc item")
+    return sorted(rules)
+
+
+def edit(name, edits, root, out):
     copy = out / name
     shutil.rmtree(copy, ignore_errors=True)
     shutil.copytree(root, copy, ignore=shutil.ignore_patterns("build", ".git"))
@@ -78,11 +124,40 @@ def run(name, edits, root, out, python):
         if text.count(old) != 1:
             raise ProbeError(f"probe {name}: {old!r} is not in {path} once")
         source.write_text(text.replace(old, new))
+    return copy
+
+
+def cells(copy, python):
     subprocess.run([python, "-m", "cells.build"], cwd=copy, check=True)
     # signoff places the cells by their LEF size, which a probe may change
     subprocess.run([python, "-m", "cells.lef", "--out", "lef"], cwd=copy, check=True)
+
+
+def run(name, edits, root, out, python):
+    copy = edit(name, edits, root, out)
+    cells(copy, python)
     subprocess.run(["signoff", "run", "signoff/yokeqa.toml", "--only", ",".join(CHECKS)], cwd=copy, capture_output=True)
     return reported(copy / "build" / "signoff" / "yokeqa" / "report.json")
+
+
+def run_routed(name, edits, root, out, python):
+    """The probe's cells and LEF, the block's flow as make block runs it but on the
+    committed Liberty, and signoff's routed check."""
+    if not os.environ.get("FLOW_HOME"):
+        raise ProbeError(f"probe {name}: FLOW_HOME is not set")
+    copy = edit(name, edits, root, out)
+    cells(copy, python)
+    log = copy / "build" / "flow.log"
+    flow = ["make", "-C", os.environ["FLOW_HOME"], f"DESIGN_CONFIG={copy / 'block' / 'config.mk'}", f"BLOCK_ROOT={copy}",
+            f"WORK_HOME={copy / 'build' / 'block' / 'run'}", f"NUM_CORES={len(os.sched_getaffinity(0))}"]
+    with log.open("w") as output:
+        for command in ([python, "-m", "block.overlay"], flow):
+            if subprocess.run(command, cwd=copy, stdout=output, stderr=subprocess.STDOUT).returncode:
+                raise ProbeError(f"probe {name}: the block's flow failed, see {log}")
+    for built in ("6_final.odb", "6_final.gds"):
+        shutil.copy(copy / BLOCK_RESULTS / built, copy / "build" / "block")
+    subprocess.run(["signoff", "run", "signoff/yokeqa.toml", "--only", "routed"], cwd=copy, capture_output=True)
+    return reported_routed(copy / "build" / "signoff" / "yokeqa" / "report.json")
 
 
 def main(argv=None):
@@ -90,7 +165,7 @@ def main(argv=None):
     parser.add_argument("--out", default="build/probe")
     parser.add_argument("probes", nargs="*", help="names of the probes to run (default: all)")
     arguments = parser.parse_args(argv)
-    unknown = set(arguments.probes) - {name for name, _, _ in PROBES}
+    unknown = set(arguments.probes) - {name for name, _, _ in PROBES + ROUTED}
     if unknown:
         print(f"probe failed: no probe named {', '.join(sorted(unknown))}")
         return 1
@@ -98,13 +173,17 @@ def main(argv=None):
     out.mkdir(parents=True, exist_ok=True)
     lines, misses = [], 0
     try:
-        for name, edits, rule in PROBES:
+        for name, edits, rule in PROBES + ROUTED:
             if arguments.probes and name not in arguments.probes:
                 continue
-            rules = run(name, edits, root, out, sys.executable)
+            routed = (name, edits, rule) in ROUTED
+            rules = (run_routed if routed else run)(name, edits, root, out, sys.executable)
+            if routed and rule not in rules and len(set(rules) - {"lvs"}) >= LISTED:
+                raise ProbeError(f"probe {name}: the routed check names only its first {LISTED} rules, "
+                                 f"and {rule} is not among them")
             misses += (rule not in rules) if rule else bool(rules)
             change = "; ".join(new for path, old, new in edits if (path, old, new) not in TALL) or "as drawn"
-            cell = "tall inverter" if TALL[0] in edits else "cells as drawn"
+            cell = "routed block" if routed else "tall inverter" if TALL[0] in edits else "cells as drawn"
             lines.append(f"{name:20} {cell:15} {change:64} expected {rule or 'nothing':8} found {', '.join(rules) or 'nothing'}")
     except ProbeError as error:
         print(f"probe failed: {error}")
