@@ -156,8 +156,13 @@ signoff/pending.
      - The routed block fixes an inverter and a NAND3 at the open ends of a
        row and of a flipped row, with no endcap, and the probes of these
        three numbers run signoff's routed check.
-     - The routed block's DRC and the three row-end probes (pending, on
-       signoff/pending as probe/row_end_overhangs).
+     - tests/test_block.py (the inverter, NAND3 and antenna cell fixed at
+       open row ends of both orientations), the routed block's DRC in
+       signoff's routed check, and the four row-end probes. The probe of the
+       oxide beside the antenna cell's hole finds TGO.f there, but the three
+       overhang probes find nothing, because no row-end cell has strips 0.105
+       inside an open end (pending, on signoff/pending as
+       probe/row_end_overhangs).
    * - DR10
      - minor
      - With r Wn on 5 nm but not on 10 nm, NAND4's PMOS fingers of r Wn / 2

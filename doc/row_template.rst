@@ -229,6 +229,54 @@ every tap of its row, with cases exactly at 20 and 0.005 past it (DR5). The
 flow fills every gap with yq_hv_fill_1, and the same test fails when any
 stretch of a routed row holds no instance (DR12).
 
+The rows of the routed block end open, with no endcap. Before tapcell, the tap
+script fixes six cells of block/yokeqa_block.v at row ends, so that the routed
+block's DRC sees their side overhangs where no neighbour merges with them
+(DR9). Each takes its row's orientation and the FIRM state, which tapcell,
+placement and filling leave alone. The inverter and NAND3 each sit at a left
+and a right end, one in an unflipped and one in a flipped row, and the
+antenna cell sits at the left end of both kinds of row, where its substrate
+tie lies.
+
+.. list-table:: row-end cells of the routed block
+   :header-rows: 1
+   :widths: 35 25 20 20
+
+   * - instance
+     - cell
+     - row
+     - end
+   * - row_end_antenna
+     - yq_hv_antenna_1
+     - ROW_8, R0
+     - left
+   * - row_end_nand3
+     - yq_hv_nand3_1
+     - ROW_8, R0
+     - right
+   * - row_end_antenna_flipped
+     - yq_hv_antenna_1
+     - ROW_9, MX
+     - left
+   * - row_end_inverter_flipped
+     - yq_hv_inv_1
+     - ROW_9, MX
+     - right
+   * - row_end_inverter
+     - yq_hv_inv_1
+     - ROW_10, R0
+     - left
+   * - row_end_nand3_flipped
+     - yq_hv_nand3_1
+     - ROW_11, MX
+     - left
+
+tests/test_block.py reads the routed block and fails unless each of the six
+lies at its end of its row, in the row's orientation, and fixed. In the runs
+of ``make block`` and ``signoff run signoff/yokeqa.toml --only routed`` on the
+tree that added them, the routed check passed with them, with 1197 devices
+matched and no DRC violation.
+
 Antenna diode cell
 ------------------
 
@@ -267,12 +315,13 @@ pin A carries the diode's area as ANTENNADIFFAREA.
        two Metal2 tracks and one Metal1 track.
 
 The open row end that bounds the oxide beside the hole is the case of DR9,
-which signoff's drc and abutment checks do not build, so that width stands
-with the side overhangs on signoff/pending. A trial draw three sites wide
-with no oxide of its own and no tie passed signoff's drc check, but its
-abutment check reported TGO.e and TGO.f where diode cells met each other and a
-fill cell across the shared rails of flipped rows, and its lvs check found the
-diode's anode on an untied substrate net.
+which signoff's drc and abutment checks do not build. The routed block fixes
+the cell at the left end of an unflipped and of a flipped row, and the probe
+diode_oxide finds TGO.f at both when that oxide is one step narrower. A trial
+draw three sites wide with no oxide of its own and no tie passed signoff's drc
+check, but its abutment check reported TGO.e and TGO.f where diode cells met
+each other and a fill cell across the shared rails of flipped rows, and its lvs
+check found the diode's anode on an untied substrate net.
 
 Logic cells
 -----------
@@ -380,8 +429,13 @@ Probes
 a copy of the project, rebuilds its cells and LEF, and runs signoff's drc and
 abutment checks on the copy. No cell of release one fills either row, so the
 probes of the outer bands draw the inverter four sites wide with a 0.90 NMOS
-and a 2.20 PMOS finger in the copy (DR14). The table gives the rules that the
-run of ``make probes`` reported.
+and a 2.20 PMOS finger in the copy (DR14). The last four probes move numbers
+that only a cell at an open row end binds. They rebuild the routed block in
+the copy with the block's flow on the committed Liberty, and run signoff's
+routed check on it. The table gives the rules that the run of ``make probes``
+reported, and for the last four the run of those probes alone
+(``build/venv/bin/python -m cells.probe nwell_side psd_side oxide_side
+diode_oxide``) on the block with its row-end cells.
 
 .. list-table:: ``make probes``
    :header-rows: 1
@@ -438,14 +492,36 @@ run of ``make probes`` reported.
    * - contact_to_gate
      - Cnt.f at 0.105 in the rule table
      - Cnt.f
+   * - nwell_side
+     - NWell 0.510 beyond the sides, routed block
+     - nothing
+   * - psd_side
+     - pSD 0.070 beyond the sides, routed block
+     - nothing
+   * - oxide_side
+     - ThickGateOx 0.160 beyond every edge, routed block
+     - lvs on the three antenna diodes, 0.2346 um2 against 0.24205
+   * - diode_oxide
+     - the oxide beside the antenna cell's hole 0.69 wide, routed block
+     - TGO.f at the two row-end antenna cells, and lvs on the three antenna
+       diodes, 0.2496 um2
 
-Three numbers are not probed yet. The NWell, pSD and ThickGateOx overhangs
-beyond the sides (0.515, 0.075 and 0.165) are bound by a logic cell at an open
-row end, and signoff's drc and abutment checks place every cell between taps,
-whose wells and implants merge with the cell's (DR9). One step short on each
-passed both checks at the review. Their probes wait for the routed block,
-which fixes an inverter and a NAND3 at the open ends of a row and of a
-flipped row, and they stand on signoff/pending until then.
+The NWell, pSD and ThickGateOx overhangs beyond the sides (0.515, 0.075 and
+0.165) are bound by a logic cell whose strips start 0.105 inside an open row
+end, and no row-end cell has such strips. The inverter's strips start 0.145 from its left edge
+and end 0.165 from its right, and NAND3's start 0.255 and end 0.315 from them,
+so the routed block passes with each overhang one step short. The antenna
+cell's substrate tie lies 0.105 inside its left edge, but pSD.c holds only for
+P+ Activ in NWell, and the tie's inset, like the oxide beside the hole, is
+derived from the oxide overhang (TIE_INSET and RING), so a narrower overhang
+moves the tie in with it and TGO.a still holds. Of the cells of release one,
+only yq_hv_aoi21_1, whose strips end 0.105 from its right edge, and
+yq_hv_tiehi_1, whose strips start 0.105 from its left edge, reach the bound.
+The three overhang probes therefore stand on signoff/pending.
+
+Both oxide probes move the diode too, since its edges keep TGO.b from the
+oxide beside the hole, and signoff's lvs check finds its area off the
+schematic's 0.47 by 0.515.
 
 Cell sizes
 ----------
