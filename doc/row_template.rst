@@ -433,9 +433,7 @@ and a 2.20 PMOS finger in the copy (DR14). The last four probes move numbers
 that only a cell at an open row end binds. They rebuild the routed block in
 the copy with the block's flow on the committed Liberty, and run signoff's
 routed check on it. The table gives the rules that the run of ``make probes``
-reported, and for the last four the run of those probes alone
-(``build/venv/bin/python -m cells.probe nwell_side psd_side oxide_side
-diode_oxide``) on the block with its row-end cells.
+on the block with its row-end cells reported.
 
 .. list-table:: ``make probes``
    :header-rows: 1
@@ -467,7 +465,7 @@ diode_oxide``) on the block with its row-end cells.
      - pSD.d beside the tap
    * - gate_contact
      - the inverter's gate contact and A at y = 2.195
-     - Cnt.e
+     - Cnt.e, and M1.b in the inverter
    * - gate_contact_bound
      - the inverter's gate contact and A at y = 2.19
      - nothing
