@@ -14,7 +14,9 @@ TAP_DISTANCE = 10
 
 # cells fixed at the open ends of rows before tapcell, with no endcap, so that the
 # routed block's DRC sees their side overhangs at a row end (DR9); the even rows
-# are R0 and the odd rows MX
+# are R0 and the odd rows MX. AOI21's diffusion starts 0.105 um inside its right
+# edge, the inset that the side overhangs of NWell, pSD and ThickGateOx are
+# derived from, where the inverter's and NAND3's lie further in
 ROW_ENDS = (
     ("row_end_antenna", "yq_hv_antenna_1", "ROW_8", "left"),
     ("row_end_nand3", "yq_hv_nand3_1", "ROW_8", "right"),
@@ -22,6 +24,8 @@ ROW_ENDS = (
     ("row_end_inverter_flipped", "yq_hv_inv_1", "ROW_9", "right"),
     ("row_end_inverter", "yq_hv_inv_1", "ROW_10", "left"),
     ("row_end_nand3_flipped", "yq_hv_nand3_1", "ROW_11", "left"),
+    ("row_end_aoi21", "yq_hv_aoi21_1", "ROW_10", "right"),
+    ("row_end_aoi21_flipped", "yq_hv_aoi21_1", "ROW_11", "right"),
 )
 
 

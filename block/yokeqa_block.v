@@ -12,7 +12,7 @@ module yokeqa_block (
   output        hand_compound,
   output        tie_high,
   output        tie_low,
-  output [3:0]  row_end
+  output [5:0]  row_end
 );
 
   // comparator
@@ -47,6 +47,8 @@ module yokeqa_block (
   (* keep *) yq_hv_inv_1 row_end_inverter_flipped (.A(hand[2]), .Y(row_end[1]));
   (* keep *) yq_hv_nand3_1 row_end_nand3 (.A(hand[0]), .B(hand[1]), .C(hand[2]), .Y(row_end[2]));
   (* keep *) yq_hv_nand3_1 row_end_nand3_flipped (.A(row_end[0]), .B(row_end[1]), .C(hand[0]), .Y(row_end[3]));
+  (* keep *) yq_hv_aoi21_1 row_end_aoi21 (.A1(hand[0]), .A2(hand[1]), .B1(hand[2]), .Y(row_end[4]));
+  (* keep *) yq_hv_aoi21_1 row_end_aoi21_flipped (.A1(row_end[0]), .A2(hand[0]), .B1(row_end[2]), .Y(row_end[5]));
   (* keep *) yq_hv_antenna_1 row_end_antenna (.A(hand[1]));
   (* keep *) yq_hv_antenna_1 row_end_antenna_flipped (.A(hand[2]));
 

@@ -158,16 +158,16 @@ signoff/pending.
        0.105 + 0.515, TGO.a 0.105 + 0.165, pSD.c 0.105 + 0.075). signoff's drc
        and abutment checks place every cell between taps, and one step short
        on each still passed both.
-     - The routed block fixes an inverter and a NAND3 at the open ends of a
-       row and of a flipped row, with no endcap, and the probes of these
-       three numbers run signoff's routed check.
-     - tests/test_block.py (the inverter, NAND3 and antenna cell fixed at
-       open row ends of both orientations), the routed block's DRC in
-       signoff's routed check, and the four row-end probes. The probe of the
-       oxide beside the antenna cell's hole finds TGO.f there, but the three
-       overhang probes find nothing, because no row-end cell has strips 0.105
-       inside an open end (pending, on signoff/pending as
-       probe/row_end_overhangs).
+     - The routed block fixes an inverter, a NAND3, the antenna cell and
+       AOI21 at the open ends of a row and of a flipped row, with no endcap,
+       and the probes of these numbers run signoff's routed check. The plan
+       named an inverter and a NAND3, whose strips lie 0.145 and more inside
+       their edges and bind none of the three numbers; AOI21's strips end
+       0.105 inside its right edge.
+     - tests/test_block.py (the eight row-end cells fixed at their ends in
+       both orientations), the routed block's DRC in signoff's routed check,
+       and the four row-end probes of ``make probes``, which report NW.c1,
+       pSD.c, TGO.a and TGO.f (doc/row_template.rst, Probes).
    * - DR10
      - minor
      - With r Wn on 5 nm but not on 10 nm, NAND4's PMOS fingers of r Wn / 2

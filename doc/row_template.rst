@@ -230,13 +230,16 @@ flow fills every gap with yq_hv_fill_1, and the same test fails when any
 stretch of a routed row holds no instance (DR12).
 
 The rows of the routed block end open, with no endcap. Before tapcell, the tap
-script fixes six cells of block/yokeqa_block.v at row ends, so that the routed
-block's DRC sees their side overhangs where no neighbour merges with them
-(DR9). Each takes its row's orientation and the FIRM state, which tapcell,
-placement and filling leave alone. The inverter and NAND3 each sit at a left
-and a right end, one in an unflipped and one in a flipped row, and the
-antenna cell sits at the left end of both kinds of row, where its substrate
-tie lies.
+script fixes eight cells of block/yokeqa_block.v at row ends, so that the
+routed block's DRC sees their side overhangs where no neighbour merges with
+them (DR9). Each takes its row's orientation and the FIRM state, which
+tapcell, placement and filling leave alone. The inverter and NAND3 each sit
+at a left and a right end, one in an unflipped and one in a flipped row, and
+the antenna cell sits at the left end of both kinds of row, where its
+substrate tie lies. AOI21 sits at the right end of both kinds of row, since
+its strips end 0.105 inside its right edge, the inset from which the side
+overhangs of NWell, pSD and ThickGateOx are derived, where the inverter's
+and NAND3's strips lie further in.
 
 .. list-table:: row-end cells of the routed block
    :header-rows: 1
@@ -270,12 +273,20 @@ tie lies.
      - yq_hv_nand3_1
      - ROW_11, MX
      - left
+   * - row_end_aoi21
+     - yq_hv_aoi21_1
+     - ROW_10, R0
+     - right
+   * - row_end_aoi21_flipped
+     - yq_hv_aoi21_1
+     - ROW_11, MX
+     - right
 
-tests/test_block.py reads the routed block and fails unless each of the six
+tests/test_block.py reads the routed block and fails unless each of the eight
 lies at its end of its row, in the row's orientation, and fixed. In the runs
 of ``make block`` and ``signoff run signoff/yokeqa.toml --only routed`` on the
-tree that added them, the routed check passed with them, with 1197 devices
-matched and no DRC violation.
+tree that added the AOI21s, the routed check passed with all eight, with
+1,217 devices matched and no DRC violation.
 
 Antenna diode cell
 ------------------
@@ -461,8 +472,11 @@ probes of the outer bands draw the inverter four sites wide with a 0.90 NMOS
 and a 2.20 PMOS finger in the copy (DR14). The last four probes move numbers
 that only a cell at an open row end binds. They rebuild the routed block in
 the copy with the block's flow on the committed Liberty, and run signoff's
-routed check on it. The table gives the rules that the run of ``make probes``
-on the block with its row-end cells reported.
+routed check on it. The first sixteen rows of the table come from a whole
+run of ``make probes`` on the block with its first six row-end cells, and
+the last four from a run of those four probes
+(``python -m cells.probe nwell_side psd_side oxide_side diode_oxide``) on
+the block with all eight.
 
 .. list-table:: ``make probes``
    :header-rows: 1
@@ -521,30 +535,33 @@ on the block with its row-end cells reported.
      - Cnt.f
    * - nwell_side
      - NWell 0.510 beyond the sides, routed block
-     - nothing
+     - NW.c1
    * - psd_side
      - pSD 0.070 beyond the sides, routed block
-     - nothing
+     - pSD.c
    * - oxide_side
      - ThickGateOx 0.160 beyond every edge, routed block
-     - lvs on the three antenna diodes, 0.2346 um2 against 0.24205
+     - TGO.a, and lvs on the three antenna diodes
    * - diode_oxide
      - the oxide beside the antenna cell's hole 0.69 wide, routed block
      - TGO.f at the two row-end antenna cells, and lvs on the three antenna
-       diodes, 0.2496 um2
+       diodes
 
 The NWell, pSD and ThickGateOx overhangs beyond the sides (0.515, 0.075 and
 0.165) are bound by a logic cell whose strips start 0.105 inside an open row
-end, and no row-end cell has such strips. The inverter's strips start 0.145 from its left edge
-and end 0.165 from its right, and NAND3's start 0.255 and end 0.315 from them,
-so the routed block passes with each overhang one step short. The antenna
-cell's substrate tie lies 0.105 inside its left edge, but pSD.c holds only for
-P+ Activ in NWell, and the tie's inset, like the oxide beside the hole, is
-derived from the oxide overhang (TIE_INSET and RING), so a narrower overhang
-moves the tie in with it and TGO.a still holds. Of the cells of release one,
-only yq_hv_aoi21_1, whose strips end 0.105 from its right edge, and
-yq_hv_tiehi_1, whose strips start 0.105 from its left edge, reach the bound.
-The three overhang probes therefore stand on signoff/pending.
+end. The inverter's strips start 0.145 from its left edge and end 0.165 from
+its right, and NAND3's start 0.255 and end 0.315 from them, so with those
+two alone at the row ends the routed block passed with each overhang one
+step short. The antenna cell's substrate tie lies 0.105 inside its left
+edge, but pSD.c holds only for P+ Activ in NWell, and the tie's inset, like
+the oxide beside the hole, is derived from the oxide overhang (TIE_INSET and
+RING), so a narrower overhang moves the tie in with it and TGO.a still
+holds. Of the cells of release one, yq_hv_aoi21_1, whose strips end 0.105
+from its right edge, and yq_hv_tiehi_1, whose strips start 0.105 from its
+left edge, reach the bound, so the block fixes AOI21 at the right end of an
+unflipped and of a flipped row, and the three overhang probes report their
+rules there. The four row-end probes took 5.3 minutes on 8 cores in the run
+that gave the table.
 
 Both oxide probes move the diode too, since its edges keep TGO.b from the
 oxide beside the hole, and signoff's lvs check finds its area off the

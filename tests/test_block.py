@@ -94,5 +94,5 @@ def test_routed_block_fixes_each_row_end_cell():
     # each kind at an open end of an unflipped and of a flipped row
     orients = {row.name: row.orient for row in found}
     kinds = {(master, orients[row]) for _, master, row, _ in overlay.ROW_ENDS}
-    assert kinds == {(master, orient) for master in ("yq_hv_inv_1", "yq_hv_nand3_1", "yq_hv_antenna_1")
+    assert kinds == {(master, orient) for master in ("yq_hv_inv_1", "yq_hv_nand3_1", "yq_hv_antenna_1", "yq_hv_aoi21_1")
                      for orient in ("R0", "MX")}

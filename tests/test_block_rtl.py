@@ -22,9 +22,11 @@ def reference(a, b, hand):
     first, second, third = hand & 1, (hand >> 1) & 1, (hand >> 2) & 1
     aoi21 = 1 - ((first & second) | third)
     compound = 1 - ((first | third) & (second | aoi21))
-    # row_end from bit 3 down, as the bench prints the bus
+    # row_end from bit 5 down, as the bench prints the bus
     inverters = (1 - second, 1 - third)
-    row_end = (1 - (inverters[0] & inverters[1] & first), 1 - (first & second & third), *reversed(inverters))
+    nand3 = 1 - (first & second & third)
+    row_end = (1 - ((inverters[0] & first) | nand3), 1 - ((first & second) | third),
+               1 - (inverters[0] & inverters[1] & first), nand3, *reversed(inverters))
     return {"greater": int(a > b), "equal": int(a == b), "less": int(a < b),
             "parity_a": parity(a), "parity_b": parity(b), "parity_xor": parity(a ^ b),
             "hand_out": 1 - (nand2 & (hand >> 2) & 1), "hand_compound": compound, "tie_high": 1, "tie_low": 0,

@@ -8,7 +8,7 @@ module bench;
   reg [15:0] b;
   reg [2:0] hand;
   wire greater, equal, less, parity_a, parity_b, parity_xor, hand_out, hand_compound, tie_high, tie_low;
-  wire [3:0] row_end;
+  wire [5:0] row_end;
 
   yokeqa_block block (
     .a(a), .b(b), .hand(hand),

@@ -29,12 +29,12 @@ Only a last line of `SIGNOFF PASS` from `signoff run signoff/yokeqa.toml` is sig
 
 ## Routed block
 
-block/ holds a combinational test block, yokeqa_block. It has a hand-instantiated part with one of each logic, tie and antenna cell, six row-end cells, and a 16-bit comparator and parity datapath that Yosys maps onto the yq_hv cells alone. The tap script fixes the row-end cells at open row ends before tapcell, with no endcap, so that signoff's routed check sees their side overhangs. block/constraint.sdc holds every input-to-output path to a 6 ns virtual clock. `make block` assembles a platform overlay in build/block/platform from the kit's ihp-sg13g2 platform in `$FLOW_HOME` and the yq_hv views (block/overlay.py), runs OpenROAD-flow-scripts in build/block/run with OR_SEED 1 and one thread for each core, and copies 6_final.odb and 6_final.gds to build/block, where signoff's routed check reads them.
+block/ holds a combinational test block, yokeqa_block. It has a hand-instantiated part with one of each logic, tie and antenna cell, eight row-end cells, and a 16-bit comparator and parity datapath that Yosys maps onto the yq_hv cells alone. The tap script fixes the row-end cells at open row ends before tapcell, with no endcap, so that signoff's routed check sees their side overhangs. block/constraint.sdc holds every input-to-output path to a 6 ns virtual clock. `make block` assembles a platform overlay in build/block/platform from the kit's ihp-sg13g2 platform in `$FLOW_HOME` and the yq_hv views (block/overlay.py), runs OpenROAD-flow-scripts in build/block/run with OR_SEED 1 and one thread for each core, and copies 6_final.odb and 6_final.gds to build/block, where signoff's routed check reads them.
 
 | item | value |
 |---|---|
 | die and core | 136.32 by 141.12 um, with a core of 100.8 by 100.8 um in 20 rows |
-| cells in 6_final.odb of `make block` | 114 NAND2, 50 inverters, 47 buffers, 46 NAND3, 24 AOI21, 3 OAI22, 3 antenna diodes, 2 tie-high, 1 tie-low, 110 taps and 2,370 fills, 2,770 in all |
+| cells in 6_final.odb of `make block` | 114 NAND2, 50 inverters, 49 buffers, 46 NAND3, 26 AOI21, 3 OAI22, 3 antenna diodes, 2 tie-high, 1 tie-low, 110 taps and 2,346 fills, 2,750 in all |
 | row ends | two each of yq_hv_inv_1, yq_hv_nand3_1 and yq_hv_antenna_1, fixed (FIRM) at the open ends of ROW_8 to ROW_11, each kind in an R0 and in an MX row |
 | taps | tapcell -distance 10, every site within 19.465 um of a tap of its row |
 | run time on two cores | 55 s from synthesis to 6_final.gds, and 10.5 minutes for the whole of `taskset -c 0,1 make block` with the cells already built, 9.3 of them in the characterisation |
