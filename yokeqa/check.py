@@ -6,7 +6,7 @@ from pathlib import Path
 
 import networkx as nx
 
-from yokeqa import drive, euler, layout, library, netlist, pins
+from yokeqa import drive, euler, layout, library, netlist, pins, report
 
 # states the Euler search may visit in one cell; the kit's largest cell takes 1,816
 BOUND = 100000
@@ -344,18 +344,9 @@ def failed(mode, decks):
     return sum(result["status"] in failing for results in decks.values() for result in results.values())
 
 
-def main(argv=None):
-    parser = argparse.ArgumentParser(prog="yokeqa", description="judge a cell library with the QA decks")
-    parser.add_argument("command", choices=["check"])
-    parser.add_argument("library", help="a file libraries/LIBRARY.toml")
-    parser.add_argument("--out", default="build/qa")
-    arguments = parser.parse_args(argv)
+def run_check(arguments):
     root, out = Path.cwd(), Path(arguments.out) / arguments.library
-    try:
-        loaded, decks, empty = check(arguments.library, root, out)
-    except (library.LibraryError, layout.DeckError, netlist.NetlistError, drive.DriveError, pins.PinError) as error:
-        print(f"yokeqa: {error}", file=sys.stderr)
-        return 2
+    loaded, decks, empty = check(arguments.library, root, out)
     out.mkdir(parents=True, exist_ok=True)
     tracks = {key: {"direction": track.direction, "pitch": track.pitch, "offset": track.offset}
               for key, track in loaded.tracks.items()}
@@ -377,6 +368,31 @@ def main(argv=None):
                                 for key, track in loaded.tracks.items()))
     print(f"report in {out / 'report.json'}")
     return 1 if failed(loaded.mode, decks) else 0
+
+
+def run_report(arguments):
+    print(f"wrote {report.write(arguments.library, arguments.out)}")
+    return 0
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="yokeqa", description="judge a cell library with the QA decks")
+    commands = parser.add_subparsers(dest="command", required=True)
+    checking = commands.add_parser("check", help="run the three decks on a library")
+    checking.add_argument("library", help="a file libraries/LIBRARY.toml")
+    checking.add_argument("--out", default="build/qa")
+    checking.set_defaults(run=run_check)
+    reporting = commands.add_parser("report", help="write the findings tables from the decks' report")
+    reporting.add_argument("library", help="a library that yokeqa check has judged")
+    reporting.add_argument("--out", default="build/qa")
+    reporting.set_defaults(run=run_report)
+    arguments = parser.parse_args(argv)
+    try:
+        return arguments.run(arguments)
+    except (library.LibraryError, layout.DeckError, netlist.NetlistError, drive.DriveError, pins.PinError,
+            report.ReportError) as error:
+        print(f"yokeqa: {error}", file=sys.stderr)
+        return 2
 
 
 if __name__ == "__main__":
