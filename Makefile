@@ -6,7 +6,7 @@ CELLS := yq_hv_inv_1 yq_hv_buf_1 yq_hv_nand2_1 yq_hv_nand3_1 yq_hv_aoi21_1 yq_hv
 GDS := $(CELLS:%=build/gds/%.gds)
 SOURCES := $(wildcard cells/*.py)
 
-.PHONY: all cells lef library extract waveform liberty verilog block picture antenna qa signoff test pending probes benchmark clean
+.PHONY: all cells lef library extract waveform liberty verilog block picture antenna qa report signoff test pending probes benchmark clean
 .DELETE_ON_ERROR:
 
 all: signoff
@@ -65,8 +65,13 @@ antenna: $(VENV)/ready
 	PLATFORM_DIR=build/block/platform DEF=tests/cases/antenna/wire_with_room.def REPAIRED_DEF=build/antenna/repaired.def \
 		openroad -exit -no_init block/antenna.tcl 2>&1 | tee build/antenna/antenna.log; test $${PIPESTATUS[0]} -eq 0
 
+# the tables of the kit findings report, from the decks' report and the kit's typical Liberty
+KIT_LIBERTY := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_typ_1p20V_25C.lib
+report: qa
+	$(VENV)/bin/yokeqa report sg13g2_stdcell --liberty $(KIT_LIBERTY)
+
 # the whole run; its last line is the verdict, which is kept for the end of make test
-signoff: cells lef library waveform liberty verilog block
+signoff: cells lef library waveform liberty verilog block report
 	signoff run signoff/yokeqa.toml 2>&1 | tee build/signoff.txt; test $${PIPESTATUS[0]} -eq 0
 
 # the QA decks: yq_hv gates, the kit's library is reported with only an undecided cell failing
@@ -86,9 +91,11 @@ test: signoff qa
 clean:
 	rm -rf build
 
-# characterisation of the whole library at both corners on two workers, in runs of its own
-benchmark: extract lef
+# characterisation of the whole library at both corners on two workers, in runs of its own, and the
+# three decks on the kit's cells against the kit's DRC on the same cells
+benchmark: extract lef library
 	$(RUN) -m char.characterise --jobs 2 --runs build/benchmark/runs --out build/benchmark/liberty
+	$(RUN) -m benches.decks_speed --out build/benchmark/decks
 
 # one template number at a time moved past its bound, each in a copy under build/probe;
 # the row-end probes run the block's flow in their copies, on the committed Liberty

@@ -239,11 +239,6 @@ the kit's Euler count was 69 pass and 6 findings.
    * - sg13g2_stdcell, 84 cells
      - 4.1 s
      - 58 pass, 17 findings, 9 not applicable, none undecided
-   * - the kit's KLayout DRC (sg13g2_maximal.drc, one thread) on the same 84
-       cells placed side by side, at the Euler deck's first landing while a
-       CI run shared the machine
-     - 18.1 s
-     - one error of the maximal rule set, for comparison only
 
 The tests are in tests/test_euler.py (the worked case y = AB + CDE of the
 reference "CMOS circuits and Euler-path layout", section "Euler Path Layout
@@ -474,6 +469,29 @@ LEF's (offsets 0), and report.json records the tracks used (DR8).
 Most of each run is KLayout's start-up. The whole of ``yokeqa check`` with
 the three decks took 9.2 s on yq_hv and 13.2 s on the kit's library, from
 /usr/bin/time right after that run.
+
+``make benchmark`` ends with benches/decks_speed.py, which places the kit's
+84 cells side by side in one GDS, and times ``yokeqa check sg13g2_stdcell``
+and the kit's own KLayout DRC (run_drc.py with one thread and no density
+rules) on those cells in one run.
+
+.. list-table:: benches/decks_speed.py under ``taskset -c 2,3`` on
+   2026-12-20, while a characterisation ran on two other cores
+   :header-rows: 1
+   :widths: 50 25 25
+
+   * - run
+     - time
+     - result
+   * - the three decks on the kit's 84 cells
+     - 16.4 s
+     - as in the tables above
+   * - the kit's DRC on the same cells
+     - 115.8 s
+     - pSD.k, where the cells meet side by side
+   * - the decks over the DRC
+     - 0.14
+     - the decks take a seventh of the DRC's time
 
 Of the kit's 283 signal pins, 251 hold one Metal2 hit on its own tracks
 and 18 none, so 75 of its cells fall under the plan's least of two. 43 pins

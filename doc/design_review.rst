@@ -9,7 +9,8 @@ review of release one ran the decks on random layout faults and on
 libraries that the project did not draw, and brought R3 to R6 and the
 finger-order case, entered here as R7. The review of the plan for the
 repairs, the findings report, release two and the packaging brought DR15
-to DR20, of which DR15 to DR17 are recorded here with the repairs. Each row
+to DR20, of which DR15 to DR17 are recorded here with the repairs and DR20
+with the findings report. Each row
 names the test or run that covers the finding. A covering
 test that is not built yet is marked pending, and its part stands on
 signoff/pending.
@@ -70,7 +71,8 @@ signoff/pending.
        one under it, a no-transistor cell, a transmission-gate stage beside a
        judged one, fingers merged), tests/test_check.py (the kit's 84 cells run
        through ``yokeqa check`` with no undecided cell), and the kit findings
-       report (pending).
+       report, doc/kit_findings.rst, which lists every cell that is not
+       applicable with its reason.
    * - DR5
      - major
      - OpenROAD's tapcell doubles its -distance between taps of inner rows and
@@ -334,3 +336,16 @@ signoff/pending.
        removes the routes of the net that it repairs, and the router does not
        draw again a wire that ends at no pin, so the script puts the drawn
        wire back before the second check.
+   * - DR20
+     - minor
+     - The drive findings' second source divided each kit cell's delay
+       slope by sg13g2_inv_1's, where many findings are _2, _4 or _8 cells
+       (13 of the 29 in this report's run) that the deck judges against
+       sg13g2_inv_2, _4 and _8, and sg13g2_sighold has no timing arc.
+     - Each slope is divided by the slope of the reference that the deck
+       used, which report.json names for each cell, and a cell with no arc
+       is listed as not compared, with the reason.
+     - tests/test_report.py (every compared finding's slope ratio within
+       0.7 to 0.9 of its L/W ratio on a pull-down and 0.9 to 1.1 on a
+       pull-up, sg13g2_sighold not compared, and NAND2's other edge far
+       outside), and the drive table of doc/kit_findings.rst.

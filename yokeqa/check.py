@@ -295,6 +295,7 @@ def drive_deck(loaded, out, circuits):
             status, reason, networks = "undecided", f"the layout labels no output {', '.join(unlabelled)}", []
         else:
             reference = {}
+            name = None
             if any(network.status == "judged" for network in networks):
                 name = drive.reference_of(cell, loaded.references)
                 if name not in references:
@@ -304,6 +305,8 @@ def drive_deck(loaded, out, circuits):
             status, reason, networks = drive.judge(found[cell], networks, reference)
         results[cell] = {"status": status, "reason": reason,
                          "networks": [drive.record(network) for network in networks]}
+        if reference:
+            results[cell]["reference cell"] = name
     return results, report.shapes
 
 
@@ -351,9 +354,10 @@ def run_check(arguments):
     tracks = {key: {"direction": track.direction, "pitch": track.pitch, "offset": track.offset}
               for key, track in loaded.tracks.items()}
     files = {cell: {"gds": str(loaded.gds[cell]), "netlist": str(loaded.netlist[cell])} for cell in loaded.cells}
+    layers = {key: list(layer) for key, layer in loaded.layers.items()}
     (out / "report.json").write_text(json.dumps({"library": loaded.name, "mode": loaded.mode, "tracks": tracks,
-                                                 "unused layers": empty, "files": files, "decks": decks},
-                                                indent=1, default=str))
+                                                 "layers": layers, "unused layers": empty, "files": files,
+                                                 "decks": decks}, indent=1, default=str))
     for deck, results in decks.items():
         counts = {}
         for cell, result in results.items():
@@ -371,7 +375,7 @@ def run_check(arguments):
 
 
 def run_report(arguments):
-    print(f"wrote {report.write(arguments.library, arguments.out)}")
+    print(f"wrote {report.write(arguments.library, arguments.out, arguments.liberty)}")
     return 0
 
 
@@ -385,6 +389,8 @@ def main(argv=None):
     reporting = commands.add_parser("report", help="write the findings tables from the decks' report")
     reporting.add_argument("library", help="a library that yokeqa check has judged")
     reporting.add_argument("--out", default="build/qa")
+    reporting.add_argument("--liberty", help="the library's typical Liberty, against which the drive findings "
+                                             "are set")
     reporting.set_defaults(run=run_report)
     arguments = parser.parse_args(argv)
     try:

@@ -1,6 +1,11 @@
+import functools
 import json
 import re
 from pathlib import Path
+
+import gdstk
+
+from yokeqa import liberty
 
 DECKS = ("euler", "drive", "pins")
 STATUSES = ("pass", "finding", "not applicable", "undecided")
@@ -100,8 +105,139 @@ def escape(text):
     return text or ".."
 
 
-def text(report, source):
-    """The tables of the findings report: each deck's counts and one row for each verdict that is not a pass."""
+# the timing groups that drive the output through its pull-down or pull-up; a three-state
+# arc starts from a floating output
+DRIVING = ("combinational", "")
+# the row of each delay table, the middle of its slews, whose slope with load is taken
+SLEW_ROW = 3
+
+
+def worst_network(result):
+    judged = [network for network in result.get("networks", []) if network.get("status") == "judged"]
+    over = [network for network in judged if network["worst_value"] > network["reference_value"]]
+    return max(over, key=lambda network: network["worst_value"] / network["reference_value"]) if over else None
+
+
+def slope(table):
+    """The least-squares slope of delay with load, ns per pF, along the table's middle row of slews."""
+    loads, delays = table.loads, table.values[min(SLEW_ROW, len(table.slews) - 1)]
+    mean_load, mean_delay = sum(loads) / len(loads), sum(delays) / len(delays)
+    return (sum((load - mean_load) * (delay - mean_delay) for load, delay in zip(loads, delays))
+            / sum((load - mean_load) ** 2 for load in loads))
+
+
+def slopes(library, cell, output, edge):
+    """The slope of each driving arc of an output edge, as {input: ns per pF}; none where the cell has no arc."""
+    found = {}
+    groups = library.find("cell", cell)
+    if len(groups) != 1:
+        raise ReportError(f"the Liberty holds {len(groups)} cells {cell}")
+    for pin in groups[0].find("pin", output):
+        for timing in pin.find("timing"):
+            if timing.attributes.get("timing_type", "") in DRIVING and timing.find(f"cell_{edge}"):
+                found[timing.attributes["related_pin"]] = slope(liberty.table(timing.one(f"cell_{edge}")))
+    return found
+
+
+def drive_sources(report, library):
+    """Each drive finding's L/W over its reference's against the Liberty's slope of delay with load over the
+    reference's, for the same output edge, as table rows and the ratio of the two for each compared cell."""
+    rows, ratios = [], {}
+    for cell, result in sorted(report["decks"]["drive"].items()):
+        if result["status"] != "finding":
+            continue
+        network = worst_network(result)
+        reference = result.get("reference cell")
+        if network is None or not reference:
+            raise ReportError(f"{cell}: the drive finding names no network or no reference inverter")
+        edge = "fall" if network["network"] == "pull-down" else "rise"
+        deck = network["worst_value"] / network["reference_value"]
+        own = slopes(library, cell, network["output"], edge)
+        theirs = slopes(library, reference, "Y", edge)
+        if not theirs:
+            raise ReportError(f"{reference}: the Liberty has no {edge} arc on Y")
+        if not own:
+            rows.append((cell, f"{network['output']}'s {network['network']}", reference, f"{deck:.2f}", "..",
+                         f"not compared, {cell} has no {edge} arc to {network['output']} in the Liberty"))
+            continue
+        pin, value = max(own.items(), key=lambda item: (item[1], item[0]))
+        measured = value / max(theirs.values())
+        ratios[cell] = (edge, deck, measured)
+        rows.append((cell, f"{network['output']}'s {network['network']}", reference, f"{deck:.2f}",
+                     f"{measured:.2f}", f"{measured / deck:.2f}, from {pin}"))
+    return rows, ratios
+
+
+def agreement(ratios):
+    """A sentence on how far the slope ratios follow the L/W ratios, in size for each edge and in order."""
+    parts = []
+    for edge, network in (("fall", "pull-downs"), ("rise", "pull-ups")):
+        shares = [measured / deck for own, deck, measured in ratios.values() if own == edge]
+        if shares:
+            parts.append(f"on {len(shares)} {network} the slope ratio is {min(shares):.2f} to {max(shares):.2f} "
+                         f"of the L/W ratio")
+    pairs = same = 0
+    for edge in ("fall", "rise"):
+        values = sorted((deck, measured) for own, deck, measured in ratios.values() if own == edge)
+        for index, (deck, measured) in enumerate(values):
+            for other, other_measured in values[index + 1:]:
+                if other > deck + 1e-9:
+                    pairs += 1
+                    same += other_measured > measured
+    return (f"Of {len(ratios)} compared drive findings, {' and '.join(parts)}. Of the {pairs} pairs of one edge "
+            f"with different L/W ratios, {same} order the same way by slope.")
+
+
+@functools.lru_cache(maxsize=None)
+def cells_of(path):
+    """The cells of a GDS file by name, read once for the whole report."""
+    if not Path(path).is_file():
+        raise ReportError(f"{path}: no GDS")
+    try:
+        return {cell.name: cell for cell in gdstk.read_gds(path).cells}
+    except (OSError, RuntimeError) as error:
+        raise ReportError(f"{path}: the GDS cannot be read ({error})") from None
+
+
+def islands(path, cell, layers):
+    """Activ islands that carry a gate in the NMOS and the PMOS row of a cell, counted with gdstk."""
+    found = cells_of(path).get(cell)
+    if found is None:
+        raise ReportError(f"{path}: no cell {cell}")
+    polygons = found.get_polygons()
+
+    def on(key):
+        layer, datatype = layers[key]
+        return [polygon for polygon in polygons if polygon.layer == layer and polygon.datatype == datatype]
+    activ = gdstk.boolean(on("activ"), [], "or")
+    gates, wells = on("gate_poly"), on("nwell")
+    counts = {"nmos": 0, "pmos": 0}
+    for island in activ:
+        if not gdstk.boolean(island, gates, "and"):
+            continue
+        inside = gdstk.boolean(island, wells, "and")
+        counts["pmos" if inside and abs(sum(part.area() for part in inside) - island.area()) < 1e-6 else "nmos"] += 1
+    return counts
+
+
+def euler_sources(report, layers):
+    """Each Euler finding's breaks against the Activ islands of each row, counted from the GDS."""
+    rows = []
+    for cell, result in sorted(report["decks"]["euler"].items()):
+        if result["status"] != "finding":
+            continue
+        counted = islands(report["files"][cell]["gds"], cell, layers)
+        breaks = re.match(r"(\d+) NMOS and (\d+) PMOS diffusion breaks\b", result["reason"])
+        deck = f"{breaks.group(1)} and {breaks.group(2)}" if breaks else euler_figure(cell, result)[0]
+        left_out = "left out" in result
+        rows.append((cell, deck, f"{counted['nmos']} and {counted['pmos']}",
+                     "between judged columns, beside a stage left out" if left_out else "whole rows"))
+    return rows
+
+
+def text(report, source, timing=None):
+    """The tables of the findings report: each deck's counts, one row for each verdict that is not a pass, and
+    the Euler and, where a Liberty is given, the drive findings set against their second sources."""
     decks, library = report["decks"], report["library"]
     cells = sorted(decks["euler"])
     lines = [f".. written by yokeqa report from {source}; do not edit", ""]
@@ -115,13 +251,37 @@ def text(report, source):
              if decks[deck][cell]["status"] != "pass"]
     lines += table(f"{library}, every verdict that is not a pass", ["cell", "deck", "status", "figure", "limit",
                                                                     "reason"], found, (14, 8, 8, 14, 8, 48))
+    layers = {key: tuple(value) for key, value in report.get("layers", {}).items()}
+    if not {"activ", "gate_poly", "nwell"} <= set(layers) or "files" not in report:
+        raise ReportError(f"{source}: the report names no layers or no files, which the islands are read from")
+    lines += table(f"{library}, Euler findings against the Activ islands of each row that carry a gate, "
+                   "counted from the GDS with gdstk",
+                   ["cell", "deck's breaks, NMOS and PMOS", "islands, NMOS and PMOS", "breaks counted"],
+                   euler_sources(report, layers), (25, 25, 25, 25))
+    if timing is not None:
+        rows, ratios = drive_sources(report, timing)
+        lines += [agreement(ratios), ""]
+        lines += table(f"{library}, drive findings against the typical Liberty's slope of delay with load, "
+                       "each over the reference inverter's for the same output edge",
+                       ["cell", "network", "reference", "L/W over the reference's", "slope over the reference's",
+                        "slope ratio over L/W ratio, and the slowest input"], rows, (16, 16, 14, 12, 12, 30))
     return "\n".join(lines)
 
 
-def write(library, out):
-    """build/qa/LIBRARY/findings.rst from build/qa/LIBRARY/report.json."""
+def write(library, out, timing=None):
+    """build/qa/LIBRARY/findings.rst from build/qa/LIBRARY/report.json, with the drive findings set against
+    the Liberty file timing where it is given."""
     folder = Path(out) / library
     source = folder / "report.json"
-    written = text(load(source), source.as_posix())
+    parsed = None
+    if timing is not None:
+        path = Path(timing)
+        if not path.is_file():
+            raise ReportError(f"{path}: no Liberty")
+        try:
+            parsed = liberty.read(path.read_text())
+        except liberty.LibertyError as error:
+            raise ReportError(f"{path}: {error}") from None
+    written = text(load(source), source.as_posix(), parsed)
     (folder / "findings.rst").write_text(written)
     return folder / "findings.rst"

@@ -13,6 +13,7 @@ On a fresh machine, from the repository's root:
 | `make` | builds every cell and view from source and runs `signoff run signoff/yokeqa.toml` whole |
 | `make test` | runs `make`, then the project's own tests, and prints signoff/pending and signoff's verdict |
 | `make qa` | runs the QA decks, `yokeqa check yq_hv` and `yokeqa check sg13g2_stdcell`, into build/qa |
+| `make report` | runs `make qa` and writes the tables of the kit findings report, build/qa/sg13g2_stdcell/findings.rst, whose committed copy doc/kit_findings.rst includes |
 | `make block` | places and routes the test block with OpenROAD-flow-scripts on the yq_hv cells |
 | `make picture` | draws the routed block into build/block/6_final.png |
 | `make antenna` | runs OpenROAD on the block's platform overlay over the 1 mm wire of the antenna test, before and after repair_antennas, into build/antenna |
