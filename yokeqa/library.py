@@ -43,6 +43,7 @@ class Library:
     tracks: dict
     rules: dict
     references: dict
+    layer_map: Path
 
 
 def expand(text, source):
@@ -145,8 +146,9 @@ def load(path, root=None):
     if not {"nmos", "pmos"} <= set(devices.values()):
         raise LibraryError(f"{source}: devices names no model of one kind")
 
-    kit = Path(expand(need(data, "layer_map", str, source), source))
-    kit = layer_map(kit if kit.is_absolute() else root / kit, source)
+    properties = Path(expand(need(data, "layer_map", str, source), source))
+    properties = properties if properties.is_absolute() else root / properties
+    kit = layer_map(properties, source)
     layers = {}
     table = need(data, "layers", dict, source)
     known(table, LAYERS, f"{source} layers")
@@ -198,4 +200,4 @@ def load(path, root=None):
         raise LibraryError(f"{source}: no reference inverter")
 
     return Library(name, mode, cells, gds, netlist, power, ground, dict(devices), layers, tracks, rules,
-                   dict(references))
+                   dict(references), properties)
