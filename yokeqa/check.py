@@ -6,7 +6,7 @@ from pathlib import Path
 
 import networkx as nx
 
-from yokeqa import drive, euler, layout, library, netlist, pins, report
+from yokeqa import drive, euler, layout, library, netlist, picture, pins, report
 
 # states the Euler search may visit in one cell; the kit's largest cell takes 1,816
 BOUND = 100000
@@ -375,6 +375,13 @@ def run_report(arguments):
     return 0
 
 
+def run_picture(arguments):
+    for path in picture.draw(arguments.library, arguments.cells or None, Path.cwd(), arguments.out,
+                             not arguments.unmarked):
+        print(f"wrote {path}")
+    return 0
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="yokeqa", description="judge a cell library with the QA decks")
     commands = parser.add_subparsers(dest="command", required=True)
@@ -386,11 +393,20 @@ def main(argv=None):
     reporting.add_argument("library", help="a library that yokeqa check has judged")
     reporting.add_argument("--out", default="build/qa")
     reporting.set_defaults(run=run_report)
+    picturing = commands.add_parser("picture", help="draw judged cells to PNG with their findings marked")
+    picturing.add_argument("library", help="a library that yokeqa check has judged")
+    picturing.add_argument("cells", nargs="*", metavar="cell", help="a cell of the library")
+    picturing.add_argument("--findings", action="store_true", help="every cell with a finding in any deck")
+    picturing.add_argument("--unmarked", action="store_true", help="draw the cells with no mark")
+    picturing.add_argument("--out", default="build/qa")
+    picturing.set_defaults(run=run_picture)
     arguments = parser.parse_args(argv)
+    if arguments.command == "picture" and bool(arguments.cells) == arguments.findings:
+        picturing.error("name the cells to draw or give --findings, one of the two")
     try:
         return arguments.run(arguments)
     except (library.LibraryError, layout.DeckError, netlist.NetlistError, drive.DriveError, pins.PinError,
-            report.ReportError) as error:
+            report.ReportError, picture.PictureError) as error:
         print(f"yokeqa: {error}", file=sys.stderr)
         return 2
 
