@@ -6,7 +6,7 @@ CELLS := yq_hv_inv_1 yq_hv_buf_1 yq_hv_nand2_1 yq_hv_nand3_1 yq_hv_aoi21_1 yq_hv
 GDS := $(CELLS:%=build/gds/%.gds)
 SOURCES := $(wildcard cells/*.py)
 
-.PHONY: all cells lef library extract waveform liberty verilog block picture antenna qa signoff test pending probes benchmark clean
+.PHONY: all cells lef library extract waveform liberty verilog block picture antenna qa pictures signoff test pending probes benchmark clean
 .DELETE_ON_ERROR:
 
 all: signoff
@@ -53,8 +53,13 @@ block: cells lef liberty
 		WORK_HOME=$(CURDIR)/build/block/run NUM_CORES=$$(nproc)
 	cp $(BLOCK_RESULTS)/6_final.odb $(BLOCK_RESULTS)/6_final.gds build/block/
 
-picture: block
-	klayout -zz -rd gds=build/block/6_final.gds -rd png=build/block/6_final.png -r block/picture.py
+# the routed block as make block left it, drawn with the kit's layer properties
+KIT_LAYERS := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout/tech/sg13g2.lyp
+
+picture:
+	@test -f build/block/6_final.gds || { echo "build/block/6_final.gds is missing; run make block first"; exit 1; }
+	klayout -zz -rd gds=build/block/6_final.gds -rd png=build/block/6_final.png -rd layer_map=$(KIT_LAYERS) \
+		-r block/picture.py
 	@echo "wrote build/block/6_final.png"
 
 # the antenna diode's insertion on the 1 mm wire of the antenna test, in its own OpenROAD run
@@ -73,6 +78,11 @@ signoff: cells lef library waveform liberty verilog block
 qa: cells library
 	$(VENV)/bin/yokeqa check yq_hv
 	$(VENV)/bin/yokeqa check sg13g2_stdcell
+
+# every cell of the kit's library with a finding in any deck, from the report that make qa left
+pictures: $(VENV)/ready
+	rm -rf build/qa/sg13g2_stdcell/pictures
+	$(VENV)/bin/yokeqa picture sg13g2_stdcell --findings
 
 pending:
 	@echo "signoff/pending:"
