@@ -435,7 +435,8 @@ a pin that meets the box's edge still counts.
 The harness, yokeqa/pins.py, takes the signal pins from the ports of the
 cell's LVS netlist. A signal pin with no Metal1 label, or a garbled entry
 in the deck's report, stops the run with exit 2. The supply pins are listed
-as not judged.
+as not judged. report.json gives each judged pin's Metal2 and Metal1 hits
+and the box of its merged pin shapes, in um.
 
 .. list-table::
    :header-rows: 1
@@ -496,6 +497,127 @@ or on Metal1 with no pin shape, a garbled track or rule variable, a garbled
 entry and a garbled netlist fail. The planted fault
 tests/faults/pin_off_track.patch moves yq_hv_inv_1's A pin 5 nm to the
 right, and signoff's faults check runs ``yokeqa check yq_hv`` on it.
+
+Pictures
+--------
+
+``yokeqa picture LIBRARY CELL ...`` draws cells of a library that
+``yokeqa check`` has judged, each into build/qa/LIBRARY/pictures/CELL.png.
+With ``--findings`` in place of the cells it draws every cell that has a
+finding in any deck. The harness, yokeqa/picture.py, reads the verdicts,
+the library's tracks and each cell's GDS file from
+build/qa/LIBRARY/report.json and the layer map from the library file, and
+works out the marks. decks/picture.rb then draws every picture of the
+command in one KLayout run in batch, with the kit's layer properties on a
+black background, since the kit's colours for Metal2, Via1 and ThickGateOx
+are too pale to read on white. Each picture is 1200 by 800 pixels. Its
+title names the cell, the library and each deck's status, and the cell
+with its marks is fitted below the title and above the legend with a
+margin of 30 pixels. The marks lie on layers of their own, 1000/0 to
+1003/0, outside the kit's numbers. The legend shows each kind of mark that
+the picture holds in its colour, with the figures of the finding.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 20 66
+
+   * - mark
+     - drawn as
+     - meaning
+   * - break
+     - hatched magenta box
+     - a diffusion break between two adjacent judged columns that the Euler
+       deck counts, in a row with more breaks than the finding allows. The
+       box spans the two gates' centres and the height of the row's islands
+       between them. For a finding in one group of runs, only the breaks
+       between the group's first and last judged columns are marked.
+   * - break beside a stage left out
+     - hatched magenta box
+     - a break between a judged column and a column left out with one
+       diffusion net on both sides
+   * - order
+     - orange outline
+     - where the rows' gate orders differ, each gate (poly over Activ) of a
+       judged column whose net differs from the other row's at the same
+       place in the order, with fingers side by side read as one
+   * - pin
+     - red outline
+     - a signal pin with fewer than 2 Metal2 or 1 Metal1 hits, as the box
+       of its merged pin shapes
+   * - track
+     - white line
+     - a track over a short pin that the pin misses, on each layer where
+       the pin is short, drawn 0.2 um past the pin's edges
+
+A cell with no finding gets a picture with its title and no mark, and
+``--unmarked`` draws a cell with a finding in the same way. A drive finding
+is named in the title and not marked, since a network's L/W has no single
+place in the layout. A pin labelled on Metal2 alone is named in the legend
+and not outlined. The harness finds the breaks from each row's gate columns
+in report.json by the Euler deck's own rules. Where its marks in a row
+differ in number from the breaks that the deck counts there, the picture
+stops with exit 2. Beside the pictures lie marks.json, which the harness
+passes to the script, and pictures.json, the script's report.
+
+Each case below stops ``yokeqa picture`` with exit 2.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 45 55
+
+   * - input
+     - message
+   * - no report.json, or a garbled one
+     - the report's path and the cells to draw
+   * - a cell that is not in the report
+     - the report's path and the cell
+   * - a short pin with no box, in a report written before the pin deck
+       kept the boxes
+     - the report's path, the cell and the pin
+   * - a GDS file that is missing or cannot be read, or a cell missing from
+       its GDS
+     - the cell, the GDS file and KLayout's whole message
+   * - KLayout missing from the PATH, or failing outside a cell
+     - each cell with its GDS file, and KLayout's message
+
+``make pictures`` removes build/qa/sg13g2_stdcell/pictures and draws the
+kit's cells with a finding from the report that ``make qa`` left. It does
+not run the decks, so it stops when the report is missing.
+
+.. list-table:: picture run times, from /usr/bin/time around each command,
+   in one sequence on 2026-12-20 on 8 cores that other work kept 5 to 7
+   busy
+   :header-rows: 1
+   :widths: 40 20 40
+
+   * - run
+     - time
+     - result
+   * - ``make pictures``
+     - 15.1 s
+     - 75 pictures of sg13g2_stdcell in one KLayout run
+   * - ``taskset -c 0,1 make pictures``, on two cores that the other work
+       shared
+     - 24.6 s
+     - the same 75 pictures
+   * - ``make picture``
+     - 4.6 s
+     - build/block/6_final.png, 1600 by 1600 pixels
+
+About 3.7 s of each run is KLayout's start-up, and each picture takes
+about 0.15 s after it.
+
+The tests are in tests/test_picture.py. They draw sg13g2_nor3_2, with one
+PMOS break over the least and every signal pin short of Metal2 hits, from
+tests/cases/picture/report.json, which holds that cell's entries from
+build/qa/sg13g2_stdcell/report.json. The cell is drawn marked and unmarked
+in one KLayout run. The tests check the marks (the break between the
+columns at x = 1.145 and 2.165, the four pins, and Y's two missed Metal2
+tracks at x = 2.4 and 2.88), read each PNG's chunks with struct and zlib,
+check their CRCs and the size of 1200 by 800, and check that the marked
+picture's pixel data differ from the unmarked one's. A missing report and
+an unknown cell stop ``yokeqa picture`` with exit 2. The tests take about
+5 s.
 
 Bad input
 ---------

@@ -13,8 +13,9 @@ On a fresh machine, from the repository's root:
 | `make` | builds every cell and view from source and runs `signoff run signoff/yokeqa.toml` whole |
 | `make test` | runs `make`, then the project's own tests, and prints signoff/pending and signoff's verdict |
 | `make qa` | runs the QA decks, `yokeqa check yq_hv` and `yokeqa check sg13g2_stdcell`, into build/qa |
+| `make pictures` | draws each cell of the kit's library with a finding in any deck, from the report that `make qa` left, into build/qa/sg13g2_stdcell/pictures |
 | `make block` | places and routes the test block with OpenROAD-flow-scripts on the yq_hv cells |
-| `make picture` | draws the routed block into build/block/6_final.png |
+| `make picture` | draws build/block/6_final.gds as `make block` left it into build/block/6_final.png, with the kit's layer properties, and stops when that file is missing |
 | `make antenna` | runs OpenROAD on the block's platform overlay over the 1 mm wire of the antenna test, before and after repair_antennas, into build/antenna |
 
 CI runs .ci/run, which calls `make test`.
