@@ -3,7 +3,7 @@
 # where marks holds a list of pictures, each with its cell, PNG file, title, marks and legend
 require_relative "cells"
 
-# each mark on a layer of its own, outside the kit's layer numbers
+# each kind of mark, and the title, on a layer of its own outside the kit's layer numbers
 MARKS = {
   "break" => { "layer" => [1000, 0], "colour" => 0xff00ff, "fill" => 5, "width" => 3 },
   "order" => { "layer" => [1001, 0], "colour" => 0xff9900, "fill" => 1, "width" => 3 },
