@@ -6,7 +6,7 @@ CELLS := yq_hv_inv_1 yq_hv_buf_1 yq_hv_nand2_1 yq_hv_nand3_1 yq_hv_aoi21_1 yq_hv
 GDS := $(CELLS:%=build/gds/%.gds)
 SOURCES := $(wildcard cells/*.py)
 
-.PHONY: all cells lef library extract waveform liberty verilog block picture antenna qa signoff test pending probes benchmark clean
+.PHONY: all cells lef library extract waveform liberty verilog block picture antenna pin-access qa signoff test pending probes benchmark clean
 .DELETE_ON_ERROR:
 
 all: signoff
@@ -64,6 +64,14 @@ antenna: $(VENV)/ready
 	mkdir -p build/antenna
 	PLATFORM_DIR=build/block/platform DEF=tests/cases/antenna/wire_with_room.def REPAIRED_DEF=build/antenna/repaired.def \
 		openroad -exit -no_init block/antenna.tcl 2>&1 | tee build/antenna/antenna.log; test $${PIPESTATUS[0]} -eq 0
+
+# OpenROAD's own pin access on the kit's LEF, the pin deck's second source, run outside CI; its
+# output is committed in tests/fixtures, and the odb wrappers' warning of a leak for each bare
+# pointer that the run reads is left out of the log
+pin-access:
+	mkdir -p build/pin_access
+	openroad -python -exit kit/pin_access.py tests/fixtures/sg13g2_stdcell_pin_access.txt 2>&1 \
+		| grep -v "^swig/python detected a memory leak" | tee build/pin_access/pin_access.log; test $${PIPESTATUS[0]} -eq 0
 
 # the whole run; its last line is the verdict, which is kept for the end of make test
 signoff: cells lef library waveform liberty verilog block
