@@ -2,9 +2,10 @@ import copy
 import dataclasses
 from pathlib import Path
 
+import klayout.db
 import pytest
 
-from yokeqa import access, report
+from yokeqa import access, library, report
 
 ROOT = Path(__file__).parent.parent
 COUNTS = ROOT / "tests" / "fixtures" / "sg13g2_stdcell_pin_access.txt"
@@ -103,6 +104,34 @@ def test_kit_pins_read_as_worked_out(compared):
         "4 points on track 0.96, where every via overhangs the LEF pin")
     assert set(dict(compared["sg13g2_a221oi_1", "Y"].parts)) == {"lef", "overhang", "stopped"}
     assert compared["sg13g2_sdfbbp_1", "D"].hits is None
+
+
+def test_vias_outside_the_layouts_pin_lie_on_its_unmarked_metal1(kit, compared):
+    # in the kit's layout, each via that fits the LEF pin on a track the deck does not hit lies on Metal1
+    # of the net where Metal1.pin does not mark it
+    _, counts = kit
+    found = library.load(ROOT / "libraries" / "sg13g2_stdcell.toml", ROOT)
+    (gds,) = set(found.gds.values())
+    layout = klayout.db.Layout()
+    layout.read(str(gds))
+    metal1, pin = (layout.find_layer(*found.layers[key]) for key in ("metal1", "metal1_pin"))
+    checked = 0
+    for entry in compared.values():
+        if "lef" not in entry.kinds():
+            continue
+        cell = layout.cell(entry.cell)
+        drawn, marked = (klayout.db.Region(cell.begin_shapes_rec(layer)).merged() for layer in (metal1, pin))
+        for spot in entry.pin.points:
+            if spot.across != "OnGrid" or spot.x in entry.hits:
+                continue
+            for name in spot.vias:
+                _, (left, bottom, right, top) = counts.vias[name]
+                if access.fits(spot.x, spot.y, [name], entry.pin, counts.vias):
+                    via = klayout.db.Region(klayout.db.Box(spot.x + left, spot.y + bottom,
+                                                           spot.x + right, spot.y + top))
+                    assert (via - drawn).is_empty() and not (via - marked).is_empty(), (entry.cell, entry.name, spot)
+                    checked += 1
+    assert checked == 53
 
 
 @pytest.fixture(scope="module")
