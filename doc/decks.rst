@@ -497,6 +497,87 @@ entry and a garbled netlist fail. The planted fault
 tests/faults/pin_off_track.patch moves yq_hv_inv_1's A pin 5 nm to the
 right, and signoff's faults check runs ``yokeqa check yq_hv`` on it.
 
+The second source on the kit's library is OpenROAD's own pin-access
+analysis, the ``pin_access`` command of its detailed router.
+``make pin-access`` runs kit/pin_access.py in OpenROAD's Python outside CI
+and writes tests/fixtures/sg13g2_stdcell_pin_access.txt, which is
+committed. The script reads the kit's tech LEF and cell LEF, places one
+instance of each of the 84 cells on a row of CoreSite with ten sites between
+cells, makes every routing layer's tracks from the tech LEF (Metal1 at
+y = 0.42 k and Metal2 at x = 0.48 k), gives each signal pin a net of its
+own, since ``pin_access`` skips a pin with no net, and runs ``pin_access``
+with no option, as the flow's global-route script does on this platform.
+The file lists each signal pin's LEF rectangles and access points, each
+with its place, layer, OpenROAD's type of its two coordinates and its vias
+up or planar directions. yokeqa/access.py sets them against the deck's
+Metal2 hits in build/qa/sg13g2_stdcell/report.json, and its ``table``
+writes the comparison as reStructuredText tables for the findings report.
+
+An access point of OpenROAD is a place on the pin, not a track. Each
+coordinate comes from a list in order of cost: a track (Metal2 for x,
+Metal1 for y), a half track, the centre of a rectangle of the pin, and the
+place where a via's enclosure meets the pin's edge. ``pin_access`` keeps
+every place where Via1_XY or Via1_YY passes its DRC, and it stops at the
+first cost that gives the pin three separate points (``-min_access_points``,
+3 by default). On Metal1 it keeps only points with a via up. Its DRC takes a
+via's Metal1 over the pin's edge as Metal1 of the same net, where the deck
+needs the enclosure inside the pin. A Metal2 hit of the deck therefore
+stands against a Metal2 track that holds OpenROAD's points, and a pin's two
+counts differ for the causes below. Both sides try the via either way
+round, so a turned via is no cause.
+
+.. list-table:: the pin deck against OpenROAD 26Q2's ``pin_access`` on the
+   kit's 283 signal pins, from the file of ``make pin-access`` and the
+   report of ``make qa``, as tests/test_access.py reads them
+   :header-rows: 1
+   :widths: 22 58 20
+
+   * - kind
+     - cause
+     - pins
+   * - same count
+     - as many access points as Metal2 hits, in sg13g2_einvn_8's A one on
+       each of its five hits
+     - 1
+   * - points along a hit track
+     - OpenROAD counts each place on the track where a via fits
+     - 250
+   * - points off the Metal2 tracks
+     - the tracks give fewer than three separate points, so OpenROAD goes
+       on to half tracks, centres and enclosure edges
+     - 92
+   * - a track outside the layout's pin
+     - the LEF pin holds Metal1 of the net that the layout does not mark
+       with Metal1.pin, as most of sg13g2_a221oi_1's Y, and the via fits
+       there
+     - 14
+   * - a via over the pin's edge
+     - every via on the track overhangs the LEF pin, as at x = 0.96 of
+       sg13g2_inv_2's Y by 10 nm
+     - 44
+   * - a hit track that OpenROAD leaves
+     - at x = 3.36 of sg13g2_a221oi_1's Y the via overhangs at each Metal1
+       track, and six points at track crossings stop the search
+     - 1
+   * - a pin on Metal2 alone
+     - sg13g2_sdfbbp_1's D, which the deck does not judge, with three
+       points on Metal2
+     - 1
+
+A pin can show several kinds, so the rows add up to more than the 282 pins
+that differ. On 232 of the 282 pins that the deck judges, OpenROAD's points
+on Metal2 tracks lie on the deck's hits and on no other track. The kinds
+come from rules on the file's data, and a pin that no rule explains stops
+the comparison with its line named. A run of ``make pin-access`` that
+wrote the committed file again unchanged took 14.7 s on 8 threads (62 s of
+processor time). tests/test_access.py checks these figures, that every
+signal pin of the 84 cells is in both sources, that each pin that differs
+has a reason, and, in the kit's GDS, that the 53 vias that fit the LEF pin
+on a track outside the layout's pin lie on Metal1 outside Metal1.pin. It
+holds each rule to a probe pin of
+tests/cases/access/rules.txt, refuses a pin that no rule explains, and
+fails on a missing file and on the bad lines of tests/cases/access.
+
 Bad input
 ---------
 
