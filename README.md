@@ -16,6 +16,7 @@ On a fresh machine, from the repository's root:
 | `make block` | places and routes the test block with OpenROAD-flow-scripts on the yq_hv cells |
 | `make picture` | draws the routed block into build/block/6_final.png |
 | `make antenna` | runs OpenROAD on the block's platform overlay over the 1 mm wire of the antenna test, before and after repair_antennas, into build/antenna |
+| `make pin-access` | runs OpenROAD's pin_access on the kit's LEF, one instance of each cell on the tech LEF's tracks, into tests/fixtures/sg13g2_stdcell_pin_access.txt, which is committed and which CI does not rebuild |
 
 CI runs .ci/run, which calls `make test`.
 
@@ -49,5 +50,6 @@ block/ holds a combinational test block, yokeqa_block. It has a hand-instantiate
 | char/ | the characteriser, which simulates the extracted cells and writes Liberty at tt and ss, and the Verilog writer |
 | lef/, liberty/, verilog/ | the generated views, committed and compared with a fresh build by signoff |
 | signoff/ | the sign-off configuration, the locked limits and the list of open items |
-| tests/ | pytest tests, their inputs in tests/cases/ and the planted faults in tests/faults/ |
+| kit/ | the OpenROAD run on the kit's LEF that gives the pin-access deck its second source |
+| tests/ | pytest tests, their inputs in tests/cases/, the committed output of other tools in tests/fixtures/ and the planted faults in tests/faults/ |
 | doc/ | the row template, the characterisation, the studies, the QA decks and the project's design review table |
