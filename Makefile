@@ -65,9 +65,9 @@ antenna: $(VENV)/ready
 	PLATFORM_DIR=build/block/platform DEF=tests/cases/antenna/wire_with_room.def REPAIRED_DEF=build/antenna/repaired.def \
 		openroad -exit -no_init block/antenna.tcl 2>&1 | tee build/antenna/antenna.log; test $${PIPESTATUS[0]} -eq 0
 
-# OpenROAD's own pin access on the kit's LEF, the pin deck's second source, run outside CI; its
-# output is committed in tests/fixtures, and the odb wrappers' warning of a leak for each bare
-# pointer that the run reads is left out of the log
+# OpenROAD's own pin access on the kit's LEF, the pin deck's second source, which CI does not run.
+# Its output is committed in tests/fixtures. The odb wrappers warn of a leak for each bare pointer
+# that the run reads, and the log leaves those lines out.
 pin-access:
 	mkdir -p build/pin_access
 	openroad -python -exit kit/pin_access.py tests/fixtures/sg13g2_stdcell_pin_access.txt 2>&1 \

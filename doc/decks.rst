@@ -517,9 +517,10 @@ An access point of OpenROAD is a place on the pin, not a track. Each
 coordinate comes from a list in order of cost: a track (Metal2 for x,
 Metal1 for y), a half track, the centre of a rectangle of the pin, and the
 place where a via's enclosure meets the pin's edge. ``pin_access`` keeps
-every place where Via1_XY or Via1_YY passes its DRC, and it stops at the
-first cost that gives the pin three separate points (``-min_access_points``,
-3 by default). On Metal1 it keeps only points with a via up. Its DRC takes a
+every place where Via1_XY or Via1_YY passes its DRC inside the cell, and
+it stops at the first cost that gives the pin three separate points
+(``-min_access_points``, 3 by default). On Metal1 it keeps only points with
+a via up. Its DRC takes a
 via's Metal1 over the pin's edge as Metal1 of the same net, where the deck
 needs the enclosure inside the pin. A Metal2 hit of the deck therefore
 stands against a Metal2 track that holds OpenROAD's points, and a pin's two

@@ -21,8 +21,8 @@ class AccessError(RuntimeError):
 
 
 # The odb wrappers return dbAccessType, the vias of an access point and a pin's access points as
-# bare pointers with no Python type, so they are read here from memory: dbAccessType is one byte
-# (enum Value : int8_t) and a std::vector is its begin, end and capacity pointers (libstdc++).
+# bare pointers with no Python type, so they are read here from memory. dbAccessType is one byte
+# (enum Value : int8_t), and libstdc++ lays out a std::vector as its begin, end and capacity pointers.
 def pointers(address, size):
     begin = ctypes.c_size_t.from_address(address).value
     end = ctypes.c_size_t.from_address(address + 8).value

@@ -160,7 +160,7 @@ def test_each_rule_on_a_probe_pin(probes, cell, expected):
 def test_pin_on_metal2_alone(probes):
     entry = next(entry for entry in access.compare(PROBES, probes) if entry.cell == "probe_metal2")
     assert entry.differs() and entry.parts == [
-        ("metal2", "labelled on Metal2 alone, which the deck does not judge; 1 point on Metal2")]
+        ("metal2", "labelled on Metal2 alone, which the deck does not judge, with 1 point on Metal2")]
 
 
 def test_probe_table(probes):

@@ -6,7 +6,7 @@ from yokeqa import report as reports
 
 TYPES = ("OnGrid", "HalfGrid", "Center", "EncOpt", "NearbyGrid")
 DIRECTIONS = ("north", "south", "east", "west")
-# pin_access's -min_access_points: it stops at the first cost that gives a pin this many separate points
+# pin_access's -min_access_points, the separate points at which it stops trying costlier places
 LEAST = 3
 NUMBER = re.compile(r"-?\d+(?:\.\d{1,3})?")
 # where an access point lies along the pin's own layer and across it, as OpenROAD's types name it
@@ -193,8 +193,9 @@ def fits(x, y, names, pin, vias):
 
 
 def separate(points, widths):
-    """OpenROAD's count of separate points: one is dropped for each that has a later one within half the
-    layer's width of it, on the same layer."""
+    """OpenROAD's count of separate points, which drops each point that has a later one on its layer within
+    half the layer's width. The file's order stands in for OpenROAD's, and only a chain of such points could
+    count otherwise."""
     count = len(points)
     for index, spot in enumerate(points):
         reach = widths[spot.layer] // 2
@@ -255,7 +256,7 @@ def judge(hits, pin, counts, metal2, metal1):
         layers = sorted({spot.layer for spot in pin.points})
         if "Metal1" in layers:
             raise AccessError(f"{where}: no rule explains a point on Metal1 of a pin labelled on Metal2 alone")
-        return [("metal2", f"labelled on Metal2 alone, which the deck does not judge; "
+        return [("metal2", f"labelled on Metal2 alone, which the deck does not judge, with "
                            f"{plural(len(pin.points), 'point')} on {' and '.join(layers)}")]
     pitch, offset = metal2
     other = [spot for spot in pin.points if spot.layer != "Metal1"]
