@@ -35,7 +35,10 @@ def nested(vector):
 
 
 def access_type(value):
-    return TYPES[ctypes.c_int8.from_address(int(value)).value]
+    number = ctypes.c_int8.from_address(int(value)).value
+    if not 0 <= number < len(TYPES):
+        raise AccessError(f"an access type reads {number}, which dbAccessType does not give")
+    return TYPES[number]
 
 
 def microns(value):
