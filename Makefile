@@ -6,7 +6,7 @@ CELLS := yq_hv_inv_1 yq_hv_buf_1 yq_hv_nand2_1 yq_hv_nand3_1 yq_hv_aoi21_1 yq_hv
 GDS := $(CELLS:%=build/gds/%.gds)
 SOURCES := $(wildcard cells/*.py)
 
-.PHONY: all cells lef library extract waveform liberty verilog block picture antenna qa report pictures signoff test pending probes benchmark clean
+.PHONY: all cells lef library extract waveform liberty verilog block picture antenna pin-access qa report pictures signoff test pending probes benchmark clean
 .DELETE_ON_ERROR:
 
 all: signoff
@@ -74,6 +74,14 @@ antenna: $(VENV)/ready
 KIT_LIBERTY := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_typ_1p20V_25C.lib
 report: qa
 	$(VENV)/bin/yokeqa report sg13g2_stdcell --liberty $(KIT_LIBERTY)
+
+# OpenROAD's own pin access on the kit's LEF, the pin deck's second source, which CI does not run.
+# Its output is committed in tests/fixtures. The odb wrappers warn of a leak for each bare pointer
+# that the run reads, and the log leaves those lines out.
+pin-access:
+	mkdir -p build/pin_access
+	openroad -python -exit kit/pin_access.py tests/fixtures/sg13g2_stdcell_pin_access.txt 2>&1 \
+		| grep -v "^swig/python detected a memory leak" | tee build/pin_access/pin_access.log; test $${PIPESTATUS[0]} -eq 0
 
 # the whole run; its last line is the verdict, which is kept for the end of make test
 signoff: cells lef library waveform liberty verilog block report
