@@ -70,17 +70,18 @@ antenna: $(VENV)/ready
 	PLATFORM_DIR=build/block/platform DEF=tests/cases/antenna/wire_with_room.def REPAIRED_DEF=build/antenna/repaired.def \
 		openroad -exit -no_init block/antenna.tcl 2>&1 | tee build/antenna/antenna.log; test $${PIPESTATUS[0]} -eq 0
 
-# the tables of the kit findings report, from the decks' report and the kit's typical Liberty
+# the tables of the kit findings report, from the decks' report, the kit's typical Liberty and the
+# committed output of make pin-access
 KIT_LIBERTY := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_typ_1p20V_25C.lib
 report: qa
-	$(VENV)/bin/yokeqa report sg13g2_stdcell --liberty $(KIT_LIBERTY)
+	$(VENV)/bin/yokeqa report sg13g2_stdcell --liberty $(KIT_LIBERTY) --access tests/fixtures/sg13g2_stdcell_pin_access.txt
 
 # OpenROAD's own pin access on the kit's LEF, the pin deck's second source, which CI does not run.
 # Its output is committed in tests/fixtures. The odb wrappers warn of a leak for each bare pointer
 # that the run reads, and the log leaves those lines out.
 pin-access:
 	mkdir -p build/pin_access
-	openroad -python -exit kit/pin_access.py tests/fixtures/sg13g2_stdcell_pin_access.txt 2>&1 \
+	openroad -python -exit benches/pin_access.py tests/fixtures/sg13g2_stdcell_pin_access.txt 2>&1 \
 		| grep -v "^swig/python detected a memory leak" | tee build/pin_access/pin_access.log; test $${PIPESTATUS[0]} -eq 0
 
 # the whole run; its last line is the verdict, which is kept for the end of make test

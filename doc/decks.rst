@@ -518,7 +518,7 @@ right, and signoff's faults check runs ``yokeqa check yq_hv`` on it.
 
 The second source on the kit's library is OpenROAD's own pin-access
 analysis, the ``pin_access`` command of its detailed router.
-``make pin-access`` runs kit/pin_access.py in OpenROAD's Python outside CI
+``make pin-access`` runs benches/pin_access.py in OpenROAD's Python outside CI
 and writes tests/fixtures/sg13g2_stdcell_pin_access.txt, which is
 committed. The script reads the kit's tech LEF and cell LEF, places one
 instance of each of the 84 cells on a row of CoreSite with ten sites between

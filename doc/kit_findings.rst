@@ -14,7 +14,9 @@ libraries/sg13g2_stdcell.toml, which names the kit's GDS and CDL under
 $PDK_ROOT, and then ``yokeqa report sg13g2_stdcell`` with the kit's typical
 Liberty, sg13g2_stdcell_typ_1p20V_25C.lib. The tables below are that
 command's output, committed as doc/kit_findings_tables.rst and compared with
-a fresh build by signoff's rebuilt check.
+a fresh build by signoff's rebuilt check. They give each deck's counts,
+each cell's status in each deck, one row with its figure, limit and reason
+for every verdict that is not a pass, and the three second sources.
 
 .. list-table::
    :header-rows: 1
@@ -94,8 +96,8 @@ row, read from the same GDS with gdstk and not with KLayout. Where every
 stage is judged, each row's breaks are its islands less one, and the two
 agree on every such finding. Beside a stage left out, the deck counts only
 the breaks between judged columns, and the islands bound that count from
-above on every such cell. The pictures of ``make pictures`` show the same
-islands.
+above on every such cell. The pictures of ``make pictures`` below show the
+same islands with each counted break marked.
 
 Drive-sizing findings
 ---------------------
@@ -162,6 +164,28 @@ The kit draws its pins to be reached by one Via1 on one Metal2 track, which
 serves a router that places its vias freely. The plan asks for two Metal2
 hits so that a router keeps a choice on a crowded row, and a user who
 routes densely with the kit's cells may want to judge that again.
+
+The second source is OpenROAD's own pin access (``pin_access`` of its
+detailed router) on the kit's LEF and the tech LEF's tracks, from the
+committed output of ``make pin-access`` (doc/decks.rst, Pin-access deck).
+OpenROAD counts places on a pin where a via fits, and not tracks, so its
+count and the deck's Metal2 hits agree on one pin of 283 only. On the
+tracks they agree closely: on 232 of the 282 pins that the deck judges,
+OpenROAD's points on Metal2 tracks lie on the deck's hits and on no other
+track. The other 50 pins differ for causes that the tables name pin by
+pin. On 44 every via on a track overhangs the LEF pin a little, which
+OpenROAD's rule check takes as Metal1 of the same net and the deck does
+not, and on 14 the LEF pin holds Metal1 of the net that the GDS does not
+mark as pin. Both are differences of definition, and the deck's is the
+stricter.
+
+Pictures
+--------
+
+``make pictures`` draws every cell of the kit with a finding into
+build/qa/sg13g2_stdcell/pictures, with the kit's layer properties, the
+Euler deck's counted breaks or differing columns and the pin deck's short
+pins and missed tracks marked. The pictures are not committed.
 
 Tables
 ------

@@ -27,6 +27,351 @@ The decks judged 84 cells of sg13g2_stdcell on the tracks metal1 horizontal at 0
      - 6
      - 0
 
+.. list-table:: sg13g2_stdcell, each cell's status in each deck
+   :header-rows: 1
+   :widths: 40 20 20 20
+
+   * - cell
+     - Euler path
+     - drive sizing
+     - pin access
+   * - sg13g2_a21o_1
+     - pass
+     - pass
+     - finding
+   * - sg13g2_a21o_2
+     - finding
+     - pass
+     - finding
+   * - sg13g2_a21oi_1
+     - pass
+     - finding
+     - finding
+   * - sg13g2_a21oi_2
+     - pass
+     - finding
+     - finding
+   * - sg13g2_a221oi_1
+     - finding
+     - finding
+     - finding
+   * - sg13g2_a22oi_1
+     - finding
+     - finding
+     - finding
+   * - sg13g2_and2_1
+     - pass
+     - pass
+     - finding
+   * - sg13g2_and2_2
+     - pass
+     - pass
+     - finding
+   * - sg13g2_and3_1
+     - pass
+     - pass
+     - finding
+   * - sg13g2_and3_2
+     - pass
+     - pass
+     - finding
+   * - sg13g2_and4_1
+     - pass
+     - pass
+     - finding
+   * - sg13g2_and4_2
+     - pass
+     - pass
+     - finding
+   * - sg13g2_antennanp
+     - not applicable
+     - not applicable
+     - finding
+   * - sg13g2_buf_1
+     - pass
+     - pass
+     - finding
+   * - sg13g2_buf_16
+     - pass
+     - pass
+     - pass
+   * - sg13g2_buf_2
+     - pass
+     - pass
+     - finding
+   * - sg13g2_buf_4
+     - pass
+     - pass
+     - finding
+   * - sg13g2_buf_8
+     - pass
+     - pass
+     - finding
+   * - sg13g2_decap_4
+     - not applicable
+     - not applicable
+     - not applicable
+   * - sg13g2_decap_8
+     - not applicable
+     - not applicable
+     - not applicable
+   * - sg13g2_dfrbp_1
+     - finding
+     - pass
+     - finding
+   * - sg13g2_dfrbp_2
+     - finding
+     - pass
+     - finding
+   * - sg13g2_dfrbpq_1
+     - finding
+     - pass
+     - finding
+   * - sg13g2_dfrbpq_2
+     - finding
+     - pass
+     - finding
+   * - sg13g2_dlhq_1
+     - pass
+     - pass
+     - finding
+   * - sg13g2_dlhr_1
+     - pass
+     - pass
+     - finding
+   * - sg13g2_dlhrq_1
+     - pass
+     - pass
+     - finding
+   * - sg13g2_dllr_1
+     - pass
+     - pass
+     - finding
+   * - sg13g2_dllrq_1
+     - pass
+     - pass
+     - finding
+   * - sg13g2_dlygate4sd1_1
+     - pass
+     - pass
+     - finding
+   * - sg13g2_dlygate4sd2_1
+     - pass
+     - pass
+     - finding
+   * - sg13g2_dlygate4sd3_1
+     - pass
+     - pass
+     - finding
+   * - sg13g2_ebufn_2
+     - pass
+     - finding
+     - finding
+   * - sg13g2_ebufn_4
+     - pass
+     - finding
+     - finding
+   * - sg13g2_ebufn_8
+     - pass
+     - finding
+     - finding
+   * - sg13g2_einvn_2
+     - pass
+     - finding
+     - finding
+   * - sg13g2_einvn_4
+     - pass
+     - finding
+     - finding
+   * - sg13g2_einvn_8
+     - pass
+     - finding
+     - finding
+   * - sg13g2_fill_1
+     - not applicable
+     - not applicable
+     - not applicable
+   * - sg13g2_fill_2
+     - not applicable
+     - not applicable
+     - not applicable
+   * - sg13g2_fill_4
+     - not applicable
+     - not applicable
+     - not applicable
+   * - sg13g2_fill_8
+     - not applicable
+     - not applicable
+     - not applicable
+   * - sg13g2_inv_1
+     - pass
+     - pass
+     - finding
+   * - sg13g2_inv_16
+     - pass
+     - pass
+     - pass
+   * - sg13g2_inv_2
+     - pass
+     - pass
+     - finding
+   * - sg13g2_inv_4
+     - pass
+     - pass
+     - finding
+   * - sg13g2_inv_8
+     - pass
+     - pass
+     - pass
+   * - sg13g2_lgcp_1
+     - finding
+     - pass
+     - finding
+   * - sg13g2_mux2_1
+     - pass
+     - pass
+     - finding
+   * - sg13g2_mux2_2
+     - pass
+     - pass
+     - finding
+   * - sg13g2_mux4_1
+     - pass
+     - pass
+     - finding
+   * - sg13g2_nand2_1
+     - pass
+     - finding
+     - finding
+   * - sg13g2_nand2_2
+     - pass
+     - finding
+     - finding
+   * - sg13g2_nand2b_1
+     - pass
+     - finding
+     - finding
+   * - sg13g2_nand2b_2
+     - finding
+     - finding
+     - finding
+   * - sg13g2_nand3_1
+     - pass
+     - finding
+     - finding
+   * - sg13g2_nand3b_1
+     - pass
+     - finding
+     - finding
+   * - sg13g2_nand4_1
+     - pass
+     - finding
+     - finding
+   * - sg13g2_nor2_1
+     - pass
+     - finding
+     - finding
+   * - sg13g2_nor2_2
+     - pass
+     - finding
+     - finding
+   * - sg13g2_nor2b_1
+     - pass
+     - finding
+     - finding
+   * - sg13g2_nor2b_2
+     - pass
+     - finding
+     - finding
+   * - sg13g2_nor3_1
+     - pass
+     - finding
+     - finding
+   * - sg13g2_nor3_2
+     - finding
+     - finding
+     - finding
+   * - sg13g2_nor4_1
+     - pass
+     - finding
+     - finding
+   * - sg13g2_nor4_2
+     - finding
+     - finding
+     - finding
+   * - sg13g2_o21ai_1
+     - pass
+     - finding
+     - finding
+   * - sg13g2_or2_1
+     - pass
+     - pass
+     - finding
+   * - sg13g2_or2_2
+     - pass
+     - pass
+     - finding
+   * - sg13g2_or3_1
+     - pass
+     - pass
+     - finding
+   * - sg13g2_or3_2
+     - pass
+     - pass
+     - finding
+   * - sg13g2_or4_1
+     - pass
+     - pass
+     - finding
+   * - sg13g2_or4_2
+     - pass
+     - pass
+     - finding
+   * - sg13g2_sdfbbp_1
+     - finding
+     - pass
+     - finding
+   * - sg13g2_sdfrbp_1
+     - finding
+     - pass
+     - finding
+   * - sg13g2_sdfrbp_2
+     - finding
+     - pass
+     - finding
+   * - sg13g2_sdfrbpq_1
+     - finding
+     - pass
+     - finding
+   * - sg13g2_sdfrbpq_2
+     - finding
+     - pass
+     - finding
+   * - sg13g2_sighold
+     - pass
+     - finding
+     - finding
+   * - sg13g2_slgcp_1
+     - finding
+     - pass
+     - finding
+   * - sg13g2_tiehi
+     - not applicable
+     - not applicable
+     - finding
+   * - sg13g2_tielo
+     - not applicable
+     - not applicable
+     - finding
+   * - sg13g2_xnor2_1
+     - pass
+     - finding
+     - finding
+   * - sg13g2_xor2_1
+     - pass
+     - finding
+     - finding
+
 .. list-table:: sg13g2_stdcell, every verdict that is not a pass
    :header-rows: 1
    :widths: 14 8 8 14 8 48
@@ -1171,3 +1516,1451 @@ Of 28 compared drive findings, on 19 pull-downs the slope ratio is 0.73 to 0.85 
      - 2.00
      - 1.67
      - 0.83, from B
+
+OpenROAD's pin_access, in tests/fixtures/sg13g2_stdcell_pin_access.txt, gives as many access points as the pin deck gives Metal2 hits on 1 of the 283 signal pins of sg13g2_stdcell. On 232 of the 282 pins that the deck judges, OpenROAD's points on the Metal2 tracks lie on the deck's hits and on no other track, and on the other 50 they do not.
+
+.. list-table:: sg13g2_stdcell, each kind of disagreement between the pin deck and OpenROAD
+   :header-rows: 1
+   :widths: 24 64 12
+
+   * - kind
+     - cause
+     - pins
+   * - points along a hit track
+     - OpenROAD takes each place on a Metal2 track where a via fits as a point of its own (a Metal1 track or half track, the centre of a pin rectangle, the via's enclosure flush with a pin edge), and the deck counts the track once
+     - 250
+   * - points off the Metal2 tracks
+     - where the Metal2 tracks give fewer than three separate points, OpenROAD goes on to half tracks, centres and enclosure edges across them, which the deck does not count
+     - 92
+   * - a track outside the layout's pin
+     - a via fits inside the LEF pin, which holds Metal1 of the net that the layout does not mark as pin, and the deck reads the layout's pin shapes alone
+     - 14
+   * - a via over the pin's edge
+     - every via on the track overhangs the LEF pin, which OpenROAD's DRC accepts as Metal1 of the same net, and the deck needs the Via1 with its enclosures inside the pin
+     - 44
+   * - a hit track that OpenROAD leaves
+     - at each Metal1 track on the deck's track every via overhangs the pin and OpenROAD keeps none, and with three separate points where Metal1 and Metal2 tracks cross it tries no other place
+     - 1
+   * - a pin on Metal2 alone
+     - the deck does not judge a pin labelled on Metal2 alone, and OpenROAD reaches it on Metal2
+     - 1
+
+.. list-table:: sg13g2_stdcell, pins whose Metal2 hits and OpenROAD access points differ in number
+   :header-rows: 1
+   :widths: 18 8 10 10 54
+
+   * - cell
+     - pin
+     - Metal2 hits
+     - access points
+     - reason
+   * - sg13g2_a21o_1
+     - A1
+     - 1
+     - 7
+     - 7 points on the deck's 1 Metal2 track, at 1 Metal1 track, 1 Metal1 half track, 1 centre and 4 enclosure edges
+   * - sg13g2_a21o_1
+     - A2
+     - 1
+     - 4
+     - 4 points on the deck's 1 Metal2 track, at 1 Metal1 half track, 1 centre and 2 enclosure edges
+   * - sg13g2_a21o_1
+     - B1
+     - 1
+     - 5
+     - 5 points on the deck's 1 Metal2 track, at 1 Metal1 track, 1 Metal1 half track, 1 centre and 2 enclosure edges
+   * - sg13g2_a21o_1
+     - X
+     - 0
+     - 7
+     - 7 points on tracks 0.48 and 0.96, where every via overhangs the LEF pin
+   * - sg13g2_a21o_2
+     - A1
+     - 1
+     - 6
+     - 3 points on the deck's 1 Metal2 track, at 1 centre and 2 enclosure edges; 3 points off the Metal2 tracks, at 3 centres, as the tracks give 1 separate point
+   * - sg13g2_a21o_2
+     - A2
+     - 1
+     - 3
+     - 3 points on the deck's 1 Metal2 track, at 1 Metal1 track, 1 Metal1 half track and 1 centre
+   * - sg13g2_a21o_2
+     - B1
+     - 0
+     - 3
+     - 3 points on track 2.4, where a via fits inside the LEF pin and the deck finds no room in the layout's pin shapes
+   * - sg13g2_a21o_2
+     - X
+     - 1
+     - 4
+     - 4 points on the deck's 1 Metal2 track, at 4 Metal1 tracks
+   * - sg13g2_a21oi_1
+     - A1
+     - 1
+     - 4
+     - 4 points on the deck's 1 Metal2 track, at 1 Metal1 track, 1 Metal1 half track and 2 centres
+   * - sg13g2_a21oi_1
+     - A2
+     - 1
+     - 32
+     - 6 points on the deck's 1 Metal2 track, at 1 Metal1 track, 1 centre and 4 enclosure edges; 26 points off the Metal2 tracks, at 6 centres and 20 enclosure edges, as the tracks give 1 separate point
+   * - sg13g2_a21oi_1
+     - B1
+     - 1
+     - 5
+     - 5 points on the deck's 1 Metal2 track, at 1 Metal1 track, 1 Metal1 half track, 1 centre and 2 enclosure edges
+   * - sg13g2_a21oi_1
+     - Y
+     - 1
+     - 4
+     - 2 points on the deck's 1 Metal2 track, at 2 Metal1 tracks; 2 points on track 0.96, where every via overhangs the LEF pin
+   * - sg13g2_a21oi_2
+     - A1
+     - 1
+     - 8
+     - 6 points on the deck's 1 Metal2 track, at 1 Metal1 track, 1 centre and 4 enclosure edges; 2 points off the Metal2 tracks, at 2 Metal2 half tracks, as the tracks give 1 separate point
+   * - sg13g2_a21oi_2
+     - A2
+     - 1
+     - 3
+     - 3 points on the deck's 1 Metal2 track, at 2 Metal1 tracks and 1 Metal1 half track
+   * - sg13g2_a21oi_2
+     - B1
+     - 1
+     - 3
+     - 3 points on the deck's 1 Metal2 track, at 2 Metal1 tracks and 1 Metal1 half track
+   * - sg13g2_a21oi_2
+     - Y
+     - 1
+     - 6
+     - 5 points on the deck's 1 Metal2 track, at 5 Metal1 tracks; 1 point on track 1.44, where every via overhangs the LEF pin
+   * - sg13g2_a221oi_1
+     - A1
+     - 1
+     - 4
+     - 4 points on the deck's 1 Metal2 track, at 1 Metal1 track, 1 Metal1 half track and 2 centres
+   * - sg13g2_a221oi_1
+     - A2
+     - 0
+     - 15
+     - 15 points off the Metal2 tracks, at 5 Metal2 half tracks, 7 centres and 3 enclosure edges, as the tracks give no separate point
+   * - sg13g2_a221oi_1
+     - B1
+     - 1
+     - 8
+     - 4 points on the deck's 1 Metal2 track, at 1 Metal1 track, 1 centre and 2 enclosure edges; 4 points off the Metal2 tracks, at 3 Metal2 half tracks and 1 centre, as the tracks give 1 separate point
+   * - sg13g2_a221oi_1
+     - B2
+     - 1
+     - 11
+     - 4 points on the deck's 1 Metal2 track, at 1 Metal1 track, 1 centre and 2 enclosure edges; 7 points off the Metal2 tracks, at 6 Metal2 half tracks and 1 centre, as the tracks give 1 separate point
+   * - sg13g2_a221oi_1
+     - C1
+     - 1
+     - 30
+     - 5 points on the deck's 1 Metal2 track, at 1 Metal1 track, 1 centre and 3 enclosure edges; 25 points off the Metal2 tracks, at 6 centres and 19 enclosure edges, as the tracks give 1 separate point
+   * - sg13g2_a221oi_1
+     - Y
+     - 1
+     - 6
+     - 4 points on tracks 1.44, 1.92, 2.4 and 2.88, where a via fits inside the LEF pin and the deck finds no room in the layout's pin shapes; 2 points on track 0.48, where every via overhangs the LEF pin; no point on track 3.36, where every via overhangs the LEF pin at each Metal1 track, and OpenROAD stops at 6 separate points where Metal1 and Metal2 tracks cross
+   * - sg13g2_a22oi_1
+     - A1
+     - 1
+     - 3
+     - 3 points on the deck's 1 Metal2 track, at 1 Metal1 track and 2 Metal1 half tracks
+   * - sg13g2_a22oi_1
+     - A2
+     - 1
+     - 3
+     - 3 points on the deck's 1 Metal2 track, at 1 Metal1 track and 2 Metal1 half tracks
+   * - sg13g2_a22oi_1
+     - B1
+     - 1
+     - 22
+     - 7 points on the deck's 1 Metal2 track, at 1 Metal1 track, 1 Metal1 half track, 2 centres and 3 enclosure edges; 15 points off the Metal2 tracks, at 9 centres and 6 enclosure edges, as the tracks give 1 separate point
+   * - sg13g2_a22oi_1
+     - B2
+     - 1
+     - 3
+     - 3 points on the deck's 1 Metal2 track, at 1 Metal1 track and 2 Metal1 half tracks
+   * - sg13g2_a22oi_1
+     - Y
+     - 1
+     - 4
+     - 4 points on the deck's 1 Metal2 track, at 1 Metal1 track and 3 Metal1 half tracks
+   * - sg13g2_and2_1
+     - A
+     - 1
+     - 7
+     - 7 points on the deck's 1 Metal2 track, at 1 Metal1 track, 1 Metal1 half track, 1 centre and 4 enclosure edges
+   * - sg13g2_and2_1
+     - B
+     - 1
+     - 8
+     - 7 points on the deck's 1 Metal2 track, at 1 Metal1 track, 1 Metal1 half track, 1 centre and 4 enclosure edges; 1 point off the Metal2 tracks, at 1 centre, as the tracks give 1 separate point
+   * - sg13g2_and2_1
+     - X
+     - 1
+     - 4
+     - 4 points on the deck's 1 Metal2 track, at 4 Metal1 tracks
+   * - sg13g2_and2_2
+     - A
+     - 1
+     - 7
+     - 7 points on the deck's 1 Metal2 track, at 1 Metal1 track, 1 Metal1 half track, 1 centre and 4 enclosure edges
+   * - sg13g2_and2_2
+     - B
+     - 1
+     - 7
+     - 7 points on the deck's 1 Metal2 track, at 1 Metal1 track, 1 Metal1 half track, 1 centre and 4 enclosure edges
+   * - sg13g2_and2_2
+     - X
+     - 1
+     - 4
+     - 4 points on the deck's 1 Metal2 track, at 4 Metal1 tracks
+   * - sg13g2_and3_1
+     - A
+     - 1
+     - 5
+     - 3 points on the deck's 1 Metal2 track, at 1 Metal1 track and 2 Metal1 half tracks; 2 points on tracks 0.48 and 0.96, where a via fits inside the LEF pin and the deck finds no room in the layout's pin shapes
+   * - sg13g2_and3_1
+     - B
+     - 1
+     - 5
+     - 5 points on the deck's 1 Metal2 track, at 1 Metal1 track, 1 Metal1 half track, 1 centre and 2 enclosure edges
+   * - sg13g2_and3_1
+     - C
+     - 1
+     - 5
+     - 5 points on the deck's 1 Metal2 track, at 1 Metal1 track, 1 Metal1 half track, 1 centre and 2 enclosure edges
+   * - sg13g2_and3_1
+     - X
+     - 1
+     - 3
+     - 3 points on the deck's 1 Metal2 track, at 3 Metal1 tracks
+   * - sg13g2_and3_2
+     - A
+     - 1
+     - 5
+     - 3 points on the deck's 1 Metal2 track, at 1 Metal1 track and 2 Metal1 half tracks; 2 points on tracks 0.48 and 0.96, where a via fits inside the LEF pin and the deck finds no room in the layout's pin shapes
+   * - sg13g2_and3_2
+     - B
+     - 1
+     - 5
+     - 5 points on the deck's 1 Metal2 track, at 1 Metal1 track, 1 Metal1 half track, 1 centre and 2 enclosure edges
+   * - sg13g2_and3_2
+     - C
+     - 1
+     - 5
+     - 5 points on the deck's 1 Metal2 track, at 1 Metal1 track, 1 Metal1 half track, 1 centre and 2 enclosure edges
+   * - sg13g2_and3_2
+     - X
+     - 1
+     - 3
+     - 3 points on the deck's 1 Metal2 track, at 3 Metal1 tracks
+   * - sg13g2_and4_1
+     - A
+     - 1
+     - 3
+     - 3 points on the deck's 1 Metal2 track, at 1 Metal1 track and 2 Metal1 half tracks
+   * - sg13g2_and4_1
+     - B
+     - 1
+     - 3
+     - 3 points on the deck's 1 Metal2 track, at 1 Metal1 track and 2 Metal1 half tracks
+   * - sg13g2_and4_1
+     - C
+     - 1
+     - 3
+     - 3 points on the deck's 1 Metal2 track, at 1 Metal1 track and 2 Metal1 half tracks
+   * - sg13g2_and4_1
+     - D
+     - 0
+     - 4
+     - 1 point off the Metal2 tracks, at 1 centre, as the tracks give 2 separate points; 3 points on track 2.4, where every via overhangs the LEF pin
+   * - sg13g2_and4_1
+     - X
+     - 1
+     - 3
+     - 3 points on the deck's 1 Metal2 track, at 3 Metal1 tracks
+   * - sg13g2_and4_2
+     - A
+     - 1
+     - 3
+     - 3 points on the deck's 1 Metal2 track, at 1 Metal1 track and 2 Metal1 half tracks
+   * - sg13g2_and4_2
+     - B
+     - 1
+     - 3
+     - 3 points on the deck's 1 Metal2 track, at 1 Metal1 track and 2 Metal1 half tracks
+   * - sg13g2_and4_2
+     - C
+     - 1
+     - 3
+     - 3 points on the deck's 1 Metal2 track, at 1 Metal1 track and 2 Metal1 half tracks
+   * - sg13g2_and4_2
+     - D
+     - 1
+     - 5
+     - 5 points on the deck's 1 Metal2 track, at 1 Metal1 track, 1 Metal1 half track, 1 centre and 2 enclosure edges
+   * - sg13g2_and4_2
+     - X
+     - 1
+     - 3
+     - 3 points on the deck's 1 Metal2 track, at 3 Metal1 tracks
+   * - sg13g2_antennanp
+     - A
+     - 0
+     - 8
+     - 8 points on tracks 0.48 and 0.96, where every via overhangs the LEF pin
+   * - sg13g2_buf_1
+     - A
+     - 1
+     - 27
+     - 6 points on the deck's 1 Metal2 track, at 1 Metal1 track, 1 centre and 4 enclosure edges; 21 points off the Metal2 tracks, at 21 enclosure edges, as the tracks give 1 separate point
+   * - sg13g2_buf_1
+     - X
+     - 1
+     - 3
+     - 3 points on the deck's 1 Metal2 track, at 3 Metal1 tracks
+   * - sg13g2_buf_16
+     - A
+     - 2
+     - 15
+     - 12 points on the deck's 2 Metal2 tracks, at 2 Metal1 tracks, 2 centres and 8 enclosure edges; 3 points off the Metal2 tracks, at 3 Metal2 half tracks, as the tracks give 2 separate points
+   * - sg13g2_buf_16
+     - X
+     - 3
+     - 18
+     - 11 points on the deck's 3 Metal2 tracks, at 11 Metal1 tracks; 7 points on tracks 0.96 and 3.84, where every via overhangs the LEF pin
+   * - sg13g2_buf_2
+     - A
+     - 1
+     - 14
+     - 5 points on the deck's 1 Metal2 track, at 1 Metal1 track and 4 enclosure edges; 9 points off the Metal2 tracks, at 5 centres and 4 enclosure edges, as the tracks give 1 separate point
+   * - sg13g2_buf_2
+     - X
+     - 1
+     - 8
+     - 6 points on the deck's 1 Metal2 track, at 1 Metal1 track, 1 centre and 4 enclosure edges; 2 points off the Metal2 tracks, at 2 Metal2 half tracks, as the tracks give 1 separate point
+   * - sg13g2_buf_4
+     - A
+     - 1
+     - 14
+     - 5 points on the deck's 1 Metal2 track, at 1 Metal1 track and 4 enclosure edges; 9 points off the Metal2 tracks, at 5 centres and 4 enclosure edges, as the tracks give 1 separate point
+   * - sg13g2_buf_4
+     - X
+     - 1
+     - 11
+     - 4 points on track 1.92, where a via fits inside the LEF pin and the deck finds no room in the layout's pin shapes; 6 points on tracks 0.96 and 1.44, where every via overhangs the LEF pin
+   * - sg13g2_buf_8
+     - A
+     - 1
+     - 8
+     - 5 points on the deck's 1 Metal2 track, at 1 Metal1 track and 4 enclosure edges; 2 points off the Metal2 tracks, at 2 Metal2 half tracks, as the tracks give 2 separate points; 1 point on track 1.44, where every via overhangs the LEF pin
+   * - sg13g2_buf_8
+     - X
+     - 1
+     - 11
+     - 3 points on track 3.36, where a via fits inside the LEF pin and the deck finds no room in the layout's pin shapes; 7 points on tracks 2.4, 4.32 and 5.28, where every via overhangs the LEF pin
+   * - sg13g2_dfrbp_1
+     - CLK
+     - 1
+     - 10
+     - 5 points on the deck's 1 Metal2 track, at 1 Metal1 track and 4 enclosure edges; 5 points off the Metal2 tracks, at 1 Metal2 half track and 4 enclosure edges, as the tracks give 1 separate point
+   * - sg13g2_dfrbp_1
+     - D
+     - 1
+     - 4
+     - 4 points on the deck's 1 Metal2 track, at 2 Metal1 tracks and 2 Metal1 half tracks
+   * - sg13g2_dfrbp_1
+     - Q
+     - 1
+     - 4
+     - 4 points on the deck's 1 Metal2 track, at 4 Metal1 tracks
+   * - sg13g2_dfrbp_1
+     - Q_N
+     - 1
+     - 6
+     - 6 points on the deck's 1 Metal2 track, at 6 Metal1 tracks
+   * - sg13g2_dfrbp_1
+     - RESET_B
+     - 1
+     - 8
+     - 6 points on the deck's 1 Metal2 track, at 1 Metal1 track, 1 centre and 4 enclosure edges; 2 points off the Metal2 tracks, at 2 Metal2 half tracks, as the tracks give 2 separate points
+   * - sg13g2_dfrbp_2
+     - CLK
+     - 1
+     - 7
+     - 7 points on the deck's 1 Metal2 track, at 1 Metal1 track, 1 Metal1 half track, 1 centre and 4 enclosure edges
+   * - sg13g2_dfrbp_2
+     - D
+     - 1
+     - 7
+     - 7 points on the deck's 1 Metal2 track, at 1 Metal1 track, 1 Metal1 half track, 1 centre and 4 enclosure edges
+   * - sg13g2_dfrbp_2
+     - Q
+     - 1
+     - 3
+     - 2 points on track 13.44, where every via overhangs the LEF pin
+   * - sg13g2_dfrbp_2
+     - Q_N
+     - 1
+     - 6
+     - 2 points on the deck's 1 Metal2 track, at 2 Metal1 tracks; 4 points on track 11.04, where every via overhangs the LEF pin
+   * - sg13g2_dfrbp_2
+     - RESET_B
+     - 1
+     - 7
+     - 6 points on the deck's 1 Metal2 track, at 1 Metal1 track, 1 centre and 4 enclosure edges; 1 point off the Metal2 tracks, at 1 Metal2 half track, as the tracks give 2 separate points
+   * - sg13g2_dfrbpq_1
+     - CLK
+     - 1
+     - 10
+     - 5 points on the deck's 1 Metal2 track, at 1 Metal1 track and 4 enclosure edges; 5 points off the Metal2 tracks, at 1 Metal2 half track and 4 enclosure edges, as the tracks give 1 separate point
+   * - sg13g2_dfrbpq_1
+     - D
+     - 1
+     - 4
+     - 4 points on the deck's 1 Metal2 track, at 2 Metal1 tracks and 2 Metal1 half tracks
+   * - sg13g2_dfrbpq_1
+     - Q
+     - 1
+     - 4
+     - 4 points on the deck's 1 Metal2 track, at 4 Metal1 tracks
+   * - sg13g2_dfrbpq_1
+     - RESET_B
+     - 1
+     - 8
+     - 6 points on the deck's 1 Metal2 track, at 1 Metal1 track, 1 centre and 4 enclosure edges; 2 points off the Metal2 tracks, at 2 Metal2 half tracks, as the tracks give 2 separate points
+   * - sg13g2_dfrbpq_2
+     - CLK
+     - 1
+     - 7
+     - 7 points on the deck's 1 Metal2 track, at 1 Metal1 track, 1 Metal1 half track, 1 centre and 4 enclosure edges
+   * - sg13g2_dfrbpq_2
+     - D
+     - 1
+     - 7
+     - 7 points on the deck's 1 Metal2 track, at 1 Metal1 track, 1 Metal1 half track, 1 centre and 4 enclosure edges
+   * - sg13g2_dfrbpq_2
+     - Q
+     - 1
+     - 5
+     - 4 points on track 12.48, where every via overhangs the LEF pin
+   * - sg13g2_dfrbpq_2
+     - RESET_B
+     - 1
+     - 7
+     - 6 points on the deck's 1 Metal2 track, at 1 Metal1 track, 1 centre and 4 enclosure edges; 1 point off the Metal2 tracks, at 1 Metal2 half track, as the tracks give 2 separate points
+   * - sg13g2_dlhq_1
+     - D
+     - 1
+     - 3
+     - 3 points on the deck's 1 Metal2 track, at 1 Metal1 track and 2 Metal1 half tracks
+   * - sg13g2_dlhq_1
+     - GATE
+     - 1
+     - 3
+     - 3 points on the deck's 1 Metal2 track, at 1 Metal1 track, 1 Metal1 half track and 1 centre
+   * - sg13g2_dlhq_1
+     - Q
+     - 1
+     - 4
+     - 4 points on the deck's 1 Metal2 track, at 4 Metal1 tracks
+   * - sg13g2_dlhr_1
+     - D
+     - 1
+     - 6
+     - 6 points on the deck's 1 Metal2 track, at 1 Metal1 track, 1 Metal1 half track and 4 enclosure edges
+   * - sg13g2_dlhr_1
+     - GATE
+     - 1
+     - 5
+     - 5 points on the deck's 1 Metal2 track, at 1 Metal1 track and 4 enclosure edges
+   * - sg13g2_dlhr_1
+     - Q
+     - 1
+     - 5
+     - 5 points on the deck's 1 Metal2 track, at 2 Metal1 tracks and 3 Metal1 half tracks
+   * - sg13g2_dlhr_1
+     - Q_N
+     - 1
+     - 4
+     - 4 points on the deck's 1 Metal2 track, at 4 Metal1 tracks
+   * - sg13g2_dlhr_1
+     - RESET_B
+     - 1
+     - 4
+     - 4 points on the deck's 1 Metal2 track, at 1 Metal1 track, 1 Metal1 half track, 1 centre and 1 enclosure edge
+   * - sg13g2_dlhrq_1
+     - D
+     - 1
+     - 6
+     - 6 points on the deck's 1 Metal2 track, at 1 Metal1 track, 1 Metal1 half track, 1 centre and 3 enclosure edges
+   * - sg13g2_dlhrq_1
+     - GATE
+     - 0
+     - 7
+     - 7 points off the Metal2 tracks, at 7 centres, as the tracks give no separate point
+   * - sg13g2_dlhrq_1
+     - Q
+     - 1
+     - 4
+     - 4 points on the deck's 1 Metal2 track, at 4 Metal1 tracks
+   * - sg13g2_dlhrq_1
+     - RESET_B
+     - 0
+     - 3
+     - 3 points off the Metal2 tracks, at 3 centres, as the tracks give no separate point
+   * - sg13g2_dllr_1
+     - D
+     - 1
+     - 3
+     - 3 points on the deck's 1 Metal2 track, at 1 Metal1 track, 1 Metal1 half track and 1 centre
+   * - sg13g2_dllr_1
+     - GATE_N
+     - 1
+     - 3
+     - 3 points on the deck's 1 Metal2 track, at 1 Metal1 track, 1 Metal1 half track and 1 centre
+   * - sg13g2_dllr_1
+     - Q
+     - 1
+     - 4
+     - 4 points on the deck's 1 Metal2 track, at 4 Metal1 tracks
+   * - sg13g2_dllr_1
+     - Q_N
+     - 0
+     - 3
+     - 3 points on track 8.64, where every via overhangs the LEF pin
+   * - sg13g2_dllr_1
+     - RESET_B
+     - 1
+     - 5
+     - 5 points on the deck's 1 Metal2 track, at 1 Metal1 track, 1 Metal1 half track, 1 centre and 2 enclosure edges
+   * - sg13g2_dllrq_1
+     - D
+     - 1
+     - 30
+     - 6 points on the deck's 1 Metal2 track, at 1 Metal1 track, 1 centre and 4 enclosure edges; 24 points off the Metal2 tracks, at 6 centres and 18 enclosure edges, as the tracks give 1 separate point
+   * - sg13g2_dllrq_1
+     - GATE_N
+     - 1
+     - 28
+     - 4 points on the deck's 1 Metal2 track, at 1 Metal1 track, 1 centre and 2 enclosure edges; 24 points off the Metal2 tracks, at 6 centres and 18 enclosure edges, as the tracks give 1 separate point
+   * - sg13g2_dllrq_1
+     - Q
+     - 1
+     - 4
+     - 4 points on the deck's 1 Metal2 track, at 4 Metal1 tracks
+   * - sg13g2_dllrq_1
+     - RESET_B
+     - 1
+     - 3
+     - 3 points on the deck's 1 Metal2 track, at 1 Metal1 track and 2 Metal1 half tracks
+   * - sg13g2_dlygate4sd1_1
+     - A
+     - 1
+     - 7
+     - 7 points on the deck's 1 Metal2 track, at 1 Metal1 track, 1 Metal1 half track, 1 centre and 4 enclosure edges
+   * - sg13g2_dlygate4sd1_1
+     - X
+     - 1
+     - 11
+     - 4 points on the deck's 1 Metal2 track, at 1 Metal1 track, 1 centre and 2 enclosure edges; 7 points off the Metal2 tracks, at 7 Metal2 half tracks, as the tracks give 1 separate point
+   * - sg13g2_dlygate4sd2_1
+     - A
+     - 1
+     - 7
+     - 7 points on the deck's 1 Metal2 track, at 1 Metal1 track, 1 Metal1 half track, 1 centre and 4 enclosure edges
+   * - sg13g2_dlygate4sd2_1
+     - X
+     - 1
+     - 11
+     - 4 points on the deck's 1 Metal2 track, at 1 Metal1 track, 1 centre and 2 enclosure edges; 7 points off the Metal2 tracks, at 7 Metal2 half tracks, as the tracks give 1 separate point
+   * - sg13g2_dlygate4sd3_1
+     - A
+     - 1
+     - 7
+     - 7 points on the deck's 1 Metal2 track, at 1 Metal1 track, 1 Metal1 half track, 1 centre and 4 enclosure edges
+   * - sg13g2_dlygate4sd3_1
+     - X
+     - 1
+     - 6
+     - 6 points on the deck's 1 Metal2 track, at 6 Metal1 tracks
+   * - sg13g2_ebufn_2
+     - A
+     - 1
+     - 7
+     - 7 points on the deck's 1 Metal2 track, at 1 Metal1 track, 1 Metal1 half track, 1 centre and 4 enclosure edges
+   * - sg13g2_ebufn_2
+     - TE_B
+     - 1
+     - 5
+     - 5 points on the deck's 1 Metal2 track, at 1 Metal1 track, 1 Metal1 half track, 1 centre and 2 enclosure edges
+   * - sg13g2_ebufn_2
+     - Z
+     - 1
+     - 4
+     - 4 points on the deck's 1 Metal2 track, at 1 Metal1 track and 3 Metal1 half tracks
+   * - sg13g2_ebufn_4
+     - A
+     - 1
+     - 6
+     - 3 points on the deck's 1 Metal2 track, at 1 Metal1 track and 2 enclosure edges; 3 points off the Metal2 tracks, at 3 centres, as the tracks give 1 separate point
+   * - sg13g2_ebufn_4
+     - TE_B
+     - 1
+     - 4
+     - 4 points on the deck's 1 Metal2 track, at 1 Metal1 track, 1 Metal1 half track and 2 centres
+   * - sg13g2_ebufn_4
+     - Z
+     - 3
+     - 4
+     - 4 points on the deck's 3 Metal2 tracks, at 4 Metal1 tracks
+   * - sg13g2_ebufn_8
+     - A
+     - 1
+     - 18
+     - 6 points on the deck's 1 Metal2 track, at 1 Metal1 track, 1 centre and 4 enclosure edges; 12 points off the Metal2 tracks, at 2 Metal2 half tracks, 6 centres and 4 enclosure edges, as the tracks give 1 separate point
+   * - sg13g2_ebufn_8
+     - TE_B
+     - 1
+     - 8
+     - 6 points on the deck's 1 Metal2 track, at 1 Metal1 track, 1 centre and 4 enclosure edges; 2 points off the Metal2 tracks, at 2 Metal2 half tracks, as the tracks give 1 separate point
+   * - sg13g2_ebufn_8
+     - Z
+     - 1
+     - 7
+     - 3 points on the deck's 1 Metal2 track, at 3 Metal1 tracks; 2 points on track 3.84, where a via fits inside the LEF pin and the deck finds no room in the layout's pin shapes; 2 points on tracks 1.92 and 2.88, where every via overhangs the LEF pin
+   * - sg13g2_einvn_2
+     - A
+     - 1
+     - 3
+     - 3 points on the deck's 1 Metal2 track, at 2 Metal1 tracks and 1 Metal1 half track
+   * - sg13g2_einvn_2
+     - TE_B
+     - 1
+     - 4
+     - 4 points on the deck's 1 Metal2 track, at 2 Metal1 tracks and 2 Metal1 half tracks
+   * - sg13g2_einvn_2
+     - Z
+     - 1
+     - 4
+     - 4 points on the deck's 1 Metal2 track, at 4 Metal1 tracks
+   * - sg13g2_einvn_4
+     - A
+     - 2
+     - 12
+     - 12 points on the deck's 2 Metal2 tracks, at 2 Metal1 tracks, 2 centres and 8 enclosure edges
+   * - sg13g2_einvn_4
+     - TE_B
+     - 1
+     - 7
+     - 7 points on the deck's 1 Metal2 track, at 1 Metal1 track, 1 Metal1 half track, 1 centre and 4 enclosure edges
+   * - sg13g2_einvn_4
+     - Z
+     - 1
+     - 4
+     - 3 points on the deck's 1 Metal2 track, at 3 Metal1 tracks; 1 point on track 5.28, where every via overhangs the LEF pin
+   * - sg13g2_einvn_8
+     - TE_B
+     - 1
+     - 3
+     - 3 points on the deck's 1 Metal2 track, at 1 Metal1 track, 1 Metal1 half track and 1 centre
+   * - sg13g2_einvn_8
+     - Z
+     - 1
+     - 3
+     - 3 points on the deck's 1 Metal2 track, at 3 Metal1 tracks
+   * - sg13g2_inv_1
+     - A
+     - 1
+     - 28
+     - 6 points on the deck's 1 Metal2 track, at 1 Metal1 track, 1 centre and 4 enclosure edges; 22 points off the Metal2 tracks, at 6 centres and 16 enclosure edges, as the tracks give 1 separate point
+   * - sg13g2_inv_1
+     - Y
+     - 1
+     - 6
+     - 6 points on the deck's 1 Metal2 track, at 6 Metal1 tracks
+   * - sg13g2_inv_16
+     - A
+     - 2
+     - 8
+     - 8 points on the deck's 2 Metal2 tracks, at 2 Metal1 tracks and 6 enclosure edges
+   * - sg13g2_inv_16
+     - Y
+     - 4
+     - 27
+     - 7 points on the deck's 4 Metal2 tracks, at 7 Metal1 tracks; 14 points on tracks 0.96, 3.36, 3.84, 4.32, 4.8, 5.28, 5.76, 6.24 and 6.72, where a via fits inside the LEF pin and the deck finds no room in the layout's pin shapes; 6 points on tracks 7.2 and 8.16, where every via overhangs the LEF pin
+   * - sg13g2_inv_2
+     - A
+     - 1
+     - 34
+     - 6 points on the deck's 1 Metal2 track, at 1 Metal1 track, 1 centre and 4 enclosure edges; 28 points off the Metal2 tracks, at 6 centres and 22 enclosure edges, as the tracks give 1 separate point
+   * - sg13g2_inv_2
+     - Y
+     - 1
+     - 5
+     - 4 points on track 0.96, where every via overhangs the LEF pin
+   * - sg13g2_inv_4
+     - A
+     - 2
+     - 4
+     - 2 points on tracks 0.48 and 1.92, where every via overhangs the LEF pin
+   * - sg13g2_inv_4
+     - Y
+     - 1
+     - 7
+     - 3 points on the deck's 1 Metal2 track, at 3 Metal1 tracks; 3 points on track 1.92, where a via fits inside the LEF pin and the deck finds no room in the layout's pin shapes; 1 point on track 0.96, where every via overhangs the LEF pin
+   * - sg13g2_inv_8
+     - A
+     - 3
+     - 4
+     - 1 point on track 2.4, where every via overhangs the LEF pin
+   * - sg13g2_inv_8
+     - Y
+     - 3
+     - 13
+     - 11 points on the deck's 3 Metal2 tracks, at 11 Metal1 tracks; 2 points on track 1.92, where every via overhangs the LEF pin
+   * - sg13g2_lgcp_1
+     - CLK
+     - 1
+     - 3
+     - 3 points on the deck's 1 Metal2 track, at 1 Metal1 track and 2 Metal1 half tracks
+   * - sg13g2_lgcp_1
+     - GATE
+     - 1
+     - 7
+     - 7 points on the deck's 1 Metal2 track, at 1 Metal1 track, 1 Metal1 half track, 1 centre and 4 enclosure edges
+   * - sg13g2_lgcp_1
+     - GCLK
+     - 1
+     - 6
+     - 6 points on the deck's 1 Metal2 track, at 6 Metal1 tracks
+   * - sg13g2_mux2_1
+     - A0
+     - 1
+     - 5
+     - 5 points on the deck's 1 Metal2 track, at 1 Metal1 track, 1 Metal1 half track, 1 centre and 2 enclosure edges
+   * - sg13g2_mux2_1
+     - A1
+     - 1
+     - 4
+     - 4 points on the deck's 1 Metal2 track, at 2 Metal1 tracks and 2 Metal1 half tracks
+   * - sg13g2_mux2_1
+     - S
+     - 1
+     - 15
+     - 6 points on the deck's 1 Metal2 track, at 1 Metal1 track, 1 centre and 4 enclosure edges; 9 points off the Metal2 tracks, at 6 centres and 3 enclosure edges, as the tracks give 1 separate point
+   * - sg13g2_mux2_1
+     - X
+     - 1
+     - 6
+     - 6 points on the deck's 1 Metal2 track, at 2 Metal1 tracks and 4 Metal1 half tracks
+   * - sg13g2_mux2_2
+     - A0
+     - 1
+     - 4
+     - 4 points on the deck's 1 Metal2 track, at 1 Metal1 track, 1 centre and 2 enclosure edges
+   * - sg13g2_mux2_2
+     - A1
+     - 1
+     - 3
+     - 3 points on the deck's 1 Metal2 track, at 2 Metal1 tracks and 1 Metal1 half track
+   * - sg13g2_mux2_2
+     - S
+     - 1
+     - 7
+     - 7 points on the deck's 1 Metal2 track, at 1 Metal1 track, 1 Metal1 half track, 1 centre and 4 enclosure edges
+   * - sg13g2_mux2_2
+     - X
+     - 1
+     - 6
+     - 6 points on the deck's 1 Metal2 track, at 2 Metal1 tracks and 4 Metal1 half tracks
+   * - sg13g2_mux4_1
+     - A0
+     - 1
+     - 4
+     - 4 points on the deck's 1 Metal2 track, at 1 Metal1 track, 1 centre and 2 enclosure edges
+   * - sg13g2_mux4_1
+     - A1
+     - 1
+     - 3
+     - 3 points on the deck's 1 Metal2 track, at 2 Metal1 tracks and 1 Metal1 half track
+   * - sg13g2_mux4_1
+     - A2
+     - 1
+     - 3
+     - 3 points on the deck's 1 Metal2 track, at 2 Metal1 tracks and 1 Metal1 half track
+   * - sg13g2_mux4_1
+     - A3
+     - 1
+     - 34
+     - 7 points on the deck's 1 Metal2 track, at 1 Metal1 track, 1 Metal1 half track, 1 centre and 4 enclosure edges; 27 points off the Metal2 tracks, at 7 centres and 20 enclosure edges, as the tracks give 1 separate point
+   * - sg13g2_mux4_1
+     - S0
+     - 1
+     - 4
+     - 4 points on the deck's 1 Metal2 track, at 1 Metal1 track, 1 centre and 2 enclosure edges
+   * - sg13g2_mux4_1
+     - S1
+     - 1
+     - 5
+     - 3 points on the deck's 1 Metal2 track, at 1 centre and 2 enclosure edges; 2 points off the Metal2 tracks, at 2 Metal2 half tracks, as the tracks give 1 separate point
+   * - sg13g2_mux4_1
+     - X
+     - 1
+     - 4
+     - 4 points on the deck's 1 Metal2 track, at 2 Metal1 tracks and 2 Metal1 half tracks
+   * - sg13g2_nand2_1
+     - A
+     - 1
+     - 33
+     - 6 points on the deck's 1 Metal2 track, at 1 Metal1 track, 1 centre and 4 enclosure edges; 27 points off the Metal2 tracks, at 6 centres and 21 enclosure edges, as the tracks give 1 separate point
+   * - sg13g2_nand2_1
+     - B
+     - 1
+     - 18
+     - 4 points on the deck's 1 Metal2 track, at 1 Metal1 track, 1 centre and 2 enclosure edges; 14 points off the Metal2 tracks, at 6 centres and 8 enclosure edges, as the tracks give 1 separate point
+   * - sg13g2_nand2_1
+     - Y
+     - 1
+     - 5
+     - 5 points on the deck's 1 Metal2 track, at 5 Metal1 tracks
+   * - sg13g2_nand2_2
+     - A
+     - 1
+     - 6
+     - 6 points on the deck's 1 Metal2 track, at 1 Metal1 track, 1 Metal1 half track, 2 centres and 2 enclosure edges
+   * - sg13g2_nand2_2
+     - B
+     - 1
+     - 5
+     - 5 points on the deck's 1 Metal2 track, at 1 Metal1 track, 1 Metal1 half track, 1 centre and 2 enclosure edges
+   * - sg13g2_nand2_2
+     - Y
+     - 1
+     - 6
+     - 3 points on the deck's 1 Metal2 track, at 3 Metal1 tracks; 2 points on track 0.96, where a via fits inside the LEF pin and the deck finds no room in the layout's pin shapes; 1 point on track 1.92, where every via overhangs the LEF pin
+   * - sg13g2_nand2b_1
+     - A_N
+     - 1
+     - 6
+     - 4 points on the deck's 1 Metal2 track, at 1 Metal1 track and 3 enclosure edges; 2 points off the Metal2 tracks, at 1 Metal2 half track and 1 centre, as the tracks give 1 separate point
+   * - sg13g2_nand2b_1
+     - B
+     - 1
+     - 24
+     - 3 points on the deck's 1 Metal2 track, at 1 Metal1 track and 2 enclosure edges; 21 points off the Metal2 tracks, at 5 centres and 16 enclosure edges, as the tracks give 1 separate point
+   * - sg13g2_nand2b_1
+     - Y
+     - 1
+     - 3
+     - 3 points on the deck's 1 Metal2 track, at 1 Metal1 track and 2 Metal1 half tracks
+   * - sg13g2_nand2b_2
+     - A_N
+     - 1
+     - 6
+     - 5 points on the deck's 1 Metal2 track, at 1 Metal1 track, 1 centre and 3 enclosure edges; 1 point off the Metal2 tracks, at 1 Metal2 half track, as the tracks give 1 separate point
+   * - sg13g2_nand2b_2
+     - B
+     - 1
+     - 16
+     - 5 points on the deck's 1 Metal2 track, at 1 Metal1 track, 1 centre and 3 enclosure edges; 11 points off the Metal2 tracks, at 2 Metal2 half tracks, 5 centres and 4 enclosure edges, as the tracks give 1 separate point
+   * - sg13g2_nand2b_2
+     - Y
+     - 1
+     - 5
+     - 5 points on the deck's 1 Metal2 track, at 5 Metal1 tracks
+   * - sg13g2_nand3_1
+     - A
+     - 1
+     - 7
+     - 7 points on the deck's 1 Metal2 track, at 1 Metal1 track, 1 Metal1 half track, 1 centre and 4 enclosure edges
+   * - sg13g2_nand3_1
+     - B
+     - 1
+     - 5
+     - 5 points on the deck's 1 Metal2 track, at 1 Metal1 track, 1 Metal1 half track, 1 centre and 2 enclosure edges
+   * - sg13g2_nand3_1
+     - C
+     - 1
+     - 7
+     - 7 points on the deck's 1 Metal2 track, at 1 Metal1 track, 1 Metal1 half track, 1 centre and 4 enclosure edges
+   * - sg13g2_nand3_1
+     - Y
+     - 1
+     - 5
+     - 3 points on the deck's 1 Metal2 track, at 3 Metal1 tracks; 2 points on track 0.96, where every via overhangs the LEF pin
+   * - sg13g2_nand3b_1
+     - A_N
+     - 1
+     - 5
+     - 5 points on the deck's 1 Metal2 track, at 1 Metal1 track, 1 Metal1 half track, 1 centre and 2 enclosure edges
+   * - sg13g2_nand3b_1
+     - B
+     - 1
+     - 11
+     - 4 points on the deck's 1 Metal2 track, at 1 Metal1 track, 1 centre and 2 enclosure edges; 7 points off the Metal2 tracks, at 7 centres, as the tracks give 1 separate point
+   * - sg13g2_nand3b_1
+     - C
+     - 1
+     - 5
+     - 5 points on the deck's 1 Metal2 track, at 1 Metal1 track, 1 Metal1 half track, 1 centre and 2 enclosure edges
+   * - sg13g2_nand3b_1
+     - Y
+     - 1
+     - 3
+     - 3 points on the deck's 1 Metal2 track, at 3 Metal1 tracks
+   * - sg13g2_nand4_1
+     - A
+     - 0
+     - 5
+     - 4 points off the Metal2 tracks, at 2 Metal2 half tracks and 2 centres, as the tracks give 1 separate point; 1 point on track 1.92, where every via overhangs the LEF pin
+   * - sg13g2_nand4_1
+     - B
+     - 0
+     - 6
+     - 5 points off the Metal2 tracks, at 5 centres, as the tracks give 1 separate point; 1 point on track 1.44, where every via overhangs the LEF pin
+   * - sg13g2_nand4_1
+     - C
+     - 1
+     - 28
+     - 4 points on the deck's 1 Metal2 track, at 1 Metal1 track, 1 centre and 2 enclosure edges; 24 points off the Metal2 tracks, at 6 centres and 18 enclosure edges, as the tracks give 1 separate point
+   * - sg13g2_nand4_1
+     - D
+     - 1
+     - 33
+     - 6 points on the deck's 1 Metal2 track, at 1 Metal1 track, 1 centre and 4 enclosure edges; 27 points off the Metal2 tracks, at 6 centres and 21 enclosure edges, as the tracks give 1 separate point
+   * - sg13g2_nand4_1
+     - Y
+     - 1
+     - 5
+     - 2 points on the deck's 1 Metal2 track, at 2 Metal1 tracks; 3 points on tracks 0.96 and 2.4, where every via overhangs the LEF pin
+   * - sg13g2_nor2_1
+     - A
+     - 1
+     - 34
+     - 6 points on the deck's 1 Metal2 track, at 1 Metal1 track, 1 centre and 4 enclosure edges; 28 points off the Metal2 tracks, at 6 centres and 22 enclosure edges, as the tracks give 1 separate point
+   * - sg13g2_nor2_1
+     - B
+     - 1
+     - 34
+     - 6 points on the deck's 1 Metal2 track, at 1 Metal1 track, 1 centre and 4 enclosure edges; 28 points off the Metal2 tracks, at 6 centres and 22 enclosure edges, as the tracks give 1 separate point
+   * - sg13g2_nor2_1
+     - Y
+     - 1
+     - 5
+     - 2 points on the deck's 1 Metal2 track, at 2 Metal1 tracks; 3 points on track 0.96, where every via overhangs the LEF pin
+   * - sg13g2_nor2_2
+     - A
+     - 1
+     - 32
+     - 6 points on the deck's 1 Metal2 track, at 1 Metal1 track, 1 centre and 4 enclosure edges; 26 points off the Metal2 tracks, at 6 centres and 20 enclosure edges, as the tracks give 1 separate point
+   * - sg13g2_nor2_2
+     - B
+     - 1
+     - 32
+     - 6 points on the deck's 1 Metal2 track, at 1 Metal1 track, 1 centre and 4 enclosure edges; 26 points off the Metal2 tracks, at 6 centres and 20 enclosure edges, as the tracks give 1 separate point
+   * - sg13g2_nor2_2
+     - Y
+     - 1
+     - 7
+     - 4 points on the deck's 1 Metal2 track, at 1 Metal1 track and 3 Metal1 half tracks; 3 points on track 0.96, where a via fits inside the LEF pin and the deck finds no room in the layout's pin shapes
+   * - sg13g2_nor2b_1
+     - A
+     - 1
+     - 32
+     - 5 points on the deck's 1 Metal2 track, at 1 Metal1 track, 1 centre and 3 enclosure edges; 27 points off the Metal2 tracks, at 6 centres and 21 enclosure edges, as the tracks give 1 separate point
+   * - sg13g2_nor2b_1
+     - B_N
+     - 1
+     - 30
+     - 4 points on the deck's 1 Metal2 track, at 1 Metal1 track, 1 centre and 2 enclosure edges; 26 points off the Metal2 tracks, at 6 centres and 20 enclosure edges, as the tracks give 1 separate point
+   * - sg13g2_nor2b_1
+     - Y
+     - 1
+     - 6
+     - 2 points on the deck's 1 Metal2 track, at 2 Metal1 tracks; 4 points on track 1.44, where every via overhangs the LEF pin
+   * - sg13g2_nor2b_2
+     - A
+     - 2
+     - 4
+     - 4 points on the deck's 2 Metal2 tracks, at 2 Metal1 tracks and 2 Metal1 half tracks
+   * - sg13g2_nor2b_2
+     - B_N
+     - 1
+     - 5
+     - 5 points on the deck's 1 Metal2 track, at 1 Metal1 track, 1 Metal1 half track, 1 centre and 2 enclosure edges
+   * - sg13g2_nor2b_2
+     - Y
+     - 1
+     - 5
+     - 3 points on the deck's 1 Metal2 track, at 2 Metal1 tracks and 1 Metal1 half track; 2 points on tracks 1.92 and 2.4, where every via overhangs the LEF pin
+   * - sg13g2_nor3_1
+     - A
+     - 1
+     - 9
+     - 3 points on the deck's 1 Metal2 track, at 1 Metal1 track and 2 enclosure edges; 6 points off the Metal2 tracks, at 6 enclosure edges, as the tracks give 1 separate point
+   * - sg13g2_nor3_1
+     - B
+     - 1
+     - 9
+     - 3 points on the deck's 1 Metal2 track, at 1 Metal1 track and 2 enclosure edges; 6 points off the Metal2 tracks, at 6 enclosure edges, as the tracks give 1 separate point
+   * - sg13g2_nor3_1
+     - C
+     - 1
+     - 9
+     - 3 points on the deck's 1 Metal2 track, at 1 Metal1 track and 2 enclosure edges; 6 points off the Metal2 tracks, at 6 enclosure edges, as the tracks give 1 separate point
+   * - sg13g2_nor3_1
+     - Y
+     - 2
+     - 7
+     - 5 points on track 0.96, where every via overhangs the LEF pin
+   * - sg13g2_nor3_2
+     - A
+     - 1
+     - 6
+     - 4 points on the deck's 1 Metal2 track, at 1 Metal1 track, 1 centre and 2 enclosure edges; 2 points off the Metal2 tracks, at 2 Metal2 half tracks, as the tracks give 1 separate point
+   * - sg13g2_nor3_2
+     - B
+     - 1
+     - 9
+     - 6 points on the deck's 1 Metal2 track, at 1 Metal1 track, 1 centre and 4 enclosure edges; 3 points off the Metal2 tracks, at 1 Metal2 half track and 2 centres, as the tracks give 1 separate point
+   * - sg13g2_nor3_2
+     - C
+     - 1
+     - 9
+     - 4 points on the deck's 1 Metal2 track, at 1 Metal1 track, 1 centre and 2 enclosure edges; 5 points off the Metal2 tracks, at 3 Metal2 half tracks and 2 centres, as the tracks give 1 separate point
+   * - sg13g2_nor3_2
+     - Y
+     - 0
+     - 7
+     - 3 points on track 2.4, where a via fits inside the LEF pin and the deck finds no room in the layout's pin shapes; 4 points on tracks 0.96, 2.88 and 3.36, where every via overhangs the LEF pin
+   * - sg13g2_nor4_1
+     - A
+     - 1
+     - 6
+     - 6 points on the deck's 1 Metal2 track, at 1 Metal1 track, 1 Metal1 half track and 4 enclosure edges
+   * - sg13g2_nor4_1
+     - B
+     - 1
+     - 3
+     - 3 points on the deck's 1 Metal2 track, at 1 Metal1 track, 1 Metal1 half track and 1 centre
+   * - sg13g2_nor4_1
+     - C
+     - 1
+     - 5
+     - 5 points on the deck's 1 Metal2 track, at 1 Metal1 track, 1 Metal1 half track, 1 centre and 2 enclosure edges
+   * - sg13g2_nor4_1
+     - D
+     - 1
+     - 3
+     - 3 points on the deck's 1 Metal2 track, at 1 Metal1 track and 2 Metal1 half tracks
+   * - sg13g2_nor4_1
+     - Y
+     - 1
+     - 3
+     - 2 points on the deck's 1 Metal2 track, at 2 Metal1 tracks; 1 point on track 0.96, where a via fits inside the LEF pin and the deck finds no room in the layout's pin shapes
+   * - sg13g2_nor4_2
+     - A
+     - 1
+     - 11
+     - 6 points on the deck's 1 Metal2 track, at 1 Metal1 track, 1 centre and 4 enclosure edges; 5 points off the Metal2 tracks, at 4 Metal2 half tracks and 1 centre, as the tracks give 1 separate point
+   * - sg13g2_nor4_2
+     - B
+     - 1
+     - 8
+     - 6 points on the deck's 1 Metal2 track, at 1 Metal1 track, 1 centre and 4 enclosure edges; 2 points off the Metal2 tracks, at 2 Metal2 half tracks, as the tracks give 1 separate point
+   * - sg13g2_nor4_2
+     - C
+     - 1
+     - 11
+     - 6 points on the deck's 1 Metal2 track, at 1 Metal1 track, 1 centre and 4 enclosure edges; 5 points off the Metal2 tracks, at 4 Metal2 half tracks and 1 centre, as the tracks give 1 separate point
+   * - sg13g2_nor4_2
+     - D
+     - 1
+     - 9
+     - 6 points on the deck's 1 Metal2 track, at 1 Metal1 track, 1 centre and 4 enclosure edges; 3 points off the Metal2 tracks, at 2 Metal2 half tracks and 1 centre, as the tracks give 1 separate point
+   * - sg13g2_nor4_2
+     - Y
+     - 1
+     - 6
+     - 5 points on tracks 0.96, 2.4, 3.36 and 4.8, where every via overhangs the LEF pin
+   * - sg13g2_o21ai_1
+     - A1
+     - 1
+     - 6
+     - 6 points on the deck's 1 Metal2 track, at 1 Metal1 track, 1 Metal1 half track, 1 centre and 3 enclosure edges
+   * - sg13g2_o21ai_1
+     - A2
+     - 1
+     - 5
+     - 5 points on the deck's 1 Metal2 track, at 1 Metal1 track, 1 Metal1 half track, 1 centre and 2 enclosure edges
+   * - sg13g2_o21ai_1
+     - B1
+     - 1
+     - 7
+     - 7 points on the deck's 1 Metal2 track, at 1 Metal1 track, 1 Metal1 half track, 2 centres and 3 enclosure edges
+   * - sg13g2_o21ai_1
+     - Y
+     - 1
+     - 3
+     - 3 points on the deck's 1 Metal2 track, at 3 Metal1 tracks
+   * - sg13g2_or2_1
+     - A
+     - 1
+     - 7
+     - 6 points on the deck's 1 Metal2 track, at 1 Metal1 track, 2 centres and 3 enclosure edges; 1 point off the Metal2 tracks, at 1 centre, as the tracks give 1 separate point
+   * - sg13g2_or2_1
+     - B
+     - 1
+     - 4
+     - 4 points on the deck's 1 Metal2 track, at 1 Metal1 track, 1 Metal1 half track and 2 centres
+   * - sg13g2_or2_1
+     - X
+     - 1
+     - 3
+     - 3 points on the deck's 1 Metal2 track, at 3 Metal1 tracks
+   * - sg13g2_or2_2
+     - A
+     - 1
+     - 4
+     - 4 points on the deck's 1 Metal2 track, at 1 Metal1 track, 1 Metal1 half track and 2 centres
+   * - sg13g2_or2_2
+     - B
+     - 1
+     - 3
+     - 3 points on the deck's 1 Metal2 track, at 1 Metal1 track and 2 Metal1 half tracks
+   * - sg13g2_or2_2
+     - X
+     - 1
+     - 3
+     - 3 points on the deck's 1 Metal2 track, at 3 Metal1 tracks
+   * - sg13g2_or3_1
+     - A
+     - 1
+     - 32
+     - 6 points on the deck's 1 Metal2 track, at 1 Metal1 track, 1 centre and 4 enclosure edges; 26 points off the Metal2 tracks, at 6 centres and 20 enclosure edges, as the tracks give 1 separate point
+   * - sg13g2_or3_1
+     - B
+     - 1
+     - 5
+     - 4 points on the deck's 1 Metal2 track, at 1 Metal1 track, 1 centre and 2 enclosure edges; 1 point off the Metal2 tracks, at 1 Metal2 half track, as the tracks give 1 separate point
+   * - sg13g2_or3_1
+     - C
+     - 1
+     - 7
+     - 6 points on the deck's 1 Metal2 track, at 1 Metal1 track, 1 centre and 4 enclosure edges; 1 point off the Metal2 tracks, at 1 Metal2 half track, as the tracks give 1 separate point
+   * - sg13g2_or3_1
+     - X
+     - 1
+     - 3
+     - 3 points on the deck's 1 Metal2 track, at 3 Metal1 tracks
+   * - sg13g2_or3_2
+     - A
+     - 1
+     - 32
+     - 6 points on the deck's 1 Metal2 track, at 1 Metal1 track, 1 centre and 4 enclosure edges; 26 points off the Metal2 tracks, at 6 centres and 20 enclosure edges, as the tracks give 1 separate point
+   * - sg13g2_or3_2
+     - B
+     - 1
+     - 5
+     - 4 points on the deck's 1 Metal2 track, at 1 Metal1 track, 1 centre and 2 enclosure edges; 1 point off the Metal2 tracks, at 1 Metal2 half track, as the tracks give 1 separate point
+   * - sg13g2_or3_2
+     - C
+     - 1
+     - 7
+     - 6 points on the deck's 1 Metal2 track, at 1 Metal1 track, 1 centre and 4 enclosure edges; 1 point off the Metal2 tracks, at 1 Metal2 half track, as the tracks give 1 separate point
+   * - sg13g2_or3_2
+     - X
+     - 1
+     - 4
+     - 3 points on track 2.88, where a via fits inside the LEF pin and the deck finds no room in the layout's pin shapes
+   * - sg13g2_or4_1
+     - A
+     - 1
+     - 5
+     - 5 points on the deck's 1 Metal2 track, at 1 Metal1 track, 1 Metal1 half track, 1 centre and 2 enclosure edges
+   * - sg13g2_or4_1
+     - B
+     - 1
+     - 5
+     - 5 points on the deck's 1 Metal2 track, at 1 Metal1 track, 1 Metal1 half track, 1 centre and 2 enclosure edges
+   * - sg13g2_or4_1
+     - C
+     - 1
+     - 4
+     - 4 points on the deck's 1 Metal2 track, at 1 Metal1 half track, 1 centre and 2 enclosure edges
+   * - sg13g2_or4_1
+     - D
+     - 1
+     - 8
+     - 7 points on the deck's 1 Metal2 track, at 1 Metal1 track, 1 Metal1 half track, 1 centre and 4 enclosure edges; 1 point off the Metal2 tracks, at 1 Metal2 half track, as the tracks give 1 separate point
+   * - sg13g2_or4_1
+     - X
+     - 1
+     - 3
+     - 3 points on the deck's 1 Metal2 track, at 3 Metal1 tracks
+   * - sg13g2_or4_2
+     - A
+     - 1
+     - 30
+     - 5 points on the deck's 1 Metal2 track, at 1 Metal1 track, 1 Metal1 half track, 1 centre and 2 enclosure edges; 25 points off the Metal2 tracks, at 7 centres and 18 enclosure edges, as the tracks give 1 separate point
+   * - sg13g2_or4_2
+     - B
+     - 1
+     - 24
+     - 5 points on the deck's 1 Metal2 track, at 1 Metal1 track, 1 Metal1 half track, 1 centre and 2 enclosure edges; 19 points off the Metal2 tracks, at 7 centres and 12 enclosure edges, as the tracks give 1 separate point
+   * - sg13g2_or4_2
+     - C
+     - 1
+     - 4
+     - 3 points on the deck's 1 Metal2 track, at 1 centre and 2 enclosure edges; 1 point off the Metal2 tracks, at 1 Metal2 half track, as the tracks give 1 separate point
+   * - sg13g2_or4_2
+     - D
+     - 1
+     - 8
+     - 7 points on the deck's 1 Metal2 track, at 1 Metal1 track, 1 Metal1 half track, 1 centre and 4 enclosure edges; 1 point off the Metal2 tracks, at 1 Metal2 half track, as the tracks give 1 separate point
+   * - sg13g2_or4_2
+     - X
+     - 1
+     - 3
+     - 3 points on the deck's 1 Metal2 track, at 3 Metal1 tracks
+   * - sg13g2_sdfbbp_1
+     - CLK
+     - 0
+     - 3
+     - 2 points off the Metal2 tracks, at 2 Metal2 half tracks, as the tracks give 1 separate point; 1 point on track 4.32, where every via overhangs the LEF pin
+   * - sg13g2_sdfbbp_1
+     - D
+     - not judged
+     - 3
+     - labelled on Metal2 alone, which the deck does not judge, with 3 points on Metal2
+   * - sg13g2_sdfbbp_1
+     - Q
+     - 1
+     - 6
+     - 6 points on the deck's 1 Metal2 track, at 6 Metal1 tracks
+   * - sg13g2_sdfbbp_1
+     - Q_N
+     - 0
+     - 6
+     - 6 points on track 14.88, where every via overhangs the LEF pin
+   * - sg13g2_sdfbbp_1
+     - RESET_B
+     - 1
+     - 7
+     - 4 points on the deck's 1 Metal2 track, at 1 Metal1 half track, 1 centre and 2 enclosure edges; 3 points off the Metal2 tracks, at 3 centres, as the tracks give 1 separate point
+   * - sg13g2_sdfbbp_1
+     - SCD
+     - 0
+     - 4
+     - 4 points off the Metal2 tracks, at 4 Metal2 half tracks, as the tracks give no separate point
+   * - sg13g2_sdfbbp_1
+     - SCE
+     - 0
+     - 7
+     - 7 points off the Metal2 tracks, at 7 Metal2 half tracks, as the tracks give no separate point
+   * - sg13g2_sdfbbp_1
+     - SET_B
+     - 0
+     - 5
+     - 5 points on tracks 7.68, 9.6, 10.08 and 10.56, where every via overhangs the LEF pin
+   * - sg13g2_sdfrbp_1
+     - CLK
+     - 1
+     - 7
+     - 7 points on the deck's 1 Metal2 track, at 1 Metal1 track, 1 Metal1 half track, 1 centre and 4 enclosure edges
+   * - sg13g2_sdfrbp_1
+     - D
+     - 1
+     - 5
+     - 5 points on the deck's 1 Metal2 track, at 1 Metal1 track, 1 Metal1 half track, 1 centre and 2 enclosure edges
+   * - sg13g2_sdfrbp_1
+     - Q
+     - 1
+     - 11
+     - 5 points on the deck's 1 Metal2 track, at 1 Metal1 track and 4 enclosure edges; 6 points off the Metal2 tracks, at 6 Metal2 half tracks, as the tracks give 1 separate point
+   * - sg13g2_sdfrbp_1
+     - Q_N
+     - 1
+     - 7
+     - 6 points on track 15.84, where every via overhangs the LEF pin
+   * - sg13g2_sdfrbp_1
+     - RESET_B
+     - 1
+     - 7
+     - 6 points on the deck's 1 Metal2 track, at 1 Metal1 track, 1 centre and 4 enclosure edges; 1 point off the Metal2 tracks, at 1 Metal2 half track, as the tracks give 2 separate points
+   * - sg13g2_sdfrbp_1
+     - SCD
+     - 1
+     - 4
+     - 4 points on the deck's 1 Metal2 track, at 2 Metal1 tracks and 2 Metal1 half tracks
+   * - sg13g2_sdfrbp_1
+     - SCE
+     - 1
+     - 15
+     - 6 points on the deck's 1 Metal2 track, at 1 Metal1 track, 1 centre and 4 enclosure edges; 9 points off the Metal2 tracks, at 6 centres and 3 enclosure edges, as the tracks give 1 separate point
+   * - sg13g2_sdfrbp_2
+     - CLK
+     - 1
+     - 7
+     - 7 points on the deck's 1 Metal2 track, at 1 Metal1 track, 1 Metal1 half track, 1 centre and 4 enclosure edges
+   * - sg13g2_sdfrbp_2
+     - D
+     - 1
+     - 5
+     - 5 points on the deck's 1 Metal2 track, at 1 Metal1 track, 1 Metal1 half track, 1 centre and 2 enclosure edges
+   * - sg13g2_sdfrbp_2
+     - Q
+     - 1
+     - 3
+     - 2 points on track 18.24, where every via overhangs the LEF pin
+   * - sg13g2_sdfrbp_2
+     - Q_N
+     - 1
+     - 6
+     - 2 points on the deck's 1 Metal2 track, at 2 Metal1 tracks; 4 points on track 15.84, where every via overhangs the LEF pin
+   * - sg13g2_sdfrbp_2
+     - RESET_B
+     - 1
+     - 7
+     - 6 points on the deck's 1 Metal2 track, at 1 Metal1 track, 1 centre and 4 enclosure edges; 1 point off the Metal2 tracks, at 1 Metal2 half track, as the tracks give 2 separate points
+   * - sg13g2_sdfrbp_2
+     - SCD
+     - 1
+     - 4
+     - 4 points on the deck's 1 Metal2 track, at 2 Metal1 tracks and 2 Metal1 half tracks
+   * - sg13g2_sdfrbp_2
+     - SCE
+     - 1
+     - 15
+     - 6 points on the deck's 1 Metal2 track, at 1 Metal1 track, 1 centre and 4 enclosure edges; 9 points off the Metal2 tracks, at 6 centres and 3 enclosure edges, as the tracks give 1 separate point
+   * - sg13g2_sdfrbpq_1
+     - CLK
+     - 1
+     - 7
+     - 7 points on the deck's 1 Metal2 track, at 1 Metal1 track, 1 Metal1 half track, 1 centre and 4 enclosure edges
+   * - sg13g2_sdfrbpq_1
+     - D
+     - 1
+     - 5
+     - 5 points on the deck's 1 Metal2 track, at 1 Metal1 track, 1 Metal1 half track, 1 centre and 2 enclosure edges
+   * - sg13g2_sdfrbpq_1
+     - Q
+     - 1
+     - 4
+     - 4 points on the deck's 1 Metal2 track, at 4 Metal1 tracks
+   * - sg13g2_sdfrbpq_1
+     - RESET_B
+     - 1
+     - 7
+     - 6 points on the deck's 1 Metal2 track, at 1 Metal1 track, 1 centre and 4 enclosure edges; 1 point off the Metal2 tracks, at 1 Metal2 half track, as the tracks give 2 separate points
+   * - sg13g2_sdfrbpq_1
+     - SCD
+     - 1
+     - 4
+     - 4 points on the deck's 1 Metal2 track, at 2 Metal1 tracks and 2 Metal1 half tracks
+   * - sg13g2_sdfrbpq_1
+     - SCE
+     - 1
+     - 15
+     - 6 points on the deck's 1 Metal2 track, at 1 Metal1 track, 1 centre and 4 enclosure edges; 9 points off the Metal2 tracks, at 6 centres and 3 enclosure edges, as the tracks give 1 separate point
+   * - sg13g2_sdfrbpq_2
+     - CLK
+     - 1
+     - 7
+     - 7 points on the deck's 1 Metal2 track, at 1 Metal1 track, 1 Metal1 half track, 1 centre and 4 enclosure edges
+   * - sg13g2_sdfrbpq_2
+     - D
+     - 1
+     - 5
+     - 5 points on the deck's 1 Metal2 track, at 1 Metal1 track, 1 Metal1 half track, 1 centre and 2 enclosure edges
+   * - sg13g2_sdfrbpq_2
+     - Q
+     - 1
+     - 5
+     - 3 points on the deck's 1 Metal2 track, at 3 Metal1 tracks; 2 points on track 15.84, where every via overhangs the LEF pin
+   * - sg13g2_sdfrbpq_2
+     - RESET_B
+     - 1
+     - 7
+     - 6 points on the deck's 1 Metal2 track, at 1 Metal1 track, 1 centre and 4 enclosure edges; 1 point off the Metal2 tracks, at 1 Metal2 half track, as the tracks give 2 separate points
+   * - sg13g2_sdfrbpq_2
+     - SCD
+     - 1
+     - 4
+     - 4 points on the deck's 1 Metal2 track, at 2 Metal1 tracks and 2 Metal1 half tracks
+   * - sg13g2_sdfrbpq_2
+     - SCE
+     - 1
+     - 15
+     - 6 points on the deck's 1 Metal2 track, at 1 Metal1 track, 1 centre and 4 enclosure edges; 9 points off the Metal2 tracks, at 6 centres and 3 enclosure edges, as the tracks give 1 separate point
+   * - sg13g2_sighold
+     - SH
+     - 1
+     - 3
+     - 3 points on the deck's 1 Metal2 track, at 3 Metal1 tracks
+   * - sg13g2_slgcp_1
+     - CLK
+     - 1
+     - 3
+     - 3 points on the deck's 1 Metal2 track, at 1 Metal1 track, 1 Metal1 half track and 1 centre
+   * - sg13g2_slgcp_1
+     - GATE
+     - 0
+     - 17
+     - 16 points off the Metal2 tracks, at 6 Metal2 half tracks, 7 centres and 3 enclosure edges, as the tracks give 1 separate point; 1 point on track 0.96, where every via overhangs the LEF pin
+   * - sg13g2_slgcp_1
+     - GCLK
+     - 1
+     - 3
+     - 3 points on the deck's 1 Metal2 track, at 3 Metal1 tracks
+   * - sg13g2_slgcp_1
+     - SCE
+     - 1
+     - 3
+     - 3 points on the deck's 1 Metal2 track, at 2 Metal1 tracks and 1 Metal1 half track
+   * - sg13g2_tiehi
+     - L_HI
+     - 1
+     - 3
+     - 3 points on the deck's 1 Metal2 track, at 1 Metal1 track and 2 Metal1 half tracks
+   * - sg13g2_tielo
+     - L_LO
+     - 1
+     - 3
+     - 3 points on the deck's 1 Metal2 track, at 1 Metal1 track and 2 Metal1 half tracks
+   * - sg13g2_xnor2_1
+     - A
+     - 1
+     - 32
+     - 6 points on the deck's 1 Metal2 track, at 1 Metal1 track, 1 centre and 4 enclosure edges; 26 points off the Metal2 tracks, at 6 centres and 20 enclosure edges, as the tracks give 1 separate point
+   * - sg13g2_xnor2_1
+     - B
+     - 1
+     - 3
+     - 2 points on the deck's 1 Metal2 track, at 1 Metal1 track and 1 Metal1 half track; 1 point on track 2.4, where every via overhangs the LEF pin
+   * - sg13g2_xnor2_1
+     - Y
+     - 1
+     - 4
+     - 2 points on the deck's 1 Metal2 track, at 2 Metal1 tracks; 2 points on track 3.36, where every via overhangs the LEF pin
+   * - sg13g2_xor2_1
+     - A
+     - 1
+     - 6
+     - 4 points on the deck's 1 Metal2 track, at 1 Metal1 track, 1 centre and 2 enclosure edges; 2 points off the Metal2 tracks, at 2 Metal2 half tracks, as the tracks give 1 separate point
+   * - sg13g2_xor2_1
+     - B
+     - 2
+     - 11
+     - 8 points on the deck's 2 Metal2 tracks, at 2 Metal1 tracks, 2 centres and 4 enclosure edges; 3 points off the Metal2 tracks, at 3 Metal2 half tracks, as the tracks give 2 separate points
+   * - sg13g2_xor2_1
+     - X
+     - 0
+     - 3
+     - 3 points on track 2.88, where every via overhangs the LEF pin

@@ -63,7 +63,7 @@ def rows(lines, title):
 
 def test_counts_name_their_run():
     first = COUNTS.read_text().splitlines()[0]
-    assert first.startswith("# written by kit/pin_access.py (make pin-access) from OpenROAD")
+    assert first.startswith("# written by benches/pin_access.py (make pin-access) from OpenROAD")
 
 
 def test_every_signal_pin_of_the_84_cells_is_in_both(kit):

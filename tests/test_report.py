@@ -5,12 +5,13 @@ from pathlib import Path
 
 import pytest
 
-from yokeqa import check, liberty, report
+from yokeqa import access, check, liberty, report
 
 ROOT = Path(__file__).parent.parent
 KIT_REPORT = ROOT / "build" / "qa" / "sg13g2_stdcell" / "report.json"
 KIT_LIBERTY = Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2/libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_typ_1p20V_25C.lib"
 COMMITTED = ROOT / "doc" / "kit_findings_tables.rst"
+POINTS = ROOT / "tests" / "fixtures" / "sg13g2_stdcell_pin_access.txt"
 
 
 @pytest.fixture(scope="module")
@@ -28,9 +29,10 @@ def test_every_verdict_that_is_not_a_pass_has_a_row(kit):
     written = report.text(kit, "report.json")
     rows = [line for line in written.splitlines() if line.startswith("   * - sg13g2_")]
     others = sum(result["status"] != "pass" for results in kit["decks"].values() for result in results.values())
-    # the second-source table of the Euler findings adds a row for each of them
+    # the table of every cell's statuses adds a row for each cell, and the second-source table of the
+    # Euler findings a row for each of them
     euler = sum(result["status"] == "finding" for result in kit["decks"]["euler"].values())
-    assert len(rows) == others + euler
+    assert len(rows) == 84 + others + euler
 
 
 def test_counts_of_each_deck_cover_all_84_cells(kit):
@@ -104,8 +106,11 @@ def test_the_other_edge_would_miss_by_far(kit, timing):
     assert own / reference / 2.0 < 0.7
 
 
-def test_committed_tables_are_the_report_of_the_decks(kit, timing):
-    assert COMMITTED.read_text() == report.text(kit, "build/qa/sg13g2_stdcell/report.json", timing)
+def test_committed_tables_are_the_report_of_the_decks(kit, timing, monkeypatch):
+    # the tables name the access points' file as make report gives it, from the repository's root
+    monkeypatch.chdir(ROOT)
+    built = report.text(kit, "build/qa/sg13g2_stdcell/report.json", timing, access.read(POINTS.relative_to(ROOT)))
+    assert COMMITTED.read_text() == built
 
 
 @pytest.mark.parametrize("change, words", [

@@ -2,7 +2,7 @@ import re
 from dataclasses import dataclass
 from pathlib import Path
 
-from yokeqa import report as reports
+from yokeqa.rst import table as rst_table
 
 TYPES = ("OnGrid", "HalfGrid", "Center", "EncOpt", "NearbyGrid")
 DIRECTIONS = ("north", "south", "east", "west")
@@ -340,10 +340,10 @@ def table(report, counts):
              f"{len(judged) - len(same)} they do not.", ""]
     kinds = [[title, cause, str(sum(kind in entry.kinds() for entry in differ))]
              for kind, (title, cause) in KINDS.items()]
-    lines += reports.table(f"{library}, each kind of disagreement between the pin deck and OpenROAD",
+    lines += rst_table(f"{library}, each kind of disagreement between the pin deck and OpenROAD",
                            ["kind", "cause", "pins"], kinds, (24, 64, 12))
     rows = [[entry.cell, entry.name, "not judged" if entry.hits is None else str(len(entry.hits)),
              str(len(entry.pin.points)), "; ".join(text for _, text in entry.parts)] for entry in differ]
-    lines += reports.table(f"{library}, pins whose Metal2 hits and OpenROAD access points differ in number",
+    lines += rst_table(f"{library}, pins whose Metal2 hits and OpenROAD access points differ in number",
                            ["cell", "pin", "Metal2 hits", "access points", "reason"], rows, (18, 8, 10, 10, 54))
     return lines

@@ -6,7 +6,7 @@ from pathlib import Path
 
 import networkx as nx
 
-from yokeqa import drive, euler, layout, library, netlist, picture, pins, report
+from yokeqa import access, drive, euler, layout, library, netlist, picture, pins, report
 
 # states the Euler search may visit in one cell; the kit's largest cell takes 1,816
 BOUND = 100000
@@ -375,7 +375,7 @@ def run_check(arguments):
 
 
 def run_report(arguments):
-    print(f"wrote {report.write(arguments.library, arguments.out, arguments.liberty)}")
+    print(f"wrote {report.write(arguments.library, arguments.out, arguments.liberty, arguments.access)}")
     return 0
 
 
@@ -398,6 +398,8 @@ def main(argv=None):
     reporting.add_argument("--out", default="build/qa")
     reporting.add_argument("--liberty", help="the library's typical Liberty, against which the drive findings "
                                              "are set")
+    reporting.add_argument("--access", help="OpenROAD's access points of each signal pin, from make pin-access, "
+                                            "against which the pin findings are set")
     reporting.set_defaults(run=run_report)
     picturing = commands.add_parser("picture", help="draw judged cells to PNG with their findings marked")
     picturing.add_argument("library", help="a library that yokeqa check has judged")
@@ -412,7 +414,7 @@ def main(argv=None):
     try:
         return arguments.run(arguments)
     except (library.LibraryError, layout.DeckError, netlist.NetlistError, drive.DriveError, pins.PinError,
-            report.ReportError, picture.PictureError) as error:
+            report.ReportError, picture.PictureError, access.AccessError) as error:
         print(f"yokeqa: {error}", file=sys.stderr)
         return 2
 

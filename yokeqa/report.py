@@ -5,7 +5,8 @@ from pathlib import Path
 
 import gdstk
 
-from yokeqa import liberty
+from yokeqa import access, liberty
+from yokeqa.rst import table
 
 DECKS = ("euler", "drive", "pins")
 STATUSES = ("pass", "finding", "not applicable", "undecided")
@@ -89,20 +90,6 @@ FIGURES = {"euler": euler_figure, "drive": drive_figure, "pins": pins_figure}
 def row(deck, cell, result):
     figure, limit = FIGURES[deck](cell, result) if result["status"] == "finding" else ("", "")
     return (cell, TITLES[deck], result["status"], figure, limit, result["reason"])
-
-
-def table(title, header, rows, widths):
-    lines = [f".. list-table:: {title}", "   :header-rows: 1", f"   :widths: {' '.join(map(str, widths))}", ""]
-    for entries in [header] + rows:
-        lines.append(f"   * - {escape(entries[0])}")
-        lines += [f"     - {escape(entry)}" for entry in entries[1:]]
-    return lines + [""]
-
-
-def escape(text):
-    """A table entry with the marks that reStructuredText reads inside a line escaped."""
-    text = re.sub(r"_(?=\W|$)", r"\\_", re.sub(r"([*`|\\])", r"\\\1", str(text)))
-    return text or ".."
 
 
 # the timing groups that drive the output through its pull-down or pull-up; a three-state
@@ -235,9 +222,10 @@ def euler_sources(report, layers):
     return rows
 
 
-def text(report, source, timing=None):
+def text(report, source, timing=None, points=None):
     """The tables of the findings report: each deck's counts, one row for each verdict that is not a pass, and
-    the Euler and, where a Liberty is given, the drive findings set against their second sources."""
+    the Euler findings and, where their inputs are given, the drive and pin findings set against their
+    second sources."""
     decks, library = report["decks"], report["library"]
     cells = sorted(decks["euler"])
     lines = [f".. written by yokeqa report from {source}; do not edit", ""]
@@ -247,6 +235,9 @@ def text(report, source, timing=None):
     counts = [[TITLES[deck]] + [str(sum(result["status"] == status for result in decks[deck].values()))
                                 for status in STATUSES] for deck in DECKS]
     lines += table(f"{library}, cells of each status", ["deck", *STATUSES], counts, (28, 18, 18, 18, 18))
+    statuses = [[cell] + [decks[deck][cell]["status"] for deck in DECKS] for cell in cells]
+    lines += table(f"{library}, each cell's status in each deck", ["cell", *(TITLES[deck] for deck in DECKS)],
+                   statuses, (40, 20, 20, 20))
     found = [row(deck, cell, decks[deck][cell]) for cell in cells for deck in DECKS
              if decks[deck][cell]["status"] != "pass"]
     lines += table(f"{library}, every verdict that is not a pass", ["cell", "deck", "status", "figure", "limit",
@@ -265,12 +256,15 @@ def text(report, source, timing=None):
                        "each over the reference inverter's for the same output edge",
                        ["cell", "network", "reference", "L/W over the reference's", "slope over the reference's",
                         "slope ratio over L/W ratio, and the slowest input"], rows, (16, 16, 14, 12, 12, 30))
+    if points is not None:
+        lines += access.table(report, points)
     return "\n".join(lines)
 
 
-def write(library, out, timing=None):
+def write(library, out, timing=None, points=None):
     """build/qa/LIBRARY/findings.rst from build/qa/LIBRARY/report.json, with the drive findings set against
-    the Liberty file timing where it is given."""
+    the Liberty file timing and the pin findings against OpenROAD's access points in the file points, where
+    they are given."""
     folder = Path(out) / library
     source = folder / "report.json"
     parsed = None
@@ -282,6 +276,7 @@ def write(library, out, timing=None):
             parsed = liberty.read(path.read_text())
         except liberty.LibertyError as error:
             raise ReportError(f"{path}: {error}") from None
-    written = text(load(source), source.as_posix(), parsed)
+    counts = access.read(points) if points is not None else None
+    written = text(load(source), source.as_posix(), parsed, counts)
     (folder / "findings.rst").write_text(written)
     return folder / "findings.rst"

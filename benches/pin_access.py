@@ -130,7 +130,7 @@ def write(block, masters, vias, out, command):
             pins += sorted(f"  shape {box(shape.getTechLayer().getName(), shape)}"
                            for pin in term.getMPins() for shape in pin.getGeometry())
             pins += sorted(f"  {describe(point, vias, used, layers)}" for point in points)
-    lines = [f"# written by kit/pin_access.py (make pin-access) from {command}; do not edit",
+    lines = [f"# written by benches/pin_access.py (make pin-access) from {command}; do not edit",
              "# layer NAME WIDTH: the default width of a layer with access points",
              "# via NAME LAYER BOX: a via's shape on its lower layer",
              "# pin CELL PIN COUNT: a signal pin and its number of access points",

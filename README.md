@@ -50,8 +50,8 @@ block/ holds a combinational test block, yokeqa_block. It has a hand-instantiate
 | libraries/ | one file per library that the decks judge, yq_hv.toml and sg13g2_stdcell.toml |
 | cells/ | rule table, row template, drawing primitives, one generator and one schematic per cell, the LEF and library-file writers |
 | char/ | the characteriser, which simulates the extracted cells and writes Liberty at tt and ss, and the Verilog writer |
+| benches/ | the studies' ngspice benches, which signoff runs, the timing of the decks against the kit's DRC, and the OpenROAD run on the kit's LEF that gives the pin deck its second source |
 | lef/, liberty/, verilog/ | the generated views, committed and compared with a fresh build by signoff |
 | signoff/ | the sign-off configuration, the locked limits and the list of open items |
-| kit/ | the OpenROAD run on the kit's LEF that gives the pin-access deck its second source |
 | tests/ | pytest tests, their inputs in tests/cases/, the committed output of other tools in tests/fixtures/ and the planted faults in tests/faults/ |
 | doc/ | the row template, the characterisation, the studies, the QA decks and the project's design review table |
