@@ -788,6 +788,9 @@ below, which the decks do not state.
 - A gate net with more fingers in one row than in the other is searched
   with merged fingers, so its least is the least of that coarser model.
 - The pin deck judges pins on Metal1 tracks and Metal2 tracks over them,
-  and reports a pin labelled on Metal2 alone without judging it.
+  and reports a pin labelled on Metal2 alone without judging it. It reads
+  the layout's Metal1.pin shapes, where a router reads the LEF pin, which
+  on 14 of the kit's pins holds more of the net's Metal1, so those pins
+  may have tracks that the deck does not count.
 - None of the decks checks the kit's layout rules or LVS, which signoff
   does for yq_hv.
