@@ -653,10 +653,11 @@ A cell with no finding gets a picture with its title and no mark, and
 ``--unmarked`` draws a cell with a finding in the same way. A drive finding
 is named in the title and not marked, since a network's L/W has no single
 place in the layout. A pin labelled on Metal2 alone is named in the legend
-and not outlined. The harness finds the breaks from each row's gate columns
-in report.json by the Euler deck's own rules. Where its marks in a row
-differ in number from the breaks that the deck counts there, the picture
-stops with exit 2. Beside the pictures lie marks.json, which the harness
+and not outlined. The Euler deck writes into report.json, for each judged
+cell, the place of every break that it counts and of every needless one,
+and the harness marks those. Where its marks in a row differ in number
+from the breaks that the finding's reason counts there, the picture stops
+with exit 2. Beside the pictures lie marks.json, which the harness
 passes to the script, and pictures.json, the script's report.
 
 Each case below stops ``yokeqa picture`` with exit 2.

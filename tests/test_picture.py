@@ -53,7 +53,7 @@ def drawn(tmp_path_factory):
 def test_marks_of_a_cell_with_an_euler_and_a_pin_finding(drawn):
     plans, _ = drawn
     marked, unmarked = plans
-    assert marked["breaks"] == [{"row": "pmos", "left": 1.145, "right": 2.165}]
+    assert marked["breaks"] == [{"row": "pmos", "left": 1.145, "right": 2.165, "kind": "counted"}]
     # Y on no Metal2 track and A, B and C on one each; only Y spans tracks that it misses
     assert marked["pins"] == [[2.29, 1.56, 3.02, 1.8], [0.57, 1.56, 1.21, 1.8], [1.595, 1.56, 2.075, 1.8],
                               [3.2, 1.56, 3.76, 1.8]]

@@ -108,7 +108,8 @@ class Run:
 
 
 def runs(rows, marked):
-    """The gate orders and breaks of the judged columns, the needless breaks beside the others, and the runs.
+    """The gate orders and breaks of the judged columns, the needless breaks beside the others, the runs, and
+    the place of each counted or needless break.
 
     Two adjacent columns share a strip when they lie on one island and face
     one diffusion net, and a break lies between them otherwise. Breaks count
@@ -116,7 +117,7 @@ def runs(rows, marked):
     that holds both. A break between a judged column and a column left out is
     needless only where the diffusion nets on its two sides are the same net.
     """
-    orders, breaks, needless, found = {}, {}, [], []
+    orders, breaks, needless, found, places = {}, {}, [], [], []
     for row in euler.ROWS:
         columns = rows[row]["columns"]
         nets = [column["net"] for index, column in enumerate(columns) if (row, index) in marked]
@@ -139,10 +140,23 @@ def runs(rows, marked):
             if all(sides):
                 breaks[row] += 1
                 owner[index].breaks += 1
+                places.append(place(row, before, after, "counted"))
             elif any(sides) and shared:
                 needless.append(f"{row.upper()} break between x = {before['x']} and {after['x']}, where a judged "
                                 f"column and a column left out both carry {before['right']}")
-    return orders, breaks, needless, found
+                places.append(place(row, before, after, "needless"))
+    return orders, breaks, needless, found, places
+
+
+def place(row, before, after, kind):
+    return {"row": row, "left": before["x"], "right": after["x"], "kind": kind}
+
+
+def island_breaks(rows):
+    """The place of each break of a cell whose stages are all judged, where two adjacent columns change island."""
+    return [place(row, before, after, "counted") for row in euler.ROWS
+            for before, after in zip(rows[row]["columns"], rows[row]["columns"][1:])
+            if before["island"] != after["island"]]
 
 
 def joined(stages, found):
@@ -212,7 +226,7 @@ def compare(judgement, rows, ports):
         if disagreement:
             return "undecided", disagreement
         marked = {place for reason, places, _ in stages if not reason for place in places}
-        orders, breaks, needless, found = runs(rows, marked)
+        orders, breaks, needless, found, _ = runs(rows, marked)
         within = judge_runs(stages, found, rows)
         devices = " and of ".join(" ".join(stage.devices) for stage in left_out)
         suffix = f", with the stage{'s' if len(left_out) > 1 else ''} of {devices} left out"
@@ -271,9 +285,14 @@ def euler_deck(loaded, out, circuits):
         left_out = [stage for stage in judgement.stages if stage.status != "judged"]
         if judgement.status == "judged" and left_out:
             results[cell]["left out"] = [{"devices": stage.devices, "reason": stage.reason} for stage in left_out]
-            for why, places, _ in drawn_stages(rows, judgement.supplies):
+            stages = drawn_stages(rows, judgement.supplies)
+            for why, places, _ in stages:
                 for row, index in places:
                     rows[row]["columns"][index]["stage"] = why or "judged"
+            marked = {place for reason, places, _ in stages if not reason for place in places}
+            results[cell]["breaks"] = runs(rows, marked)[4]
+        elif judgement.status == "judged":
+            results[cell]["breaks"] = island_breaks(rows)
     return results, columns.shapes
 
 

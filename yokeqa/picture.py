@@ -24,36 +24,6 @@ def judged(column):
     return column.get("stage", "judged") == "judged"
 
 
-def breaks(rows):
-    """The breaks that the Euler deck counts and the needless ones beside a stage left out, by row.
-
-    A cell whose stages are all judged counts a break where two adjacent
-    columns lie on different islands. With a stage left out, a break lies
-    where two adjacent columns do not share one island and one diffusion net,
-    and it counts between two judged columns and is needless beside a column
-    left out where both sides carry one net, as check.runs reads them.
-    """
-    left_out = any("stage" in column for row in euler.ROWS for column in rows[row]["columns"])
-    counted, needless = [], []
-    for row in euler.ROWS:
-        columns = rows[row]["columns"]
-        for before, after in zip(columns, columns[1:]):
-            shared = before["right"] == after["left"]
-            mark = {"row": row, "left": before["x"], "right": after["x"]}
-            if not left_out:
-                if before["island"] != after["island"]:
-                    counted.append(mark)
-                continue
-            if before["island"] == after["island"] and shared:
-                continue
-            sides = (judged(before), judged(after))
-            if all(sides):
-                counted.append(mark)
-            elif any(sides) and shared:
-                needless.append(mark)
-    return counted, needless
-
-
 def differing(rows):
     """The judged columns whose gate nets differ between the rows, fingers side by side read as one."""
     groups = {}
@@ -83,7 +53,11 @@ def euler_marks(source, cell, result):
         orders = re.match(r"the rows' gate orders differ, (NMOS .*? and PMOS [^,]*)", reason)
         return {"orders": differing(rows)}, [("order", "Euler deck, a gate column whose net differs between "
                                                        f"the rows ({orders.group(1) if orders else reason})")]
-    counted, needless = breaks(rows)
+    places = result.get("breaks")
+    if not isinstance(places, list) or not all(isinstance(mark, dict) for mark in places):
+        raise PictureError(f"{source}: {cell}: the Euler finding holds no breaks; yokeqa check writes them")
+    counted = [mark for mark in places if mark.get("kind") == "counted"]
+    needless = [mark for mark in places if mark.get("kind") == "needless"]
     if reason.startswith("a needless "):
         return {"breaks": needless}, [("break", "Euler deck, a break beside a stage left out with one net "
                                                 "on both sides")]
