@@ -310,11 +310,11 @@ def drive_deck(loaded, out, circuits):
         supplies = set(loaded.power) | set(loaded.ground)
         driven = {net for device in circuits[cell].transistors for net in (device.source, device.drain)}
         unlabelled = sorted(set(ports) & driven - supplies - {network.output for network in networks})
+        name = None
         if unlabelled:
             status, reason, networks = "undecided", f"the layout labels no output {', '.join(unlabelled)}", []
         else:
             reference = {}
-            name = None
             if any(network.status == "judged" for network in networks):
                 name = drive.reference_of(cell, loaded.references)
                 if name not in references:
@@ -324,7 +324,7 @@ def drive_deck(loaded, out, circuits):
             status, reason, networks = drive.judge(found[cell], networks, reference)
         results[cell] = {"status": status, "reason": reason,
                          "networks": [drive.record(network) for network in networks]}
-        if reference:
+        if name:
             results[cell]["reference cell"] = name
     return results, report.shapes
 
