@@ -152,7 +152,7 @@ def figures(job, found, errors, points=POINTS):
 
     The final state's leakage over the window is taken off later, from the DC
     leakage of that state; the supply current at the window's end carries
-    numerical noise of up to 0.1 uA, which over 3 ns is a few fJ.
+    numerical noise of up to 0.13 uA, which over a 3.7 ns window is 1.6 fJ.
     """
     vdd = job.corner.vdd
     rises = job.output_edge == "rise"

@@ -10,11 +10,6 @@ WIDTH, HEIGHT = 1200, 800
 # characters of one legend line in KLayout's pixel font across the picture
 COLUMNS = 120
 
-COUNTS = re.compile(r"(\d+) NMOS and (\d+) PMOS diffusion breaks(?: among the judged columns between "
-                    r"x = (-?[\d.]+) and (-?[\d.]+))?, where (?:the netlist allows|their own stages allow) "
-                    r"(\d+) and (\d+)")
-
-
 class PictureError(ValueError):
     pass
 
@@ -61,7 +56,7 @@ def euler_marks(source, cell, result):
     if reason.startswith("a needless "):
         return {"breaks": needless}, [("break", "Euler deck, a break beside a stage left out with one net "
                                                 "on both sides")]
-    found = COUNTS.match(reason)
+    found = report.COUNTS.match(reason)
     if not found:
         raise PictureError(f"{source}: {cell}: the Euler finding cannot be read: {reason}")
     drawn = dict(zip(euler.ROWS, map(int, found.group(1, 2))))

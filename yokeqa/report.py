@@ -11,6 +11,11 @@ from yokeqa.rst import table
 DECKS = ("euler", "drive", "pins")
 STATUSES = ("pass", "finding", "not applicable", "undecided")
 TITLES = {"euler": "Euler path", "drive": "drive sizing", "pins": "pin access"}
+# an Euler finding's breaks in each row, the span of its group of runs where it names one, and the breaks
+# that the netlist or the group's own stages allow, as the deck's reason states them
+COUNTS = re.compile(r"(\d+) NMOS and (\d+) PMOS diffusion breaks(?: among the judged columns between "
+                    r"x = (-?[\d.]+) and (-?[\d.]+))?, where (?:the netlist allows|their own stages allow) "
+                    r"(\d+) and (\d+)")
 
 
 class ReportError(ValueError):
@@ -45,11 +50,9 @@ def load(path):
 
 def euler_figure(cell, result):
     reason = result["reason"]
-    counts = re.match(r"(\d+) NMOS and (\d+) PMOS diffusion breaks\b", reason)
-    allowed = re.search(r"(?:the netlist allows|their own stages allow) (\d+) and (\d+)", reason)
-    if counts and allowed:
-        return (f"{counts.group(1)} and {counts.group(2)} breaks",
-                f"{allowed.group(1)} and {allowed.group(2)}")
+    counts = COUNTS.match(reason)
+    if counts:
+        return f"{counts.group(1)} and {counts.group(2)} breaks", f"{counts.group(5)} and {counts.group(6)}"
     if reason.startswith("the rows' gate orders differ"):
         return "two orders", "one order"
     if reason.startswith("a needless "):
@@ -57,13 +60,19 @@ def euler_figure(cell, result):
     raise ReportError(f"{cell}: the euler finding cannot be read: {reason}")
 
 
-def drive_figure(cell, result):
-    judged = [network for network in result.get("networks", []) if network.get("status") == "judged"
-              and isinstance(network.get("worst_value"), (int, float))
-              and isinstance(network.get("reference_value"), (int, float))]
+def worst_network(cell, result):
+    """The judged network of a drive finding furthest over its reference, or None."""
+    judged = [network for network in result.get("networks", []) if network.get("status") == "judged"]
+    for network in judged:
+        if not all(isinstance(network.get(key), (int, float)) for key in ("worst_value", "reference_value")):
+            raise ReportError(f"{cell}: a judged network of the drive deck has no L/W or no reference")
     over = [network for network in judged if network["worst_value"] > network["reference_value"]]
-    if over:
-        worst = max(over, key=lambda network: network["worst_value"] / network["reference_value"])
+    return max(over, key=lambda network: network["worst_value"] / network["reference_value"]) if over else None
+
+
+def drive_figure(cell, result):
+    worst = worst_network(cell, result)
+    if worst:
         return (f"L/W {worst['worst_value']:.4f}, {worst['output']}'s {worst['network']}",
                 f"{worst['reference_value']:.4f}")
     if any(network.get("status") == "finding" for network in result.get("networks", [])):
@@ -99,10 +108,6 @@ DRIVING = ("combinational", "")
 SLEW_ROW = 3
 
 
-def worst_network(result):
-    judged = [network for network in result.get("networks", []) if network.get("status") == "judged"]
-    over = [network for network in judged if network["worst_value"] > network["reference_value"]]
-    return max(over, key=lambda network: network["worst_value"] / network["reference_value"]) if over else None
 
 
 def slope(table):
@@ -133,7 +138,7 @@ def drive_sources(report, library):
     for cell, result in sorted(report["decks"]["drive"].items()):
         if result["status"] != "finding":
             continue
-        network = worst_network(result)
+        network = worst_network(cell, result)
         reference = result.get("reference cell")
         if network is None or not reference:
             raise ReportError(f"{cell}: the drive finding names no network or no reference inverter")
