@@ -2,7 +2,9 @@ SHELL := /bin/bash
 PYTHON ?= python3
 VENV := build/venv
 RUN := $(VENV)/bin/python
-CELLS := yq_hv_inv_1 yq_hv_buf_1 yq_hv_nand2_1 yq_hv_nand3_1 yq_hv_aoi21_1 yq_hv_oai22_1 yq_hv_tiehi_1 yq_hv_tielo_1 yq_hv_antenna_1 yq_hv_tap_1 yq_hv_fill_1
+# the one list of cells is signoff/yokeqa.toml's [library] cells
+CELLS := $(shell $(PYTHON) -c 'import tomllib; print(*tomllib.load(open("signoff/yokeqa.toml", "rb"))["library"]["cells"])')
+$(if $(CELLS),,$(error signoff/yokeqa.toml gives no [library] cells))
 GDS := $(CELLS:%=build/gds/%.gds)
 SOURCES := $(wildcard cells/*.py)
 

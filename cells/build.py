@@ -1,11 +1,13 @@
 import argparse
 import importlib
+import tomllib
 from pathlib import Path
 
 from cells import draw
 
-CELLS = ("yq_hv_inv_1", "yq_hv_buf_1", "yq_hv_nand2_1", "yq_hv_nand3_1", "yq_hv_aoi21_1", "yq_hv_oai22_1",
-         "yq_hv_tiehi_1", "yq_hv_tielo_1", "yq_hv_antenna_1", "yq_hv_tap_1", "yq_hv_fill_1")
+# the one list of cells, which signoff reads too
+CONFIGURATION = Path(__file__).resolve().parent.parent / "signoff" / "yokeqa.toml"
+CELLS = tuple(tomllib.loads(CONFIGURATION.read_text())["library"]["cells"])
 
 
 def generator(name):

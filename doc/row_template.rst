@@ -691,3 +691,27 @@ with its devices against the rails, had 9.6768 um2 and 1.42 fF of wiring in
 the same check, with 0.83 fF on A and 0.59 fF on Y. On the 4.62 row, before
 the ratio study returned the row to 5.04, the three-site inverter with
 r = 2.00 had 6.6528 um2 and 0.92 fF.
+
+Adding a cell
+-------------
+
+A cell is named once, in the ``[library] cells`` list of
+signoff/yokeqa.toml. The Makefile, cells/build.py and every script that
+imports ``cells.build.CELLS`` (the LEF writer, the library file, the
+characteriser, the Verilog writer and the block's platform overlay) read that
+list, so the steps are these.
+
+1. Write the generator cells/NAME.py with ``NAME``, ``SITES``, ``FUNCTION``,
+   ``INPUTS`` and ``build()``, stating its gate order and trails as the
+   other logic cells do.
+2. Write the schematic cells/NAME.spice from the function and the sizing,
+   never from the layout.
+3. Add the name to ``[library] cells`` in signoff/yokeqa.toml, and to the
+   logical-effort bench's cell list and its ``[[spec]]`` rows if it is a
+   logic gate.
+4. Instantiate it by hand in block/yokeqa_block.v, so that the routed check
+   places it, and leave it off the overlay's ``DONT_USE_CELLS`` so that
+   Yosys's mapping can reach it.
+5. Run ``make lef verilog library`` and commit lef/NAME.lef, verilog/NAME.v,
+   libraries/yq_hv.toml and the Liberty files, which signoff's rebuilt check
+   compares with the views just built.
