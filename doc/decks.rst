@@ -378,8 +378,9 @@ devices are 0.70 um long in the kit's CDL, weak by design.
 
 The tests are in tests/test_drive.py. They cover stacks of two and three at
 exactly k times the reference and a step narrower at either end (DR2), two
-parallel chains of four and one finger of them a step narrower (DR3), the
-worst state picked in both orders, a gate tied to a supply, a bridge
+parallel chains of four and one finger of them a step narrower (DR3), PMOS
+pairs of 0.365 um for four inputs and one finger of A's or of D's pair a
+step narrower, the worst state picked in both orders, a gate tied to a supply, a bridge
 network, the state limit at and one past 12 gate nets, a tie, bad and
 garbled device entries, a missing and an unreadable layout, a garbled
 netlist, an unlabelled output and a cell with no reference inverter. On
@@ -396,10 +397,12 @@ ties pass every deck in gate and in report mode, with no reference
 inverter named for them, and the cell with its pull-down cut off fails a
 gate run and passes a report run. Two checks compare the deck with a second
 source. The deck's W, L and terminals
-of yq_hv_oai22_1 (sg13_hv) and sg13g2_nand2_2 (sg13_lv) equal those of the
-netlist that ``signoff extract`` writes, and sg13g2_nand2_1's pull-down
-equals 2 x 0.13 / 0.74, worked out in the test from the widths in the kit's
-CDL. Two planted faults test the deck on the library.
+of yq_hv_oai22_1 and yq_hv_nand4_1 (sg13_hv) and sg13g2_nand2_2 (sg13_lv)
+equal those of the netlist that ``signoff extract`` writes, and
+sg13g2_nand2_1's pull-down equals 2 x 0.13 / 0.74, worked out in the test
+from the widths in the kit's CDL. On the library, tests/test_check.py
+holds yq_hv_nand4_1's two NMOS chains at the reference's 3/2 and its PMOS
+pairs at 45/73 (DR3). Two planted faults test the deck on the library.
 tests/faults/oai22_pmos_narrow.patch narrows yq_hv_oai22_1's B1 PMOS to
 1.455 um, and tests/faults/aoi21_output_off_pull_down.patch trims Y's Metal1
 of yq_hv_aoi21_1 0.165 um on the left, so that Y reaches its NMOS drain no

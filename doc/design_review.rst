@@ -56,8 +56,10 @@ signoff/pending.
      - tests/test_template.py (the r range fits NOR3's PMOS stack and
        NAND4's PMOS halves), tests/test_drive.py (two parallel chains of
        four 0.60 um devices equal the reference, and one finger a step
-       narrower is a finding), and NAND4's LVS and drive results (pending,
-       with NAND4).
+       narrower is a finding, as do PMOS pairs of 0.365 um and one finger of
+       0.360 um), signoff's lvs on yq_hv_nand4_1 (16 devices and 7 ports
+       match), and tests/test_check.py (the drive deck merges
+       yq_hv_nand4_1's two chains to the reference's L/W).
    * - DR4
      - blocker
      - An Euler search bounded at 8 gate columns cannot judge 24 of the kit's

@@ -158,7 +158,10 @@ Tracks and pins
 Cnt.e keeps a poly contact 0.14 from Activ, so with the rows against the
 middle band a gate contact's centre lies between y = 1.39 and 2.19. Only the
 Metal1 tracks at 1.47 and 1.89 fall in that window, and every input pin is
-planned on those two tracks (DR11).
+planned on those two tracks (DR11). yq_hv_nand4_1 alone also takes gate
+contacts above its 0.365 PMOS strip, where Cnt.e allows a contact's centre
+from y = 2.995, and three of its input pins lie on the tracks at 3.57, 3.99
+and 4.41 (DR19).
 
 Pins are Metal1 (8/0) with the same shapes on the pin layer (8/2) and a label
 on 8/25, all in the top cell. Signal Metal1 keeps 0.095 from a side edge, half
@@ -414,11 +417,24 @@ diffusion column of contact width.
      - VDD holds both ends of the PMOS strip, so Y has a single PMOS drain.
        Two bars join n's three columns, one under Y's NMOS contact and one
        over the VSS contact, which keeps M1.e from the rail.
+   * - yq_hv_nand4_1
+     - A B C D D C B A, on the trails VSS, A, n1, B, n2, C, n3, D, Y, D,
+       n6, C, n5, B, n4, A, VSS and VDD, A, Y, B, VDD, C, Y, D, VDD, D, Y,
+       C, VDD, B, Y, A, VDD
+     - NMOS two chains of 4 x 0.60 in series, PMOS 8 x 0.365 in parallel,
+       two for each input
+     - Y's NMOS drain is the centre column, under a VDD column of the PMOS
+       row, and rises to a bar on the track at 1.89 that joins Y's four PMOS
+       drains. A bar above the PMOS strip joins the inner VDD columns to the
+       end ones, which run on to the rail. A, B and C each join their two
+       gates on a track above that bar, 4.41, 3.99 and 3.57 from the outer
+       pair in. D's gates join in poly under Y's column, and D's contact and
+       pin take the track at 1.47.
 
 Each order is one that both networks follow as trails, found by the
 Euler-path method of the reference "CMOS circuits and Euler-path layout"
 (section "Euler Path Layout for y = AB + CDE"), and the generator states it
-with its trails. Neither cell has a diffusion break.
+with its trails. No cell of the table has a diffusion break.
 
 Tie cells
 ---------
@@ -683,6 +699,10 @@ end and 0.105 on its narrow one, and OAI22's of 3.62 keeps it on both, so
 they take seven and nine sites. The buffer's two stages share their supply
 contacts in a strip of 1.96, which with the 0.105 inset on both sides needs 2.17 and so
 five sites. Each tie cell is one gate wide in each row and takes three sites.
+NAND4's PMOS row needs a contact beside each of its eight fingers, nine
+contacted columns in a strip of 6.94, and the NMOS chains below keep that
+pitch. Its 0.60 NMOS keeps the 0.255 inset from both sides, so the cell
+needs 7.45, more than the 7.20 of fifteen sites, and takes sixteen.
 
 In the extracted netlist of the run above, the inverter's capacitors on A sum
 to 0.49 fF and those on Y to 0.43 fF, each counting the 0.11 fF between A and

@@ -74,6 +74,28 @@ def test_one_narrow_finger_of_two_chains_is_a_finding():
     assert verdict(devices, gates)[0] == "finding"
 
 
+def nand4_pairs(narrowed=None):
+    devices, gates = split_nand4([600] * 8)
+    pairs = [pmos(gate, "VDD", "Y", 365) for gate in gates for _ in range(2)]
+    if narrowed:
+        pairs[gates.index(narrowed) * 2] = pmos(narrowed, "VDD", "Y", 360)
+    return [device for device in devices if device.kind == "nmos"] + pairs, gates
+
+
+def test_pmos_pairs_of_half_the_reference_equal_it():
+    devices, gates = nand4_pairs()
+    status, _, networks = verdict(devices, gates)
+    assert status == "pass" and networks[1].worst == REFERENCE["pmos"]
+
+
+@pytest.mark.parametrize("narrowed", ["A", "D"])
+def test_one_pmos_finger_a_step_narrower_is_a_finding(narrowed):
+    devices, gates = nand4_pairs(narrowed)
+    status, _, networks = verdict(devices, gates)
+    assert status == "finding" and networks[1].worst == 1 / (Fraction(365, 450) + Fraction(360, 450))
+    assert networks[1].state == {gate: int(gate != narrowed) for gate in gates}
+
+
 def aoi21(stack, branch):
     return [nmos("A1", "Y", "n", stack[0]), nmos("A2", "n", "VSS", stack[1]), nmos("B1", "Y", "VSS", branch),
             pmos("A1", "VDD", "p", 1460), pmos("A2", "VDD", "p", 1460), pmos("B1", "p", "Y", 1460)]
@@ -203,7 +225,8 @@ def sizes(devices, ports):
                     tuple(sorted((net(device.source), net(device.drain))))) for device in devices)
 
 
-@pytest.mark.parametrize("name, cell", [("yq_hv", "yq_hv_oai22_1"), ("sg13g2_stdcell", "sg13g2_nand2_2")])
+@pytest.mark.parametrize("name, cell", [("yq_hv", "yq_hv_oai22_1"), ("yq_hv", "yq_hv_nand4_1"),
+                                        ("sg13g2_stdcell", "sg13g2_nand2_2")])
 def test_deck_sizes_match_signoff_extract(tmp_path, name, cell):
     found = loaded(name, (cell,))
     extracted = ROOT / "build" / "extracted" / f"{cell}.spice"
