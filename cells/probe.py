@@ -10,22 +10,32 @@ from pathlib import Path
 CHECKS = ("drc", "abutment")
 TEMPLATE, RULES = "cells/template.py", "cells/rules.py"
 INVERTER, TAP, ANTENNA = "cells/yq_hv_inv_1.py", "cells/yq_hv_tap_1.py", "cells/yq_hv_antenna_1.py"
+NOR3 = "cells/yq_hv_nor3_1.py"
 
 # no cell of release one fills either row, so the probes of the row's outer
-# bands draw the inverter four sites wide with a finger of each full row
+# bands draw the inverter four sites wide with a finger of each full row, and
+# those of the top band run again on NOR3's PMOS finger as drawn
 TALL = [(INVERTER, "SITES = 3", "SITES = 4"),
         (INVERTER, "NMOS_WIDTH = 300", "NMOS_WIDTH = template.NMOS_SPAN"),
         (INVERTER, "PMOS_WIDTH = 730", "PMOS_WIDTH = template.PMOS_SPAN")]
 
 # each probe moves one number one step past its bound in a copy of the
 # project, and names the rule that signoff's drc or abutment check must then
-# report, or None where the moved number must still pass
+# report, None where the moved number must still pass, or a tuple of the only
+# rules that it may report where another cell binds that number first
 PROBES = [
     ("tall_inverter", TALL, None),
     ("nwell_top", TALL + [(TEMPLATE, "NWELL_TOP = HEIGHT + 310", "NWELL_TOP = HEIGHT + 185")], "NW.c1"),
     ("nwell_top_bound", TALL + [(TEMPLATE, "NWELL_TOP = HEIGHT + 310", "NWELL_TOP = HEIGHT + 190")], None),
     ("pmos_top", TALL + [(TEMPLATE, "PMOS_SPAN = 2200", "PMOS_SPAN = 2235")], "pSD.i1"),
     ("pmos_top_bound", TALL + [(TEMPLATE, "PMOS_SPAN = 2200", "PMOS_SPAN = 2230")], None),
+    # NOR3's finger of 2.19 um ends 10 nm under the PMOS row, so its bounds lie
+    # 10 nm under the tall inverter's, and at NOR3's NWell bound the tap's NWell
+    # tie, which ends at the PMOS row's top, already reports NW.e1
+    ("nor3_nwell_top", [(TEMPLATE, "NWELL_TOP = HEIGHT + 310", "NWELL_TOP = HEIGHT + 175")], "NW.c1"),
+    ("nor3_nwell_top_bound", [(TEMPLATE, "NWELL_TOP = HEIGHT + 310", "NWELL_TOP = HEIGHT + 180")], ("NW.e1",)),
+    ("nor3_pmos_top", [(NOR3, "PMOS_WIDTH = 2190", "PMOS_WIDTH = 2235")], "pSD.i1"),
+    ("nor3_pmos_top_bound", [(NOR3, "PMOS_WIDTH = 2190", "PMOS_WIDTH = 2230")], None),
     ("nmos_bottom", TALL + [(TEMPLATE, 'NMOS_BOTTOM = nm("Gat.c") + nm("Gat.b") // 2',
                              'NMOS_BOTTOM = nm("Gat.c") + nm("Gat.b") // 2 - GRID')], "Gat.b"),
     ("wide_nmos_inset", TALL + [(TEMPLATE, 'WIDE_NMOS_INSET = PSD_SIDE + nm("pSD.d")',
@@ -114,6 +124,21 @@ def reported_routed(path):
     return sorted(rules)
 
 
+def missed(rule, rules):
+    """Whether the rules that signoff reported miss what the probe expects."""
+    if rule is None:
+        return bool(rules)
+    if isinstance(rule, tuple):
+        return sorted(rule) != sorted(rules)
+    return rule not in rules
+
+
+def expected(rule):
+    if rule is None:
+        return "nothing"
+    return "only " + ", ".join(rule) if isinstance(rule, tuple) else rule
+
+
 def edit(name, edits, root, out):
     copy = out / name
     shutil.rmtree(copy, ignore_errors=True)
@@ -181,10 +206,10 @@ def main(argv=None):
             if routed and rule not in rules and len(set(rules) - {"lvs"}) >= LISTED:
                 raise ProbeError(f"probe {name}: the routed check names only its first {LISTED} rules, "
                                  f"and {rule} is not among them")
-            misses += (rule not in rules) if rule else bool(rules)
+            misses += missed(rule, rules)
             change = "; ".join(new for path, old, new in edits if (path, old, new) not in TALL) or "as drawn"
             cell = "routed block" if routed else "tall inverter" if TALL[0] in edits else "cells as drawn"
-            lines.append(f"{name:20} {cell:15} {change:64} expected {rule or 'nothing':8} found {', '.join(rules) or 'nothing'}")
+            lines.append(f"{name:20} {cell:15} {change:64} expected {expected(rule):8} found {', '.join(rules) or 'nothing'}")
     except ProbeError as error:
         print(f"probe failed: {error}")
         return 1

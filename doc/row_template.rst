@@ -371,7 +371,8 @@ a series stack of k is k times the reference width of its type, and parallel
 devices keep it. Both rows follow one gate order, and each gate is one poly
 column across both rows. Where a parallel PMOS row needs a contact between two
 gates, the series NMOS stack below keeps that gate pitch with an uncontacted
-diffusion column of contact width.
+diffusion column of contact width, and NOR3's series PMOS stack does the same
+above its parallel NMOS.
 
 .. list-table::
    :header-rows: 1
@@ -414,11 +415,20 @@ diffusion column of contact width.
      - VDD holds both ends of the PMOS strip, so Y has a single PMOS drain.
        Two bars join n's three columns, one under Y's NMOS contact and one
        over the VSS contact, which keeps M1.e from the rail.
+   * - yq_hv_nor3_1
+     - A B C, on the trails VSS, A, Y, B, VSS, C, Y and VDD, A, p1, B, p2,
+       C, Y
+     - NMOS 3 x 0.30 in parallel, PMOS 3 x 2.19 in series in one finger
+     - Y has an NMOS drain between A and B and one at the C end, where the
+       PMOS stack ends too. The inner drain rises between the pins of A and
+       B on the track at 1.47 to a bar on the track at 2.31, which runs over
+       the uncontacted PMOS columns to the end column. C's pin is on the
+       track at 1.89.
 
 Each order is one that both networks follow as trails, found by the
 Euler-path method of the reference "CMOS circuits and Euler-path layout"
 (section "Euler Path Layout for y = AB + CDE"), and the generator states it
-with its trails. Neither cell has a diffusion break.
+with its trails. No logic cell has a diffusion break.
 
 Tie cells
 ---------
@@ -472,9 +482,23 @@ probes of the outer bands draw the inverter four sites wide with a 0.90 NMOS
 and a 2.20 PMOS finger in the copy (DR14). The last four probes move numbers
 that only a cell at an open row end binds. They rebuild the routed block in
 the copy with the block's flow on the committed Liberty, and run signoff's
-routed check on it. The first sixteen rows of the table come from a whole
-run of ``make probes`` on the block with its first six row-end cells, and
-the last four from a run of those four probes
+routed check on it.
+
+NOR3's PMOS finger of 2.19 ends at y = 4.60, 0.01 under the PMOS row, so
+the top band's probes run on NOR3 as drawn as well, each one step past
+NOR3's own bound. The pSD probe moves NOR3's finger, since NOR3 does not
+take its width from the row, and the NWell probe moves the NWell's top to
+0.175 beyond the outline, where NW.c1 around NOR3's finger needs 0.18. At
+0.18 the tap's NWell tie, which ends at 4.61, already reports NW.e1, so that
+bound probe expects NW.e1 and no other rule.
+
+The rows of the table other than the NOR3 rows and the last four come from a
+whole run of ``make probes`` on the block with its first six row-end cells.
+The four NOR3 rows come from a run of the eight probes of the top band with
+NOR3 in the library (``python -m cells.probe nwell_top nwell_top_bound
+pmos_top pmos_top_bound nor3_nwell_top nor3_nwell_top_bound nor3_pmos_top
+nor3_pmos_top_bound``), which gave the four tall-inverter rows of the top
+band again. The last four rows come from a run of those four probes
 (``python -m cells.probe nwell_side psd_side oxide_side diode_oxide``) on
 the block with all eight.
 
@@ -499,6 +523,18 @@ the block with all eight.
      - pSD.i1
    * - pmos_top_bound
      - PMOS row to y = 4.64, tall inverter
+     - nothing
+   * - nor3_nwell_top
+     - NWell top 0.175 beyond the outline, cells as drawn
+     - NW.c1 on NOR3 and NW.e1 on the tap
+   * - nor3_nwell_top_bound
+     - NWell top 0.18 beyond the outline, cells as drawn
+     - NW.e1 on the tap alone
+   * - nor3_pmos_top
+     - NOR3's PMOS finger 2.235 wide, to y = 4.645
+     - pSD.i1 on NOR3's three gates
+   * - nor3_pmos_top_bound
+     - NOR3's PMOS finger 2.23 wide, to y = 4.64
      - nothing
    * - nmos_bottom
      - NMOS row from y = 0.265, tall inverter
@@ -573,7 +609,10 @@ Cell sizes
 Widths are those of the prBoundary, and every yq_hv cell is 5.04 high. The
 areas and the wiring capacitance (the sum of the extracted capacitors) are
 signoff's figures CELL.area_um2 and CELL.wiring_fF from ``make``, which runs
-``signoff run signoff/yokeqa.toml``. The kit's sizes are read from its
+``signoff run signoff/yokeqa.toml``. NOR3's figures come from
+``signoff run signoff/yokeqa.toml --only drc,abutment,lvs,pex,lef,original``
+on the tree that added it, which gave the other cells the figures of the
+table. The kit's sizes are read from its
 sg13g2_stdcell.lef, whose cells are 3.78 high on a 0.48 site and tie their
 wells under the rails, so the kit has no tap cell. The kit's cells are 1.2 V
 cells on thin oxide with 0.13 gates, so the comparison shows the cost of the
@@ -644,6 +683,12 @@ cells on thin oxide with 0.13 gates, so the comparison shows the cost of the
      - 3.21
      - none
      -
+   * - yq_hv_nor3_1
+     - 3.36
+     - 16.9344
+     - 2.69
+     - sg13g2_nor3_1, 2.40
+     - 9.072
    * - yq_hv_tiehi_1
      - 1.44
      - 7.2576
@@ -680,9 +725,13 @@ below y = 0.84, so it keeps the 0.255 inset from both sides (pSD.d beside a
 tap), and 2.47 does not fit five sites. NAND3's 0.90 NMOS keeps the same
 inset and fits seven. AOI21's strip of 2.79 keeps that inset on its wide
 end and 0.105 on its narrow one, and OAI22's of 3.62 keeps it on both, so
-they take seven and nine sites. The buffer's two stages share their supply
-contacts in a strip of 1.96, which with the 0.105 inset on both sides needs 2.17 and so
-five sites. Each tie cell is one gate wide in each row and takes three sites.
+they take seven and nine sites. NOR3's 0.30 NMOS keeps the 0.105 inset, and
+its strip of 2.79 with that inset on both sides needs 3.00, more than six
+sites (2.88) hold, so it takes seven. Its strip starts 0.145 from the left
+edge, so that Y's inner drain column keeps M1.b from the end of A's pin. The
+buffer's two stages share their supply contacts in a strip of 1.96, which
+with the 0.105 inset on both sides needs 2.17 and so five sites. Each tie
+cell is one gate wide in each row and takes three sites.
 
 In the extracted netlist of the run above, the inverter's capacitors on A sum
 to 0.49 fF and those on Y to 0.43 fF, each counting the 0.11 fF between A and
