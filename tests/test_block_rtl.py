@@ -7,8 +7,8 @@ import pytest
 
 ROOT = Path(__file__).parent.parent
 BENCH = Path(__file__).parent / "cases" / "block" / "bench.v"
-OUTPUTS = ("greater", "equal", "less", "parity_a", "parity_b", "parity_xor", "hand_out", "hand_compound", "tie_high",
-           "tie_low", "row_end")
+OUTPUTS = ("greater", "equal", "less", "parity_a", "parity_b", "parity_xor", "hand_out", "hand_compound", "hand_wide",
+           "tie_high", "tie_low", "row_end")
 
 
 def parity(value):
@@ -22,6 +22,8 @@ def reference(a, b, hand):
     first, second, third = hand & 1, (hand >> 1) & 1, (hand >> 2) & 1
     aoi21 = 1 - ((first & second) | third)
     compound = 1 - ((first | third) & (second | aoi21))
+    nor3 = 1 - (first | second | compound)
+    wide = 1 - (nor3 & third & nand2 & aoi21)
     # row_end from bit 5 down, as the bench prints the bus
     inverters = (1 - second, 1 - third)
     nand3 = 1 - (first & second & third)
@@ -29,7 +31,8 @@ def reference(a, b, hand):
                1 - (inverters[0] & inverters[1] & first), nand3, *reversed(inverters))
     return {"greater": int(a > b), "equal": int(a == b), "less": int(a < b),
             "parity_a": parity(a), "parity_b": parity(b), "parity_xor": parity(a ^ b),
-            "hand_out": 1 - (nand2 & (hand >> 2) & 1), "hand_compound": compound, "tie_high": 1, "tie_low": 0,
+            "hand_out": 1 - (nand2 & (hand >> 2) & 1), "hand_compound": compound, "hand_wide": wide,
+            "tie_high": 1, "tie_low": 0,
             "row_end": "".join(map(str, row_end))}
 
 
@@ -83,7 +86,7 @@ def test_parity_matches_reference(simulated):
 
 
 def test_hand_cells_match_reference(simulated):
-    check(simulated, ("hand_out", "hand_compound", "tie_high", "tie_low"))
+    check(simulated, ("hand_out", "hand_compound", "hand_wide", "tie_high", "tie_low"))
 
 
 def test_row_end_cells_match_reference(simulated):
