@@ -100,6 +100,10 @@ def snap(value):
     return value - value % template.GRID
 
 
+def snap_up(value):
+    return -snap(-value)
+
+
 def columns_across(columns):
     """The x centre of each column of a strip that starts at x = 0, and the strip's right end.
 

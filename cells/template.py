@@ -44,12 +44,14 @@ THICK_OXIDE_BEYOND = nm("TGO.a") - ACTIV_INSET
 
 # a substrate tie's pSD keeps pSD.j1 from the NFET gates of the flipped row
 # below and pSD.b from its own mirror image there, and ends above one row of
-# contacts at CONTACT_LOW. TGO.a holds the tie inside the oxide that overhangs a side.
+# contacts at CONTACT_LOW. It stays half of pSD.b inside a side edge, so that
+# abutted ties keep pSD.b, and its P+ Activ in PWell keeps pSD.c1 inside it.
 TIE_PSD_BOTTOM = max(nm("pSD.j1") - NMOS_BOTTOM, nm("pSD.b") // 2)
 TIE_PSD_TOP = CONTACT_LOW + nm("Cnt.a") + nm("Cnt.c") + nm("pSD.c1")
-TIE_INSET = nm("TGO.a") - THICK_OXIDE_BEYOND
-# an NMOS finger that reaches down beside a tie's pSD, which overhangs the side, keeps pSD.d
-WIDE_NMOS_INSET = PSD_SIDE + nm("pSD.d")
+TIE_PSD_INSET = nm("pSD.b") // 2
+TIE_INSET = TIE_PSD_INSET + nm("pSD.c1")
+# an NMOS finger that reaches down beside a tie's pSD keeps pSD.d from it
+WIDE_NMOS_INSET = max(ACTIV_INSET, nm("pSD.d") - TIE_PSD_INSET)
 
 # routing tracks: Metal1 horizontal, Metal2 vertical
 METAL1_PITCH = 420

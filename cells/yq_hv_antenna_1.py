@@ -1,5 +1,5 @@
 from cells import draw, template
-from cells.rules import nm
+from cells.rules import nm, nm2
 
 NAME = "yq_hv_antenna_1"
 FUNCTION = {}
@@ -9,7 +9,14 @@ INPUTS = ("A",)
 # open row end and at the core's edge, where only the cell's own 0.165 overhang
 # adds to it, and the hole keeps TGO.e across
 RING = nm("TGO.f") - template.THICK_OXIDE_BEYOND
-SITES = -(-(2 * RING + nm("TGO.e")) // template.SITE_WIDTH)
+# the substrate tie of one contact lies in the oxide right of the hole, which
+# is wider there so that TGO.a holds the tie, and its pSD, which no neighbour's
+# tie merges with, is long enough to keep pSD.k
+TIE_REACH = template.TIE_INSET + nm("Cnt.a") + 2 * nm("Cnt.c")
+TIE_RING = max(RING, TIE_REACH + nm("TGO.a"))
+TIE_PSD_REACH = max(TIE_REACH + nm("pSD.c1"), template.TIE_PSD_INSET + draw.snap_up(
+    -(-nm2("pSD.k") // (template.TIE_PSD_TOP - template.TIE_PSD_BOTTOM))))
+SITES = -(-(RING + nm("TGO.e") + TIE_RING) // template.SITE_WIDTH)
 
 
 def build():
@@ -19,23 +26,23 @@ def build():
 
     # the diode keeps TGO.b inside the hole and NW.d below the NWell
     top = template.NWELL_BOTTOM - nm("NW.d")
-    x0, y0, x1 = RING + nm("TGO.b"), RING + nm("TGO.b"), cell.width - RING - nm("TGO.b")
+    x0, y0, x1 = RING + nm("TGO.b"), RING + nm("TGO.b"), cell.width - TIE_RING - nm("TGO.b")
     cell.rect("Activ", x0, y0, x1, top)
     cell.rect("Recog.diode", x0, y0, x1, top)
-    middle = cell.width // 2
+    middle = draw.snap((x0 + x1) // 2)
     low, _ = draw.contact_column(cell, middle, y0 + nm("Cnt.c"), top - nm("Cnt.c"))
 
     # thick oxide around the hole
     beyond, width, height = template.THICK_OXIDE_BEYOND, cell.width, template.HEIGHT
     hole_top = top + nm("TGO.b")
     cell.rect("ThickGateOx", -beyond, -beyond, RING, height + beyond)
-    cell.rect("ThickGateOx", width - RING, -beyond, width + beyond, height + beyond)
-    cell.rect("ThickGateOx", RING, -beyond, width - RING, RING)
-    cell.rect("ThickGateOx", RING, hole_top, width - RING, height + beyond)
+    cell.rect("ThickGateOx", width - TIE_RING, -beyond, width + beyond, height + beyond)
+    cell.rect("ThickGateOx", RING, -beyond, width - TIE_RING, RING)
+    cell.rect("ThickGateOx", RING, hole_top, width - TIE_RING, height + beyond)
 
-    # a substrate tie in the oxide left of the hole gives the diode's anode to VSS in the cell
-    tie_right = RING - nm("TGO.a")
-    draw.substrate_tie(cell, template.TIE_INSET, tie_right, -template.PSD_SIDE, tie_right + nm("pSD.c1"))
+    # the substrate tie gives the diode's anode to VSS in the cell
+    draw.substrate_tie(cell, width - TIE_REACH, width - template.TIE_INSET,
+                       width - TIE_PSD_REACH, width - template.TIE_PSD_INSET)
 
     # A on the lower input track over the Metal2 track above the contact and
     # the one to its left, and down over the contact

@@ -2,7 +2,7 @@ from cells import draw, template
 from cells.rules import nm
 
 NAME = "yq_hv_nand2_1"
-SITES = 6
+SITES = 5
 FUNCTION = {"Y": "!(A*B)"}
 INPUTS = ("A", "B")
 # gate order A B in both rows, with Y at the A end of the NMOS stack
@@ -19,11 +19,16 @@ def build():
     contact, endcap, half = draw.CONTACT // 2, nm("M1.c1"), template.RAIL_WIDTH // 2
     reach, end_reach = draw.VIA_REACH, draw.VIA_END_REACH
 
-    # the wide-NMOS inset on both sides leaves the strip a little too long for five sites
+    # Y's column between the gates crosses the upper input track, where A
+    # reaches the first two Metal2 tracks, so the strip starts 0.145 in to keep
+    # M1.b from the end of A
     inset = template.nmos_inset(nmos_bottom)
-    (first, a, middle, b, last), nmos_spans, right = draw.strip(cell, inset, nmos_bottom, template.NMOS_TOP, NMOS_ORDER)
+    a_right = template.metal2_tracks(cell.width)[1] + end_reach
+    (_, _, middle_offset, *_), _ = draw.columns_across(NMOS_ORDER)
+    left = max(inset, a_right + nm("M1.b") + contact - middle_offset)
+    (first, a, middle, b, last), nmos_spans, right = draw.strip(cell, left, nmos_bottom, template.NMOS_TOP, NMOS_ORDER)
     assert right + inset <= cell.width < right + inset + template.SITE_WIDTH
-    _, pmos_spans, _ = draw.strip(cell, inset, template.PMOS_BOTTOM, pmos_top, PMOS_ORDER)
+    _, pmos_spans, _ = draw.strip(cell, left, template.PMOS_BOTTOM, pmos_top, PMOS_ORDER)
     for gate in (a, b):
         draw.gate(cell, gate, nmos_bottom - nm("Gat.c"), pmos_top + nm("Gat.c"))
 

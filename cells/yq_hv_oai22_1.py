@@ -2,8 +2,6 @@ from cells import draw, template
 from cells.rules import nm
 
 NAME = "yq_hv_oai22_1"
-# the strip is 3.62 um long and keeps the wide-NMOS inset from both sides, 4.13 um
-# in all, which eight sites (3.84 um) do not hold
 SITES = 9
 FUNCTION = {"Y": "!((A1+A2)*(B1+B2))"}
 INPUTS = ("A1", "A2", "B1", "B2")
@@ -25,11 +23,17 @@ def build():
 
     # The outer columns and the centre column hold the inner net n in the NMOS
     # row, joined in Metal1, and VDD, Y, VDD in the PMOS row. Y's NMOS drain is
-    # the second column and VSS the fourth.
+    # the second column and VSS the fourth. Y's drain column crosses the
+    # upper input track, where A1 reaches the first two Metal2 tracks, so the
+    # strip starts 0.145 in to keep M1.b from the end of A1. Then the 3.62 strip
+    # and the 0.105 inset at its right end take 3.87, which eight sites do not hold.
     inset = template.nmos_inset(nmos_bottom)
-    columns, nmos_spans, right = draw.strip(cell, inset, nmos_bottom, template.NMOS_TOP, NMOS_ORDER)
+    a1_right = template.metal2_tracks(cell.width)[1] + end_reach
+    (_, _, drain_offset, *_), _ = draw.columns_across(NMOS_ORDER)
+    left = max(inset, a1_right + space + contact - drain_offset)
+    columns, nmos_spans, right = draw.strip(cell, left, nmos_bottom, template.NMOS_TOP, NMOS_ORDER)
     assert right + inset <= cell.width < right + inset + template.SITE_WIDTH
-    _, pmos_spans, _ = draw.strip(cell, inset, template.PMOS_BOTTOM, pmos_top, PMOS_ORDER)
+    _, pmos_spans, _ = draw.strip(cell, left, template.PMOS_BOTTOM, pmos_top, PMOS_ORDER)
     outer_left, a1, drain, a2, centre, b2, source, b1, outer_right = columns
     for gate in (a1, a2, b2, b1):
         draw.gate(cell, gate, nmos_bottom - nm("Gat.c"), pmos_top + nm("Gat.c"))

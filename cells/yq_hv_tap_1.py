@@ -18,9 +18,9 @@ def build():
     half, endcap, contact = template.RAIL_WIDTH // 2, nm("M1.c1"), draw.CONTACT // 2
     middle = cell.width // 2
 
-    # substrate tie, its pSD across the side edges so that abutted taps share one (pSD.b)
-    side = template.PSD_SIDE
-    draw.substrate_tie(cell, template.TIE_INSET, cell.width - template.TIE_INSET, -side, cell.width + side)
+    # substrate tie, its pSD inside the side edges
+    inset, side = template.TIE_PSD_INSET, template.PSD_SIDE
+    draw.substrate_tie(cell, template.TIE_INSET, cell.width - template.TIE_INSET, inset, cell.width - inset)
 
     # NWell tie at the top of the PMOS row
     x0, x1 = NWELL_TIE_INSET, cell.width - NWELL_TIE_INSET

@@ -13,7 +13,7 @@ MACRO yq_hv_antenna_1
   PIN A
     DIRECTION INPUT ;
     USE SIGNAL ;
-    ANTENNADIFFAREA 0.2420 LAYER Metal1 ;
+    ANTENNADIFFAREA 0.2112 LAYER Metal1 ;
     PORT
       LAYER Metal1 ;
         RECT 0.575 1.14 1.345 1.575 ;
@@ -35,7 +35,7 @@ MACRO yq_hv_antenna_1
     PORT
       LAYER Metal1 ;
         RECT 0 -0.22 2.4 0.22 ;
-        RECT 0.105 0.22 0.425 0.61 ;
+        RECT 1.915 0.22 2.215 0.61 ;
     END
   END VSS
 END yq_hv_antenna_1

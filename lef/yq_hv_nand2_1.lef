@@ -7,7 +7,7 @@ MACRO yq_hv_nand2_1
   CLASS CORE ;
   ORIGIN 0 0 ;
   FOREIGN yq_hv_nand2_1 0 0 ;
-  SIZE 2.88 BY 5.04 ;
+  SIZE 2.4 BY 5.04 ;
   SYMMETRY X Y ;
   SITE yq_hv_site ;
   PIN A
@@ -17,7 +17,7 @@ MACRO yq_hv_nand2_1
       ANTENNAGATEAREA 0.5985 LAYER Metal1 ;
     PORT
       LAYER Metal1 ;
-        RECT 0.095 1.785 0.95 1.995 ;
+        RECT 0.095 1.785 0.865 1.995 ;
     END
   END A
   PIN B
@@ -27,7 +27,7 @@ MACRO yq_hv_nand2_1
       ANTENNAGATEAREA 0.5985 LAYER Metal1 ;
     PORT
       LAYER Metal1 ;
-        RECT 1.52 1.785 2.305 1.995 ;
+        RECT 1.41 1.785 2.305 1.995 ;
     END
   END B
   PIN Y
@@ -36,9 +36,9 @@ MACRO yq_hv_nand2_1
     ANTENNADIFFAREA 0.4814 LAYER Metal1 ;
     PORT
       LAYER Metal1 ;
-        RECT 0.325 0.74 0.485 1.155 ;
-        RECT 0.485 0.945 1.345 1.155 ;
-        RECT 1.155 1.155 1.315 3.075 ;
+        RECT 0.215 0.74 0.375 1.155 ;
+        RECT 0.375 0.945 1.345 1.155 ;
+        RECT 1.045 1.155 1.205 3.075 ;
     END
   END Y
   PIN VDD
@@ -47,9 +47,9 @@ MACRO yq_hv_nand2_1
     SHAPE ABUTMENT ;
     PORT
       LAYER Metal1 ;
-        RECT 0 4.82 2.88 5.26 ;
-        RECT 0.325 2.475 0.485 4.82 ;
-        RECT 1.985 2.475 2.145 4.82 ;
+        RECT 0 4.82 2.4 5.26 ;
+        RECT 0.215 2.475 0.375 4.82 ;
+        RECT 1.875 2.475 2.035 4.82 ;
     END
   END VDD
   PIN VSS
@@ -58,8 +58,8 @@ MACRO yq_hv_nand2_1
     SHAPE ABUTMENT ;
     PORT
       LAYER Metal1 ;
-        RECT 0 -0.22 2.88 0.22 ;
-        RECT 1.985 0.22 2.145 1 ;
+        RECT 0 -0.22 2.4 0.22 ;
+        RECT 1.875 0.22 2.035 1 ;
     END
   END VSS
 END yq_hv_nand2_1

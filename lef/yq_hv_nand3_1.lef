@@ -17,7 +17,7 @@ MACRO yq_hv_nand3_1
       ANTENNAGATEAREA 0.7335 LAYER Metal1 ;
     PORT
       LAYER Metal1 ;
-        RECT 0.095 1.365 0.95 1.575 ;
+        RECT 0.095 1.365 0.865 1.575 ;
     END
   END A
   PIN B
@@ -37,7 +37,7 @@ MACRO yq_hv_nand3_1
       ANTENNAGATEAREA 0.7335 LAYER Metal1 ;
     PORT
       LAYER Metal1 ;
-        RECT 1.535 1.365 2.61 1.575 ;
+        RECT 1.535 1.365 2.46 1.575 ;
     END
   END C
   PIN Y
@@ -46,11 +46,12 @@ MACRO yq_hv_nand3_1
     ANTENNADIFFAREA 0.8316 LAYER Metal1 ;
     PORT
       LAYER Metal1 ;
-        RECT 1.155 2.175 2.495 2.335 ;
-        RECT 1.155 2.335 1.315 3.075 ;
-        RECT 2.495 2.175 2.815 2.415 ;
-        RECT 2.815 0.45 2.975 3.075 ;
-        RECT 2.975 2.205 3.265 2.415 ;
+        RECT 1.005 2.175 2.495 2.335 ;
+        RECT 1.005 2.335 1.165 3.075 ;
+        RECT 2.495 2.175 2.825 2.415 ;
+        RECT 2.665 0.45 2.825 2.175 ;
+        RECT 2.665 2.415 2.825 3.075 ;
+        RECT 2.825 2.205 3.265 2.415 ;
     END
   END Y
   PIN VDD
@@ -60,8 +61,8 @@ MACRO yq_hv_nand3_1
     PORT
       LAYER Metal1 ;
         RECT 0 4.82 3.36 5.26 ;
-        RECT 0.325 2.475 0.485 4.82 ;
-        RECT 1.985 2.515 2.145 4.82 ;
+        RECT 0.175 2.475 0.335 4.82 ;
+        RECT 1.835 2.515 1.995 4.82 ;
     END
   END VDD
   PIN VSS
@@ -71,7 +72,7 @@ MACRO yq_hv_nand3_1
     PORT
       LAYER Metal1 ;
         RECT 0 -0.22 3.36 0.22 ;
-        RECT 0.325 0.22 0.485 1.05 ;
+        RECT 0.175 0.22 0.335 1.05 ;
     END
   END VSS
 END yq_hv_nand3_1

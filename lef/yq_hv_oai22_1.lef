@@ -17,7 +17,7 @@ MACRO yq_hv_oai22_1
       ANTENNAGATEAREA 0.9270 LAYER Metal1 ;
     PORT
       LAYER Metal1 ;
-        RECT 0.095 1.785 0.95 1.995 ;
+        RECT 0.095 1.785 0.865 1.995 ;
     END
   END A1
   PIN A2
@@ -27,7 +27,7 @@ MACRO yq_hv_oai22_1
       ANTENNAGATEAREA 0.9270 LAYER Metal1 ;
     PORT
       LAYER Metal1 ;
-        RECT 1.52 1.365 2.305 1.575 ;
+        RECT 1.41 1.365 2.305 1.575 ;
     END
   END A2
   PIN B1
@@ -37,7 +37,7 @@ MACRO yq_hv_oai22_1
       ANTENNAGATEAREA 0.9270 LAYER Metal1 ;
     PORT
       LAYER Metal1 ;
-        RECT 3.18 1.785 4.225 1.995 ;
+        RECT 3.07 1.785 4.225 1.995 ;
     END
   END B1
   PIN B2
@@ -56,9 +56,9 @@ MACRO yq_hv_oai22_1
     ANTENNADIFFAREA 0.7828 LAYER Metal1 ;
     PORT
       LAYER Metal1 ;
-        RECT 1.055 2.205 1.985 2.415 ;
-        RECT 1.155 0.89 1.315 2.205 ;
-        RECT 1.985 2.205 2.145 3.78 ;
+        RECT 1.045 0.89 1.205 2.205 ;
+        RECT 1.045 2.205 1.875 2.415 ;
+        RECT 1.875 2.205 2.035 3.78 ;
     END
   END Y
   PIN VDD
@@ -68,8 +68,8 @@ MACRO yq_hv_oai22_1
     PORT
       LAYER Metal1 ;
         RECT 0 4.82 4.32 5.26 ;
-        RECT 0.325 2.5 0.485 4.82 ;
-        RECT 3.645 2.5 3.805 4.82 ;
+        RECT 0.215 2.5 0.375 4.82 ;
+        RECT 3.535 2.5 3.695 4.82 ;
     END
   END VDD
   PIN VSS
@@ -79,16 +79,16 @@ MACRO yq_hv_oai22_1
     PORT
       LAYER Metal1 ;
         RECT 0 -0.22 4.32 0.22 ;
-        RECT 2.765 0.22 3.025 0.8 ;
+        RECT 2.655 0.22 2.915 0.8 ;
     END
   END VSS
   OBS
     LAYER Metal1 ;
-      RECT 0.325 0.55 1.985 0.71 ;
-      RECT 0.325 0.71 0.485 1 ;
-      RECT 1.985 0.55 2.145 0.98 ;
-      RECT 1.985 0.98 3.645 1.14 ;
-      RECT 3.645 0.74 3.805 1.14 ;
+      RECT 0.215 0.55 1.875 0.71 ;
+      RECT 0.215 0.71 0.375 1 ;
+      RECT 1.875 0.55 2.035 0.98 ;
+      RECT 1.875 0.98 3.535 1.14 ;
+      RECT 3.535 0.74 3.695 1.14 ;
   END
 END yq_hv_oai22_1
 

@@ -27,7 +27,7 @@ MACRO yq_hv_tap_1
     PORT
       LAYER Metal1 ;
         RECT 0 -0.22 0.96 0.22 ;
-        RECT 0.105 0.22 0.855 0.61 ;
+        RECT 0.185 0.22 0.775 0.61 ;
     END
   END VSS
 END yq_hv_tap_1

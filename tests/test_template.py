@@ -1,7 +1,7 @@
 import pytest
 
-from cells import draw, template
-from cells.rules import nm
+from cells import draw, template, yq_hv_antenna_1, yq_hv_nand2_1, yq_hv_tap_1
+from cells.rules import nm, nm2
 
 
 def test_vertical_budget_adds_up_to_height():
@@ -59,20 +59,59 @@ def test_ratios_from_two_to_two_point_four_three_fit_the_row():
     assert [width for width in widths if template.pmos_width_allowed(width)] == list(range(600, 731, 10))
 
 
-def test_wide_nmos_keeps_clear_of_the_tap_psd():
-    reference_bottom = template.NMOS_TOP - template.LEAST_WIDTH
-    assert template.nmos_inset(reference_bottom) == template.ACTIV_INSET
-    # the lowest bottom that keeps pSD.d above the tap's pSD, and one step below it
-    assert template.nmos_inset(template.TIE_PSD_TOP + nm("pSD.d")) == template.ACTIV_INSET
-    assert template.nmos_inset(template.TIE_PSD_TOP + nm("pSD.d") - template.GRID) == template.WIDE_NMOS_INSET == 255
+def test_substrate_tie_stays_inside_the_cell():
+    # abutted ties keep pSD.b between their pSD
+    assert 2 * template.TIE_PSD_INSET == nm("pSD.b")
+    assert template.TIE_INSET - template.TIE_PSD_INSET == nm("pSD.c1")
+    assert template.TIE_INSET + template.THICK_OXIDE_BEYOND >= nm("TGO.a")
+    # a neighbour's NMOS at the Activ inset keeps pSD.d from the tie's pSD and Act.b from its Activ
+    assert template.TIE_PSD_INSET + template.ACTIV_INSET >= nm("pSD.d")
+    assert template.TIE_INSET + template.ACTIV_INSET >= nm("Act.b")
+    assert (template.TIE_PSD_INSET, template.TIE_INSET) == (155, 185)
 
 
-def test_three_gate_cell_fits_seven_sites():
-    cell = draw.Cell("probe", 7 * template.SITE_WIDTH)
-    inset = template.WIDE_NMOS_INSET
-    *_, right = draw.strip(cell, inset, template.NMOS_BOTTOM, template.NMOS_TOP,
-                           ("contact", "A", "contact", "B", "contact", "C", "contact"))
+@pytest.mark.parametrize("bottom", [
+    template.NMOS_TOP - template.LEAST_WIDTH,
+    # the lowest bottom that keeps pSD.d above the tie's pSD, and one step below it
+    template.TIE_PSD_TOP + nm("pSD.d"),
+    template.TIE_PSD_TOP + nm("pSD.d") - template.GRID,
+    template.NMOS_BOTTOM,
+])
+def test_every_nmos_keeps_the_activ_inset(bottom):
+    assert template.nmos_inset(bottom) == template.ACTIV_INSET == 105
+
+
+def test_tap_tie_psd_from_the_template():
+    cell = yq_hv_tap_1.build()
+    tie = [rect for rect in cell.shapes["pSD"] if rect[1] < template.NWELL_BOTTOM]
+    inset = template.TIE_PSD_INSET
+    assert tie == [(inset, template.TIE_PSD_BOTTOM, cell.width - inset, template.TIE_PSD_TOP)]
+
+
+def test_antenna_tie_psd_keeps_its_area():
+    cell = yq_hv_antenna_1.build()
+    (x0, y0, x1, y1), = [rect for rect in cell.shapes["pSD"] if rect[1] < template.NWELL_BOTTOM]
+    assert x1 == cell.width - template.TIE_PSD_INSET
+    assert (x1 - x0) * (y1 - y0) >= nm2("pSD.k") > (x1 - x0 - template.GRID) * (y1 - y0)
+
+
+@pytest.mark.parametrize("columns, sites", [
+    # NAND2's strip with a contact between its PMOS gates
+    (("contact", "A", "contact", "B", "contact"), 5),
+    (("contact", "A", "contact", "B", "contact", "C", "contact"), 7),
+])
+def test_strip_with_the_activ_inset_fits(columns, sites):
+    cell = draw.Cell("probe", sites * template.SITE_WIDTH)
+    inset = template.nmos_inset(template.NMOS_BOTTOM)
+    *_, right = draw.strip(cell, inset, template.NMOS_BOTTOM, template.NMOS_TOP, columns)
     assert right + inset <= cell.width < right + inset + template.SITE_WIDTH
+
+
+def test_nand2_takes_five_sites():
+    cell = yq_hv_nand2_1.build()
+    assert cell.width == 5 * template.SITE_WIDTH
+    assert min(rect[0] for rect in cell.shapes["Activ"]) >= template.ACTIV_INSET
+    assert max(rect[2] for rect in cell.shapes["Activ"]) <= cell.width - template.ACTIV_INSET
 
 
 def test_contacted_pitch():
