@@ -14,9 +14,10 @@ TAP_DISTANCE = 10
 
 # cells fixed at the open ends of rows before tapcell, with no endcap, so that the
 # routed block's DRC sees their side overhangs at a row end (DR9); the even rows
-# are R0 and the odd rows MX. AOI21's diffusion starts 0.105 um inside its right
-# edge, the inset that the side overhangs of NWell, pSD and ThickGateOx are
-# derived from, where the inverter's and NAND3's lie further in
+# are R0 and the odd rows MX. AOI21's diffusion ends 0.105 um inside its right
+# edge and NAND3's starts 0.105 um inside its left edge, the inset that the side
+# overhangs of NWell, pSD and ThickGateOx are derived from, where the inverter's
+# lies further in
 ROW_ENDS = (
     ("row_end_antenna", "yq_hv_antenna_1", "ROW_8", "left"),
     ("row_end_nand3", "yq_hv_nand3_1", "ROW_8", "right"),

@@ -42,8 +42,9 @@ PROBES = [
      "pSD.b"),
     ("tie_inset", [(TEMPLATE, 'TIE_INSET = TIE_PSD_INSET + nm("pSD.c1")',
                     'TIE_INSET = TIE_PSD_INSET + nm("pSD.c1") - GRID')], "pSD.c1"),
-    ("antenna_tie_oxide", [(ANTENNA, 'TIE_RING = max(RING, TIE_REACH + nm("TGO.a"))',
-                            'TIE_RING = max(RING, TIE_REACH + nm("TGO.a") - template.GRID)')], "TGO.a"),
+    # the kit's deck measures TGO.a by projection, and the antenna cell's tie lies
+    # below the hole, so the deck does not see the diagonal that TIE_RING keeps
+    ("antenna_tie_oxide", [(ANTENNA, "TIE_RING = max(", "TIE_RING = -template.GRID + max(")], None),
     ("antenna_tie_psd", [(ANTENNA, "TIE_PSD_REACH = max(", "TIE_PSD_REACH = -template.GRID + max(")], "pSD.k"),
     ("diode_hole", [(ANTENNA, 'hole_top = top + nm("TGO.b")', 'hole_top = top + nm("TGO.b") - template.GRID')], "TGO.b"),
     ("diode_nwell", [(ANTENNA, 'top = template.NWELL_BOTTOM - nm("NW.d")',

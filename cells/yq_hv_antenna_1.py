@@ -1,3 +1,5 @@
+import math
+
 from cells import draw, template
 from cells.rules import nm, nm2
 
@@ -9,11 +11,14 @@ INPUTS = ("A",)
 # open row end and at the core's edge, where only the cell's own 0.165 overhang
 # adds to it, and the hole keeps TGO.e across
 RING = nm("TGO.f") - template.THICK_OXIDE_BEYOND
-# the substrate tie of one contact lies in the oxide right of the hole, which
-# is wider there so that TGO.a holds the tie, and its pSD, which no neighbour's
-# tie merges with, is long enough to keep pSD.k
+# The substrate tie of one contact lies in the oxide right of the hole, which
+# is wider there so that TGO.a holds the tie. The tie ends below the hole, and
+# its corner keeps TGO.a from the hole's corner along the diagonal, which the
+# kit's deck, measuring by projection, does not check. The tie's pSD, which no
+# neighbour's tie merges with, is long enough to keep pSD.k.
 TIE_REACH = template.TIE_INSET + nm("Cnt.a") + 2 * nm("Cnt.c")
-TIE_RING = max(RING, TIE_REACH + nm("TGO.a"))
+TIE_BELOW = RING - (template.TIE_PSD_TOP - nm("pSD.c1"))
+TIE_RING = max(RING, TIE_REACH + draw.snap_up(math.ceil(math.sqrt(max(nm("TGO.a") ** 2 - TIE_BELOW ** 2, 0)))))
 TIE_PSD_REACH = max(TIE_REACH + nm("pSD.c1"), template.TIE_PSD_INSET + draw.snap_up(
     -(-nm2("pSD.k") // (template.TIE_PSD_TOP - template.TIE_PSD_BOTTOM))))
 SITES = -(-(RING + nm("TGO.e") + TIE_RING) // template.SITE_WIDTH)

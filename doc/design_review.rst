@@ -99,9 +99,10 @@ signoff/pending.
      - The vertical budget summed to 5.01, not 5.04, and with NWell 0.31
        beyond the sides a three-gate cell needs 0.05 more than seven sites.
      - The budget names its spare above the PMOS row, and the side overhangs
-       let Activ start 0.105 inside the edge (0.255 for a wide NMOS).
+       let Activ start 0.105 inside the edge, a wide NMOS too, since the
+       substrate tie keeps its pSD inside its cell.
      - tests/test_template.py (the budget adds up to the height, and a
-       three-gate strip with the 0.255 inset fits seven sites), and signoff's
+       three-gate strip with the 0.105 inset fits seven sites), and signoff's
        drc and abutment checks on every cell.
    * - DR8
      - minor
@@ -121,7 +122,7 @@ signoff/pending.
        cell OpenROAD cannot repair it.
      - The LEF writer gives each input pin the gate area and each output pin
        the drain area that its Metal1 reaches. yq_hv_antenna_1, a diode of
-       0.242 um2 in a hole of the thick oxide, is LEF CLASS CORE ANTENNACELL
+       0.214 um2 in a hole of the thick oxide, is LEF CLASS CORE ANTENNACELL
        with that area on A.
      - tests/test_antenna.py, where the same wire gives one violation with
        the written LEF, none without its gate area, none with the diode cell

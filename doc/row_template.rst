@@ -130,12 +130,17 @@ diffusions. Each overhang is the rule at an open row end less that inset.
      - not drawn
      - The relaxed digital NWell rules are not relied on.
 
-An NMOS finger wider than the reference reaches down beside the tap's
-substrate tie, whose pSD overhangs the tap's side by 0.075. pSD.d then keeps
-that finger 0.255 from the side edge. A finger of the reference width begins
-at y = 0.87, more than 0.18 above the tie's pSD (which ends at 0.66), and
-keeps the 0.105 inset. A three-gate strip with the 0.255 inset on both sides
-still fits seven sites (tests/test_template.py).
+A substrate tie, in the tap and in the antenna cell, keeps its pSD inside
+the cell. The pSD stays 0.155 inside the side edge, half of pSD.b, so that
+abutted ties keep pSD.b between their pSD in either flip, and an NMOS finger
+of any width beside it starts at the 0.105 inset and keeps 0.26 from it,
+more than pSD.d (0.18). The tie's P+ Activ lies in PWell, where pSD.c1 asks
+0.03 of pSD around it, so the Activ starts 0.185 inside the edge, 0.29 from a
+neighbour's Activ (Act.b). pSD.c (0.18) does not apply to the tie, since the
+kit's deck checks it on P+ Activ in NWell only. A tie's pSD that overhung the
+side by 0.075, to merge with an abutted tie's, would hold an NMOS finger that
+reaches below y = 0.84 at 0.255 from the edge (pSD.d), which costs NAND2 a
+sixth site.
 
 Tracks and pins
 ---------------
@@ -193,12 +198,13 @@ to its tie, and the routed block places taps to keep that distance.
 
    * - part of yq_hv_tap_1
      - reason
-   * - substrate tie, 0.105 from each side
-     - TGO.a needs 0.27 of ThickGateOx beyond Activ, and the oxide overhangs
-       the side by 0.165.
-   * - its pSD, from y = 0.155 to 0.66, across both sides
-     - pSD.b keeps 0.31 to the same tap mirrored in the flipped row below,
-       and across the sides abutted taps share one pSD.
+   * - substrate tie, 0.185 from each side, from y = 0.185 to 0.63
+     - pSD.c1 keeps the P+ Activ 0.03 inside its pSD. TGO.a holds with 0.35
+       of ThickGateOx beyond it.
+   * - its pSD, from y = 0.155 to 0.66, 0.155 inside each side
+     - pSD.b keeps 0.31 to the same tap mirrored in the flipped row below
+       and to an abutted tie's pSD, and pSD.d keeps 0.26 to a neighbour's
+       NMOS at the 0.105 inset.
    * - pSD over the PMOS band, 0.075 beyond each side
      - A tap without pSD there leaves a neighbour's 0.075 overhang as a sliver
        under pSD.a at the row corner, and strips at the sides alone leave a
@@ -235,11 +241,12 @@ routed block's DRC sees their side overhangs where no neighbour merges with
 them (DR9). Each takes its row's orientation and the FIRM state, which
 tapcell, placement and filling leave alone. The inverter and NAND3 each sit
 at a left and a right end, one in an unflipped and one in a flipped row, and
-the antenna cell sits at the left end of both kinds of row, where its
-substrate tie lies. AOI21 sits at the right end of both kinds of row, since
-its strips end 0.105 inside its right edge, the inset from which the side
-overhangs of NWell, pSD and ThickGateOx are derived, where the inverter's
-and NAND3's strips lie further in.
+the antenna cell sits at the left end of both kinds of row, where the oxide
+beside its hole is narrowest. AOI21 sits at the right end of both kinds of
+row, since its strips end 0.105 inside its right edge, the inset from which
+the side overhangs of NWell, pSD and ThickGateOx are derived. NAND3's strips
+start at that inset, so NAND3 at the left end of the flipped row reaches it
+too, and the inverter's lie further in.
 
 .. list-table:: row-end cells of the routed block
    :header-rows: 1
@@ -283,10 +290,12 @@ and NAND3's strips lie further in.
      - right
 
 tests/test_block.py reads the routed block and fails unless each of the eight
-lies at its end of its row, in the row's orientation, and fixed. In the runs
-of ``make block`` and ``signoff run signoff/yokeqa.toml --only routed`` on the
-tree that added the AOI21s, the routed check passed with all eight, with
-1,217 devices matched and no DRC violation.
+lies at its end of its row, in the row's orientation, and fixed. In a run of
+the block's flow on the committed Liberty, as ``make block`` runs it after
+its Liberty, and of ``signoff run signoff/yokeqa.toml --only routed`` on the
+tree where the substrate tie keeps its pSD inside its cell, the routed check
+passed with all eight, with 1,217 devices matched and no DRC violation, and
+tests/test_block.py passed on that block.
 
 Antenna diode cell
 ------------------
@@ -304,22 +313,28 @@ pin A carries the diode's area as ANTENNADIFFAREA.
 
    * - part of yq_hv_antenna_1
      - reason
-   * - oxide hole from x = 0.695 to 1.705 and from y = 0.695 to 1.75
-     - TGO.e keeps the hole at least 0.86 across. The oxide left beside and
+   * - oxide hole from x = 0.695 to 1.65 and from y = 0.695 to 1.75
+     - TGO.e keeps the hole at least 0.86 across. The oxide left of and
        below the hole is 0.695 wide inside the cell, which with the cell's own
        0.165 overhang keeps TGO.f (0.86) at an open row end and at the core's
-       edge. Seen from outside, the cell's oxide covers its edges as every
-       other cell's does, so neighbours in any row and any offset meet the
-       same oxide as at any other cell.
+       edge. The oxide right of the hole is 0.75 wide and holds the
+       substrate tie. Seen from outside, the cell's oxide covers its edges as
+       every other cell's does, so neighbours in any row and any offset meet
+       the same oxide as at any other cell.
    * - five sites, 2.40 wide
-     - Twice 0.695 and 0.86 make 2.25, which five sites hold and four do not.
-   * - diode 0.47 by 0.515 (0.242 um2), x = 0.965 to 1.435, y = 0.965 to 1.48
+     - 0.695, 0.86 and 0.75 make 2.305, which five sites hold and four do
+       not.
+   * - diode 0.415 by 0.515 (0.214 um2), x = 0.965 to 1.38, y = 0.965 to 1.48
      - TGO.b keeps it 0.27 inside the hole, and NW.d keeps it 0.31 below the
        NWell at 1.79. The kit's tech LEF raises the cumulative antenna ratio
        from 200 to 3200 from 0.16 um2 of diode on, and more beyond that.
-   * - a substrate tie in the oxide at the lower left, 0.105 to 0.425
+   * - a substrate tie in the oxide at the lower right, x = 1.915 to 2.215,
+       its pSD from 1.745 to 2.245
      - It ties the diode's anode, the substrate, to VSS in the cell itself.
-       TGO.a keeps it 0.27 inside the oxide on both sides.
+       Its Activ holds one contact (Cnt.c) 0.185 inside the right edge, as
+       the tap's tie does. It ends 0.065 below the hole, and TGO.a keeps its
+       corner 0.27 from the hole's corner along the diagonal. No neighbour's
+       pSD merges with its pSD, which is 0.50 long to keep pSD.k (0.25 um2).
    * - A on the track at 1.47, over the Metal2 tracks at 0.72 and 1.20, and
        down over the diode's contact
      - Input pins use the two tracks of the Cnt.e window, and the pin reaches
@@ -353,7 +368,7 @@ yq_hv_antenna_1, the overlay LEF's only CORE ANTENNACELL, beside the inverter.
      - 432.41
    * - required ratio
      - 200
-     - 4840
+     - 4274
    * - net violations
      - 1
      - 0
@@ -472,11 +487,14 @@ probes of the outer bands draw the inverter four sites wide with a 0.90 NMOS
 and a 2.20 PMOS finger in the copy (DR14). The last four probes move numbers
 that only a cell at an open row end binds. They rebuild the routed block in
 the copy with the block's flow on the committed Liberty, and run signoff's
-routed check on it. The first sixteen rows of the table come from a whole
-run of ``make probes`` on the block with its first six row-end cells, and
-the last four from a run of those four probes
-(``python -m cells.probe nwell_side psd_side oxide_side diode_oxide``) on
-the block with all eight.
+routed check on it. The rows of the substrate tie and the antenna cell
+come from a run of those probes (``python -m cells.probe wide_nmos_inset
+tie_psd_bottom tie_psd_inset tie_inset antenna_tie_oxide antenna_tie_psd
+diode_hole diode_nwell``) and the last four from a run of the routed probes
+(``python -m cells.probe nwell_side psd_side oxide_side diode_oxide``), both
+on the tree where the tie keeps its pSD inside its cell. The other rows come
+from a whole run of ``make probes`` before that change, which moved none of
+the numbers that they probe.
 
 .. list-table:: ``make probes``
    :header-rows: 1
@@ -504,8 +522,8 @@ the block with all eight.
      - NMOS row from y = 0.265, tall inverter
      - Gat.b between flipped rows
    * - wide_nmos_inset
-     - the 0.90 NMOS 0.25 from the side, tall inverter
-     - pSD.d beside the tap
+     - a wide NMOS 0.10 from the side, which moves NAND3's strips
+     - Act.b between abutted cells, and no pSD.d beside the tap
    * - gate_contact
      - the inverter's gate contact and A at y = 2.195
      - Cnt.e, and M1.b in the inverter
@@ -521,9 +539,18 @@ the block with all eight.
    * - tie_psd_bottom
      - a substrate tie's pSD from y = 0.15
      - pSD.b
+   * - tie_psd_inset
+     - a substrate tie's pSD 0.15 inside the sides, its Activ with it
+     - pSD.b between abutted ties
    * - tie_inset
-     - a substrate tie 0.10 from the sides
-     - TGO.a (and Act.b to the neighbour)
+     - a substrate tie 0.18 from the sides, its pSD 0.155
+     - pSD.c1
+   * - antenna_tie_oxide
+     - the oxide right of the antenna cell's hole 0.745 wide
+     - nothing
+   * - antenna_tie_psd
+     - the antenna cell's tie pSD 0.495 long
+     - pSD.k
    * - diode_hole
      - the antenna cell's oxide hole 0.265 above the diode
      - TGO.b
@@ -550,18 +577,22 @@ the block with all eight.
 The NWell, pSD and ThickGateOx overhangs beyond the sides (0.515, 0.075 and
 0.165) are bound by a logic cell whose strips start 0.105 inside an open row
 end. The inverter's strips start 0.145 from its left edge and end 0.165 from
-its right, and NAND3's start 0.255 and end 0.315 from them, so with those
-two alone at the row ends the routed block passed with each overhang one
-step short. The antenna cell's substrate tie lies 0.105 inside its left
-edge, but pSD.c holds only for P+ Activ in NWell, and the tie's inset, like
-the oxide beside the hole, is derived from the oxide overhang (TIE_INSET and
-RING), so a narrower overhang moves the tie in with it and TGO.a still
-holds. Of the cells of release one, yq_hv_aoi21_1, whose strips end 0.105
-from its right edge, and yq_hv_tiehi_1, whose strips start 0.105 from its
-left edge, reach the bound, so the block fixes AOI21 at the right end of an
-unflipped and of a flipped row, and the three overhang probes report their
-rules there. The four row-end probes took 5.3 minutes on 8 cores in the run
-that gave the table.
+its right. Of the cells of release one, yq_hv_aoi21_1, whose strips end
+0.105 from its right edge, and yq_hv_nand3_1 and yq_hv_tiehi_1, whose strips
+start 0.105 from their left edges, reach the bound, so the block fixes AOI21
+at the right end of an unflipped and of a flipped row and NAND3 at the left
+end of a flipped row. The three overhang probes report their rules at the
+two AOI21s and at that NAND3. A substrate tie keeps its pSD and its Activ
+inside its cell, so no side overhang binds it. The four row-end probes took
+about 8 minutes on 2 cores in the run that gave the table.
+
+The antenna cell's tie ends 0.065 below the hole, and the oxide right of the
+hole is 0.75 wide so that the tie's corner keeps TGO.a (0.27) from the
+hole's corner along the diagonal (tests/test_template.py). The kit's deck
+measures TGO.a by projection, where the tie and the hole's edges do not
+face each other, so antenna_tie_oxide finds nothing at 0.745. The cell
+keeps the diagonal all the same, so that the tie holds TGO.a in either
+metric.
 
 Both oxide probes move the diode too, since its edges keep TGO.b from the
 oxide beside the hole, and signoff's lvs check finds its area off the
@@ -573,7 +604,11 @@ Cell sizes
 Widths are those of the prBoundary, and every yq_hv cell is 5.04 high. The
 areas and the wiring capacitance (the sum of the extracted capacitors) are
 signoff's figures CELL.area_um2 and CELL.wiring_fF from ``make``, which runs
-``signoff run signoff/yokeqa.toml``. The kit's sizes are read from its
+``signoff run signoff/yokeqa.toml``. NAND2's and OAI22's rows come from
+signoff's drawn checks (``signoff run signoff/yokeqa.toml --only
+drc,abutment,lvs,pex,lef,original``) on the tree where the substrate tie
+keeps its pSD inside its cell, which gave every other row's figures as
+listed. The kit's sizes are read from its
 sg13g2_stdcell.lef, whose cells are 3.78 high on a 0.48 site and tie their
 wells under the rails, so the kit has no tap cell. The kit's cells are 1.2 V
 cells on thin oxide with 0.13 gates, so the comparison shows the cost of the
@@ -621,8 +656,8 @@ cells on thin oxide with 0.13 gates, so the comparison shows the cost of the
      - sg13g2_buf_1, 1.92
      - 7.2576
    * - yq_hv_nand2_1
-     - 2.88
-     - 14.5152
+     - 2.40
+     - 12.096
      - 1.51
      - sg13g2_nand2_1, 1.92
      - 7.2576
@@ -641,7 +676,7 @@ cells on thin oxide with 0.13 gates, so the comparison shows the cost of the
    * - yq_hv_oai22_1
      - 4.32
      - 21.7728
-     - 3.21
+     - 3.23
      - none
      -
    * - yq_hv_tiehi_1
@@ -675,14 +710,17 @@ cells on thin oxide with 0.13 gates, so the comparison shows the cost of the
      - sg13g2_fill_1, 0.48
      - 1.8144
 
-NAND2 takes six sites where its strip is 1.96 long. Its 0.60 NMOS reaches
-below y = 0.84, so it keeps the 0.255 inset from both sides (pSD.d beside a
-tap), and 2.47 does not fit five sites. NAND3's 0.90 NMOS keeps the same
-inset and fits seven. AOI21's strip of 2.79 keeps that inset on its wide
-end and 0.105 on its narrow one, and OAI22's of 3.62 keeps it on both, so
-they take seven and nine sites. The buffer's two stages share their supply
-contacts in a strip of 1.96, which with the 0.105 inset on both sides needs 2.17 and so
-five sites. Each tie cell is one gate wide in each row and takes three sites.
+Every NMOS finger keeps the 0.105 inset, since the substrate tie keeps its
+pSD inside its cell. NAND2's strip of 1.96 starts 0.145 from the left edge,
+so that Y's column between the gates keeps M1.b from the end of A, and with
+0.105 at the right it needs 2.21, which five sites hold. NAND3's strip of
+2.79 needs 3.00 and takes seven sites, and AOI21's of 2.79 lies 0.105 from
+its right edge and takes seven too. OAI22's strip of 3.62 starts 0.145 from
+the left edge, as NAND2's does, and needs 3.87, which eight sites (3.84) do
+not hold, so it takes nine. The buffer's two stages share their supply
+contacts in a strip of 1.96, which with the 0.105 inset on both sides needs
+2.17 and so five sites. Each tie cell is one gate wide in each row and takes
+three sites.
 
 In the extracted netlist of the run above, the inverter's capacitors on A sum
 to 0.49 fF and those on Y to 0.43 fF, each counting the 0.11 fF between A and

@@ -13,7 +13,7 @@ MACRO yq_hv_antenna_1
   PIN A
     DIRECTION INPUT ;
     USE SIGNAL ;
-    ANTENNADIFFAREA 0.2112 LAYER Metal1 ;
+    ANTENNADIFFAREA 0.2137 LAYER Metal1 ;
     PORT
       LAYER Metal1 ;
         RECT 0.575 1.14 1.345 1.575 ;

@@ -34,7 +34,7 @@ def test_without_gate_area_openroad_sees_nothing(tmp_path):
 
 def test_diode_cell_on_the_net_repairs_the_wire():
     # the same wire with yq_hv_antenna_1 beside the inverter on the net; its
-    # diffusion of 0.24 um2 raises the kit's cumulative ratio from 200 to over 3200
+    # diffusion of 0.21 um2 raises the kit's cumulative ratio from 200 to over 3200
     lefs = (BUILT / "yq_hv_inv_1.lef", BUILT / "yq_hv_antenna_1.lef")
     assert violations(CASE / "wire_with_diode.def", *lefs) == 0
 

@@ -65,8 +65,8 @@ def test_repair_inserts_one_yq_hv_antenna_1_on_the_wire(repaired):
 
 
 def test_no_violation_is_left_with_the_wire_in_place(repaired):
-    # the drawn 1 mm stays on the pin, and the diode's 0.242 um2 of
-    # diffusion lifts the kit's cumulative limit from 200 to 4840
+    # the drawn 1 mm stays on the pin, and the diode's 0.214 um2 of
+    # diffusion lifts the kit's cumulative limit from 200 to 4274
     assert repaired.after.violations == 0
     assert repaired.after.ratio >= repaired.before.ratio
     assert repaired.after.required > repaired.after.ratio

@@ -41,9 +41,9 @@ def test_antenna_cell_class_and_diode_area(tmp_path):
     text = written(tmp_path, yq_hv_antenna_1.build())
     assert "CLASS CORE ANTENNACELL ;" in text
     # the diode keeps 0.695 + 0.27 from the left side of the 2.40 cell and
-    # 0.755 + 0.27 from its right, where the tie lies, and runs from
-    # y = 0.695 + 0.27 up to 0.31 below the NWell at 1.79: 0.41 by 0.515
-    assert numbers(text, "ANTENNADIFFAREA") == [pytest.approx(0.41 * 0.515, abs=0.00005)]
+    # 0.75 + 0.27 from its right, where the tie lies, and runs from
+    # y = 0.695 + 0.27 up to 0.31 below the NWell at 1.79: 0.415 by 0.515
+    assert numbers(text, "ANTENNADIFFAREA") == [pytest.approx(0.415 * 0.515, abs=0.00005)]
     assert "ANTENNAGATEAREA" not in text
 
 

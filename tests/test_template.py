@@ -1,3 +1,5 @@
+import math
+
 import pytest
 
 from cells import draw, template, yq_hv_antenna_1, yq_hv_nand2_1, yq_hv_tap_1
@@ -93,6 +95,14 @@ def test_antenna_tie_psd_keeps_its_area():
     (x0, y0, x1, y1), = [rect for rect in cell.shapes["pSD"] if rect[1] < template.NWELL_BOTTOM]
     assert x1 == cell.width - template.TIE_PSD_INSET
     assert (x1 - x0) * (y1 - y0) >= nm2("pSD.k") > (x1 - x0 - template.GRID) * (y1 - y0)
+
+
+def test_antenna_tie_keeps_its_oxide_from_the_hole_corner():
+    # the tie's upper corner keeps TGO.a from the hole's lower corner, and one step closer would not
+    across = yq_hv_antenna_1.TIE_RING - yq_hv_antenna_1.TIE_REACH
+    below = yq_hv_antenna_1.TIE_BELOW
+    assert math.hypot(across, below) >= nm("TGO.a") > math.hypot(across - template.GRID, below)
+    assert (across, below) == (265, 65)
 
 
 @pytest.mark.parametrize("columns, sites", [
