@@ -2,9 +2,9 @@ from cells import draw, template
 from cells.rules import nm
 
 NAME = "yq_hv_nand4_1"
-# the strip of nine contacted columns is 6.94 um long and keeps the wide-NMOS inset
-# from both sides, 7.45 um in all, which fifteen sites (7.20 um) do not hold
-SITES = 16
+# the strip of nine contacted columns is 6.94 um long, 7.15 um with the 0.105 um
+# inset on both sides
+SITES = 15
 FUNCTION = {"Y": "!(A*B*C*D)"}
 INPUTS = ("A", "B", "C", "D")
 # gate order A B C D D C B A in both rows, on the trails VSS-A-n1-B-n2-C-n3-D-Y-D-n6-C-n5-B-n4-A-VSS

@@ -7,7 +7,7 @@ MACRO yq_hv_nand4_1
   CLASS CORE ;
   ORIGIN 0 0 ;
   FOREIGN yq_hv_nand4_1 0 0 ;
-  SIZE 7.68 BY 5.04 ;
+  SIZE 7.2 BY 5.04 ;
   SYMMETRY X Y ;
   SITE yq_hv_site ;
   PIN A
@@ -17,7 +17,7 @@ MACRO yq_hv_nand4_1
       ANTENNAGATEAREA 0.8685 LAYER Metal1 ;
     PORT
       LAYER Metal1 ;
-        RECT 0.69 4.305 6.76 4.515 ;
+        RECT 0.54 4.305 6.61 4.515 ;
     END
   END A
   PIN B
@@ -27,7 +27,7 @@ MACRO yq_hv_nand4_1
       ANTENNAGATEAREA 0.8685 LAYER Metal1 ;
     PORT
       LAYER Metal1 ;
-        RECT 1.52 3.885 5.93 4.095 ;
+        RECT 1.37 3.885 5.78 4.095 ;
     END
   END B
   PIN C
@@ -37,7 +37,7 @@ MACRO yq_hv_nand4_1
       ANTENNAGATEAREA 0.8685 LAYER Metal1 ;
     PORT
       LAYER Metal1 ;
-        RECT 2.35 3.465 5.1 3.675 ;
+        RECT 2.2 3.465 4.95 3.675 ;
     END
   END C
   PIN D
@@ -47,7 +47,7 @@ MACRO yq_hv_nand4_1
       ANTENNAGATEAREA 0.8685 LAYER Metal1 ;
     PORT
       LAYER Metal1 ;
-        RECT 2.495 1.365 3.44 1.575 ;
+        RECT 2.495 1.365 3.29 1.575 ;
     END
   END D
   PIN Y
@@ -56,12 +56,12 @@ MACRO yq_hv_nand4_1
     ANTENNADIFFAREA 0.7828 LAYER Metal1 ;
     PORT
       LAYER Metal1 ;
-        RECT 1.155 1.785 6.135 1.995 ;
-        RECT 1.155 1.995 1.315 2.72 ;
-        RECT 2.815 1.995 2.975 2.72 ;
-        RECT 3.645 0.74 3.805 1.785 ;
-        RECT 4.475 1.995 4.635 2.72 ;
-        RECT 6.135 1.785 6.295 2.72 ;
+        RECT 1.005 1.785 5.985 1.995 ;
+        RECT 1.005 1.995 1.165 2.72 ;
+        RECT 2.665 1.995 2.825 2.72 ;
+        RECT 3.495 0.74 3.655 1.785 ;
+        RECT 4.325 1.995 4.485 2.72 ;
+        RECT 5.985 1.785 6.145 2.72 ;
     END
   END Y
   PIN VDD
@@ -70,14 +70,14 @@ MACRO yq_hv_nand4_1
     SHAPE ABUTMENT ;
     PORT
       LAYER Metal1 ;
-        RECT 0 4.82 7.68 5.26 ;
-        RECT 0.325 2.46 0.485 2.9 ;
-        RECT 0.325 2.9 6.965 3.06 ;
-        RECT 0.325 3.06 0.485 4.82 ;
-        RECT 1.985 2.46 2.145 2.9 ;
-        RECT 3.645 2.46 3.805 2.9 ;
-        RECT 5.305 2.46 5.465 2.9 ;
-        RECT 6.965 2.46 7.125 4.82 ;
+        RECT 0 4.82 7.2 5.26 ;
+        RECT 0.175 2.46 0.335 2.9 ;
+        RECT 0.175 2.9 6.815 3.06 ;
+        RECT 0.175 3.06 0.335 4.82 ;
+        RECT 1.835 2.46 1.995 2.9 ;
+        RECT 3.495 2.46 3.655 2.9 ;
+        RECT 5.155 2.46 5.315 2.9 ;
+        RECT 6.815 2.46 6.975 4.82 ;
     END
   END VDD
   PIN VSS
@@ -86,9 +86,9 @@ MACRO yq_hv_nand4_1
     SHAPE ABUTMENT ;
     PORT
       LAYER Metal1 ;
-        RECT 0 -0.22 7.68 0.22 ;
-        RECT 0.325 0.22 0.485 1 ;
-        RECT 6.965 0.22 7.125 1 ;
+        RECT 0 -0.22 7.2 0.22 ;
+        RECT 0.175 0.22 0.335 1 ;
+        RECT 6.815 0.22 6.975 1 ;
     END
   END VSS
 END yq_hv_nand4_1
