@@ -20,6 +20,7 @@ TABLE = {
     "Act.b": Rule(0.21, MINIMUM),
     "Act.c": Rule(0.23, MINIMUM),
     "Act.d": Rule(0.122, MINIMUM, "um2"),
+    "Gat.a": Rule(0.13, MINIMUM),
     "Gat.a3": Rule(0.45, MINIMUM),
     "Gat.b": Rule(0.18, MINIMUM),
     "Gat.b1": Rule(0.25, MINIMUM),

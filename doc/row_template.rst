@@ -163,10 +163,9 @@ Tracks and pins
 Cnt.e keeps a poly contact 0.14 from Activ, so with the rows against the
 middle band a gate contact's centre lies between y = 1.39 and 2.19. Only the
 Metal1 tracks at 1.47 and 1.89 fall in that window, and every input pin is
-planned on those two tracks (DR11). yq_hv_nand4_1 alone also takes gate
-contacts above its 0.365 PMOS strip, where Cnt.e allows a contact's centre
-from y = 2.995, and three of its input pins lie on the tracks at 3.57, 3.99
-and 4.41 (DR19).
+planned on those two tracks (DR11). yq_hv_nand4_1 keeps its four input pins
+on the track at 1.47 too, and joins each input's two gates in poly above its
+0.365 PMOS strip (DR19).
 
 Pins are Metal1 (8/0) with the same shapes on the pin layer (8/2) and a label
 on 8/25, all in the top cell. Signal Metal1 keeps 0.095 from a side edge, half
@@ -449,12 +448,15 @@ above its parallel NMOS.
      - NMOS two chains of 4 x 0.60 in series, PMOS 8 x 0.365 in parallel,
        two for each input
      - Y's NMOS drain is the centre column, under a VDD column of the PMOS
-       row, and rises to a bar on the track at 1.89 that joins Y's four PMOS
-       drains. A bar above the PMOS strip joins the inner VDD columns to the
-       end ones, which run on to the rail. A, B and C each join their two
-       gates on a track above that bar, 4.41, 3.99 and 3.57 from the outer
-       pair in. D's gates join in poly under Y's column, and D's contact and
-       pin take the track at 1.47.
+       row, and rises to a bar under the PMOS contacts that joins Y's four
+       PMOS drains, widening where the two meet to take the track at 1.89.
+       Each VDD column rises to the rail on its own. Each input's gate contact
+       and pin lie on the track at 1.47, A's, B's and C's on their left gates
+       and D's on its right gate beyond Y's column, and each pin lies over its
+       own gate alone. D's gates join in poly just above the PMOS strip, and
+       C's, B's and A's in poly joins nested above it, from y = 3.155, 3.465
+       and 3.995, which the VDD columns cross. Poly away from the devices and
+       their end caps is 0.13 wide (Gat.a).
 
 Each order is one that both networks follow as trails, found by the
 Euler-path method of the reference "CMOS circuits and Euler-path layout"
@@ -783,7 +785,116 @@ A's pin, and needs 3.00, more than six sites (2.88) hold, so it takes seven.
 NAND4's PMOS row needs a contact beside each of its eight fingers, nine
 contacted columns in a strip of 6.94, and the NMOS chains below keep that
 pitch. With the 0.105 inset on both sides it needs 7.15, which fifteen
-sites (7.20) hold.
+sites (7.20) hold, and its wiring keeps to that width.
+
+NAND4's inputs were first joined by Metal1 bars on the tracks at 3.57, 3.99
+and 4.41 above a bar joining the VDD columns, with every gate rising to its
+bar at the gate length, and its g on A's rise was 2.478 at tt and 2.628 at
+ss against the 1.87 of le_g_nand4. The table gives the capacitors on each
+input in the netlist that ``signoff extract signoff/yokeqa.toml`` wrote,
+summed by the net on their other side (VDD with the NWell, VSS with the
+substrate, up to 0.006 fF to the chains' inner nodes left out), and g on
+each input's rise from ``signoff run signoff/yokeqa.toml --only spec``. The
+first drawing was extracted and run at sixteen sites, before the tie moved
+into its cell, and the drawing above at fifteen.
+
+.. list-table:: NAND4's input capacitance (fF) and g on the input's rise
+   :header-rows: 1
+   :widths: 14 8 10 12 12 16 8 10 10
+
+   * - drawing
+     - input
+     - total
+     - VDD
+     - VSS
+     - other inputs
+     - Y
+     - g at tt
+     - g at ss
+   * - Metal1 bars
+     - A
+     - 2.99
+     - 1.57
+     - 0.38
+     - 0.99
+     - 0.04
+     - 2.478
+     - 2.628
+   * - Metal1 bars
+     - B
+     - 2.63
+     - 0.61
+     - 0.25
+     - 1.65
+     - 0.12
+     - 2.292
+     - 2.435
+   * - Metal1 bars
+     - C
+     - 1.83
+     - 0.68
+     - 0.25
+     - 0.79
+     - 0.12
+     - 1.941
+     - 2.055
+   * - Metal1 bars
+     - D
+     - 1.05
+     - 0.25
+     - 0.30
+     - 0.13
+     - 0.36
+     - 1.795
+     - 1.870
+   * - poly joins
+     - A
+     - 1.69
+     - 0.89
+     - 0.49
+     - 0.28
+     - 0.03
+     - 1.992
+     - 2.096
+   * - poly joins
+     - B
+     - 1.55
+     - 0.51
+     - 0.28
+     - 0.62
+     - 0.13
+     - 1.903
+     - 2.007
+   * - poly joins
+     - C
+     - 1.30
+     - 0.34
+     - 0.28
+     - 0.52
+     - 0.15
+     - 1.763
+     - 1.859
+   * - poly joins
+     - D
+     - 0.90
+     - 0.21
+     - 0.29
+     - 0.18
+     - 0.21
+     - 1.663
+     - 1.735
+
+The Metal1 bars lay 0.21 apart and A's lay 0.305 from the VDD rail, so most
+of A's and B's capacitance was coupling between bars and to the rail. The
+poly joins lie under nothing but the VDD columns, and what is left on A is
+mostly its own poly and pin over the wells. Between the two runs A's g at ss
+falls by 0.41 for each fF taken off A, counting its coupling to Y twice, so
+1.87 needs A at about 1.16 fF. A's two gate columns, its pin and a Metal1
+join on the track at 1.47, extracted by Magic as signoff runs it with no
+other wiring drawn, come to 1.19 fF, and with the least poly join above the
+PMOS strip instead to 1.27 fF. Neither can be drawn, since Y's column splits
+the middle band and B's and C's joins must nest under A's, so no wiring
+within the rules brings NAND4's g to 1.87, and le_g_nand4 stays unmet.
 
 In the extracted netlist of the run above, the inverter's capacitors on A sum
 to 0.49 fF and those on Y to 0.43 fF, each counting the 0.11 fF between A and

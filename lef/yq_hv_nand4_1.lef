@@ -17,7 +17,7 @@ MACRO yq_hv_nand4_1
       ANTENNAGATEAREA 0.8685 LAYER Metal1 ;
     PORT
       LAYER Metal1 ;
-        RECT 0.54 4.305 6.61 4.515 ;
+        RECT 0.095 1.365 0.865 1.575 ;
     END
   END A
   PIN B
@@ -27,7 +27,7 @@ MACRO yq_hv_nand4_1
       ANTENNAGATEAREA 0.8685 LAYER Metal1 ;
     PORT
       LAYER Metal1 ;
-        RECT 1.37 3.885 5.78 4.095 ;
+        RECT 1.055 1.365 1.825 1.575 ;
     END
   END B
   PIN C
@@ -37,7 +37,7 @@ MACRO yq_hv_nand4_1
       ANTENNAGATEAREA 0.8685 LAYER Metal1 ;
     PORT
       LAYER Metal1 ;
-        RECT 2.2 3.465 4.95 3.675 ;
+        RECT 2.015 1.365 2.785 1.575 ;
     END
   END C
   PIN D
@@ -47,7 +47,7 @@ MACRO yq_hv_nand4_1
       ANTENNAGATEAREA 0.8685 LAYER Metal1 ;
     PORT
       LAYER Metal1 ;
-        RECT 2.495 1.365 3.29 1.575 ;
+        RECT 3.86 1.365 4.705 1.575 ;
     END
   END D
   PIN Y
@@ -56,12 +56,13 @@ MACRO yq_hv_nand4_1
     ANTENNADIFFAREA 0.7828 LAYER Metal1 ;
     PORT
       LAYER Metal1 ;
-        RECT 1.005 1.785 5.985 1.995 ;
-        RECT 1.005 1.995 1.165 2.72 ;
-        RECT 2.665 1.995 2.825 2.72 ;
-        RECT 3.495 0.74 3.655 1.785 ;
-        RECT 4.325 1.995 4.485 2.72 ;
-        RECT 5.985 1.785 6.145 2.72 ;
+        RECT 1.005 2.07 5.985 2.28 ;
+        RECT 1.005 2.28 1.165 2.72 ;
+        RECT 2.665 2.28 2.825 2.72 ;
+        RECT 3.43 1.81 3.72 2.07 ;
+        RECT 3.495 0.74 3.655 1.81 ;
+        RECT 4.325 2.28 4.485 2.72 ;
+        RECT 5.985 2.07 6.145 2.72 ;
     END
   END Y
   PIN VDD
@@ -71,12 +72,10 @@ MACRO yq_hv_nand4_1
     PORT
       LAYER Metal1 ;
         RECT 0 4.82 7.2 5.26 ;
-        RECT 0.175 2.46 0.335 2.9 ;
-        RECT 0.175 2.9 6.815 3.06 ;
-        RECT 0.175 3.06 0.335 4.82 ;
-        RECT 1.835 2.46 1.995 2.9 ;
-        RECT 3.495 2.46 3.655 2.9 ;
-        RECT 5.155 2.46 5.315 2.9 ;
+        RECT 0.175 2.46 0.335 4.82 ;
+        RECT 1.835 2.46 1.995 4.82 ;
+        RECT 3.495 2.46 3.655 4.82 ;
+        RECT 5.155 2.46 5.315 4.82 ;
         RECT 6.815 2.46 6.975 4.82 ;
     END
   END VDD
