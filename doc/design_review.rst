@@ -9,8 +9,8 @@ review of release one ran the decks on random layout faults and on
 libraries that the project did not draw, and brought R3 to R6 and the
 finger-order case, entered here as R7. The review of the plan for the
 repairs, the findings report, release two and the packaging brought DR15
-to DR20, of which DR15 to DR17 are recorded here with the repairs and DR20
-with the findings report. Each row
+to DR20, of which DR15 to DR17 are recorded here with the repairs, DR20
+with the findings report and DR19 with release two. Each row
 names the test or run that covers the finding. A covering
 test that is not built yet is marked pending, and its part stands on
 signoff/pending.
@@ -339,6 +339,20 @@ signoff/pending.
        removes the routes of the net that it repairs, and the router does not
        draw again a wire that ends at no pin, so the script puts the drawn
        wire back before the second check.
+   * - DR19
+     - major
+     - NAND4 in the order A B C D D C B A has Y's NMOS drain in the centre
+       column, rising through the middle band, and A, B and C each join
+       gates on both sides of it, so the two tracks of the Cnt.e window
+       cannot join every input.
+     - Each input's two gates join in poly above the 0.365 PMOS strip, D's
+       lowest and A's highest, and every pin takes one gate contact on the
+       track at 1.47. Joins on Metal1 tracks above the strip, which the plan
+       allowed, put 2.99 fF of wiring on A and lifted NAND4's g to 2.63,
+       and the poly joins bring A to 1.69 fF (doc/row_template.rst).
+     - signoff's drc and lvs on yq_hv_nand4_1, the pin deck's verdict on its
+       five pins in ``yokeqa check yq_hv``, and the spec row le_g_nand4,
+       which is not met yet and stands on signoff/pending.
    * - DR20
      - minor
      - The drive findings' second source divided each kit cell's delay

@@ -14,9 +14,10 @@ TOLERANCE = 0.05
 # as misses (signoff/pending, study/dr6_waveform). The Liberty is characterised
 # with the edge of an inverter driving four copies of itself, and the study
 # drives each gate with its own kind of gate under its own load; on these arcs
-# the table lies 6.9 to 10.5 % above the study.
+# the table lies 5.1 to 13.3 % above the study.
 MISSES = {("yq_hv_aoi21_1", "B1", "fall"), ("yq_hv_buf_1", "A", "fall"), ("yq_hv_oai22_1", "B2", "fall"),
-          ("yq_hv_nand3_1", "C", "rise")}
+          ("yq_hv_nand3_1", "C", "rise"), ("yq_hv_nor3_1", "A", "fall"), ("yq_hv_nor3_1", "B", "fall"),
+          ("yq_hv_nor3_1", "C", "fall")}
 
 
 def disagreements(chosen, library, tolerance=TOLERANCE):

@@ -7,7 +7,7 @@ module yq_hv_nand2_1 (A, B, Y);
   output Y;
   assign Y = ~(A & B);
   specify
-    (A => Y) = (0.294, 0.207);
+    (A => Y) = (0.294, 0.208);
     (B => Y) = (0.310, 0.185);
   endspecify
 endmodule

@@ -9,7 +9,7 @@ module yq_hv_nand3_1 (A, B, C, Y);
   assign Y = ~(A & B & C);
   specify
     (A => Y) = (0.356, 0.165);
-    (B => Y) = (0.335, 0.180);
+    (B => Y) = (0.336, 0.181);
     (C => Y) = (0.309, 0.190);
   endspecify
 endmodule
