@@ -45,7 +45,7 @@ signoff/pending.
      - tests/test_drive.py (a one-step narrowing of either end of a
        two-stack and of a three-stack, stacks at exactly k times the
        reference, and the worst state picked in both orders), the [[fault]]
-       oai22_pmos_narrow, and the [[fault]] for NOR3 (pending, with NOR3).
+       oai22_pmos_narrow, and the [[fault]] nor3_pmos_narrow.
    * - DR3
      - major
      - NAND4's NMOS is drawn as two chains of four 0.60 devices. A per-path
@@ -93,9 +93,9 @@ signoff/pending.
        Liberty arc at the same ramp and load, within 5 %, and signoff
        re-simulates the arcs.
      - tests/test_logical_effort.py, which fails a Liberty with cell_rise
-       and cell_fall swapped. 21 of 28 arcs meet 5 %, and the other seven
-       are listed misses on signoff/pending (study/dr6_waveform), where the
-       study's gate-shaped input edge parts from the Liberty's straight ramp.
+       and cell_fall swapped. With the gate-shaped edge 34 of 42 arcs meet
+       5 %, and the other eight are listed misses on signoff/pending
+       (study/dr6_waveform), each with the table above the study.
    * - DR7
      - minor
      - The vertical budget summed to 5.01, not 5.04, and with NWell 0.31
@@ -310,8 +310,9 @@ signoff/pending.
        orders, a state slower at one corner by more than the other is at
        three, a tie, and a screening that runs the whole table for the
        slowest state only), signoff's arcs check, and ``taskset -c 0,1 make
-       benchmark`` before and after in doc/studies.rst. Release two's figure
-       is pending with release two.
+       benchmark`` before and after in doc/studies.rst. With NOR3 and NAND4
+       the run took 779 s, over the budget, and stands on signoff/pending as
+       char/budget.
    * - DR16
      - major
      - A rule that energy grows with load fails the correct inverter, and the

@@ -653,14 +653,11 @@ schematic's 0.47 by 0.515.
 Cell sizes
 ----------
 
-Widths are those of the prBoundary, and every yq_hv cell is 5.04 high. The
-areas and the wiring capacitance (the sum of the extracted capacitors) are
-signoff's figures CELL.area_um2 and CELL.wiring_fF from ``make``, which runs
-``signoff run signoff/yokeqa.toml``. NAND2's and OAI22's rows come from
-signoff's drawn checks (``signoff run signoff/yokeqa.toml --only
-drc,abutment,lvs,pex,lef,original``) on the tree where the substrate tie
-keeps its pSD inside its cell, which gave every other row's figures as
-listed. The kit's sizes are read from its
+Sites are the prBoundary's width over the 0.48 site, and every yq_hv cell is
+5.04 high. The areas and the wiring capacitance (the sum of the extracted
+capacitors) are signoff's figures CELL.area_um2 and CELL.wiring_fF from a
+whole run of ``make signoff``, which runs ``signoff run
+signoff/yokeqa.toml``, on the tree that added NOR3 and NAND4. The kit's sizes are read from its
 sg13g2_stdcell.lef, whose cells are 3.78 high on a 0.48 site and tie their
 wells under the rails, so the kit has no tap cell. The kit's cells are 1.2 V
 cells on thin oxide with 0.13 gates, so the comparison shows the cost of the
@@ -685,87 +682,93 @@ cells on thin oxide with 0.13 gates, so the comparison shows the cost of the
        sg13g2_stdcell_hv — thick-oxide (3.3 V) standard cell library" to the
        IHP open PDK, which is not installed here
 
-.. list-table:: ``make`` for yq_hv, sg13g2_stdcell.lef for the kit
+.. list-table:: the run of ``make signoff`` on the tree that added NOR3 and NAND4 for yq_hv, sg13g2_stdcell.lef for the kit
    :header-rows: 1
-   :widths: 18 10 12 12 30 18
+   :widths: 18 8 12 12 32 18
 
    * - cell
-     - width
+     - sites
      - area (um2)
      - wiring (fF)
-     - kit cell and its width
+     - kit cell and its sites
      - kit area (um2)
    * - yq_hv_inv_1
-     - 1.44
+     - 3
      - 7.2576
      - 0.99
-     - sg13g2_inv_1, 1.44
+     - sg13g2_inv_1, 3
      - 5.4432
    * - yq_hv_buf_1
-     - 2.40
+     - 5
      - 12.096
      - 1.73
-     - sg13g2_buf_1, 1.92
+     - sg13g2_buf_1, 4
      - 7.2576
    * - yq_hv_nand2_1
-     - 2.40
+     - 5
      - 12.096
      - 1.51
-     - sg13g2_nand2_1, 1.92
+     - sg13g2_nand2_1, 4
      - 7.2576
    * - yq_hv_nand3_1
-     - 3.36
+     - 7
      - 16.9344
      - 2.34
-     - sg13g2_nand3_1, 2.40
+     - sg13g2_nand3_1, 5
      - 9.072
    * - yq_hv_aoi21_1
-     - 3.36
+     - 7
      - 16.9344
      - 2.78
-     - sg13g2_a21oi_1, 2.40
+     - sg13g2_a21oi_1, 5
      - 9.072
    * - yq_hv_oai22_1
-     - 4.32
+     - 9
      - 21.7728
      - 3.23
      - none
      -
    * - yq_hv_nor3_1
-     - 3.36
+     - 7
      - 16.9344
      - 2.69
-     - sg13g2_nor3_1, 2.40
+     - sg13g2_nor3_1, 5
      - 9.072
+   * - yq_hv_nand4_1
+     - 15
+     - 36.288
+     - 5.75
+     - sg13g2_nand4_1, 6
+     - 10.8864
    * - yq_hv_tiehi_1
-     - 1.44
+     - 3
      - 7.2576
      - 0.91
-     - sg13g2_tiehi, 1.92
+     - sg13g2_tiehi, 4
      - 7.2576
    * - yq_hv_tielo_1
-     - 1.44
+     - 3
      - 7.2576
      - 0.97
-     - sg13g2_tielo, 1.92
+     - sg13g2_tielo, 4
      - 7.2576
    * - yq_hv_antenna_1
-     - 2.40
+     - 5
      - 12.096
      - 0.38
-     - sg13g2_antennanp (an N+ and a P+ diode), 1.44
+     - sg13g2_antennanp (an N+ and a P+ diode), 3
      - 5.4432
    * - yq_hv_tap_1
-     - 0.96
+     - 2
      - 4.8384
      - 0.12
      - none
      -
    * - yq_hv_fill_1
-     - 0.48
+     - 1
      - 2.4192
      - 0.16
-     - sg13g2_fill_1, 0.48
+     - sg13g2_fill_1, 1
      - 1.8144
 
 Every NMOS finger keeps the 0.105 inset, since the substrate tie keeps its

@@ -150,8 +150,8 @@ Logical effort
 --------------
 
 The logical-effort bench, benches/logical_effort.py, runs as signoff's
-logical_effort bench on the extracted INV, NAND2, NAND3, AOI21, OAI22 and
-BUF at each corner, by the method of the reference "Static CMOS logic and
+logical_effort bench on the extracted INV, NAND2, NAND3, AOI21, OAI22,
+NOR3, NAND4 and BUF at each corner, by the method of the reference "Static CMOS logic and
 logical effort" (section "Logical effort"). For each input pin, output edge
 and side state in which that pin alone switches the output, a chain of three
 copies of the gate runs at electrical effort h = 1 to 6. Each stage drives
@@ -226,10 +226,10 @@ equal stages has a slope of one tau, so its g is held to 1.
    * - NAND2
      - A
      - rise
-     - 1.19
      - 1.20
-     - 0.59
-     - 0.66
+     - 1.20
+     - 0.60
+     - 0.67
      - 1.29
      - 4/3
      - 7
@@ -239,7 +239,7 @@ equal stages has a slope of one tau, so its g is held to 1.
      - 1.17
      - 1.22
      - 0.59
-     - 0.58
+     - 0.59
      - 1.29
      - 4/3
      - 6
@@ -249,7 +249,7 @@ equal stages has a slope of one tau, so its g is held to 1.
      - 1.18
      - 1.19
      - 0.97
-     - 1.04
+     - 1.05
      - 1.29
      - 4/3
      - 8
@@ -257,28 +257,28 @@ equal stages has a slope of one tau, so its g is held to 1.
      - B
      - fall
      - 0.91
+     - 0.96
      - 0.95
-     - 0.94
-     - 0.94
+     - 0.95
      - 1.29
      - 4/3
      - 26
    * - NAND3
      - A
      - rise
-     - 1.34
-     - 1.36
-     - 2.15
-     - 2.27
+     - 1.33
+     - 1.35
+     - 2.16
+     - 2.28
      - 1.58
      - 5/3
-     - 14
+     - 15
    * - NAND3
      - A
      - fall
-     - 0.85
+     - 0.84
      - 0.92
-     - 1.44
+     - 1.45
      - 1.54
      - 1.58
      - 5/3
@@ -286,40 +286,40 @@ equal stages has a slope of one tau, so its g is held to 1.
    * - NAND3
      - B
      - rise
-     - 1.44
      - 1.46
+     - 1.47
      - 1.66
-     - 1.80
+     - 1.81
      - 1.58
      - 5/3
-     - 8
+     - 7
    * - NAND3
      - B
      - fall
-     - 1.15
-     - 1.24
-     - 1.13
-     - 1.18
+     - 1.16
+     - 1.25
+     - 1.14
+     - 1.19
      - 1.58
      - 5/3
-     - 22
+     - 21
    * - NAND3
      - C
      - rise
+     - 1.39
      - 1.40
-     - 1.41
-     - 1.04
-     - 1.16
+     - 1.05
+     - 1.17
      - 1.58
      - 5/3
-     - 11
+     - 12
    * - NAND3
      - C
      - fall
-     - 1.36
-     - 1.45
-     - 0.62
-     - 0.65
+     - 1.35
+     - 1.44
+     - 0.63
+     - 0.66
      - 1.58
      - 5/3
      - 9
@@ -370,9 +370,9 @@ equal stages has a slope of one tau, so its g is held to 1.
      - 1.54
      - 1.03
      - 1.13
-     - 1.71
-     - 5/3
-     - 10
+     - 2.00
+     - 2
+     - 23
    * - AOI21
      - B1
      - fall
@@ -380,16 +380,16 @@ equal stages has a slope of one tau, so its g is held to 1.
      - 1.45
      - 1.59
      - 1.52
-     - 1.71
-     - 5/3
-     - 15
+     - 2.00
+     - 2
+     - 27
    * - OAI22
      - A1
      - rise
+     - 1.28
      - 1.27
-     - 1.27
-     - 1.46
-     - 1.48
+     - 1.45
+     - 1.47
      - 2.00
      - 2
      - 36
@@ -398,36 +398,36 @@ equal stages has a slope of one tau, so its g is held to 1.
      - fall
      - 1.51
      - 1.54
-     - 2.97
-     - 3.06
+     - 2.96
+     - 3.05
      - 2.00
      - 2
      - 23
    * - OAI22
      - A2
      - rise
-     - 1.65
-     - 1.67
-     - 0.82
-     - 0.86
+     - 1.66
+     - 1.68
+     - 0.81
+     - 0.85
      - 2.00
      - 2
-     - 17
+     - 16
    * - OAI22
      - A2
      - fall
-     - 1.50
-     - 1.55
-     - 2.37
-     - 2.46
+     - 1.51
+     - 1.56
+     - 2.36
+     - 2.45
      - 2.00
      - 2
      - 22
    * - OAI22
      - B1
      - rise
-     - 1.29
-     - 1.27
+     - 1.30
+     - 1.28
      - 2.27
      - 2.41
      - 2.00
@@ -436,33 +436,173 @@ equal stages has a slope of one tau, so its g is held to 1.
    * - OAI22
      - B1
      - fall
-     - 1.22
-     - 1.26
+     - 1.23
+     - 1.27
      - 3.38
      - 3.47
      - 2.00
      - 2
-     - 37
+     - 36
    * - OAI22
      - B2
      - rise
+     - 1.60
      - 1.61
-     - 1.62
-     - 1.59
+     - 1.60
      - 1.69
      - 2.00
      - 2
-     - 19
+     - 20
    * - OAI22
      - B2
      - fall
-     - 1.15
-     - 1.22
+     - 1.14
+     - 1.21
      - 2.79
      - 2.87
      - 2.00
      - 2
-     - 39
+     - 40
+   * - NOR3
+     - A
+     - rise
+     - 1.39
+     - 1.38
+     - 2.20
+     - 2.26
+     - 2.42
+     - 7/3
+     - 43
+   * - NOR3
+     - A
+     - fall
+     - 1.87
+     - 1.82
+     - 4.11
+     - 4.03
+     - 2.42
+     - 7/3
+     - 23
+   * - NOR3
+     - B
+     - rise
+     - 1.65
+     - 1.64
+     - 1.50
+     - 1.57
+     - 2.42
+     - 7/3
+     - 32
+   * - NOR3
+     - B
+     - fall
+     - 1.82
+     - 1.80
+     - 3.40
+     - 3.35
+     - 2.42
+     - 7/3
+     - 25
+   * - NOR3
+     - C
+     - rise
+     - 2.11
+     - 2.10
+     - 0.28
+     - 0.37
+     - 2.42
+     - 7/3
+     - 13
+   * - NOR3
+     - C
+     - fall
+     - 1.93
+     - 1.92
+     - 2.09
+     - 2.10
+     - 2.42
+     - 7/3
+     - 20
+   * - NAND4
+     - A
+     - rise
+     - 1.99
+     - 2.10
+     - 3.37
+     - 3.63
+     - 1.87
+     - 2
+     - -12
+   * - NAND4
+     - A
+     - fall
+     - 1.14
+     - 1.26
+     - 1.91
+     - 2.11
+     - 1.87
+     - 2
+     - 33
+   * - NAND4
+     - B
+     - rise
+     - 1.90
+     - 2.01
+     - 2.86
+     - 3.09
+     - 1.87
+     - 2
+     - -7
+   * - NAND4
+     - B
+     - fall
+     - 1.35
+     - 1.46
+     - 1.65
+     - 1.81
+     - 1.87
+     - 2
+     - 22
+   * - NAND4
+     - C
+     - rise
+     - 1.76
+     - 1.86
+     - 2.24
+     - 2.44
+     - 1.87
+     - 2
+     - 1
+   * - NAND4
+     - C
+     - fall
+     - 1.52
+     - 1.63
+     - 1.16
+     - 1.26
+     - 1.87
+     - 2
+     - 13
+   * - NAND4
+     - D
+     - rise
+     - 1.66
+     - 1.74
+     - 1.37
+     - 1.52
+     - 1.87
+     - 2
+     - 7
+   * - NAND4
+     - D
+     - fall
+     - 1.64
+     - 1.75
+     - 0.54
+     - 0.59
+     - 1.87
+     - 2
+     - 6
    * - BUF
      - A
      - rise
@@ -484,14 +624,18 @@ equal stages has a slope of one tau, so its g is held to 1.
      - 1
      - 3
 
-
 The textbook values come from the same method with the reference's PMOS of
 twice the NMOS width, which gives 4/3 for NAND2 in its own text. They belong
 to another process and are shown only beside the measured ones. The margin
 is how far the larger of the two corners' g lies under the value from the
-drawn widths. Every gate with a series stack lies under that value on every
-pin and edge, by 6 % (NAND2 A fall) to 42 % (NAND3 A fall), so the width rule
-leaves that margin on each stack.
+drawn widths. Every gate with a series stack but NAND4 lies under that value
+on every pin and edge, by 6 % (NAND2 A fall) to 43 % (NOR3 A rise), so the
+width rule leaves that margin on those stacks. NAND4 lies 12 % over it on
+A's rise and 7 % on B's, where A's and B's poly joins above the PMOS strip
+add about 1.2 fF to each input beyond the gates (doc/row_template.rst,
+yq_hv_nand4_1). Its spec row le_g_nand4 is not met and stands on
+signoff/pending. The rows above come from the run of ``make signoff`` on
+the tree that added NOR3 and NAND4, which gave tau as in the table before.
 
 The study meets the Liberty at h = 4 (DR6). tests/test_logical_effort.py
 runs the chains at tt at h = 4, looks up the typical Liberty's cell_rise or
@@ -508,11 +652,12 @@ loads within 0.5 % of four times the Liberty's capacitance on the 14 arcs of
 INV, NAND2, NAND3 and BUF where it was read. The Liberty is now
 characterised with the edge of yq_hv_inv_1 driving four copies of itself
 (doc/characterisation.rst, Input edge), and the same comparison, run again
-at tt on the new typical Liberty, puts 24 arcs within 5 %. The table lies
-above the study on the four left.
+at tt on the new typical Liberty, put 24 of release one's 28 arcs within
+5 %. The table lies above the study on every arc outside 5 %.
 
 .. list-table:: DR6 at h = 4 and tt, the arcs outside 5 % with the gate-shaped
-   edge, from the chains of tests/test_logical_effort.py
+   edge, from the chains of tests/test_logical_effort.py on the tree that
+   added NOR3 and NAND4
    :header-rows: 1
    :widths: 40 20 20 20
 
@@ -520,28 +665,47 @@ above the study on the four left.
      - study (ps)
      - Liberty (ps)
      - difference
+   * - NOR3 C fall
+     - 323.2
+     - 366.1
+     - 13.3 %
    * - AOI21 B1 fall
      - 243.9
      - 269.5
      - 10.5 %
+   * - NOR3 B fall
+     - 352.4
+     - 385.6
+     - 9.4 %
    * - BUF A fall
      - 216.5
      - 235.0
      - 8.6 %
-   * - OAI22 B2 fall
-     - 244.5
-     - 263.0
+   * - NAND4 D rise
+     - 326.3
+     - 351.2
      - 7.6 %
+   * - OAI22 B2 fall
+     - 243.3
+     - 261.5
+     - 7.5 %
    * - NAND3 C rise
-     - 270.1
-     - 288.8
-     - 6.9 %
+     - 268.4
+     - 287.1
+     - 7.0 %
+   * - NOR3 A fall
+     - 381.4
+     - 400.9
+     - 5.1 %
 
 Of the seven arcs of the straight ramp, INV A rise, NAND2 B rise, NAND3 A
 rise and AOI21 B1 rise now lie within 5 %. The study drives each gate with
 its own kind of gate under a load of its own kind, where the Liberty's edge
-is always an inverter's under four inverters. The test lists the four as
-misses, and signoff/pending holds them as study/dr6_waveform.
+is always an inverter's under four inverters. NOR3's falls follow the
+rising edge of a NOR3, whose three series PMOS shape it unlike an
+inverter's, and lie 5.1 to 13.3 % under the table. Release two brings 14
+arcs, so 34 of the 42 lie within 5 %. The test lists the eight as misses,
+and signoff/pending holds them as study/dr6_waveform.
 
 Characterisation budget
 -----------------------
@@ -576,8 +740,20 @@ window by about 2.6 times the slew.
      - 140
      - 1,106
      - 555
+   * - with NOR3 and NAND4, the latter with its first wiring of Metal1 bars
+     - 172
+     - 1,556
+     - 779
 
 The second run had another job's block flow on the machine's other cores
 for part of its time. Release one has few side states (AOI21's B1 three and
-OAI22's pins three each), so the screening saves little there. Release two
-adds 24 side states, and its figure waits for release two's cells.
+OAI22's pins three each), so the screening saves little there.
+
+NOR3 and NAND4 have one side state on each arc, and add 28 arcs at the two
+corners and four leakage runs. NAND4's extracted netlist holds 16
+transistors, and its runs are about twice as long as the release-one
+average, so the simulation grew by 450 s. The third run took 779 s, 59 s
+(8 %) over the budget of 12 minutes, with the whole flow of ``make signoff``
+on the machine's other six cores for most of its time. The overrun stands on
+signoff/pending as char/budget. AOI22 and OAI21 bring the 24 side states of
+release two, which the screening is for.

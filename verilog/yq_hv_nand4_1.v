@@ -9,10 +9,10 @@ module yq_hv_nand4_1 (A, B, C, D, Y);
   output Y;
   assign Y = ~(A & B & C & D);
   specify
-    (A => Y) = (0.395, 0.169);
-    (B => Y) = (0.370, 0.176);
-    (C => Y) = (0.341, 0.180);
-    (D => Y) = (0.311, 0.183);
+    (A => Y) = (0.392, 0.168);
+    (B => Y) = (0.368, 0.174);
+    (C => Y) = (0.339, 0.179);
+    (D => Y) = (0.307, 0.180);
   endspecify
 endmodule
 `endcelldefine
