@@ -4,6 +4,7 @@ import sys
 from pathlib import Path
 
 from cells import template
+from block.rows import FILL_WIDTHS
 from cells.build import CELLS
 
 KIT = "$(FLOW_HOME)/platforms/ihp-sg13g2"
@@ -30,6 +31,10 @@ ROW_ENDS = (
 )
 
 
+# filler_placement takes the widest fill that a gap holds first
+FILLS = " ".join(f"yq_hv_fill_{width}" for width in FILL_WIDTHS)
+
+
 def um(value):
     return f"{value / 1000:g}"
 
@@ -51,7 +56,7 @@ export TIELO_CELL_AND_PORT = yq_hv_tielo_1 L_LO
 export MIN_BUF_CELL_AND_PORTS = yq_hv_buf_1 A X
 export ABC_DRIVER_CELL = yq_hv_buf_1
 export ABC_LOAD_IN_FF = 9
-export FILL_CELLS = yq_hv_fill_1
+export FILL_CELLS = {FILLS}
 export LATCH_MAP_FILE = {KIT}/cells_latch.v
 export CLKGATE_MAP_FILE = {KIT}/cells_clkgate.v
 
@@ -70,7 +75,7 @@ export PWR_NETS_VOLTAGES = VDD 3.3
 export GND_NETS_VOLTAGES = VSS 0.0
 export IR_DROP_LAYER = Metal1
 export MATCH_CELL_FOOTPRINT = 0
-export DONT_USE_CELLS = yq_hv_antenna_1 yq_hv_tap_1 yq_hv_fill_1
+export DONT_USE_CELLS = yq_hv_antenna_1 yq_hv_tap_1 {FILLS}
 """
 
 

@@ -14,6 +14,8 @@ REACH = 20000
 DUMP = Path(__file__).with_name("placements.tcl")
 # the placement states that the placers, tapcell and filling leave alone
 FIXED = ("FIRM", "LOCKED")
+# the sites of the fill cells that the block's filling places
+FILL_WIDTHS = (8, 4, 2, 1)
 
 
 class RowError(ValueError):
@@ -98,6 +100,39 @@ def gaps(row):
         edge = max(edge, instance.x1)
     if edge < row.x1:
         found.append((edge, row.x1))
+    return found
+
+
+def fill_sites(master):
+    """The sites of a yq_hv fill cell, or None for any other master."""
+    prefix = "yq_hv_fill_"
+    return int(master.removeprefix(prefix)) if master.startswith(prefix) else None
+
+
+def least_fills(sites, widths=FILL_WIDTHS):
+    """The fewest fill cells of the given widths that cover a stretch of so many sites, widest first."""
+    count = 0
+    for width in sorted(widths, reverse=True):
+        count += sites // width
+        sites %= width
+    if sites:
+        raise RowError(f"no fill cell covers the last {sites} sites")
+    return count
+
+
+def loose_fills(row):
+    """Stretches of abutted fill cells that more of them cover than the widest-first count,
+    as (x0, x1, count, least)."""
+    found, run = [], []
+    for instance in (*row.instances, None):
+        if instance is not None and fill_sites(instance.master) and (not run or run[-1].x1 == instance.x0):
+            run.append(instance)
+            continue
+        if run:
+            sites = (run[-1].x1 - run[0].x0) // template.SITE_WIDTH
+            if len(run) > least_fills(sites):
+                found.append((run[0].x0, run[-1].x1, len(run), least_fills(sites)))
+        run = [instance] if instance is not None and fill_sites(instance.master) else []
     return found
 
 

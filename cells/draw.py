@@ -70,6 +70,13 @@ def outline(cell, psd=True, thick_oxide=True):
     cell.rect("prBoundary", 0, 0, width, height)
 
 
+def filler(name, sites):
+    """A cell of the given sites with the template's rails, wells and implants and no device."""
+    cell = Cell(name, sites * template.SITE_WIDTH)
+    outline(cell)
+    return cell
+
+
 def contact_column(cell, x, y0, y1):
     """As many contacts as fit between y0 and y1, centred on x; returns the span that they take."""
     count = (y1 - y0 + nm("Cnt.b")) // CONTACT_PITCH

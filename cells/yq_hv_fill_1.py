@@ -1,4 +1,4 @@
-from cells import draw, template
+from cells import draw
 
 NAME = "yq_hv_fill_1"
 SITES = 1
@@ -7,6 +7,4 @@ INPUTS = ()
 
 
 def build():
-    cell = draw.Cell(NAME, SITES * template.SITE_WIDTH)
-    draw.outline(cell)
-    return cell
+    return draw.filler(NAME, SITES)

@@ -218,8 +218,9 @@ to its tie, and the routed block places taps to keep that distance.
        the tap's own 0.075 overhang adds to it (pSD.a). NW.e1 needs 0.62 of
        NWell around the tie.
 
-yq_hv_fill_1, one site wide, carries NWell, pSD and ThickGateOx across a gap.
-An open gap of g between two cells leaves their ThickGateOx g - 0.33 apart,
+yq_hv_fill_1, yq_hv_fill_2, yq_hv_fill_4 and yq_hv_fill_8, one, two, four
+and eight sites wide, carry NWell, pSD, ThickGateOx and the rails across a
+gap and hold no device. An open gap of g between two cells leaves their ThickGateOx g - 0.33 apart,
 under TGO.e (0.86) up to two sites, and their NWell g - 1.03 apart, under NW.b
 (0.62) at three sites. Every gap of one to three sites is therefore filled
 (DR12).
@@ -234,8 +235,11 @@ tie is the narrower of the tap's two ties, so the substrate tie is nearer
 still. block/rows.py measures this on the tapped floorplan, and
 tests/test_block.py fails when any site of any row lies farther than 20 from
 every tap of its row, with cases exactly at 20 and 0.005 past it (DR5). The
-flow fills every gap with yq_hv_fill_1, and the same test fails when any
-stretch of a routed row holds no instance (DR12).
+flow's filler_placement fills every gap with the four fills, the widest that
+the gap holds first, and the same test fails when any stretch of a routed
+row holds no instance, with cases of an open gap of one, two and three sites
+(DR12). It fails too when abutted fills are more than the widest-first count
+for their stretch, as two yq_hv_fill_1 where one yq_hv_fill_2 fits.
 
 The rows of the routed block end open, with no endcap. Before tapcell, the tap
 script fixes eight cells of block/yokeqa_block.v at row ends, so that the

@@ -57,6 +57,33 @@ def test_one_site_gap_is_found():
     assert rows.gaps(row) == [(2400, 2880)]
 
 
+@pytest.mark.parametrize("case, gap", [("two_site_gap.txt", (2400, 3360)), ("three_site_gap.txt", (2400, 3840))])
+def test_gaps_of_two_and_three_sites_are_found(case, gap):
+    row, = read(case)
+    assert rows.gaps(row) == [gap]
+
+
+def test_wide_fills_placed_widest_first_pass():
+    row, = read("wide_fills.txt")
+    assert rows.gaps(row) == [] and rows.loose_fills(row) == []
+
+
+def test_fills_narrower_than_the_gap_allows_are_found():
+    row, = read("narrow_fills.txt")
+    # two fill_1 where one fill_2 fits, and six sites in four fills where a fill_4 and a fill_2 fit
+    assert rows.loose_fills(row) == [(1440, 2400, 2, 1), (3360, 6240, 4, 2)]
+
+
+@pytest.mark.parametrize("sites, least", [(1, 1), (3, 2), (7, 3), (8, 1), (15, 4), (16, 2)])
+def test_least_fills_take_the_widest_first(sites, least):
+    assert rows.least_fills(sites) == least
+
+
+def test_a_stretch_that_no_fill_covers_fails():
+    with pytest.raises(rows.RowError, match="last 1 sites"):
+        rows.least_fills(3, widths=(2,))
+
+
 def test_row_end_cells_off_their_ends_are_found():
     found = read("row_ends.txt")
     ends = [("end_left", "yq_hv_inv_1", "ROW_0", "left"), ("end_right", "yq_hv_nand3_1", "ROW_0", "right"),
@@ -84,6 +111,8 @@ def test_routed_block_fills_every_row():
     assert final.is_file(), f"{final} is missing; make block builds it"
     found = rows.read(rows.dump(final))
     assert [(row.name, gap) for row in found for gap in rows.gaps(row)] == []
+    assert [(row.name, loose) for row in found for loose in rows.loose_fills(row)] == []
+    assert {instance.master for row in found for instance in row.instances} >= {"yq_hv_fill_2", "yq_hv_fill_4"}
 
 
 def test_routed_block_fixes_each_row_end_cell():
