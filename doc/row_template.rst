@@ -388,8 +388,8 @@ a series stack of k is k times the reference width of its type, and parallel
 devices keep it. Both rows follow one gate order, and each gate is one poly
 column across both rows. Where a parallel PMOS row needs a contact between two
 gates, the series NMOS stack below keeps that gate pitch with an uncontacted
-diffusion column of contact width, and NOR3's series PMOS stack does the same
-above its parallel NMOS.
+diffusion column of contact width, and the series PMOS stacks of NOR3 and
+OAI21 do the same above their parallel NMOS.
 
 .. list-table::
    :header-rows: 1
@@ -457,6 +457,20 @@ above its parallel NMOS.
        C's, B's and A's in poly joins nested above it, from y = 3.155, 3.465
        and 3.995, which the VDD columns cross. Poly away from the devices and
        their end caps is 0.13 wide (Gat.a).
+   * - yq_hv_oai21_1
+     - A1 A2 B1, on the trails n1, A1, Y, A2, n1, B1, VSS and VDD, A1, p1,
+       A2, Y, B1, VDD
+     - NMOS A1 and A2 2 x 0.60 in parallel, in series with B1 0.60, PMOS A1
+       and A2 2 x 1.46 in series beside B1 0.73
+     - Y has one PMOS drain, shared by A2 and B1, where the strip steps from
+       1.46 to 0.73 Act.c past A2's gate. Its NMOS drain lies between A1 and
+       A2 with its contact at the top of the finger, and a bar under that
+       contact joins n1's two columns. The NMOS drain rises to a bar on the
+       track at 2.31, which crosses A2's gate to the PMOS drain, so only that
+       column crosses the input tracks. A1's pin lies left of it on the track
+       at 1.89, A2's right of it on the track at 1.47, and B1's on the track
+       at 1.89 over the last two Metal2 tracks. VDD's first column takes its
+       contacts along the whole 1.46 finger.
 
 Each order is one that both networks follow as trails, found by the
 Euler-path method of the reference "CMOS circuits and Euler-path layout"
@@ -789,6 +803,9 @@ NAND4's PMOS row needs a contact beside each of its eight fingers, nine
 contacted columns in a strip of 6.94, and the NMOS chains below keep that
 pitch. With the 0.105 inset on both sides it needs 7.15, which fifteen
 sites (7.20) hold, and its wiring keeps to that width.
+OAI21's strip of 2.79 starts 0.145 from the left edge, so that Y's NMOS drain
+column keeps M1.b from the end of A1's pin, and with 0.105 at the right it
+needs 3.04, more than six sites hold, so it takes seven as NOR3 does.
 
 NAND4's inputs were first joined by Metal1 bars on the tracks at 3.57, 3.99
 and 4.41 above a bar joining the VDD columns, with every gate rising to its

@@ -112,11 +112,22 @@ def test_yq_hv_passes_the_euler_deck(proof_set):
     assert {result["status"] for result in results.values()} <= {"pass", "not applicable"}
     assert results["yq_hv_aoi21_1"]["status"] == "pass" and results["yq_hv_oai22_1"]["status"] == "pass"
     assert results["yq_hv_nand4_1"]["status"] == "pass" and results["yq_hv_nand4_1"]["least"] == {"nmos": 0, "pmos": 0}
+    assert results["yq_hv_oai21_1"]["status"] == "pass" and results["yq_hv_oai21_1"]["least"] == {"nmos": 0, "pmos": 0}
 
 
 def test_nand4_chains_merge_to_the_reference(proof_set):
     _, decks, _ = proof_set
     result = decks["drive"]["yq_hv_nand4_1"]
+    found = {entry["network"]: (Fraction(entry["worst"]), Fraction(entry["reference"]))
+             for entry in result["networks"]}
+    assert result["status"] == "pass"
+    assert found == {"pull-down": (Fraction(3, 2), Fraction(3, 2)), "pull-up": (Fraction(45, 73), Fraction(45, 73))}
+
+
+def test_oai21_stepped_strip_meets_the_reference_in_both_branches(proof_set):
+    # the PMOS strip steps from the 1.46 um series pair to the 0.73 um B1 under Y's contacts
+    _, decks, _ = proof_set
+    result = decks["drive"]["yq_hv_oai21_1"]
     found = {entry["network"]: (Fraction(entry["worst"]), Fraction(entry["reference"]))
              for entry in result["networks"]}
     assert result["status"] == "pass"
