@@ -195,8 +195,9 @@ signoff/pending.
        0.41 apart, under NW.b.
      - Every gap of one to three sites is filled, for NW.b and TGO.e.
      - tests/test_block.py on the routed block (no row holds a stretch
-       without an instance, with a case of a one-site gap), and the kit's DRC
-       in signoff's routed check.
+       without an instance, with cases of one-, two- and three-site gaps, and
+       no stretch of abutted fills holds more of them than the widest-first
+       count), and the kit's DRC in signoff's routed check.
    * - DR13
      - major
      - At r = 2.40 NOR3's three series PMOS need 2.16 on a 1.80 row, and
