@@ -268,11 +268,14 @@ three first and with the two first. The listed miss of release one,
 test_needless_break_inside_a_run_is_a_finding, now passes. A NOR3 whose
 devices have two fingers each (tests/cases/euler/fingers.spice) with the
 fingers side by side is a finding that names the order A B C C B A, and
-that order, drawn as the search placed it, passes. Two planted faults test
+that order, drawn as the search placed it, passes. Three planted faults test
 the deck on the library.
 tests/faults/aoi21_extra_break.patch splits yq_hv_aoi21_1's NMOS strip
 after Y's column and moves B1's PMOS device and NMOS drain contact with
-the column, and
+the column,
+tests/faults/aoi22_extra_break.patch splits yq_hv_aoi22_1's NMOS strip
+after Y's centre column and widens the cell to ten sites to hold the
+island of B2 and B1, and
 tests/faults/oai22_pmos_order.patch cuts yq_hv_oai22_1's B2 and B1 poly
 columns in the middle band and crosses them, so that its PMOS row reads
 A1 A2 B1 B2. signoff's faults check runs ``yokeqa check yq_hv`` on each.

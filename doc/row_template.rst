@@ -457,6 +457,20 @@ above its parallel NMOS.
        C's, B's and A's in poly joins nested above it, from y = 3.155, 3.465
        and 3.995, which the VDD columns cross. Poly away from the devices and
        their end caps is 0.13 wide (Gat.a).
+   * - yq_hv_aoi22_1
+     - A1 A2 B2 B1, on the trails VSS, A1, n1, A2, Y, B2, n2, B1, VSS and
+       p1, A1, VDD, A2, p1, B2, Y, B1, p1
+     - NMOS two stacks of 2 x 0.60 in series, PMOS 4 x 1.46, every device
+       in a stack of two
+     - p1 holds both ends and the centre of the PMOS strip. A bar between
+       the upper input pins and the PMOS contacts joins its first two
+       columns under the VDD column's raised contacts, and a bar above the
+       PMOS strip joins the last two over Y's column. Y runs from its NMOS
+       drain in the centre column along the track at 1.47 and climbs to its
+       PMOS drain on a riser 0.18 (M1.b) short of the end of B1's pin. B2's
+       gate contact sits 0.07 (Cnt.d) inside the left edge of its gate, so
+       that B2's pin keeps M1.b from the riser. A2's pin is on the track at
+       1.47, the others on 1.89.
 
 Each order is one that both networks follow as trails, found by the
 Euler-path method of the reference "CMOS circuits and Euler-path layout"
@@ -782,6 +796,12 @@ not hold, so it takes nine. The buffer's two stages share their supply
 contacts in a strip of 1.96, which with the 0.105 inset on both sides needs
 2.17 and so five sites. Each tie cell is one gate wide in each row and takes
 three sites.
+AOI22's strip of 3.62 starts at the 0.105 inset, since neither diffusion
+column beside A1 carries Metal1 across the input tracks, and needs 3.83,
+which eight sites (3.84) hold. Its wiring keeps to that width because B2's
+gate contact sits off the centre of its gate, and with a centred contact
+Y's riser between the pins of B2 and B1 would be 0.155 wide, under M1.a
+(0.16).
 NOR3's 0.30 NMOS keeps the same inset, and its strip of 2.79 starts 0.145
 from the left edge, so that Y's inner drain column keeps M1.b from the end of
 A's pin, and needs 3.00, more than six sites (2.88) hold, so it takes seven.

@@ -112,6 +112,7 @@ def test_yq_hv_passes_the_euler_deck(proof_set):
     assert {result["status"] for result in results.values()} <= {"pass", "not applicable"}
     assert results["yq_hv_aoi21_1"]["status"] == "pass" and results["yq_hv_oai22_1"]["status"] == "pass"
     assert results["yq_hv_nand4_1"]["status"] == "pass" and results["yq_hv_nand4_1"]["least"] == {"nmos": 0, "pmos": 0}
+    assert results["yq_hv_aoi22_1"]["status"] == "pass" and results["yq_hv_aoi22_1"]["least"] == {"nmos": 0, "pmos": 0}
 
 
 def test_nand4_chains_merge_to_the_reference(proof_set):

@@ -38,7 +38,7 @@ def test_worked_case_needs_no_break_and_keeps_the_products_together():
     assert max(spread) - min(spread) == 2
 
 
-@pytest.mark.parametrize("name", ["yq_hv_aoi21_1", "yq_hv_oai22_1", "yq_hv_nor3_1", "yq_hv_buf_1"])
+@pytest.mark.parametrize("name", ["yq_hv_aoi21_1", "yq_hv_oai22_1", "yq_hv_nor3_1", "yq_hv_aoi22_1", "yq_hv_buf_1"])
 def test_proof_set_cells_need_no_break(name):
     result = cell(ROOT / "cells" / f"{name}.spice", name)
     assert result.status == "judged" and result.least == {"nmos": 0, "pmos": 0}
