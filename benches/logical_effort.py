@@ -9,7 +9,7 @@ from cells.build import generator
 from char import logic, spice
 
 GATES = ("yq_hv_inv_1", "yq_hv_nand2_1", "yq_hv_nand3_1", "yq_hv_aoi21_1", "yq_hv_oai22_1", "yq_hv_nor3_1",
-         "yq_hv_nand4_1", "yq_hv_buf_1")
+         "yq_hv_nand4_1", "yq_hv_aoi22_1", "yq_hv_oai21_1", "yq_hv_buf_1")
 REFERENCE = "yq_hv_inv_1"
 EFFORTS = (1, 2, 3, 4, 5, 6)
 # the effort at which the study meets the Liberty arcs (DR6)

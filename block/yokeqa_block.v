@@ -11,6 +11,7 @@ module yokeqa_block (
   output        hand_out,
   output        hand_compound,
   output        hand_wide,
+  output        hand_mixed,
   output        tie_high,
   output        tie_low,
   output [5:0]  row_end
@@ -46,6 +47,10 @@ module yokeqa_block (
   wire nor3_out;
   (* keep *) yq_hv_nor3_1 hand_nor3 (.A(hand[0]), .B(hand[1]), .C(hand_compound), .Y(nor3_out));
   (* keep *) yq_hv_nand4_1 hand_nand4 (.A(nor3_out), .B(hand[2]), .C(nand2_out), .D(aoi21_out), .Y(hand_wide));
+
+  wire aoi22_out;
+  (* keep *) yq_hv_aoi22_1 hand_aoi22 (.A1(hand[0]), .A2(hand[1]), .B1(hand[2]), .B2(nor3_out), .Y(aoi22_out));
+  (* keep *) yq_hv_oai21_1 hand_oai21 (.A1(aoi22_out), .A2(hand[0]), .B1(hand[1]), .Y(hand_mixed));
 
   // row-end cells, which the tap script fixes at the open ends of rows
   (* keep *) yq_hv_inv_1 row_end_inverter (.A(hand[1]), .Y(row_end[0]));

@@ -8,7 +8,7 @@ import pytest
 ROOT = Path(__file__).parent.parent
 BENCH = Path(__file__).parent / "cases" / "block" / "bench.v"
 OUTPUTS = ("greater", "equal", "less", "parity_a", "parity_b", "parity_xor", "hand_out", "hand_compound", "hand_wide",
-           "tie_high", "tie_low", "row_end")
+           "hand_mixed", "tie_high", "tie_low", "row_end")
 
 
 def parity(value):
@@ -24,6 +24,8 @@ def reference(a, b, hand):
     compound = 1 - ((first | third) & (second | aoi21))
     nor3 = 1 - (first | second | compound)
     wide = 1 - (nor3 & third & nand2 & aoi21)
+    aoi22 = 1 - ((first & second) | (third & nor3))
+    mixed = 1 - ((aoi22 | first) & second)
     # row_end from bit 5 down, as the bench prints the bus
     inverters = (1 - second, 1 - third)
     nand3 = 1 - (first & second & third)
@@ -31,7 +33,7 @@ def reference(a, b, hand):
                1 - (inverters[0] & inverters[1] & first), nand3, *reversed(inverters))
     return {"greater": int(a > b), "equal": int(a == b), "less": int(a < b),
             "parity_a": parity(a), "parity_b": parity(b), "parity_xor": parity(a ^ b),
-            "hand_out": 1 - (nand2 & (hand >> 2) & 1), "hand_compound": compound, "hand_wide": wide,
+            "hand_out": 1 - (nand2 & (hand >> 2) & 1), "hand_compound": compound, "hand_wide": wide, "hand_mixed": mixed,
             "tie_high": 1, "tie_low": 0,
             "row_end": "".join(map(str, row_end))}
 
@@ -86,7 +88,7 @@ def test_parity_matches_reference(simulated):
 
 
 def test_hand_cells_match_reference(simulated):
-    check(simulated, ("hand_out", "hand_compound", "hand_wide", "tie_high", "tie_low"))
+    check(simulated, ("hand_out", "hand_compound", "hand_wide", "hand_mixed", "tie_high", "tie_low"))
 
 
 def test_row_end_cells_match_reference(simulated):
