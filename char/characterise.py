@@ -124,27 +124,39 @@ def measure_arc(job, subcircuit, root, shape, points=POINTS):
 
 
 def slowest(screened):
-    """The side state whose delays at the screened points add up to the most; a tie keeps the first."""
-    chosen, most = None, None
-    for state, results in screened.items():
-        total = sum(figures[0] for figures in results.values())
-        if most is None or total > most:
-            chosen, most = state, total
+    """The side states that are slowest at one screened point or more, in the order of the points;
+    a tie keeps the first state."""
+    chosen = []
+    for point in next(iter(screened.values())):
+        state = max(screened, key=lambda state: screened[state][point][0])
+        if state not in chosen:
+            chosen.append(state)
     return chosen
 
 
 def measure_slowest(jobs, subcircuit, root, shape):
-    """The slowest side state of one arc and input edge, its whole table, and the count of ngspice runs.
+    """The whole table of each side state of one arc and input edge that may be the slowest
+    somewhere in it, and the count of ngspice runs.
 
     With more than one side state, each is screened on the table's corner
-    points and only the slowest is run over all 49 (DR15).
+    points and only those slowest at one of them or more run over all 49
+    (DR15). The slowest state can change across the table, as on AOI22, where
+    a side input that holds an inner node to the output slows fast edges and
+    another state slows the slowest ones.
     """
     if len(jobs) == 1:
-        return jobs[0].state, measure_arc(jobs[0], subcircuit, root, shape), 1
+        return {jobs[0].state: measure_arc(jobs[0], subcircuit, root, shape)}, 1
     screened = {job.state: measure_arc(job, subcircuit, root, shape, CORNERS) for job in jobs}
-    state = slowest(screened)
-    job, = (job for job in jobs if job.state == state)
-    return state, measure_arc(job, subcircuit, root, shape), len(jobs) + 1
+    chosen = slowest(screened)
+    tables = {job.state: measure_arc(job, subcircuit, root, shape) for job in jobs if job.state in chosen}
+    return tables, len(jobs) + len(chosen)
+
+
+def pointwise(tables):
+    """Each point's figures from the side state whose delay there is the greatest; a tie keeps the first."""
+    first = next(iter(tables.values()))
+    return {point: max((table[point] for table in tables.values()), key=lambda figures: figures[0])
+            for point in first}
 
 
 def figures(job, found, errors, points=POINTS):
@@ -308,7 +320,7 @@ def characterise(names, corners, extracted, lef_folder, root, jobs, shape):
         done = {key: task.result() for key, task in tasks}
     results = {key: result for key, (result, _) in done.items()}
     simulated = sum(seconds for _, seconds in done.values())
-    runs = sum(result[2] if len(key) == 4 else 1 for key, result in results.items())
+    runs = sum(result[1] if len(key) == 4 else 1 for key, result in results.items())
     libraries = {corner.name: [assemble(name, cells[name], corner, results, shape) for name in names]
                  for corner in corners}
     return libraries, runs, simulated
@@ -324,9 +336,11 @@ def assemble(name, cell, corner, results, shape):
         for arc in (arc for arc in cell["arcs"] if arc.output == output):
             tables = {}
             for edge in ("rise", "fall"):
-                state, table, _ = results[(name, corner.name, arc, edge)]
-                job = Job(name, corner, arc, state, edge)
-                table = without_leakage(table, job, leakage, shape)
+                measured, _ = results[(name, corner.name, arc, edge)]
+                jobs = {state: Job(name, corner, arc, state, edge) for state in measured}
+                table = pointwise({state: without_leakage(table, jobs[state], leakage, shape)
+                                   for state, table in measured.items()})
+                job = next(iter(jobs.values()))
                 capacitances[arc.pin][edge] += [value[3] for value in table.values()]
                 tables[job.output_edge] = table
             timing.append({"pin": arc.pin, "sense": arc.sense, "rise": tables["rise"], "fall": tables["fall"]})

@@ -131,11 +131,18 @@ Side states
 
 An arc with more than one side state, in which its input alone switches the
 output, is screened. Each side state runs on the table's four corner points
-(0.02 and 3.0 ns by 1 and 120 fF), the state whose four delays add up to
-the most is taken as the slowest, and only that state runs over all 49
-points (DR15). A tie keeps the state that comes first. Each output edge of
-an arc holds the tables of its one slowest state, so the table follows one
-side state and not the slowest state point by point.
+(0.02 and 3.0 ns by 1 and 120 fF), and every state whose delay is the
+greatest at one corner or more runs over all 49 points (DR15). Each point of
+the arc's tables then takes the delay, transition, energy and capacitance of
+the state whose delay is the greatest at that point, after each state's own
+leakage is taken off its energy. A tie keeps the state that comes first.
+
+Release one's tables followed the one state whose four corner delays added
+up to the most. On AOI22's B1 fall that was A1 = 0, A2 = 0, while at the
+fast slews A1 = 0, A2 = 1 is slower by up to 10 %, where A2 holds the inner
+node n1 to Y. signoff's arcs check found the table 8.4 % under ngspice at
+0.12 ns and 1 fF on the run of the tree that added AOI22, and the tables now
+follow the slowest state point by point.
 
 Figures
 -------

@@ -306,11 +306,14 @@ signoff/pending.
        two cores, and release two's 24 more side states would take about 19
        minutes at that rate.
      - Each arc's side states are screened on the table's four corner points,
-       and only the slowest runs over all 49 points.
+       and only the states slowest at one corner or more run over all 49
+       points, each point taking the figures of the state slowest there.
      - tests/test_char.py (the slowest state with unequal delays in both
-       orders, a state slower at one corner by more than the other is at
-       three, a tie, and a screening that runs the whole table for the
-       slowest state only), signoff's arcs check, and ``taskset -c 0,1 make
+       orders, a state slowest at one corner kept beside the one slowest at
+       three, one step short of it dropped, a tie, each point taking the
+       slower of two states in both orders, and a screening that runs the
+       whole table for those states only), signoff's arcs check, and
+       ``taskset -c 0,1 make
        benchmark`` before and after in doc/studies.rst. With NOR3 and NAND4
        the run took 779 s, over the budget, and stands on signoff/pending as
        char/budget.

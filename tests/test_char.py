@@ -114,43 +114,70 @@ def test_final_state_leakage_is_taken_off_over_the_window():
     assert energy == pytest.approx(0.030 - 3e-6 * window * 1e12)
 
 
-# the slowest side state, screened on the table's corner points
+# the slowest side states, screened on the table's corner points
 
 def test_slowest_state_has_the_greatest_delays_in_either_order():
     slow = {point: (0.3, 0.5, 1.0, 2.0) for point in characterise.CORNERS}
     fast = {point: (0.2, 0.9, 3.0, 4.0) for point in characterise.CORNERS}
-    assert characterise.slowest({"slow": slow, "fast": fast}) == "slow"
-    assert characterise.slowest({"fast": fast, "slow": slow}) == "slow"
+    assert characterise.slowest({"slow": slow, "fast": fast}) == ["slow"]
+    assert characterise.slowest({"fast": fast, "slow": slow}) == ["slow"]
 
 
-def test_slowest_state_adds_up_its_corner_points():
-    # the first is slower at three corners, the second by more at the fourth
+def test_each_state_slowest_at_a_corner_is_kept():
+    # the first is slower at three corners, the second at the fourth
     first = {point: (0.3, 0, 0, 0) for point in characterise.CORNERS}
     first[characterise.CORNERS[-1]] = (2.0, 0, 0, 0)
     second = {point: (0.2, 0, 0, 0) for point in characterise.CORNERS[:3]}
-    second[characterise.CORNERS[-1]] = (2.4, 0, 0, 0)
-    assert characterise.slowest({"first": first, "second": second}) == "second"
+    second[characterise.CORNERS[-1]] = (2.001, 0, 0, 0)
+    assert characterise.slowest({"first": first, "second": second}) == ["first", "second"]
+    assert characterise.slowest({"second": second, "first": first}) == ["first", "second"]
+    second[characterise.CORNERS[-1]] = (2.0, 0, 0, 0)
+    assert characterise.slowest({"first": first, "second": second}) == ["first"]
 
 
 def test_tie_keeps_the_first_state():
     same = {point: (0.3, 0, 0, 0) for point in characterise.CORNERS}
-    assert characterise.slowest({"first": dict(same), "second": dict(same)}) == "first"
-    assert characterise.slowest({"second": dict(same), "first": dict(same)}) == "second"
+    assert characterise.slowest({"first": dict(same), "second": dict(same)}) == ["first"]
+    assert characterise.slowest({"second": dict(same), "first": dict(same)}) == ["second"]
+
+
+def test_each_point_takes_the_slowest_state_there_in_either_order():
+    early = {(0, 0): (0.30, 0.1, 0.01, 0.002), (6, 6): (1.00, 0.9, 0.05, 0.003)}
+    late = {(0, 0): (0.25, 0.2, 0.02, 0.004), (6, 6): (1.01, 0.8, 0.06, 0.005)}
+    expected = {(0, 0): early[(0, 0)], (6, 6): late[(6, 6)]}
+    assert characterise.pointwise({"early": early, "late": late}) == expected
+    assert characterise.pointwise({"late": late, "early": early}) == expected
+
+
+def measuring(arc, slow_at, runs):
+    def measure(job, subcircuit, root, shape, points=characterise.POINTS):
+        runs.append((job.state, len(points)))
+        return {point: (0.5 if job.state in slow_at(point) else 0.2, 0.1, 0.01, 0.002) for point in points}
+    return measure
 
 
 def test_screening_runs_the_whole_table_for_the_slowest_state_only(monkeypatch):
     arc = logic.arcs(("A1", "A2", "B1"), {"Y": "!((A1*A2)+B1)"})[2]
     jobs = [characterise.Job("yq_hv_aoi21_1", TT, arc, state, "rise") for state in arc.states]
     runs = []
-
-    def measure(job, subcircuit, root, shape, points=characterise.POINTS):
-        runs.append((job.state, len(points)))
-        delay = 0.5 if job.state == arc.states[1] else 0.2
-        return {point: (delay, 0.1, 0.01, 0.002) for point in points}
-    monkeypatch.setattr(characterise, "measure_arc", measure)
-    state, table, count = characterise.measure_slowest(jobs, None, None, None)
-    assert state == arc.states[1] and len(table) == 49 and count == 4
+    monkeypatch.setattr(characterise, "measure_arc", measuring(arc, lambda point: {arc.states[1]}, runs))
+    tables, count = characterise.measure_slowest(jobs, None, None, None)
+    assert list(tables) == [arc.states[1]] and len(tables[arc.states[1]]) == 49 and count == 4
     assert runs == [(arc.states[0], 4), (arc.states[1], 4), (arc.states[2], 4), (arc.states[1], 49)]
+
+
+def test_screening_runs_every_state_slowest_at_a_corner(monkeypatch):
+    arc = logic.arcs(("A1", "A2", "B1"), {"Y": "!((A1*A2)+B1)"})[2]
+    jobs = [characterise.Job("yq_hv_aoi21_1", TT, arc, state, "rise") for state in arc.states]
+    runs = []
+    # the third state is slowest at the fast slews, the first at the slow ones
+    slow_at = lambda point: {arc.states[2]} if point[0] < 3 else {arc.states[0]}
+    monkeypatch.setattr(characterise, "measure_arc", measuring(arc, slow_at, runs))
+    tables, count = characterise.measure_slowest(jobs, None, None, None)
+    assert list(tables) == [arc.states[0], arc.states[2]] and count == 5
+    assert runs[3:] == [(arc.states[0], 49), (arc.states[2], 49)]
+    merged = characterise.pointwise(tables)
+    assert all(figures[0] == 0.5 for figures in merged.values())
 
 
 # inputs of the run
