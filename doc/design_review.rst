@@ -93,9 +93,10 @@ signoff/pending.
        Liberty arc at the same ramp and load, within 5 %, and signoff
        re-simulates the arcs.
      - tests/test_logical_effort.py, which fails a Liberty with cell_rise
-       and cell_fall swapped. With the gate-shaped edge 34 of 42 arcs meet
-       5 %, and the other eight are listed misses on signoff/pending
-       (study/dr6_waveform), each with the table above the study.
+       and cell_fall swapped. With the gate-shaped edge 43 of 56 arcs meet
+       5 %, and the other thirteen are listed misses on signoff/pending
+       (study/dr6_waveform), all but AOI22 B1 rise with the table above the
+       study.
    * - DR7
      - minor
      - The vertical budget summed to 5.01, not 5.04, and with NWell 0.31

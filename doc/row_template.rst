@@ -689,7 +689,7 @@ Sites are the prBoundary's width over the 0.48 site, and every yq_hv cell is
 5.04 high. The areas and the wiring capacitance (the sum of the extracted
 capacitors) are signoff's figures CELL.area_um2 and CELL.wiring_fF from a
 whole run of ``make signoff``, which runs ``signoff run
-signoff/yokeqa.toml``, on the tree that added NOR3 and NAND4. The kit's sizes are read from its
+signoff/yokeqa.toml``, on the tree that added release two. The kit's sizes are read from its
 sg13g2_stdcell.lef, whose cells are 3.78 high on a 0.48 site and tie their
 wells under the rails, so the kit has no tap cell. The kit's cells are 1.2 V
 cells on thin oxide with 0.13 gates, so the comparison shows the cost of the
@@ -714,7 +714,7 @@ cells on thin oxide with 0.13 gates, so the comparison shows the cost of the
        sg13g2_stdcell_hv — thick-oxide (3.3 V) standard cell library" to the
        IHP open PDK, which is not installed here
 
-.. list-table:: the run of ``make signoff`` on the tree that added NOR3 and NAND4 for yq_hv, sg13g2_stdcell.lef for the kit
+.. list-table:: the run of ``make signoff`` on the tree that added release two for yq_hv, sg13g2_stdcell.lef for the kit
    :header-rows: 1
    :widths: 18 8 12 12 32 18
 
@@ -772,6 +772,18 @@ cells on thin oxide with 0.13 gates, so the comparison shows the cost of the
      - 5.75
      - sg13g2_nand4_1, 6
      - 10.8864
+   * - yq_hv_aoi22_1
+     - 8
+     - 19.3536
+     - 3.59
+     - sg13g2_a22oi_1, 6
+     - 10.8864
+   * - yq_hv_oai21_1
+     - 7
+     - 16.9344
+     - 2.35
+     - sg13g2_o21ai_1, 5
+     - 9.072
    * - yq_hv_tiehi_1
      - 3
      - 7.2576
@@ -802,6 +814,24 @@ cells on thin oxide with 0.13 gates, so the comparison shows the cost of the
      - 0.16
      - sg13g2_fill_1, 1
      - 1.8144
+   * - yq_hv_fill_2
+     - 2
+     - 4.8384
+     - 0.24
+     - sg13g2_fill_2, 2
+     - 3.6288
+   * - yq_hv_fill_4
+     - 4
+     - 9.6768
+     - 0.42
+     - sg13g2_fill_4, 4
+     - 7.2576
+   * - yq_hv_fill_8
+     - 8
+     - 19.3536
+     - 0.76
+     - sg13g2_fill_8, 8
+     - 14.5152
 
 Every NMOS finger keeps the 0.105 inset, since the substrate tie keeps its
 pSD inside its cell. NAND2's strip of 1.96 starts 0.145 from the left edge,

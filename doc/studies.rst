@@ -151,7 +151,7 @@ Logical effort
 
 The logical-effort bench, benches/logical_effort.py, runs as signoff's
 logical_effort bench on the extracted INV, NAND2, NAND3, AOI21, OAI22,
-NOR3, NAND4 and BUF at each corner, by the method of the reference "Static CMOS logic and
+NOR3, NAND4, AOI22, OAI21 and BUF at each corner, by the method of the reference "Static CMOS logic and
 logical effort" (section "Logical effort"). For each input pin, output edge
 and side state in which that pin alone switches the output, a chain of three
 copies of the gate runs at electrical effort h = 1 to 6. Each stage drives
@@ -603,6 +603,146 @@ equal stages has a slope of one tau, so its g is held to 1.
      - 1.87
      - 2
      - 6
+   * - AOI22
+     - A1
+     - rise
+     - 1.39
+     - 1.38
+     - 2.67
+     - 2.82
+     - 2.00
+     - 2
+     - 31
+   * - AOI22
+     - A1
+     - fall
+     - 1.23
+     - 1.26
+     - 3.21
+     - 3.25
+     - 2.00
+     - 2
+     - 37
+   * - AOI22
+     - A2
+     - rise
+     - 1.34
+     - 1.34
+     - 2.26
+     - 2.39
+     - 2.00
+     - 2
+     - 33
+   * - AOI22
+     - A2
+     - fall
+     - 1.46
+     - 1.49
+     - 3.00
+     - 3.05
+     - 2.00
+     - 2
+     - 26
+   * - AOI22
+     - B1
+     - rise
+     - 1.64
+     - 1.64
+     - 1.57
+     - 1.68
+     - 2.00
+     - 2
+     - 18
+   * - AOI22
+     - B1
+     - fall
+     - 1.12
+     - 1.19
+     - 1.68
+     - 1.66
+     - 2.00
+     - 2
+     - 41
+   * - AOI22
+     - B2
+     - rise
+     - 1.73
+     - 1.74
+     - 1.23
+     - 1.34
+     - 2.00
+     - 2
+     - 13
+   * - AOI22
+     - B2
+     - fall
+     - 1.53
+     - 1.59
+     - 1.46
+     - 1.45
+     - 2.00
+     - 2
+     - 20
+   * - OAI21
+     - A1
+     - rise
+     - 1.29
+     - 1.29
+     - 1.25
+     - 1.31
+     - 2.00
+     - 2
+     - 35
+   * - OAI21
+     - A1
+     - fall
+     - 1.51
+     - 1.55
+     - 1.58
+     - 1.62
+     - 2.00
+     - 2
+     - 23
+   * - OAI21
+     - A2
+     - rise
+     - 1.67
+     - 1.67
+     - 0.56
+     - 0.63
+     - 2.00
+     - 2
+     - 16
+   * - OAI21
+     - A2
+     - fall
+     - 1.46
+     - 1.52
+     - 1.05
+     - 1.07
+     - 2.00
+     - 2
+     - 24
+   * - OAI21
+     - B1
+     - rise
+     - 1.11
+     - 1.11
+     - 1.57
+     - 1.67
+     - 1.29
+     - 4/3
+     - 14
+   * - OAI21
+     - B1
+     - fall
+     - 0.91
+     - 0.95
+     - 2.22
+     - 2.30
+     - 1.29
+     - 4/3
+     - 26
    * - BUF
      - A
      - rise
@@ -634,8 +774,10 @@ width rule leaves that margin on those stacks. NAND4 lies 12 % over it on
 A's rise and 7 % on B's, where A's and B's poly joins above the PMOS strip
 add about 1.2 fF to each input beyond the gates (doc/row_template.rst,
 yq_hv_nand4_1). Its spec row le_g_nand4 is not met and stands on
-signoff/pending. The rows above come from the run of ``make signoff`` on
-the tree that added NOR3 and NAND4, which gave tau as in the table before.
+signoff/pending. OAI21's B1 has a single 0.73 PMOS and is set against
+(0.60 + 0.73) / (0.30 + 0.73), its A1 and A2 against the value of the spec
+row. The rows above come from the run of ``make signoff`` on the tree that
+added release two, which gave tau as in the table before.
 
 The study meets the Liberty at h = 4 (DR6). tests/test_logical_effort.py
 runs the chains at tt at h = 4, looks up the typical Liberty's cell_rise or
@@ -653,11 +795,11 @@ INV, NAND2, NAND3 and BUF where it was read. The Liberty is now
 characterised with the edge of yq_hv_inv_1 driving four copies of itself
 (doc/characterisation.rst, Input edge), and the same comparison, run again
 at tt on the new typical Liberty, put 24 of release one's 28 arcs within
-5 %. The table lies above the study on every arc outside 5 %.
+5 %.
 
 .. list-table:: DR6 at h = 4 and tt, the arcs outside 5 % with the gate-shaped
    edge, from the chains of tests/test_logical_effort.py on the tree that
-   added NOR3 and NAND4
+   added release two
    :header-rows: 1
    :widths: 40 20 20 20
 
@@ -665,47 +807,70 @@ at tt on the new typical Liberty, put 24 of release one's 28 arcs within
      - study (ps)
      - Liberty (ps)
      - difference
+   * - AOI21 B1 fall
+     - 243.9
+     - 277.9
+     - +14.0 %
    * - NOR3 C fall
      - 323.2
      - 366.1
-     - 13.3 %
-   * - AOI21 B1 fall
-     - 243.9
-     - 269.5
-     - 10.5 %
+     - +13.3 %
+   * - AOI22 B1 fall
+     - 203.2
+     - 228.2
+     - +12.3 %
    * - NOR3 B fall
      - 352.4
      - 385.6
-     - 9.4 %
+     - +9.4 %
+   * - AOI22 B2 fall
+     - 249.2
+     - 271.0
+     - +8.8 %
    * - BUF A fall
      - 216.5
      - 235.0
-     - 8.6 %
+     - +8.6 %
+   * - OAI21 A2 fall
+     - 227.5
+     - 245.4
+     - +7.9 %
    * - NAND4 D rise
      - 326.3
      - 351.2
-     - 7.6 %
+     - +7.6 %
    * - OAI22 B2 fall
      - 243.3
      - 261.5
-     - 7.5 %
+     - +7.5 %
+   * - AOI22 B1 rise
+     - 330.5
+     - 306.8
+     - -7.2 %
    * - NAND3 C rise
      - 268.4
      - 287.1
-     - 7.0 %
+     - +7.0 %
+   * - OAI21 B1 rise
+     - 243.7
+     - 257.1
+     - +5.5 %
    * - NOR3 A fall
      - 381.4
      - 400.9
-     - 5.1 %
+     - +5.1 %
 
 Of the seven arcs of the straight ramp, INV A rise, NAND2 B rise, NAND3 A
 rise and AOI21 B1 rise now lie within 5 %. The study drives each gate with
 its own kind of gate under a load of its own kind, where the Liberty's edge
 is always an inverter's under four inverters. NOR3's falls follow the
 rising edge of a NOR3, whose three series PMOS shape it unlike an
-inverter's, and lie 5.1 to 13.3 % under the table. Release two brings 14
-arcs, so 34 of the 42 lie within 5 %. The test lists the eight as misses,
-and signoff/pending holds them as study/dr6_waveform.
+inverter's, and lie 5.1 to 13.3 % under the table. Since each point of the
+tables takes its slowest side state (doc/characterisation.rst, Side
+states), AOI21 B1 fall lies 14.0 % under the table where it lay 10.5 %
+under the one state that the screening chose. Release two brings 28 arcs,
+so 43 of the 56 lie within 5 %. The test lists the thirteen as misses, and
+signoff/pending holds them as study/dr6_waveform.
 
 Characterisation budget
 -----------------------

@@ -12,12 +12,15 @@ EXTRACTED = ROOT / "build" / "extracted"
 TOLERANCE = 0.05
 # arcs whose study delay at h = 4 lies more than 5 % from the Liberty, listed
 # as misses (signoff/pending, study/dr6_waveform). The Liberty is characterised
-# with the edge of an inverter driving four copies of itself, and the study
-# drives each gate with its own kind of gate under its own load; on these arcs
-# the table lies 5.1 to 13.3 % above the study.
-MISSES = {("yq_hv_aoi21_1", "B1", "fall"), ("yq_hv_buf_1", "A", "fall"), ("yq_hv_oai22_1", "B2", "fall"),
-          ("yq_hv_nand3_1", "C", "rise"), ("yq_hv_nor3_1", "A", "fall"), ("yq_hv_nor3_1", "B", "fall"),
-          ("yq_hv_nor3_1", "C", "fall"), ("yq_hv_nand4_1", "D", "rise")}
+# with the edge of an inverter driving four copies of itself in each point's
+# slowest side state, and the study drives each gate with its own kind of gate
+# under its own load; the table lies 5.1 to 14.0 % above the study on all but
+# AOI22 B1 rise, where it lies 7.2 % under it.
+MISSES = {("yq_hv_aoi21_1", "B1", "fall"), ("yq_hv_nor3_1", "C", "fall"), ("yq_hv_aoi22_1", "B1", "fall"),
+          ("yq_hv_nor3_1", "B", "fall"), ("yq_hv_aoi22_1", "B2", "fall"), ("yq_hv_buf_1", "A", "fall"),
+          ("yq_hv_oai21_1", "A2", "fall"), ("yq_hv_nand4_1", "D", "rise"), ("yq_hv_oai22_1", "B2", "fall"),
+          ("yq_hv_aoi22_1", "B1", "rise"), ("yq_hv_nand3_1", "C", "rise"), ("yq_hv_oai21_1", "B1", "rise"),
+          ("yq_hv_nor3_1", "A", "fall")}
 
 
 def disagreements(chosen, library, tolerance=TOLERANCE):

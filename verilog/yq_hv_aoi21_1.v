@@ -10,7 +10,7 @@ module yq_hv_aoi21_1 (A1, A2, B1, Y);
   specify
     (A1 => Y) = (0.283, 0.230);
     (A2 => Y) = (0.266, 0.254);
-    (B1 => Y) = (0.293, 0.262);
+    (B1 => Y) = (0.293, 0.270);
   endspecify
 endmodule
 `endcelldefine

@@ -37,8 +37,8 @@ block/ holds a combinational test block, yokeqa_block. It has a hand-instantiate
 | item | value |
 |---|---|
 | die and core | 136.32 by 141.12 um, with a core of 100.8 by 100.8 um in 20 rows |
-| cells in 6_final.odb of `make block` | 114 NAND2, 50 inverters, 49 buffers, 46 NAND3, 26 AOI21, 3 OAI22, 3 antenna diodes, 2 tie-high, 1 tie-low, 110 taps and 2,346 fills, 2,750 in all |
-| row ends | two each of yq_hv_inv_1, yq_hv_nand3_1 and yq_hv_antenna_1, fixed (FIRM) at the open ends of ROW_8 to ROW_11, each kind in an R0 and in an MX row |
+| cells in 6_final.odb of the block's flow on the tree that added release two | 108 NAND2, 52 buffers, 44 inverters, 27 NAND3, 19 AOI21, 13 OAI21, 8 NOR3, 6 AOI22, 6 NAND4, 3 OAI22, 3 antenna diodes, 2 tie-high, 1 tie-low, 110 taps and 522 fills (213 of eight sites, 85 of four, 122 of two and 102 of one), 924 in all |
+| row ends | two each of yq_hv_inv_1, yq_hv_nand3_1, yq_hv_aoi21_1 and yq_hv_antenna_1, fixed (FIRM) at the open ends of ROW_8 to ROW_11, each kind in an R0 and in an MX row |
 | taps | tapcell -distance 10, every site within 19.465 um of a tap of its row |
 | run time on two cores | 55 s from synthesis to 6_final.gds, and 10.5 minutes for the whole of `taskset -c 0,1 make block` with the cells already built, 9.3 of them in the characterisation |
 
