@@ -775,6 +775,94 @@ garbled netlist line and a missing subcircuit, yq_hv_inv_1 with its Activ
 or its GatPoly taken out, yq_hv's unused layers, and a deck report with a
 missing or garbled census of the layers).
 
+Starting a library file
+-----------------------
+
+``yokeqa init --gds GDS --netlist NETLIST --lef TECH_LEF`` writes a first
+library file for a library drawn elsewhere, which its user then completes.
+yokeqa/start.py reads the three files below and writes
+libraries/NAME.toml, where NAME is the GDS file's name, or the file that
+``--out`` gives. It never writes over a file that exists.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 78
+
+   * - option
+     - input
+   * - ``--gds``
+     - the layout of the cells, read with KLayout
+   * - ``--netlist``
+     - the LVS netlist of the cells, SPICE or CDL, read whole with the
+       harness's netlist reader
+   * - ``--lef``
+     - the tech LEF
+   * - ``--layer-map``
+     - the kit's layer properties, by default
+       $PDK_ROOT/ihp-sg13g2/libs.tech/klayout/tech/sg13g2.lyp
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 78
+
+   * - key
+     - written from
+   * - name
+     - the file's name
+   * - cells
+     - the cells that the GDS and the netlist share, the netlist's names
+       matched without regard to case
+   * - gds, netlist, layer_map
+     - the paths given, from $PDK_ROOT where they lie under it and relative
+       to the working folder where they lie there
+   * - supplies
+     - the ports of those cells named like VDD, VPWR or VCC (power) and VSS
+       or GND (ground)
+   * - devices
+     - each model of the netlist's M lines and of its X lines that name no
+       subcircuit, typed by the words nmos, pmos, diode or antenna in its
+       name. A D line is a diode by its letter and needs no entry.
+   * - layers
+     - the layer map's entry of each layer that the decks read
+   * - tracks
+     - DIRECTION, PITCH and OFFSET of the LEF's first two routing layers,
+       in the LEF's order, as Metal1 and Metal2. Of two values it takes the
+       one across the tracks (y for horizontal tracks, x for vertical ones).
+
+Only a person can give the mode, the four rules from the kit's layout
+rules and the reference inverters, so the file gives each of them a value
+that begins "complete by hand" followed by what is asked. The same holds
+for a model whose name holds none of the type words, or the words of two
+types, for a supply that no port is named like, and for a track whose
+layer has no OFFSET. The words hold spaces, so no name from a netlist
+can begin with them, and every other key so marked takes gate or report, a
+list, a number or a table. ``yokeqa check`` and every command that loads the file stop with
+exit 2 while any value begins with them, and the message names the file
+and each such key, as in "rules.via1_endcap is still to be completed by
+hand". The command prints the keys left open.
+
+A GDS, netlist or LEF that is missing or cannot be read stops the command
+with exit 2, and the message names the file, and the line for the netlist
+and the LEF. The LEF's LAYER sections must close with their END, and a
+routing layer of the two must give its DIRECTION as HORIZONTAL or VERTICAL
+and its PITCH and OFFSET as one or two numbers. A GDS and a netlist that
+share no cell, a layer map without a layer that the decks read and a file
+that exists stop it in the same way.
+
+On the kit's sg13g2_stdcell.gds, sg13g2_stdcell.cdl and sg13g2_tech.lef,
+the file that ``yokeqa init`` writes equals libraries/sg13g2_stdcell.toml
+in every key but the six it marks (mode, references and the four rules).
+The two sg13g2_stdcell.toml files load as one library once those six are
+given the committed values. The tests are in tests/test_init.py, on the
+kit's views and on cells drawn in the test with gdstk from
+tests/cases/init/cells.spice with tests/cases/init/tech.lef. They cover the
+shared cells, a model whose type is a question
+(tests/cases/init/question.spice), supply names and their question, each
+marked key refused by the loader and one through ``yokeqa check``, a wrong
+path for each of the three files and for the layer map, a GDS that is text
+or cut short, a garbled netlist line, garbled LEF sections and statements,
+a LEF with one routing layer and a file that exists.
+
 What the decks do not judge
 ---------------------------
 

@@ -7,6 +7,7 @@ from pathlib import Path
 import networkx as nx
 
 from yokeqa import access, drive, euler, layout, library, netlist, picture, pins, report
+from yokeqa import start
 
 # states the Euler search may visit in one cell; the kit's largest cell takes 1,816
 BOUND = 100000
@@ -427,6 +428,17 @@ def main(argv=None):
     picturing.add_argument("--unmarked", action="store_true", help="draw the cells with no mark")
     picturing.add_argument("--out", default="build/qa")
     picturing.set_defaults(run=run_picture)
+
+    starting = commands.add_parser("init", help="write a first library file from a GDS, an LVS netlist and a "
+                                                "tech LEF, to be completed by hand")
+    starting.add_argument("--gds", required=True, help="the layout of the cells")
+    starting.add_argument("--netlist", required=True, help="the LVS netlist of the cells, SPICE or CDL")
+    starting.add_argument("--lef", required=True, help="the tech LEF, whose first two routing layers give the "
+                                                      "Metal1 and Metal2 tracks")
+    starting.add_argument("--layer-map", default=start.LAYER_MAP, help="the kit's KLayout layer properties")
+    starting.add_argument("--out", help="the file to write, libraries/NAME.toml after the GDS by default, which "
+                                        "must not exist")
+    starting.set_defaults(run=start.run)
     arguments = parser.parse_args(argv)
     if arguments.command == "picture" and bool(arguments.cells) == arguments.findings:
         picturing.error("name the cells to draw or give --findings, one of the two")

@@ -16,6 +16,9 @@ TRACKS = {"metal1": "horizontal", "metal2": "vertical"}
 KINDS = ("nmos", "pmos", "diode")
 MODES = ("gate", "report")
 RULES = ("via1_size", "via1_enclosure", "via1_endcap", "metal1_width")
+# yokeqa init begins each value that it leaves open with these words, which hold spaces, so that no name
+# from a netlist, no mode and no number or table can begin with them
+MARK = "complete by hand"
 
 
 class LibraryError(ValueError):
@@ -74,6 +77,19 @@ def names(table, key, source):
     return tuple(value)
 
 
+def unfinished(table, within=""):
+    """The keys whose value yokeqa init left to be completed by hand, in the file's order."""
+    found = []
+    for key, value in table.items():
+        where = f"{within}.{key}" if within else key
+        for item in value if isinstance(value, list) else [value]:
+            if isinstance(item, dict):
+                found += unfinished(item, where)
+            elif isinstance(item, str) and item.startswith(MARK) and where not in found:
+                found.append(where)
+    return found
+
+
 def known(table, keys, source):
     """A table that holds only the given keys; a misspelt or unknown key fails."""
     unknown = sorted(set(table) - set(keys))
@@ -125,6 +141,10 @@ def load(path, root=None):
         raise LibraryError(f"{source}: {error}") from None
     root = Path(root) if root else Path.cwd()
 
+    left = unfinished(data)
+    if left:
+        raise LibraryError(f"{source}: {', '.join(left)} {'is' if len(left) == 1 else 'are'} still to be completed "
+                           f"by hand, where the value begins \"{MARK}\"")
     known(data, KEYS, source)
     name = need(data, "name", str, source)
     mode = need(data, "mode", str, source)
