@@ -454,7 +454,7 @@ def test_unreadable_gds_names_the_file_and_the_reason(tmp_path):
 
 
 @pytest.mark.parametrize("spice, cell, words", [
-    ("garbled.spice", "probe_inv", "line 2: cannot read the number '0.3x'"),
+    ("garbled.spice", "garbled", "line 2: cannot read the number '0.3x'"),
     ("aoi_ab_cde.spice", "probe_inv", "cell probe_inv is not in the netlist"),
 ])
 def test_netlist_that_cannot_be_read_names_the_file(spice, cell, words):

@@ -188,9 +188,10 @@ def test_missing_layout_fails(tmp_path):
 
 
 def test_garbled_netlist_fails(tmp_path):
-    found = loaded("yq_hv", ("yq_hv_inv_1",))
-    found = dataclasses.replace(found, netlist={"yq_hv_inv_1": ROOT / "tests" / "cases" / "euler" / "garbled.spice"})
-    with pytest.raises(netlist.NetlistError):
+    path = tmp_path / "garbled.spice"
+    path.write_text((ROOT / "tests" / "cases" / "euler" / "garbled.spice").read_text().replace("garbled", "yq_hv_inv_1"))
+    found = dataclasses.replace(loaded("yq_hv", ("yq_hv_inv_1",)), netlist={"yq_hv_inv_1": path})
+    with pytest.raises(netlist.NetlistError, match=f"{path}: line 2: cannot read the number"):
         check.run(found, tmp_path)
 
 

@@ -209,7 +209,8 @@ def test_yq_hv_passes_every_deck(tmp_path):
 
 
 def test_garbled_netlist_fails(tmp_path):
-    found = dataclasses.replace(probe(tmp_path, {"probe_inv": (pin(EXACT), A)}),
-                                netlist={"probe_inv": ROOT / "tests" / "cases" / "euler" / "garbled.spice"})
-    with pytest.raises(netlist.NetlistError):
+    path = tmp_path / "garbled.spice"
+    path.write_text((ROOT / "tests" / "cases" / "euler" / "garbled.spice").read_text().replace("garbled", "probe_inv"))
+    found = dataclasses.replace(probe(tmp_path, {"probe_inv": (pin(EXACT), A)}), netlist={"probe_inv": path})
+    with pytest.raises(netlist.NetlistError, match=f"{path}: line 2: cannot read the number"):
         check.run(found, tmp_path)

@@ -338,16 +338,14 @@ def check(name, root, out):
 
 
 def circuits_of(loaded):
-    texts = {}
-    circuits = {}
+    """The judged cells' subcircuits, each netlist file read once for the cells it holds."""
+    files = {}
     for cell in loaded.cells:
-        path = loaded.netlist[cell]
-        try:
-            if path not in texts:
-                texts[path] = netlist.read(path.read_text(), loaded.devices)
-            circuits[cell] = netlist.subcircuit(texts[path], cell)
-        except netlist.NetlistError as error:
-            raise netlist.NetlistError(f"{path}: {error}") from None
+        files.setdefault(loaded.netlist[cell], []).append(cell)
+    circuits = {}
+    for path, cells in files.items():
+        found = netlist.load(path, loaded.devices, cells)
+        circuits.update({cell: netlist.subcircuit(found, cell) for cell in cells})
     return circuits
 
 

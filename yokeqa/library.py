@@ -13,7 +13,7 @@ LAYERS = {"activ": "Activ.drawing", "gate_poly": "GatPoly.drawing", "contact": "
 KEYS = ("name", "mode", "cells", "gds", "netlist", "layer_map", "supplies", "devices", "layers", "tracks", "rules",
         "references")
 TRACKS = {"metal1": "horizontal", "metal2": "vertical"}
-KINDS = ("nmos", "pmos", "diode")
+KINDS = ("nmos", "pmos", "diode", "resistor")
 MODES = ("gate", "report")
 RULES = ("via1_size", "via1_enclosure", "via1_endcap", "metal1_width")
 

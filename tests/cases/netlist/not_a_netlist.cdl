@@ -1,0 +1,4 @@
+library (nokit) {
+  cell (inverter) {
+  }
+}
