@@ -14,7 +14,9 @@ each_cell do |name, layout, cell|
   %w(activ gate_poly contact metal1 via1 metal2 nwell psd thick_oxide).each do |key|
     layers[key] = netlist.make_layer(layout.layer(*layer_spec($layers, key)), key)
   end
-  label = netlist.make_text_layer(layout.layer(*layer_spec($layers, "metal1_label")), "label")
+  labels = %w(metal1 metal2).to_h do |metal|
+    [metal, netlist.make_text_layer(layout.layer(*layer_spec($layers, "#{metal}_label")), "#{metal}_label")]
+  end
 
   # devices by well and oxide
   gate = layers["activ"] & layers["gate_poly"]
@@ -41,7 +43,7 @@ each_cell do |name, layout, cell|
   netlist.connect(layers["contact"], layers["metal1"])
   netlist.connect(layers["metal1"], layers["via1"])
   netlist.connect(layers["via1"], layers["metal2"])
-  netlist.connect(layers["metal1"], label)
+  labels.each { |metal, label| netlist.connect(layers[metal], label) }
   netlist.extract_netlist
 
   circuit = netlist.netlist.circuit_by_name(name) || netlist.netlist.top_circuits.first

@@ -8,6 +8,8 @@ LOWER, UPPER = 1.3, 2.5
 # the output bar holds the Metal2 tracks at 1.20 and 1.68 and the Metal1 tracks at 1.47 and 1.89
 BAR = (1.015, 1.35, 2.2, 1.99)
 INPUT = (0.05, 1.75, 0.9, 2.1)
+# a Via1 on the output bar and the Metal2 strap over it, for an output labelled on Metal2
+VIA = (1.7, 1.67)
 RAIL_STRAP = (-0.25, -0.09)
 
 
@@ -20,10 +22,20 @@ def contact(cell, x, y):
     box(cell, 8, x - 0.08, y - 0.13, x + 0.08, y + 0.13)
 
 
-def pin(cell, name, x0, y0, x1, y1):
+def pin(cell, name, x0, y0, x1, y1, labelled=True):
     box(cell, 8, x0, y0, x1, y1)
     box(cell, 8, x0, y0, x1, y1, datatype=2)
-    cell.add(gdstk.Label(name, ((x0 + x1) / 2, (y0 + y1) / 2), layer=8, texttype=25))
+    if labelled:
+        cell.add(gdstk.Label(name, ((x0 + x1) / 2, (y0 + y1) / 2), layer=8, texttype=25))
+
+
+def metal2_label(cell, name, joined):
+    """A Metal2 strap over the output bar with the output's label, on a Via1 down to the bar when joined."""
+    x, y = VIA
+    if joined:
+        box(cell, 19, x - 0.095, y - 0.095, x + 0.095, y + 0.095)
+    box(cell, 10, x - 0.1, y - 0.3, x + 0.1, y + 0.3)
+    cell.add(gdstk.Label(name, (x, y), layer=10, texttype=25))
 
 
 def gate_net(cell, net, x, y):
@@ -41,11 +53,13 @@ def gate_net(cell, net, x, y):
         pin(cell, net, *INPUT)
 
 
-def inverter(library, name, nmos_gate, pmos_gate, output, drains=("nmos", "pmos")):
+def inverter(library, name, nmos_gate, pmos_gate, output, drains=("nmos", "pmos"), label="Metal1"):
     """An sg13_hv inverter-shaped cell with each gate on its own net and the output joined to the given drains.
 
     A drain left out of drains keeps a Metal1 cover over its contact that
-    reaches nothing else.
+    reaches nothing else. label puts the output's label on Metal1, on Metal2
+    over a Via1 to the output bar ("Metal2"), or on Metal2 with no Via1
+    ("Metal2 apart").
     """
     cell = library.new_cell(name)
     middle = (GATE[0] + GATE[1]) / 2
@@ -63,7 +77,9 @@ def inverter(library, name, nmos_gate, pmos_gate, output, drains=("nmos", "pmos"
         box(cell, 5, GATE[0], UPPER - 0.15, GATE[1], PMOS[1] + 0.2)
         gate_net(cell, nmos_gate, middle, LOWER)
         gate_net(cell, pmos_gate, middle, UPPER)
-    pin(cell, output, *BAR)
+    pin(cell, output, *BAR, labelled=label == "Metal1")
+    if label != "Metal1":
+        metal2_label(cell, output, label == "Metal2")
     for row, (bottom, top) in (("nmos", NMOS), ("pmos", PMOS)):
         centre = (bottom + top) / 2
         if row in drains:

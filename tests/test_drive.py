@@ -322,8 +322,11 @@ DRAWN = {
     "pull_down_off": ("VSS", "A", "Y", ("nmos", "pmos")),
     "no_pull_down": ("A", "A", "Y", ("pmos",)),
     "no_pull_up": ("A", "A", "Y", ("nmos",)),
+    "metal2_output": ("A", "A", "Y", ("nmos", "pmos")),
+    "metal2_apart": ("A", "A", "Y", ("nmos", "pmos")),
 }
 TIES = ("tie_high", "tie_low")
+LABELS = {"metal2_output": "Metal2", "metal2_apart": "Metal2 apart"}
 
 
 @pytest.fixture(scope="module")
@@ -332,7 +335,7 @@ def drawn(tmp_path_factory):
     folder = tmp_path_factory.mktemp("drawn")
     cells = gdstk.Library(unit=1e-6, precision=1e-9)
     for name, (nmos_gate, pmos_gate, output, drains) in DRAWN.items():
-        drawing.inverter(cells, name, nmos_gate, pmos_gate, output, drains)
+        drawing.inverter(cells, name, nmos_gate, pmos_gate, output, drains, LABELS.get(name, "Metal1"))
     cells.write_gds(folder / "drawn.gds")
     found = library.load(ROOT / "tests" / "cases" / "library" / "probe.toml", ROOT)
     names = tuple(DRAWN)
@@ -359,10 +362,23 @@ def test_drawn_ties_pass_every_deck_in_either_mode(drawn, mode):
     ("pull_down_off", "finding", "Y's pull-down is never on, with its gates on VSS, and its pull-up is off at A=1"),
     ("no_pull_down", "finding", "Y's pull-down is missing: the layout's Y reaches only a pull-up"),
     ("no_pull_up", "finding", "Y's pull-up is missing: the layout's Y reaches only a pull-down"),
+    ("metal2_output", "pass", "least margin 0.00%"),
+    ("metal2_apart", "undecided", "the layout labels no output Y"),
 ])
 def test_drawn_outputs_in_the_drive_deck(drawn, cell, status, words):
     result = drawn[1]["drive"][cell]
     assert result["status"] == status and result["reason"].startswith(words)
+
+
+def test_metal2_label_names_the_net_of_the_metal2_under_it(drawn, tmp_path):
+    found, _ = drawn
+    cells = tuple(LABELS)
+    found = dataclasses.replace(found, cells=cells, gds={cell: found.gds[cell] for cell in cells})
+    report = layout.run("devices.rb", found, tmp_path / "devices.json")
+    drains = {cell: sorted(device["drain"] for device in report[cell]["devices"]) for cell in cells}
+    # with no Via1 the label names the Metal2 strap alone, and the drains' net is left unnamed
+    assert drains["metal2_output"] == ["Y", "Y"]
+    assert "Y" not in drains["metal2_apart"] and len(set(drains["metal2_apart"])) == 1
 
 
 def test_drawn_cell_with_a_network_cut_off_fails_a_gate_run(drawn):

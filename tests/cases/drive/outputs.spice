@@ -34,3 +34,13 @@ XP Y A VDD VDD sg13_hv_pmos w=0.73u l=0.45u ng=1 m=1
 XN Y A VSS VSS sg13_hv_nmos w=0.30u l=0.45u ng=1 m=1
 XP Y A VDD VDD sg13_hv_pmos w=0.73u l=0.45u ng=1 m=1
 .ends
+* the inverter again, drawn with its output labelled on Metal2 over a Via1 to its Metal1
+.subckt metal2_output A Y VDD VSS
+XN Y A VSS VSS sg13_hv_nmos w=0.30u l=0.45u ng=1 m=1
+XP Y A VDD VDD sg13_hv_pmos w=0.73u l=0.45u ng=1 m=1
+.ends
+* the inverter again, drawn with its output's label on a Metal2 strap that no Via1 joins to its Metal1
+.subckt metal2_apart A Y VDD VSS
+XN Y A VSS VSS sg13_hv_nmos w=0.30u l=0.45u ng=1 m=1
+XP Y A VDD VDD sg13_hv_pmos w=0.73u l=0.45u ng=1 m=1
+.ends
