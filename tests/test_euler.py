@@ -102,6 +102,18 @@ def test_cell_absent_from_its_netlist():
         netlist.subcircuit(cells, "yq_hv_nor3_1")
 
 
+@pytest.mark.parametrize("name, least", [
+    ("thick_first", {"nmos": 1, "pmos": 1}),
+    ("thin_first", {"nmos": 1, "pmos": 1}),
+    ("thick_pmos", {"nmos": 0, "pmos": 1}),
+    ("one_oxide", {"nmos": 0, "pmos": 0}),
+])
+def test_thick_and_thin_oxide_devices_share_no_diffusion(name, least):
+    circuit = netlist.subcircuit(netlist.read((CASE / "oxides.spice").read_text(), {**HV, **LV}), name)
+    result = euler.judge(circuit, SUPPLIES, BOUND)
+    assert result.status == "judged" and result.least == least
+
+
 def test_kit_library_is_decided_whole(kit):
     assert len(kit) == 84
     assert [name for name, result in kit.items() if result.status == "undecided"] == []

@@ -21,6 +21,7 @@ class Drawn:
     drain: str
     fingers: int = 1
     multiplier: int = 1
+    model: str = ""
 
 
 def readable(value):

@@ -1,5 +1,5 @@
 import itertools
-from dataclasses import dataclass
+from dataclasses import dataclass, replace
 
 import networkx as nx
 
@@ -14,6 +14,7 @@ class Edge:
     ends: tuple
     count: int
     devices: tuple
+    model: str = ""
 
 
 @dataclass(frozen=True)
@@ -84,10 +85,23 @@ def stages(transistors, supplies):
 def merge(devices):
     edges = {}
     for device in devices:
-        key = (device.kind, device.gate, tuple(sorted((device.source, device.drain))))
+        key = (device.kind, device.gate, tuple(sorted((device.source, device.drain))), device.model.lower())
         count, names = edges.get(key, (0, ()))
         edges[key] = (count + device.fingers * device.multiplier, names + (device.name,))
-    return tuple(Edge(kind, gate, ends, count, names) for (kind, gate, ends), (count, names) in edges.items())
+    return tuple(Edge(kind, gate, ends, count, names, model)
+                 for (kind, gate, ends, model), (count, names) in edges.items())
+
+
+def apart(edges):
+    """The edges with each net named for its device model in a row that holds more than one model.
+
+    An Activ strip lies wholly in ThickGateOx or wholly out of it (rules TGO.a
+    and TGO.b of the kit's layout rules), so thick- and thin-oxide devices
+    share no diffusion and meet only across a break.
+    """
+    models = {row: {edge.model for edge in edges if edge.kind == row} for row in ROWS}
+    return [replace(edge, ends=tuple(f"{net} ({edge.model})" for net in edge.ends))
+            if len(models[edge.kind]) > 1 else edge for edge in edges]
 
 
 def reduce(edges, top, supply):
@@ -416,7 +430,7 @@ def judge(cell, supplies, bound):
         return Judgement(cell.name, "not applicable", "no stage is a complementary static CMOS gate",
                          found, {}, (), 0, supplies)
     try:
-        front, visited = least(edges, bound)
+        front, visited = least(apart(edges), bound)
     except Unshared as error:
         return Judgement(cell.name, "undecided", f"no gate order is shared by both rows, {error}",
                          found, {}, (), error.visited, supplies)
