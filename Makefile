@@ -90,10 +90,11 @@ pin-access:
 signoff: cells lef library waveform liberty verilog block report
 	signoff run signoff/yokeqa.toml 2>&1 | tee build/signoff.txt; test $${PIPESTATUS[0]} -eq 0
 
-# the QA decks: yq_hv gates, the kit's library is reported with only an undecided cell failing
+# the QA decks: yq_hv gates, the kit's two libraries are reported with only an undecided cell failing
 qa: cells library
 	$(VENV)/bin/yokeqa check yq_hv
 	$(VENV)/bin/yokeqa check sg13g2_stdcell
+	$(VENV)/bin/yokeqa check sg13g2_io
 
 # every cell of the kit's library with a finding in any deck, from the report that make qa left
 pictures: $(VENV)/ready

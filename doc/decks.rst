@@ -35,7 +35,8 @@ Library files
    * - supplies
      - the power and ground net names
    * - devices
-     - each transistor model name, mapped to nmos or pmos
+     - each model name of a transistor or of an instance card that is not
+       a subcircuit, mapped to nmos, pmos, diode or resistor
    * - layers
      - GDS layer and datatype of Activ, GatPoly, Cont, Metal1, its pin and
        label layers, Via1, Metal2 and its label layer, pSD, NWell and
@@ -64,6 +65,9 @@ Library files
    * - libraries/sg13g2_stdcell.toml
      - the kit's 84 cells and device models from its sg13g2_stdcell.cdl, and
        Metal1 and Metal2 pitch and offset from its sg13g2_tech.lef
+   * - libraries/sg13g2_io.toml
+     - six cells of the kit's I/O library and their device models from its
+       sg13g2_io.cdl, and the tracks of the same sg13g2_tech.lef
 
 Running the decks
 -----------------
@@ -73,7 +77,7 @@ drive-sizing and pin-access decks, and writes build/qa/LIBRARY/report.json
 with the library's tracks, each cell's GDS and netlist file, the layers
 that hold no shape in any cell (``unused layers``), one entry for each deck
 and cell, and a line for each cell that did not pass a deck. ``make qa`` runs it on yq_hv and on
-the kit's library, and ``make test`` runs ``make qa``. Each deck gives each
+the kit's two libraries, and ``make test`` runs ``make qa``. Each deck gives each
 cell one status. The Euler-path deck's are below, and the other decks use
 the same words with their own meanings.
 
@@ -117,6 +121,69 @@ cell whose netlist has transistors and whose layout holds no shape on Activ
 or on GatPoly stops the run with the layer named, since every gate of the
 cell would be missing from the decks' view.
 
+Netlists
+--------
+
+yokeqa/netlist.py reads the LVS netlist of a library, in SPICE or in CDL as
+the kit writes it, and flattens each judged cell's subcircuit with the
+subcircuits that it instantiates. A first pass reads only the cards that
+bound each subcircuit, and the cards inside one are read when a judged cell
+needs it, so a card that the reader cannot read stops the run only in a
+subcircuit that a judged cell uses. Every error names the netlist file and
+the line, with the line's text.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 35 65
+
+   * - card
+     - reading
+   * - ``M`` and ``X`` of a model mapped to nmos or pmos
+     - a transistor with drain, gate, source and bulk, w, l, ng and m
+   * - ``X`` of a model mapped to diode or resistor, ``D``
+     - a diode or resistor between two nodes, which the decks do not judge
+   * - ``X`` of any other model
+     - an instance of a subcircuit of the same file, with no parameters
+   * - ``/`` before the model of an ``X`` card, apart or on the name
+     - the nodes before it and the model after it, as in the kit's
+       ``XR0 vss sub! / ptap1``
+   * - ``R`` and ``C``
+     - two nodes and a value, and the CDL fields ``$SUB=`` (a third node),
+       ``$[model]`` (which may stand for the value), ``$W=`` and ``$L=``
+   * - ``.PARAM``, bare or with values
+     - skipped, and a card that names a parameter fails as a number it is
+       not
+   * - a parameter given twice
+     - read once when both values are equal, as ``b=0`` on a card and its
+       continuation, and a failure otherwise
+   * - a net whose name ends in ``!``
+     - a global net, such as the substrate sub!, that keeps its name in
+       every subcircuit
+
+A ``.subckt`` inside another, an ``.ends`` outside one, a subcircuit with
+no ``.ends``, another card outside the subcircuits and a file that is
+missing or is not text fail whichever cells are judged.
+
+The tests are in tests/test_netlist.py, on one small CDL case of
+tests/cases/netlist for each convention of the table: a bare ``.PARAM``, a
+resistor with ``$SUB=`` and ``$[model]`` continued on a second line and
+one with no value, a ``.subckt`` card that repeats ``b=0``, and a tap and
+two instances with ``/`` before the model. Each case is read, and a copy
+with one card garbled fails with the file and the line: a value that is
+no number, a CDL field that is not read, a second model, a node after the
+fields, one or two names after ``/``, two slashes, a tap with three nodes,
+an unknown model, too few nodes for a subcircuit, a parameter with two
+values and a CDL field on a transistor. In tests/cases/netlist/unused.cdl
+a subcircuit with a garbled width beside a judged inverter is not read,
+and fails with its line when it is judged, when a judged cell instantiates
+it, and when the whole file is read. A subcircuit defined twice and an
+``.ends`` that names another stop only a cell that uses them. A missing
+``.ends``, a ``.subckt`` inside another, an element or an ``.include``
+outside the subcircuits, a missing cell, a wrong path, a file that is not
+text and a text that is no netlist fail with the file named. The kit's
+sg13g2_io.cdl is read whole, its 46 subcircuits with the thick- and
+thin-oxide devices of sg13g2_LevelUp.
+
 Euler-path deck
 ---------------
 
@@ -144,6 +211,13 @@ stages together, a depth-first search over the order of gate columns finds
 every pair of NMOS and PMOS break counts that no other shared order beats
 in both rows. It counts every state it enters, and at 100,000 states the cell
 is undecided. The largest of the kit's cells, sg13g2_sdfbbp_1, takes 1,816.
+An Activ island lies wholly in ThickGateOx or wholly out of it (rules TGO.a
+and TGO.b of the kit's layout rules, section 5.7), so in a row that holds
+devices of two models the search names every diffusion net for its
+device's model, and a thick- and a thin-oxide device meet only across a
+break.
+sg13g2_LevelDown of the kit's I/O library, a thick-oxide inverter driving a
+thin-oxide one on the same supplies, needs one break in each row.
 
 A gate net with as many fingers in the NMOS row as in the PMOS row stands
 in one column for each finger, and each finger is a device of its own in
@@ -246,7 +320,11 @@ for y = AB + CDE", with no break, the state bound at and one under its
 count, fingers, stages that are not applicable and unreadable netlists) and
 tests/test_check.py (one break over the least in either row, two columns
 swapped in either row, gate nets that disagree, and a missing GDS, a cell
-missing from its GDS and a gate with no net). For review case R2,
+missing from its GDS and a gate with no net).
+tests/cases/euler/oxides.spice holds buffers of a thick- and a thin-oxide
+inverter on one pair of supplies, in either order and in the PMOS row
+alone, which need one break in each row that mixes models, and the buffer
+in one oxide, which needs none. For review case R2,
 tests/test_check.py draws its cells in the test with gdstk from the
 netlists of tests/cases/euler/beside.spice. It covers a transmission gate
 beside an inverter of two fingers with no needless break and with one in
@@ -289,7 +367,10 @@ over Activ) inside NWell and pSD is a PMOS, one outside both is an NMOS, and
 ThickGateOx over it makes it sg13_hv, otherwise sg13_lv. A gate in only one
 of NWell and pSD stops the run. Each device is reported with its model, W
 and L in whole nanometres, and the nets of its gate, source and drain, which
-follow Cont, Metal1, Via1 and Metal2 to Metal1's labels.
+follow Cont, Metal1, Via1 and Metal2 to the labels on Metal1 and on Metal2.
+A label names the net of the shape of its own metal under it, so a label
+on Metal2 names Metal1 only through a Via1, as sg13g2_LevelUp of the kit's
+I/O library labels its output o.
 
 The harness, yokeqa/drive.py, reads those devices, the ports of the cell's
 LVS netlist and the netlist's transistors. An output is a port that lies
@@ -398,8 +479,11 @@ small sg13_hv cells with gdstk (netlists in tests/cases/drive/outputs.spice),
 and one run of the three decks on them gives the same verdicts. The drawn
 ties pass every deck in gate and in report mode, with no reference
 inverter named for them, and the cell with its pull-down cut off fails a
-gate run and passes a report run. Two checks compare the deck with a second
-source. The deck's W, L and terminals
+gate run and passes a report run. Two more drawn inverters label their
+output on Metal2 alone, one over a Via1 to the output's Metal1, whose
+drains the deck names Y and which passes, and one with no Via1, whose
+output the layout does not label and which is undecided. Two checks
+compare the deck with a second source. The deck's W, L and terminals
 of yq_hv_oai22_1 and yq_hv_nand4_1 (sg13_hv) and sg13g2_nand2_2 (sg13_lv)
 equal those of the netlist that ``signoff extract`` writes, and
 sg13g2_nand2_1's pull-down equals 2 x 0.13 / 0.74, worked out in the test
@@ -604,6 +688,69 @@ holds each rule to a probe pin of
 tests/cases/access/rules.txt, refuses a pin that no rule explains, and
 fails on a missing file and on the bad lines of tests/cases/access.
 
+The kit's I/O library
+---------------------
+
+libraries/sg13g2_io.toml judges six cells of the kit's I/O library in
+report mode: the inverter, NAND2 and NOR2 of the core side, the two level
+shifters up to the pad ring's supply and the one down from it. These are
+the library's cells that draw transistors of their own and are not pads
+or clamps. sg13g2_GateDecode and sg13g2_GateLevelUpInv draw no transistor
+but place the judged cells, and the decks read only the devices drawn in
+a cell itself. The supplies are vdd and iovdd for power and vss and iovss
+for ground. The library's one inverter, sg13g2_io_inv_x1, is every cell's
+reference.
+
+.. list-table:: the decks on sg13g2_io, from ``make qa`` on the tree that
+   added the library, 2026-12-20
+   :header-rows: 1
+   :widths: 24 14 14 48
+
+   * - cell
+     - Euler
+     - drive
+     - pins
+   * - sg13g2_io_inv_x1
+     - pass
+     - pass
+     - finding, no hit on i or nq
+   * - sg13g2_io_nand2_x1
+     - pass
+     - finding
+     - finding, no hit on i0, i1 or nq
+   * - sg13g2_io_nor2_x1
+     - pass
+     - finding
+     - finding, no hit on i0, i1 or nq
+   * - sg13g2_LevelUp
+     - pass
+     - finding
+     - finding, i and o on Metal2 alone
+   * - sg13g2_LevelUpInv
+     - pass
+     - finding
+     - finding, i and o on Metal2 alone
+   * - sg13g2_LevelDown
+     - pass
+     - finding
+     - finding, no hit on core, pad on Metal2 alone
+
+The signal pins of the core cells are vertical Metal1 strips 0.21 um wide,
+under the 0.29 um of a Via1 with its endcaps across them and of a Metal1
+wire's enclosure length along them, so none holds a hit. The drive
+findings of the NAND2 and the NOR2 are their series stacks of two at the
+inverter's width, as in the kit's 1.2 V cells. sg13g2_LevelDown's output
+pull-down is 2.75 um wide against the inverter's 3.93 um. The level
+shifters' outputs are thick-oxide inverters of L 0.45 um, set against the
+thin-oxide reference of L 0.13 um, with a pull-down of 9/38 against
+13/393. ``time taskset -c 6,7 yokeqa check sg13g2_io`` took 16.6 s on
+2026-12-20, while other work shared the machine's other cores.
+
+tests/test_check.py runs the decks on the library once and holds each
+cell's drive verdict, sg13g2_LevelUp's o, labelled on Metal2 alone, at
+9/38 and 3/26, and sg13g2_LevelDown at its least of one break in each
+row. tests/test_library.py loads the file.
+
 Pictures
 --------
 
@@ -755,9 +902,11 @@ message names the file and the key, layer, cell or line.
    * - an error that a deck raises on a cell, such as a gate in NWell
        without pSD
      - the GDS file, the cell, the place and the whole message
-   * - a netlist line that cannot be read, or a cell missing from the
-       netlist
+   * - a netlist line that cannot be read in a subcircuit that a judged
+       cell uses, or a cell missing from the netlist
      - the netlist file, the line and its text, or the cell
+   * - a netlist file that is missing or is not text
+     - the netlist file
 
 A layer that the library draws on no cell is not an error, since yq_hv
 draws no Via1 or Metal2 and the kit's library no ThickGateOx, and
@@ -794,6 +943,16 @@ below, which the decks do not state.
   breaks beside them only where both sides carry one net.
 - A gate net with more fingers in one row than in the other is searched
   with merged fingers, so its least is the least of that coarser model.
+- A group of runs beside a stage left out is held to the least of its
+  layout stages, which the layout's gate columns give without the device
+  models, so a break that parts a thick- from a thin-oxide device there
+  counts against that least.
+- The drive deck reads the devices drawn in a cell itself and not those of
+  the cells it places, so a cell such as the kit's sg13g2_GateDecode is
+  left out of the library file.
+- The drive deck holds every output to the reference inverter's L/W of
+  its type, whatever the oxide, so a thick-oxide output is held to a
+  thin-oxide reference where the library has no thick-oxide inverter.
 - The pin deck judges pins on Metal1 tracks and Metal2 tracks over them,
   and reports a pin labelled on Metal2 alone without judging it. It reads
   the layout's Metal1.pin shapes, where a router reads the LEF pin, which

@@ -106,6 +106,11 @@ def kit(tmp_path_factory):
     return check.check("sg13g2_stdcell", ROOT, tmp_path_factory.mktemp("sg13g2_stdcell"))
 
 
+@pytest.fixture(scope="module")
+def io(tmp_path_factory):
+    return check.check("sg13g2_io", ROOT, tmp_path_factory.mktemp("sg13g2_io"))
+
+
 def test_yq_hv_passes_the_euler_deck(proof_set):
     loaded, decks, _ = proof_set
     results = decks["euler"]
@@ -139,6 +144,34 @@ def test_kit_runs_through_with_no_undecided_cell(kit):
     loaded, decks, _ = kit
     for results in decks.values():
         assert len(results) == 84 and not [cell for cell, result in results.items() if result["status"] == "undecided"]
+
+
+IO_DRIVE = {"sg13g2_io_inv_x1": "pass", "sg13g2_io_nand2_x1": "finding", "sg13g2_io_nor2_x1": "finding",
+            "sg13g2_LevelUp": "finding", "sg13g2_LevelUpInv": "finding", "sg13g2_LevelDown": "finding"}
+
+
+def test_kit_io_cells_are_each_decided(io):
+    loaded, decks, empty = io
+    assert loaded.cells == tuple(IO_DRIVE) and empty == []
+    assert {cell: result["status"] for cell, result in decks["drive"].items()} == IO_DRIVE
+    assert {result["status"] for result in decks["euler"].values()} == {"pass"}
+    assert {result["status"] for result in decks["pins"].values()} == {"finding"}
+
+
+def test_kit_level_up_output_labelled_on_metal2_alone_is_judged(io):
+    # o is labelled on Metal2 alone, and its stage is the thick-oxide inverter of W 1.9 and 3.9 um, L 0.45 um
+    _, decks, _ = io
+    result = decks["drive"]["sg13g2_LevelUp"]
+    found = {entry["network"]: (entry["output"], Fraction(entry["worst"])) for entry in result["networks"]}
+    assert found == {"pull-down": ("o", Fraction(450, 1900)), "pull-up": ("o", Fraction(450, 3900))}
+    assert decks["pins"]["sg13g2_LevelUp"]["reason"].startswith("i is labelled on Metal2 alone; o is labelled")
+
+
+def test_kit_level_down_breaks_between_its_thick_and_thin_oxide_inverters(io):
+    _, decks, _ = io
+    result = decks["euler"]["sg13g2_LevelDown"]
+    assert result["least"] == {"nmos": 1, "pmos": 1}
+    assert (result["status"], result["reason"]) == ("pass", "1 NMOS and 1 PMOS breaks, the least")
 
 
 def beside(name):

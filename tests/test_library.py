@@ -89,6 +89,23 @@ def test_kit_library_file_loads():
     assert loaded.tracks["metal2"].pitch == 0.48
 
 
+def test_kit_io_library_file_loads():
+    loaded = library.load(ROOT / "libraries" / "sg13g2_io.toml", ROOT)
+    assert len(loaded.cells) == 6 and loaded.mode == "report"
+    assert loaded.devices["ptap1"] == "resistor" and loaded.power == ("vdd", "iovdd")
+
+
+@pytest.mark.parametrize("kind, fits", [("resistor", True), ("diode", True), ("nokit_tap", False)])
+def test_device_kinds(tmp_path, kind, fits):
+    path = variant(tmp_path, 'sg13_hv_pmos = "pmos"\n', f'sg13_hv_pmos = "pmos"\nptap1 = "{kind}"\n')
+    if fits:
+        assert library.load(path, ROOT).devices["ptap1"] == kind
+    else:
+        with pytest.raises(library.LibraryError, match="maps a model to something other than nmos, pmos, diode, "
+                                                       "resistor"):
+            library.load(path, ROOT)
+
+
 @pytest.mark.parametrize("value, fits", [("0.001", True), ("0", False), ("0.1905", False)])
 def test_rule_limits(tmp_path, value, fits):
     path = variant(tmp_path, "via1_size = 0.19", f"via1_size = {value}")

@@ -47,7 +47,7 @@ block/ holds a combinational test block, yokeqa_block. It has a hand-instantiate
 |---|---|
 | yokeqa/ | the QA decks' harness, which knows a library only through its file under libraries/ |
 | decks/ | the QA decks' KLayout scripts in Ruby, which the harness runs in batch |
-| libraries/ | one file per library that the decks judge, yq_hv.toml and sg13g2_stdcell.toml |
+| libraries/ | one file per library that the decks judge, yq_hv.toml, sg13g2_stdcell.toml and sg13g2_io.toml |
 | cells/ | rule table, row template, drawing primitives, one generator and one schematic per cell, the LEF and library-file writers |
 | char/ | the characteriser, which simulates the extracted cells and writes Liberty at tt and ss, and the Verilog writer |
 | benches/ | the studies' ngspice benches, which signoff runs, the timing of the decks against the kit's DRC, and the OpenROAD run on the kit's LEF that gives the pin deck its second source |
