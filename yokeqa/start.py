@@ -64,17 +64,22 @@ def models(path, text):
     """
     names, spelt, used = set(), {}, {}
     try:
-        for line in netlist.logical_lines(text):
-            positional, _ = netlist.split(line)
+        for line in netlist.logical_lines(text, str(path)):
+            card = netlist.split(line)
+            positional = card.positional
             first = positional[0].lower() if positional else ""
             if first == ".subckt" and len(positional) > 1:
                 names.add(positional[1].lower())
-            elif first[:1] in ("m", "x") and len(positional) > 1:
-                model = positional[-1].lower()
-                spelt.setdefault(model, positional[-1])
-                used.setdefault(model, set()).add((first[0], len(positional) - 2))
+            elif first[:1] == "m" and len(positional) > 1:
+                model = positional[-1]
+                spelt.setdefault(model.lower(), model)
+                used.setdefault(model.lower(), set()).add(("m", len(positional) - 2))
+            elif first[:1] == "x" and len(positional) > 1:
+                nodes, model = netlist.instance_target(card, line)
+                spelt.setdefault(model.lower(), model)
+                used.setdefault(model.lower(), set()).add(("x", len(nodes)))
     except netlist.NetlistError as error:
-        raise netlist.NetlistError(f"{path}: {error}") from None
+        raise netlist.NetlistError(str(error)) from None
     return {spelt[model]: lines for model, lines in used.items() if model not in names}
 
 
