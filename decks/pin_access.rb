@@ -31,6 +31,15 @@ def run_fits(pin, strip, length, vertical)
   end
 end
 
+# a box of 2 nm around a label's position, which the shape under it touches
+def spot(text)
+  RBA::Region::new(RBA::Box::new(text.position.x - 1, text.position.y - 1, text.position.x + 1, text.position.y + 1))
+end
+
+def microns(box, dbu)
+  [box.left, box.bottom, box.right, box.top].map { |value| (value * dbu).round(3) }
+end
+
 metal1_pitch, metal1_offset = numbers("metal1_track", $metal1_track, 2)
 metal2_pitch, metal2_offset = numbers("metal2_track", $metal2_track, 2)
 via_size, via_enclosure, via_endcap = numbers("via", $via, 3)
@@ -49,8 +58,7 @@ each_cell do |name, layout, cell|
 
   found = {}
   labels.each do |text|
-    spot = RBA::Region::new(RBA::Box::new(text.position.x - 1, text.position.y - 1, text.position.x + 1, text.position.y + 1))
-    wire = metal1.interacting(spot)
+    wire = metal1.interacting(spot(text))
     raise "#{name}: the label #{text.string} lies on no Metal1" if wire.is_empty?
     shapes = pins.interacting(wire) & wire
     raise "#{name}: the label #{text.string} marks Metal1 with no pin shape" if shapes.is_empty?
@@ -58,9 +66,17 @@ each_cell do |name, layout, cell|
   end
 
   result = {}
-  # a pin labelled on Metal2 alone has no Metal1 pin for this deck to judge
+  # a pin labelled on Metal2 alone has no Metal1 pin for this deck to judge, and its box is its Metal2's
+  metal2 = region(layout, cell, "metal2").merged
+  alone = {}
   RBA::Texts::new(cell.begin_shapes_rec(layout.layer(*layer_spec($layers, "metal2_label")))).each do |text|
-    result[text.string] = { "layer" => "Metal2" } unless found.key?(text.string)
+    next if found.key?(text.string)
+    wire = metal2.interacting(spot(text))
+    raise "#{name}: the label #{text.string} lies on no Metal2" if wire.is_empty?
+    alone[text.string] = (alone[text.string] || RBA::Region::new) + wire
+  end
+  alone.each do |pin, wire|
+    result[pin] = { "layer" => "Metal2", "box" => microns(wire.bbox, layout.dbu) }
   end
   found.each do |pin, shapes|
     shapes.merge
@@ -77,7 +93,7 @@ each_cell do |name, layout, cell|
     end
     result[pin] = { "metal2" => metal2_hits.map { |x| (x * layout.dbu).round(3) },
                     "metal1" => metal1_hits.map { |y| (y * layout.dbu).round(3) },
-                    "box" => [box.left, box.bottom, box.right, box.top].map { |value| (value * layout.dbu).round(3) } }
+                    "box" => microns(box, layout.dbu) }
   end
   { "pins" => result }
 end

@@ -41,30 +41,32 @@ def gate_net(cell, net, x, y):
         pin(cell, net, *INPUT)
 
 
-def inverter(library, name, nmos_gate, pmos_gate, output, drains=("nmos", "pmos")):
+def inverter(library, name, nmos_gate, pmos_gate, output, drains=("nmos", "pmos"), rows=(NMOS, PMOS)):
     """An sg13_hv inverter-shaped cell with each gate on its own net and the output joined to the given drains.
 
     A drain left out of drains keeps a Metal1 cover over its contact that
-    reaches nothing else.
+    reaches nothing else. rows gives the bottom and top of the NMOS and the
+    PMOS Activ, which set the two widths.
     """
     cell = library.new_cell(name)
     middle = (GATE[0] + GATE[1]) / 2
-    for (bottom, top), rail, level in ((NMOS, "VSS", 0.0), (PMOS, "VDD", HEIGHT)):
+    nmos, pmos = rows
+    for (bottom, top), rail, level in ((nmos, "VSS", 0.0), (pmos, "VDD", HEIGHT)):
         centre = (bottom + top) / 2
         box(cell, 1, 0.0, bottom, 1.31, top)
         contact(cell, SOURCE, centre)
         contact(cell, DRAIN, centre)
         box(cell, 8, SOURCE - 0.08, min(level, centre), SOURCE + 0.08, max(level, centre))
     if nmos_gate == pmos_gate:
-        box(cell, 5, GATE[0], NMOS[0] - 0.2, GATE[1], PMOS[1] + 0.2)
+        box(cell, 5, GATE[0], nmos[0] - 0.2, GATE[1], pmos[1] + 0.2)
         gate_net(cell, nmos_gate, middle, 1.9)
     else:
-        box(cell, 5, GATE[0], NMOS[0] - 0.2, GATE[1], LOWER + 0.15)
-        box(cell, 5, GATE[0], UPPER - 0.15, GATE[1], PMOS[1] + 0.2)
+        box(cell, 5, GATE[0], nmos[0] - 0.2, GATE[1], LOWER + 0.15)
+        box(cell, 5, GATE[0], UPPER - 0.15, GATE[1], pmos[1] + 0.2)
         gate_net(cell, nmos_gate, middle, LOWER)
         gate_net(cell, pmos_gate, middle, UPPER)
     pin(cell, output, *BAR)
-    for row, (bottom, top) in (("nmos", NMOS), ("pmos", PMOS)):
+    for row, (bottom, top) in (("nmos", nmos), ("pmos", pmos)):
         centre = (bottom + top) / 2
         if row in drains:
             box(cell, 8, DRAIN - 0.08, min(centre, BAR[1]), DRAIN + 0.08, max(centre, BAR[3]))

@@ -115,6 +115,31 @@ def test_worst_state_is_the_weak_stack_alone():
     assert down.state == {"A1": 1, "A2": 1, "B1": 0}
 
 
+@pytest.mark.parametrize("stack, branch, carrying", [
+    ((600, 600), 290, [("nB1YVSS", 1.0, 0.29)]),
+    ((590, 600), 300, [("nA1Yn", 0.0, 0.59), ("nA2nVSS", 0.5, 0.6)]),
+])
+def test_worst_state_holds_the_devices_that_carry_its_current(stack, branch, carrying):
+    # A1, A2 and B1 lie 0.5 um apart from x = 0
+    devices = [dataclasses.replace(device, x=0.5 * (index % 3), y=0.75 if device.kind == "nmos" else 3.2)
+               for index, device in enumerate(aoi21(stack, branch))]
+    down = drive.record(verdict(devices, ("A1", "A2", "B1"))[2][0])
+    assert down["network"] == "pull-down" and down["status"] == "judged"
+    assert [(device["name"], device["x"], device["w"]) for device in down["devices"]] == carrying
+    assert {(device["model"], device["y"], device["l"]) for device in down["devices"]} == {("sg13_hv_nmos", 0.75, 0.45)}
+
+
+@pytest.mark.parametrize("conducting, carrying", [
+    ([nmos("A1", "Y", "n", 600), nmos("B1", "Y", "VSS", 290), nmos("C", "n", "m", 600), nmos("D", "n", "m", 600)], [1]),
+    ([nmos("A", "Y", "VSS", 600), nmos("B", "Y", "VSS", 600)], [0, 1]),
+    ([nmos("A", "Y", "n", 600), nmos("B", "n", "VSS", 600), nmos("C", "Y", "VSS", 600)], [0, 1, 2]),
+])
+def test_device_that_leads_nowhere_carries_no_current(conducting, carrying):
+    # A1 ends on n, whose one other way out is the loop of C and D back to n; in the parallel pair and in
+    # the stack beside one device every device carries
+    assert drive.carrying(conducting, "Y", "VSS") == carrying
+
+
 @pytest.mark.parametrize("nmos_width, pmos_width, named", [(290, 720, "pull-down"), (295, 700, "pull-up")])
 def test_finding_names_the_network_furthest_over(nmos_width, pmos_width, named):
     devices = [nmos("A", "Y", "VSS", nmos_width), pmos("A", "VDD", "Y", pmos_width)]
@@ -133,8 +158,10 @@ def test_bridge_network_is_undecided():
     devices = [nmos("A", "Y", "a", 600), nmos("B", "Y", "b", 600), nmos("C", "a", "b", 600),
                nmos("D", "a", "VSS", 600), nmos("E", "b", "VSS", 600)]
     devices += [pmos(gate, "VDD", "Y", 730) for gate in "ABCDE"]
-    status, reason, _ = verdict(devices, tuple("ABCDE"))
+    status, reason, networks = verdict(devices, tuple("ABCDE"))
     assert status == "undecided" and "not series-parallel" in reason
+    # an undecided network holds all of its devices
+    assert networks[0].status == "undecided" and networks[0].devices == tuple(devices[:5])
 
 
 @pytest.mark.parametrize("count, status", [(12, "pass"), (13, "undecided")])
@@ -147,8 +174,10 @@ def test_state_limit(count, status):
 
 def test_tie_output_is_not_applicable():
     devices = [pmos("n", "VDD", "Y", 730), nmos("Y", "n", "VSS", 300)]
-    status, reason, _ = verdict(devices, ())
+    status, reason, networks = verdict(devices, ())
     assert status == "not applicable" and "only a pull-up" in reason
+    # the stage holds the PMOS alone, since the NMOS meets Y only at its gate
+    assert networks[0].devices == (devices[0],)
 
 
 MODELS = {"sg13_hv_nmos": "nmos", "sg13_hv_pmos": "pmos"}
@@ -172,6 +201,12 @@ def test_garbled_device_entry_fails():
     del entry["drain"]
     with pytest.raises(drive.DriveError, match="garbled"):
         drive.devices("probe", {"devices": [entry]}, MODELS)
+
+
+@pytest.mark.parametrize("key", ["x", "y"])
+def test_device_entry_with_a_garbled_position_fails(key):
+    with pytest.raises(drive.DriveError, match=r"probe: device \$1 at .* has no position in um"):
+        drive.devices("probe", {"devices": [{**ENTRY, key: str(ENTRY[key])}]}, MODELS)
 
 
 def loaded(name, cells):
@@ -210,12 +245,52 @@ def test_unlabelled_output_is_undecided(tmp_path):
     assert result["status"] == "undecided" and "labels no output Z" in result["reason"]
 
 
-def test_kit_nand2_pull_down_against_a_hand_calculation(tmp_path):
+@pytest.fixture(scope="module")
+def kit_nand2(tmp_path_factory):
+    # the worked example of a library file in doc/decks.rst
+    found = library.load(ROOT / "tests" / "cases" / "library" / "two_cells.toml", ROOT)
+    assert found.cells == ("sg13g2_inv_1", "sg13g2_nand2_1")
+    return found, check.run(found, tmp_path_factory.mktemp("kit"))[0]["drive"]["sg13g2_nand2_1"]
+
+
+def test_kit_nand2_pull_down_against_a_hand_calculation(kit_nand2):
     # the kit's CDL gives sg13g2_nand2_1 two NMOS of w = 0.74 um and l = 0.13 um in series
-    result = check.run(loaded("sg13g2_stdcell", ("sg13g2_inv_1", "sg13g2_nand2_1")), tmp_path)[0]["drive"]
-    down = next(entry for entry in result["sg13g2_nand2_1"]["networks"] if entry["network"] == "pull-down")
+    down = next(entry for entry in kit_nand2[1]["networks"] if entry["network"] == "pull-down")
     assert Fraction(down["worst"]) == 2 * Fraction(130, 740)
     assert Fraction(down["reference"]) == Fraction(130, 740)
+
+
+def gates(path, cell, layers):
+    """Each gate (GatPoly over Activ) of a cell as centre, width and length in um, read with gdstk."""
+    found = next(each for each in gdstk.read_gds(path).cells if each.name == cell)
+    polygons = found.get_polygons()
+
+    def on(key):
+        return [polygon for polygon in polygons if (polygon.layer, polygon.datatype) == layers[key]]
+    places = []
+    for gate in gdstk.boolean(on("activ"), on("gate_poly"), "and"):
+        (left, bottom), (right, top) = gate.bounding_box()
+        places.append((round((left + right) / 2, 3), round((bottom + top) / 2, 3), round(top - bottom, 3),
+                       round(right - left, 3)))
+    return places
+
+
+def test_kit_nand2_finding_holds_the_gates_of_its_worst_states(kit_nand2):
+    # in the kit's GDS the NMOS gates lie at x = 0.705 and 1.215 between y = 0.59 and 1.33, and the PMOS
+    # gates at the same x between y = 2.06 and 3.18, each 0.13 um long; W runs along y
+    found, result = kit_nand2
+    drawn = gates(found.gds["sg13g2_nand2_1"], "sg13g2_nand2_1", found.layers)
+    assert result["status"] == "finding" and result["reason"].startswith("Y's pull-down has L/W 0.3514")
+    down, up = result["networks"]
+    assert (down["network"], down["state"], up["network"], up["state"]) == ("pull-down", "A=1 B=1", "pull-up",
+                                                                            "A=1 B=0")
+
+    def places(entry):
+        return sorted((device["gate"], (device["x"], device["y"], device["w"], device["l"]))
+                      for device in entry["devices"])
+    assert places(down) == [("A", (1.215, 0.96, 0.74, 0.13)), ("B", (0.705, 0.96, 0.74, 0.13))]
+    assert places(up) == [("B", (0.705, 2.62, 1.12, 0.13))]
+    assert {place for _, place in places(down) + places(up)} <= set(drawn) and len(drawn) == 4
 
 
 def sizes(devices, ports):
@@ -321,8 +396,12 @@ DRAWN = {
     "pull_down_off": ("VSS", "A", "Y", ("nmos", "pmos")),
     "no_pull_down": ("A", "A", "Y", ("pmos",)),
     "no_pull_up": ("A", "A", "Y", ("nmos",)),
+    "narrow_down": ("A", "A", "Y", ("nmos", "pmos")),
+    "narrow_up": ("A", "A", "Y", ("nmos", "pmos")),
 }
 TIES = ("tie_high", "tie_low")
+# the NMOS and PMOS Activ from bottom to top: 0.29 and 0.72 um wide, and 0.295 and 0.70 um
+NARROW = {"narrow_down": ((0.6, 0.89), (2.8, 3.52)), "narrow_up": ((0.6, 0.895), (2.8, 3.5))}
 
 
 @pytest.fixture(scope="module")
@@ -331,7 +410,8 @@ def drawn(tmp_path_factory):
     folder = tmp_path_factory.mktemp("drawn")
     cells = gdstk.Library(unit=1e-6, precision=1e-9)
     for name, (nmos_gate, pmos_gate, output, drains) in DRAWN.items():
-        drawing.inverter(cells, name, nmos_gate, pmos_gate, output, drains)
+        drawing.inverter(cells, name, nmos_gate, pmos_gate, output, drains,
+                         NARROW.get(name, (drawing.NMOS, drawing.PMOS)))
     cells.write_gds(folder / "drawn.gds")
     found = library.load(ROOT / "tests" / "cases" / "library" / "probe.toml", ROOT)
     names = tuple(DRAWN)
@@ -368,3 +448,30 @@ def test_drawn_cell_with_a_network_cut_off_fails_a_gate_run(drawn):
     _, decks = drawn
     cut = {deck: {cell: results[cell] for cell in ("no_pull_down",)} for deck, results in decks.items()}
     assert (check.failed("gate", cut), check.failed("report", cut)) == (1, 0)
+
+
+def places(entry):
+    return [(device["model"], device["gate"], device["x"], device["y"], device["w"], device["l"])
+            for device in entry["devices"]]
+
+
+@pytest.mark.parametrize("cell, named, state, worst", [
+    ("narrow_down", "pull-down", "A=1", ("sg13_hv_nmos", "A", 0.655, 0.745, 0.29, 0.45)),
+    ("narrow_up", "pull-up", "A=0", ("sg13_hv_pmos", "A", 0.655, 3.15, 0.7, 0.45)),
+])
+def test_drawn_drive_finding_holds_the_devices_of_its_worst_state(drawn, cell, named, state, worst):
+    # both networks are under the reference, one further than the other; each gate's centre lies at
+    # x = 0.655 and at the middle of its Activ
+    result = drawn[1]["drive"][cell]
+    assert result["status"] == "finding" and result["reason"].startswith(f"Y's {named} has L/W")
+    entry = next(entry for entry in result["networks"] if entry["network"] == named)
+    assert (entry["state"], places(entry)) == (state, [worst])
+
+
+def test_drawn_inverter_and_a_cut_stage_hold_their_devices(drawn):
+    # the pass holds each network's device, and the stage cut off its NMOS holds the PMOS alone
+    results = drawn[1]["drive"]
+    assert [places(entry) for entry in results["inverter"]["networks"]] == [
+        [("sg13_hv_nmos", "A", 0.655, 0.75, 0.3, 0.45)], [("sg13_hv_pmos", "A", 0.655, 3.165, 0.73, 0.45)]]
+    assert [places(entry) for entry in results["no_pull_down"]["networks"]] == [
+        [("sg13_hv_pmos", "A", 0.655, 3.165, 0.73, 0.45)]]

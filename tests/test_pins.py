@@ -154,6 +154,17 @@ def test_pin_labelled_on_metal2_alone_is_a_finding(report):
     assert status == "finding" and reason.startswith("A is labelled on Metal2 alone")
 
 
+@pytest.mark.parametrize("case, box, layer", [
+    ("short_left", [0.1, 1.365, 0.865, 1.575], "metal1_pin"),
+    ("pieces_notched", [0.095, 1.365, 0.865, 1.575], "metal1_pin"),
+    ("metal2_alone", list(EXACT), "metal2"),
+])
+def test_pin_finding_holds_the_box_of_each_pin(report, case, box, layer):
+    # the notched pin's box spans both pieces, from the left one's foot to the right one's end
+    status, _, results = judged(report, case)
+    assert status == "finding" and (results["A"]["box"], results["A"]["layer"]) == (box, layer)
+
+
 def test_kit_inverter_on_the_kit_tracks():
     # sg13g2_inv_1's pins in the kit's GDS: A from (0.31, 1.52) to (0.625, 1.85), Y from (0.855, 0.61)
     # to (1.085, 3.175). On the tech LEF's tracks (Metal2 x = 0.48 k, Metal1 y = 0.42 k) the 0.29 um
@@ -188,6 +199,12 @@ def test_label_on_no_metal1_fails(tmp_path):
     assert "probe_inv: the label A lies on no Metal1" in failing(tmp_path, [(10, 0, EXACT), (10, 2, EXACT)])
 
 
+def test_metal2_label_on_no_metal2_fails(tmp_path):
+    found = probe(tmp_path, {"probe_inv": (pin(EXACT), A + (("B", 0.4, 1.89, 10, 25),))})
+    with pytest.raises(layout.DeckError, match="probe_inv: the label B lies on no Metal2"):
+        layout.run("pin_access.rb", found, tmp_path / "pins.json", **pins.variables(found))
+
+
 @pytest.mark.parametrize("name, value", [("metal1_track", "420/x"), ("metal2_track", "480"), ("via", "190/10"),
                                          ("metal1_track", "0/0")])
 def test_garbled_track_or_rule_definition_fails(tmp_path, name, value):
@@ -199,6 +216,8 @@ def test_garbled_deck_entry_fails():
         pins.judge("probe_inv", {"pins": {"A": {"metal2": [0.24]}}}, ["A", "VDD", "VSS"], {"VDD", "VSS"})
     with pytest.raises(pins.PinError, match="has no pins"):
         pins.judge("probe_inv", {}, ["A", "VDD", "VSS"], {"VDD", "VSS"})
+    with pytest.raises(pins.PinError, match="pin A is garbled"):
+        pins.judge("probe_inv", {"pins": {"A": {"layer": "Metal2"}}}, ["A", "VDD", "VSS"], {"VDD", "VSS"})
 
 
 def test_yq_hv_passes_every_deck(tmp_path):

@@ -1,5 +1,5 @@
 import re
-from dataclasses import dataclass
+from dataclasses import dataclass, replace
 from fractions import Fraction
 
 import networkx as nx
@@ -28,6 +28,9 @@ class Device:
     gate: str
     source: str
     drain: str
+    # the centre of the gate in the layout, in um
+    x: float = None
+    y: float = None
 
     @property
     def resistance(self):
@@ -44,6 +47,7 @@ class Network:
     worst: Fraction = None
     state: dict = None
     reference: Fraction = None
+    devices: tuple = ()
 
     @property
     def margin(self):
@@ -61,7 +65,8 @@ def devices(where, report, models):
             name, model = entry["name"], entry["model"]
             width, length = entry["w"], entry["l"]
             gate, source, drain = entry["gate"], entry["source"], entry["drain"]
-            device = f"device {name} at ({entry['x']}, {entry['y']})"
+            x, y = entry["x"], entry["y"]
+            device = f"device {name} at ({x}, {y})"
         except (KeyError, TypeError):
             raise DriveError(f"{where}: a device entry of the deck's report is garbled: {entry!r}") from None
         if model not in models or models[model] not in ("nmos", "pmos"):
@@ -71,7 +76,9 @@ def devices(where, report, models):
                 raise DriveError(f"{where}: {device} has {key} = {value!r} nm, not a positive step of {GRID} nm")
         if not all(isinstance(net, str) and net for net in (gate, source, drain)):
             raise DriveError(f"{where}: {device} has a terminal with no net")
-        found.append(Device(name, models[model], model, width, length, gate, source, drain))
+        if not all(isinstance(value, (int, float)) and not isinstance(value, bool) for value in (x, y)):
+            raise DriveError(f"{where}: {device} has no position in um")
+        found.append(Device(name, models[model], model, width, length, gate, source, drain, x, y))
     return found
 
 
@@ -115,8 +122,20 @@ def resistance(conducting, top, bottom):
                     f"({graph.number_of_nodes()} nodes and {graph.number_of_edges()} devices left)")
 
 
+def carrying(conducting, top, bottom):
+    """The places in conducting of the devices on a path from top to bottom that passes no net twice, which
+    carry its current."""
+    # an edge from top to bottom closes each such path into a cycle, all of them in its one block
+    graph = nx.Graph([(top, bottom)])
+    for index, device in enumerate(conducting):
+        if device.source != device.drain:
+            graph.add_edges_from([(device.source, ("device", index)), (("device", index), device.drain)])
+    block = next(nodes for nodes in nx.biconnected_components(graph) if top in nodes and bottom in nodes)
+    return [index for index in range(len(conducting)) if ("device", index) in block]
+
+
 def stage(output, found, supplies):
-    """The devices channel-connected to the output through nets that are not supplies."""
+    """The devices channel-connected to the output through nets that are not supplies, in the deck's order."""
     graph = nx.Graph()
     for index, device in enumerate(found):
         for net in (device.source, device.drain):
@@ -124,11 +143,13 @@ def stage(output, found, supplies):
                 graph.add_edge(("device", index), ("net", net))
     if ("net", output) not in graph:
         return []
-    return [found[index] for role, index in nx.node_connected_component(graph, ("net", output)) if role == "device"]
+    return [found[index] for role, index in sorted(nx.node_connected_component(graph, ("net", output)))
+            if role == "device"]
 
 
 def worst(network, output, supply, kind, fixed):
-    """The largest L/W over the input states that turn the network on, that state, and a state that leaves it off.
+    """The largest L/W over the input states that turn the network on, that state, a state that leaves it off,
+    and the devices that carry the current in the worst state.
 
     fixed holds the level of each supply net, which a gate tied to it keeps in every state.
     """
@@ -136,23 +157,24 @@ def worst(network, output, supply, kind, fixed):
     if 1 << len(gates) > STATE_LIMIT:
         raise Undecided(f"{len(gates)} gate nets, over the {STATE_LIMIT} states that the deck enumerates")
     terminal = "supply:" + supply[0]
-    largest, state, off = None, None, None
+
+    def tied(device):
+        source, drain = (terminal if net in supply else net for net in (device.source, device.drain))
+        return replace(device, source=source, drain=drain)
+    largest, state, off, devices = None, None, None, ()
     for number in range(1 << len(gates)):
         free = {gate: number >> index & 1 for index, gate in enumerate(gates)}
         levels = {**fixed, **free}
         on = 1 if kind == "nmos" else 0
-        conducting = []
-        for device in network:
-            if levels[device.gate] == on:
-                ends = [terminal if net in supply else net for net in (device.source, device.drain)]
-                conducting.append(Device(device.name, device.kind, device.model, device.width, device.length,
-                                         device.gate, *ends))
+        switched = [device for device in network if levels[device.gate] == on]
+        conducting = [tied(device) for device in switched]
         value = resistance(conducting, output, terminal)
         if value is None:
             off = off or free
         elif largest is None or value > largest:
             largest, state = value, free
-    return largest, state, off
+            devices = tuple(switched[index] for index in carrying(conducting, output, terminal))
+    return largest, state, off, devices
 
 
 def outputs(ports, found, supplies):
@@ -200,10 +222,11 @@ def networks(found, ports, power, ground, netlist=None):
                  for name, kind, _ in NETWORKS}
         drawn = reached(devices_of_stage, power, ground)
         schematic = drawn if netlist is None else reached(stage(output, netlist, supplies), power, ground)
+        whole = tuple(devices_of_stage)
         if wrong:
             judged.append(Network(output, "stage", "", "not applicable",
                                   f"{wrong[0].kind.upper()} {wrong[0].name} of {output}'s stage has a terminal "
-                                  f"on a supply of the other type"))
+                                  f"on a supply of the other type", devices=whole))
             continue
         if drawn != schematic:
             missing = [name for name in schematic if name not in drawn]
@@ -212,11 +235,11 @@ def networks(found, ports, power, ground, netlist=None):
             judged.append(Network(output, "stage", "", "finding",
                                   f"{output}'s {' and '.join(names)} {'is' if len(names) == 1 else 'are'} {words}: "
                                   f"the layout's {output} reaches {phrase(drawn)}, where the netlist's stage of "
-                                  f"{output} has {phrase(schematic)}"))
+                                  f"{output} has {phrase(schematic)}", devices=whole))
             continue
         if len(drawn) < 2:
             judged.append(Network(output, "stage", "", "not applicable",
-                                  f"{output} has {phrase(drawn)} (a tie or a pass stage)"))
+                                  f"{output} has {phrase(drawn)} (a tie or a pass stage)", devices=whole))
             continue
         worst_of = {}
         for name, kind, side in NETWORKS:
@@ -227,17 +250,18 @@ def networks(found, ports, power, ground, netlist=None):
                 worst_of[name] = error
         constant = fixed_output(output, sides, worst_of, supplies)
         if constant:
-            judged.append(constant)
+            judged.append(replace(constant, devices=whole))
             continue
         for name, kind, _ in NETWORKS:
             if isinstance(worst_of[name], Undecided):
-                judged.append(Network(output, name, kind, "undecided", str(worst_of[name])))
+                judged.append(Network(output, name, kind, "undecided", str(worst_of[name]), devices=tuple(sides[name])))
                 continue
-            value, state, _ = worst_of[name]
+            value, state, _, devices = worst_of[name]
             if value is None:
-                judged.append(Network(output, name, kind, "undecided", f"no input state turns {output}'s {name} on"))
+                judged.append(Network(output, name, kind, "undecided", f"no input state turns {output}'s {name} on",
+                                      devices=tuple(sides[name])))
                 continue
-            judged.append(Network(output, name, kind, "judged", "", value, state))
+            judged.append(Network(output, name, kind, "judged", "", value, state, devices=devices))
     return judged
 
 
@@ -288,8 +312,7 @@ def judge(found, judged, reference):
     results = []
     for network in judged:
         if network.status == "judged":
-            network = Network(network.output, network.name, network.kind, "judged", "", network.worst,
-                              network.state, reference[network.kind])
+            network = replace(network, reference=reference[network.kind])
         results.append(network)
     undecided = [network for network in results if network.status == "undecided"]
     if undecided:
@@ -323,4 +346,8 @@ def record(network):
     if network.reference is not None:
         entry.update({"reference": str(network.reference), "reference_value": float(network.reference),
                       "margin": float(network.margin)})
+    if network.devices:
+        entry["devices"] = [{"name": device.name, "model": device.model, "gate": device.gate, "x": device.x,
+                             "y": device.y, "w": device.width / 1000, "l": device.length / 1000}
+                            for device in network.devices]
     return entry

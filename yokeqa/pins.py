@@ -21,14 +21,18 @@ def variables(loaded):
             "wire": str(rules["metal1_width"])}
 
 
+def boxed(box):
+    return isinstance(box, list) and len(box) == 4 \
+        and all(isinstance(value, (int, float)) and not isinstance(value, bool) for value in box)
+
+
 def hits(cell, pin, entry):
     """The Metal2 and Metal1 hits of one pin in the deck's report, and the pin's box."""
     try:
         metal2, metal1, box = entry["metal2"], entry["metal1"], entry["box"]
     except (KeyError, TypeError):
         raise PinError(f"{cell}: the deck's entry for pin {pin} is garbled: {entry!r}") from None
-    if not isinstance(metal2, list) or not isinstance(metal1, list) or not isinstance(box, list) or len(box) != 4 \
-            or not all(isinstance(value, (int, float)) and not isinstance(value, bool) for value in box):
+    if not isinstance(metal2, list) or not isinstance(metal1, list) or not boxed(box):
         raise PinError(f"{cell}: the deck's entry for pin {pin} is garbled: {entry!r}")
     return metal2, metal1, box
 
@@ -50,11 +54,14 @@ def judge(cell, report, ports, supplies):
     short = []
     for pin in signals:
         if isinstance(pins[pin], dict) and pins[pin].get("layer") == "Metal2":
-            results[pin] = {"status": "labelled on Metal2 alone, not judged"}
+            if not boxed(pins[pin].get("box")):
+                raise PinError(f"{cell}: the deck's entry for pin {pin} is garbled: {pins[pin]!r}")
+            results[pin] = {"status": "labelled on Metal2 alone, not judged", "box": pins[pin]["box"],
+                            "layer": "metal2"}
             short.append(f"{pin} is labelled on Metal2 alone")
             continue
         metal2, metal1, box = hits(cell, pin, pins[pin])
-        results[pin] = {"metal2": metal2, "metal1": metal1, "box": box}
+        results[pin] = {"metal2": metal2, "metal1": metal1, "box": box, "layer": "metal1_pin"}
         if len(metal2) < METAL2_LEAST or len(metal1) < METAL1_LEAST:
             short.append(f"{pin} has {plural(len(metal2), 'Metal2 hit')} and {plural(len(metal1), 'Metal1 hit')}")
     for pin in ports:

@@ -34,3 +34,13 @@ XP Y A VDD VDD sg13_hv_pmos w=0.73u l=0.45u ng=1 m=1
 XN Y A VSS VSS sg13_hv_nmos w=0.30u l=0.45u ng=1 m=1
 XP Y A VDD VDD sg13_hv_pmos w=0.73u l=0.45u ng=1 m=1
 .ends
+* the inverter drawn with an NMOS of 0.29 um and a PMOS of 0.72 um, the NMOS further under the reference
+.subckt narrow_down A Y VDD VSS
+XN Y A VSS VSS sg13_hv_nmos w=0.29u l=0.45u ng=1 m=1
+XP Y A VDD VDD sg13_hv_pmos w=0.72u l=0.45u ng=1 m=1
+.ends
+* the inverter drawn with an NMOS of 0.295 um and a PMOS of 0.70 um, the PMOS further under the reference
+.subckt narrow_up A Y VDD VSS
+XN Y A VSS VSS sg13_hv_nmos w=0.295u l=0.45u ng=1 m=1
+XP Y A VDD VDD sg13_hv_pmos w=0.70u l=0.45u ng=1 m=1
+.ends
