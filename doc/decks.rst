@@ -65,6 +65,124 @@ Library files
      - the kit's 84 cells and device models from its sg13g2_stdcell.cdl, and
        Metal1 and Metal2 pitch and offset from its sg13g2_tech.lef
 
+Writing a library file
+----------------------
+
+Another library reaches the decks through a file of its own. The file
+below judges two cells of the kit's 1.2 V library, sg13g2_inv_1 and
+sg13g2_nand2_1. It is tests/cases/library/two_cells.toml, and
+tests/test_drive.py runs the three decks through it and checks the drive
+finding that the example of report.json under `The report`_ shows.
+
+.. code-block:: toml
+
+   # two cells of the kit's 1.2 V library, the worked example of doc/decks.rst, Writing a library file
+   name = "sg13g2_two_cells"
+   mode = "report"
+   cells = ["sg13g2_inv_1", "sg13g2_nand2_1"]
+   gds = "$PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/gds/sg13g2_stdcell.gds"
+   netlist = "$PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/cdl/sg13g2_stdcell.cdl"
+   layer_map = "$PDK_ROOT/ihp-sg13g2/libs.tech/klayout/tech/sg13g2.lyp"
+
+   # the supply ports and transistor models of the CDL
+   [supplies]
+   power = ["VDD"]
+   ground = ["VSS"]
+
+   [devices]
+   sg13_lv_nmos = "nmos"
+   sg13_lv_pmos = "pmos"
+
+   # the layer map's Activ.drawing, GatPoly.drawing, Cont.drawing, Metal1.drawing, Metal1.pin,
+   # Metal1.text, Via1.drawing, Metal2.drawing, Metal2.text, pSD.drawing, NWell.drawing and
+   # ThickGateOx.drawing
+   [layers]
+   activ = [1, 0]
+   gate_poly = [5, 0]
+   contact = [6, 0]
+   metal1 = [8, 0]
+   metal1_pin = [8, 2]
+   metal1_label = [8, 25]
+   via1 = [19, 0]
+   metal2 = [10, 0]
+   metal2_label = [10, 25]
+   psd = [14, 0]
+   nwell = [31, 0]
+   thick_oxide = [44, 0]
+
+   # the Metal1 and Metal2 tracks of the kit's sg13g2_tech.lef
+   [tracks]
+   metal1 = { direction = "horizontal", pitch = 0.42, offset = 0 }
+   metal2 = { direction = "vertical", pitch = 0.48, offset = 0 }
+
+   # the kit's layout rules V1.a, V1.c, V1.c1 and M1.a, in um
+   [rules]
+   via1_size = 0.19
+   via1_enclosure = 0.01
+   via1_endcap = 0.05
+   metal1_width = 0.16
+
+   # the inverter that each cell whose name ends in _1 is held to
+   [references]
+   drive_1 = "sg13g2_inv_1"
+
+Some keys describe the library and some the kit that it is drawn in. The
+kit's keys come from the kit's files and are the same for every library
+drawn in it, except the tracks of a library with a grid of its own. The
+harness checks each layer against the kit's layer map. The library's own
+keys are taken as written, and a cell, a file or a model that they name
+wrongly stops the run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 14 68
+
+   * - key
+     - from
+     - how it is filled in
+   * - name, mode
+     - library
+     - the name that report.json carries, and ``report`` while the
+       library's findings are being read or ``gate`` once every finding
+       should fail the run
+   * - cells
+     - library
+     - the cells to judge, each named alike in the GDS and in the netlist
+   * - gds, netlist
+     - library
+     - the library's GDS and LVS netlist (CDL or SPICE), one file for all
+       cells or one for each through {cell}
+   * - supplies
+     - library
+     - the netlist's power and ground ports
+   * - devices
+     - library
+     - each transistor model of the netlist as nmos or pmos, and a diode
+       model, such as yq_hv's antenna diode, as diode
+   * - references
+     - library
+     - the inverter of each drive, under drive_N for the cells whose names
+       end in _N, and under a cell's own name for a cell with no drive
+       number
+   * - layer_map
+     - kit
+     - the kit's sg13g2.lyp
+   * - layers
+     - kit
+     - the layer map's number of each entry that the file's comment names
+   * - tracks
+     - kit
+     - Metal1's and Metal2's pitch and offset from the tech LEF that the
+       library is routed with, or the library's own grid where it has one
+       (yq_hv's are offset by half a pitch)
+   * - rules
+     - kit
+     - Via1's size, enclosure and endcap and Metal1's least width from the
+       kit's layout rules
+
+``yokeqa check LIBRARY`` reads libraries/LIBRARY.toml, so the file is
+saved there under the name that the command is given.
+
 Running the decks
 -----------------
 
@@ -351,7 +469,9 @@ A device of a model the library does not list, a W or L off the 5 nm grid,
 a garbled entry in the deck's report, and a cell with no reference
 inverter stop the run with exit 2, and the message names the GDS file, the
 cell and the device's position. The report gives each network's worst
-state, its L/W as a fraction and a number, the reference's and the margin.
+state, its L/W as a fraction and a number, the reference's, the margin,
+and the devices that carry the current in the worst state, each with the
+centre of its gate, its W and its L (`The report`_).
 
 .. list-table:: drive-deck run times, from a clock around the deck and the
    judgement (``check.drive_deck``), in the same run as the Euler deck's
@@ -398,12 +518,22 @@ small sg13_hv cells with gdstk (netlists in tests/cases/drive/outputs.spice),
 and one run of the three decks on them gives the same verdicts. The drawn
 ties pass every deck in gate and in report mode, with no reference
 inverter named for them, and the cell with its pull-down cut off fails a
-gate run and passes a report run. Two checks compare the deck with a second
-source. The deck's W, L and terminals
+gate run and passes a report run. For the places in report.json they cover
+the devices of the worst state picked in both orders (an AOI21's weak
+branch alone and its weak stack alone), a device that conducts and leads
+nowhere, which carries no current, the devices of an undecided bridge
+network and of a tie's stage, and a device entry with a garbled position. Two more drawn inverters, one with its NMOS and one with its
+PMOS further under the reference, are findings whose networks hold the one
+device of the worst state at its gate's centre with its W and L, and the
+drawn inverter and the one cut off its NMOS hold their devices in the same
+way. Two checks compare the deck with a second source. The deck's W, L
+and terminals
 of yq_hv_oai22_1 and yq_hv_nand4_1 (sg13_hv) and sg13g2_nand2_2 (sg13_lv)
 equal those of the netlist that ``signoff extract`` writes, and
 sg13g2_nand2_1's pull-down equals 2 x 0.13 / 0.74, worked out in the test
-from the widths in the kit's CDL. On the library, tests/test_check.py
+from the widths in the kit's CDL. That cell runs through the worked library
+file above, and the devices of its two worst states lie at gates that the
+test reads from the kit's GDS with gdstk. On the library, tests/test_check.py
 holds yq_hv_nand4_1's two NMOS chains at the reference's 3/2 and its PMOS
 pairs at 45/73 (DR3). Two planted faults test the deck on the library.
 tests/faults/oai22_pmos_narrow.patch narrows yq_hv_oai22_1's B1 PMOS to
@@ -422,7 +552,9 @@ harness runs with the library's tracks and rules in nanometres. For each
 Metal1 label it takes the Metal1 shape under the label and the Metal1.pin
 shapes within it, and merges those of one name into the pin. A label on no
 Metal1, or on Metal1 with no pin shape, stops the run with the cell and the
-label named. A name that is labelled only on Metal2 is reported as such.
+label named. A name that is labelled only on Metal2 is reported as such, with the box
+of the Metal2 under its label, and a Metal2 label on no Metal2 stops the
+run.
 
 A Metal2 hit is a vertical Metal2 track on which a Via1 with its Metal1
 enclosures fits wholly inside the pin. With the kit's rules that is a box of
@@ -437,7 +569,7 @@ The harness, yokeqa/pins.py, takes the signal pins from the ports of the
 cell's LVS netlist. A signal pin with no Metal1 label, or a garbled entry
 in the deck's report, stops the run with exit 2. The supply pins are listed
 as not judged. report.json gives each judged pin's Metal2 and Metal1 hits
-and the box of its merged pin shapes, in um.
+and the box of its merged pin shapes, in um, with the box's layer.
 
 .. list-table::
    :header-rows: 1
@@ -512,13 +644,15 @@ The tests are in tests/test_pins.py. They cover a pin at exactly two
 Metal2 hits and one Metal1 hit, a step short at either end or at either
 edge, a pin one step off its track either way, a via turned along a narrow
 pin, a Metal1 wire at, a step under and a step off its length, a pin in two
-pieces, the least pin named in both orders, and the failures below. The
+pieces, the least pin named in both orders, the box and layer that a
+finding holds for a pin a step short, for a pin in two pieces and for a
+pin labelled on Metal2 alone, and the failures below. The
 second source is sg13g2_inv_1 of the kit on its tech LEF's tracks, whose
 hits equal a count worked out in the test from its pin coordinates (A
 holds Metal2 at x = 0.48 and Metal1 at y = 1.68, Y holds Metal2 at
 x = 0.96 and no Metal1 track). A missing pin label, a label on no Metal1
-or on Metal1 with no pin shape, a garbled track or rule variable, a garbled
-entry and a garbled netlist fail. The planted fault
+or on Metal1 with no pin shape, a Metal2 label on no Metal2, a garbled
+track or rule variable, a garbled entry and a garbled netlist fail. The planted fault
 tests/faults/pin_off_track.patch moves yq_hv_inv_1's A pin 5 nm to the
 right, and signoff's faults check runs ``yokeqa check yq_hv`` on it.
 
@@ -603,6 +737,198 @@ on a track outside the layout's pin lie on Metal1 outside Metal1.pin. It
 holds each rule to a probe pin of
 tests/cases/access/rules.txt, refuses a pin that no rule explains, and
 fails on a missing file and on the bad lines of tests/cases/access.
+
+The report
+----------
+
+``yokeqa check LIBRARY`` writes build/qa/LIBRARY/report.json, from which
+``yokeqa report`` writes the findings tables and ``yokeqa picture`` draws
+the cells. Positions and sizes in it are in um, in the cell's own
+coordinates as its GDS holds them.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 80
+
+   * - key
+     - meaning
+   * - library, mode
+     - the library file's name and mode
+   * - tracks
+     - the Metal1 and Metal2 tracks that the pin deck read, each with its
+       direction, pitch and offset
+   * - layers
+     - each layer of the library file with its GDS layer and datatype
+   * - unused layers
+     - the layers that hold no shape in any cell
+   * - files
+     - each cell's GDS and netlist file
+   * - decks
+     - for each deck (euler, drive and pins) each cell's result
+
+A cell's result in each deck holds its status and its reason, as the
+deck's section gives them, and the keys below. An Euler finding's breaks,
+a drive finding's devices and a pin finding's boxes are the places in the
+layout that the finding names.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 10 16 74
+
+   * - deck
+     - key
+     - meaning
+   * - euler
+     - states
+     - the states that the search visited
+   * - euler
+     - least
+     - the least breaks that an order of the netlist's judged stages
+       allows in each row, taken alone
+   * - euler
+     - layout
+     - each row's count of islands and its gate columns from left to
+       right, each with its position x, its island, its gate net, the
+       diffusion nets on its left and right, and its layout stage where a
+       stage is left out
+   * - euler
+     - left out
+     - the devices of each stage that is not judged, with the reason
+   * - euler
+     - breaks
+     - each break that the deck counts or finds needless, with its row,
+       the positions of the columns on its left and right and its kind
+       (``counted`` or ``needless``)
+   * - drive
+     - networks
+     - the pull-down and pull-up of each output, or the output's stage
+       where the networks are not judged, with the keys of the table below
+   * - drive
+     - reference cell
+     - the reference inverter, where a network is judged
+   * - pins
+     - pins
+     - each signal pin's Metal2 hits (the x of each track), Metal1 hits
+       (the y of each track), box (left, bottom, right, top) and the layer
+       of the box, ``metal1_pin`` for the merged pin shapes. A pin labelled
+       on Metal2 alone has its status and the box of its Metal2, on layer
+       ``metal2``, and a supply pin its status alone.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 78
+
+   * - key of a network
+     - meaning
+   * - output, network
+     - the output and ``pull-down``, ``pull-up`` or ``stage``
+   * - status, reason
+     - ``judged``, ``finding``, ``not applicable`` or ``undecided``, with
+       the reason of any but a judged network
+   * - state
+     - the worst state, each gate net at 0 or 1
+   * - worst, worst_value
+     - the L/W of the worst state as a fraction and as a number
+   * - reference, reference_value, margin
+     - the reference inverter's L/W of the same type, and 1 less the ratio
+       of the worst L/W to it
+   * - devices
+     - for a judged network, the devices that carry the current in its
+       worst state, on a path from the output to the supply that passes
+       no net twice. For an undecided network, all of its devices, and for
+       a stage every device of the output's stage in the layout. Each
+       device has the extractor's name, its model, its gate net, the
+       centre x and y of its gate, and its W and L.
+
+The three examples below are entries of
+build/qa/sg13g2_stdcell/report.json from a run of ``make qa`` on
+2026-12-20, each under its deck's key and with sg13g2_nor3_2's layout rows
+left out. tests/test_report.py checks them against the report that
+``make qa`` leaves.
+
+sg13g2_nor3_2's PMOS row breaks once, between its gate columns at
+x = 1.145 and 2.165, where the order A B C C B A needs no break.
+
+.. code-block:: json
+
+   {
+     "euler": {
+       "sg13g2_nor3_2": {
+         "status": "finding",
+         "reason": "0 NMOS and 1 PMOS diffusion breaks, where the netlist allows 0 and 0 (gate columns in the order A B C C B A)",
+         "states": 33,
+         "least": {"nmos": 0, "pmos": 0},
+         "breaks": [{"row": "pmos", "left": 1.145, "right": 2.165, "kind": "counted"}]
+       }
+     }
+   }
+
+sg13g2_nand2_1's pull-down is over sg13g2_inv_1's in the state A=1 B=1,
+where its two NMOS conduct in series. Their gates lie at x = 0.705 and
+1.215 on y = 0.96, each 0.74 um wide and 0.13 um long. The pull-up meets
+its reference, and its worst state is one PMOS alone.
+
+.. code-block:: json
+
+   {
+     "drive": {
+       "sg13g2_nand2_1": {
+         "status": "finding",
+         "reason": "Y's pull-down has L/W 0.3514 in its worst state (A=1 B=1), over the reference's 0.1757",
+         "networks": [
+           {
+             "output": "Y",
+             "network": "pull-down",
+             "status": "judged",
+             "state": "A=1 B=1",
+             "worst": "13/37",
+             "worst_value": 0.35135135135135137,
+             "reference": "13/74",
+             "reference_value": 0.17567567567567569,
+             "margin": -1.0,
+             "devices": [
+               {"name": "$1", "model": "sg13_lv_nmos", "gate": "B", "x": 0.705, "y": 0.96, "w": 0.74, "l": 0.13},
+               {"name": "$2", "model": "sg13_lv_nmos", "gate": "A", "x": 1.215, "y": 0.96, "w": 0.74, "l": 0.13}
+             ]
+           },
+           {
+             "output": "Y",
+             "network": "pull-up",
+             "status": "judged",
+             "state": "A=1 B=0",
+             "worst": "13/112",
+             "worst_value": 0.11607142857142858,
+             "reference": "13/112",
+             "reference_value": 0.11607142857142858,
+             "margin": 0.0,
+             "devices": [{"name": "$3", "model": "sg13_lv_pmos", "gate": "B", "x": 0.705, "y": 2.62, "w": 1.12, "l": 0.13}]
+           }
+         ],
+         "reference cell": "sg13g2_inv_1"
+       }
+     }
+   }
+
+sg13g2_inv_1's Y holds one Metal2 hit and no Metal1 hit, since its pin,
+0.23 um wide from x = 0.855 to 1.085, is shorter across than a via's
+length of Metal1 wire (0.29 um). A holds one hit of each.
+
+.. code-block:: json
+
+   {
+     "pins": {
+       "sg13g2_inv_1": {
+         "status": "finding",
+         "reason": "Y has 1 Metal2 hit and 0 Metal1 hits; A has 1 Metal2 hit and 1 Metal1 hit, under the least of 2 on Metal2 and 1 on Metal1",
+         "pins": {
+           "Y": {"metal2": [0.96], "metal1": [], "box": [0.855, 0.61, 1.085, 3.175], "layer": "metal1_pin"},
+           "A": {"metal2": [0.48], "metal1": [1.68], "box": [0.31, 1.52, 0.625, 1.85], "layer": "metal1_pin"},
+           "VDD": {"status": "not judged, a supply pin"},
+           "VSS": {"status": "not judged, a supply pin"}
+         }
+       }
+     }
+   }
 
 Pictures
 --------

@@ -12,6 +12,7 @@ KIT_REPORT = ROOT / "build" / "qa" / "sg13g2_stdcell" / "report.json"
 KIT_LIBERTY = Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2/libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_typ_1p20V_25C.lib"
 COMMITTED = ROOT / "doc" / "kit_findings_tables.rst"
 POINTS = ROOT / "tests" / "fixtures" / "sg13g2_stdcell_pin_access.txt"
+DECKS_DOC = ROOT / "doc" / "decks.rst"
 
 
 @pytest.fixture(scope="module")
@@ -135,3 +136,35 @@ def test_missing_report_or_liberty_fails_with_exit_2(tmp_path, capsys, kit):
     (tmp_path / "sg13g2_stdcell" / "report.json").write_text(json.dumps(kit))
     assert check.main(["report", "sg13g2_stdcell", "--out", str(tmp_path), "--liberty", str(tmp_path / "none.lib")]) == 2
     assert "none.lib: no Liberty" in capsys.readouterr().err
+
+
+def blocks(language):
+    """The code blocks of doc/decks.rst in one language, each as its text."""
+    found, block = [], None
+    for line in DECKS_DOC.read_text().splitlines() + [""]:
+        if line == f".. code-block:: {language}":
+            block = []
+        elif block is not None and line and not line.startswith("   "):
+            found.append("\n".join(block).strip("\n") + "\n")
+            block = None
+        elif block is not None:
+            block.append(line[3:])
+    if block is not None:
+        found.append("\n".join(block).strip("\n") + "\n")
+    return found
+
+
+def test_report_examples_in_the_docs_are_entries_of_the_kit_report(kit):
+    # each example is one cell's result under its deck's key, the Euler one with its layout rows left out
+    examples = [json.loads(text) for text in blocks("json")]
+    assert [deck for example in examples for deck in example] == ["euler", "drive", "pins"]
+    for example in examples:
+        (deck, cells), = example.items()
+        (cell, entry), = cells.items()
+        expected = {key: value for key, value in kit["decks"][deck][cell].items()
+                    if not (deck == "euler" and key == "layout")}
+        assert entry == expected, f"{deck} {cell}"
+
+
+def test_worked_library_file_in_the_docs_is_the_tested_one():
+    assert blocks("toml") == [(ROOT / "tests" / "cases" / "library" / "two_cells.toml").read_text()]
