@@ -8,7 +8,7 @@ $(if $(CELLS),,$(error signoff/yokeqa.toml gives no [library] cells))
 GDS := $(CELLS:%=build/gds/%.gds)
 SOURCES := $(wildcard cells/*.py)
 
-.PHONY: all cells lef library extract waveform liberty verilog block picture antenna pin-access qa report pictures signoff test pending probes benchmark clean
+.PHONY: all cells lef library extract waveform liberty verilog block picture antenna pin-access qa package report pictures signoff test pending probes benchmark clean
 .DELETE_ON_ERROR:
 
 all: signoff
@@ -95,6 +95,20 @@ qa: cells library
 	$(VENV)/bin/yokeqa check yq_hv
 	$(VENV)/bin/yokeqa check sg13g2_stdcell
 
+# the wheel, built from a copy of the package's sources so that no earlier build reaches it, installed in a
+# fresh environment and run from a folder of its own on the kit's library file by path. tests/test_package.py
+# compares its report with the one that make qa wrote.
+PACKAGE := build/package
+package: qa
+	rm -rf $(PACKAGE)
+	mkdir -p $(PACKAGE)/source $(PACKAGE)/run
+	cp -r pyproject.toml yokeqa $(PACKAGE)/source/
+	$(RUN) -m pip wheel --quiet --no-deps -w $(PACKAGE) $(PACKAGE)/source
+	$(PYTHON) -m venv $(PACKAGE)/venv
+	$(PACKAGE)/venv/bin/pip install --quiet $(PACKAGE)/yokeqa-*.whl
+	cd $(PACKAGE)/run && ../venv/bin/yokeqa check $(CURDIR)/libraries/sg13g2_stdcell.toml --out . --junit junit.xml
+	$(RUN) -m pytest -q tests/test_package.py
+
 # every cell of the kit's library with a finding in any deck, from the report that make qa left
 pictures: $(VENV)/ready
 	rm -rf build/qa/sg13g2_stdcell/pictures
@@ -104,7 +118,7 @@ pending:
 	@echo "signoff/pending:"
 	@cat signoff/pending
 
-test: signoff qa
+test: signoff qa package
 	$(RUN) -m pytest -q
 	@$(MAKE) --no-print-directory pending
 	@tail -n 1 build/signoff.txt

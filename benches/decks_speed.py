@@ -61,7 +61,7 @@ def main(argv=None):
     out = Path(arguments.out)
     out.mkdir(parents=True, exist_ok=True)
     try:
-        loaded = library.load(KIT_LIBRARY, Path.cwd())
+        loaded = library.load(KIT_LIBRARY)
         gds = out / "kit_cells.gds"
         top = side_by_side(loaded, gds)
         decks = timed([sys.executable, "-m", "yokeqa.check", "check", loaded.name, "--out", str(out / "qa")],

@@ -1,7 +1,7 @@
 QA decks
 ========
 
-The decks judge a library through its file under libraries/ and nothing
+The decks judge a library through its library file and nothing
 else. yokeqa/library.py reads the file and checks it whole before any deck
 runs. A missing key, an unknown or misspelt key, a file named for a cell
 that does not exist, an unset variable in a path, an entry of the wrong
@@ -27,8 +27,8 @@ Library files
      - the cells to judge
    * - gds, netlist
      - the layout and the LVS netlist, one file for all cells or a pattern
-       with {cell}; paths are relative to the repository's root and may hold
-       environment variables such as $PDK_ROOT
+       with {cell}; paths are relative to the library file's folder and may
+       hold environment variables such as $PDK_ROOT
    * - layer_map
      - the kit's KLayout layer properties, sg13g2.lyp, against which every
        entry of layers is checked by name
@@ -60,7 +60,9 @@ Library files
      - source
    * - libraries/yq_hv.toml
      - written by cells/library.py from the row template and the drawing
-       layers, and compared with a fresh build by signoff's rebuilt check
+       layers, with its GDS and netlists named from libraries/, as
+       ../build/gds/{cell}.gds and ../cells/{cell}.spice, and compared with a
+       fresh build by signoff's rebuilt check
    * - libraries/sg13g2_stdcell.toml
      - the kit's 84 cells and device models from its sg13g2_stdcell.cdl, and
        Metal1 and Metal2 pitch and offset from its sg13g2_tech.lef
@@ -109,7 +111,7 @@ library's mode, and 2 when the run stops. A deck that cannot run, a library
 file that fails its check and a netlist line that cannot be read stop the
 run, and the message names the file, the cell and the place in it (a line
 of the netlist, a position in the layout, a pin or a device). The three
-KLayout decks read their cells through decks/cells.rb, which reads each GDS
+KLayout decks read their cells through yokeqa/decks/cells.rb, which reads each GDS
 file once, stops on a missing GDS, a layout it cannot read or a cell
 missing from its GDS, and puts the GDS file's name before every error that
 a deck raises on a cell. The harness passes KLayout's message on whole. A
@@ -120,7 +122,7 @@ cell would be missing from the decks' view.
 Euler-path deck
 ---------------
 
-The layout side is decks/gate_columns.rb, a KLayout script in Ruby that the
+The layout side is yokeqa/decks/gate_columns.rb, a KLayout script in Ruby that the
 harness runs in batch with the cells, their GDS files and the layers as
 variables. For each cell it takes the Activ islands that carry a gate (poly
 over Activ), puts each in the PMOS row when it lies inside NWell and in the
@@ -283,7 +285,7 @@ A1 A2 B1 B2. signoff's faults check runs ``yokeqa check yq_hv`` on each.
 Drive-sizing deck
 -----------------
 
-The layout side is decks/devices.rb, a KLayout script in Ruby that extracts
+The layout side is yokeqa/decks/devices.rb, a KLayout script in Ruby that extracts
 each cell's transistors with KLayout's MOS device extractor. A gate (poly
 over Activ) inside NWell and pSD is a PMOS, one outside both is an NMOS, and
 ThickGateOx over it makes it sg13_hv, otherwise sg13_lv. A gate in only one
@@ -417,7 +419,7 @@ on each.
 Pin-access deck
 ---------------
 
-The layout side is decks/pin_access.rb, a KLayout script in Ruby that the
+The layout side is yokeqa/decks/pin_access.rb, a KLayout script in Ruby that the
 harness runs with the library's tracks and rules in nanometres. For each
 Metal1 label it takes the Metal1 shape under the label and the Metal1.pin
 shapes within it, and merges those of one name into the pin. A label on no
@@ -613,7 +615,7 @@ With ``--findings`` in place of the cells it draws every cell that has a
 finding in any deck. The harness, yokeqa/picture.py, reads the verdicts,
 the library's tracks and each cell's GDS file from
 build/qa/LIBRARY/report.json and the layer map from the library file, and
-works out the marks. decks/picture.rb then draws every picture of the
+works out the marks. yokeqa/decks/picture.rb then draws every picture of the
 command in one KLayout run in batch, with the kit's layer properties on a
 black background, since the kit's colours for Metal2, Via1 and ThickGateOx
 are too pale to read on white. Each picture is 1200 by 800 pixels. Its
@@ -774,6 +776,123 @@ gate in pSD alone, an unreadable GDS, a cell missing from its GDS, a
 garbled netlist line and a missing subcircuit, yq_hv_inv_1 with its Activ
 or its GatPoly taken out, yq_hv's unused layers, and a deck report with a
 missing or garbled census of the layers).
+
+Command line and packaging
+--------------------------
+
+``yokeqa check LIBRARY`` takes the library file by path or by name. An
+argument that ends in .toml, holds a folder or names something that exists
+is a path, and any other argument is the name of a file under libraries/
+in the current folder, so ``yokeqa check libraries/yq_hv.toml`` and
+``yokeqa check yq_hv`` run the same file. The gds, netlist and layer_map
+paths inside the file are read from the file's own folder after their
+environment variables are expanded, so a run gives the same report from any
+folder. The report goes to OUT/NAME/report.json, with NAME the name that
+the file gives.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 78
+
+   * - argument
+     - meaning
+   * - LIBRARY
+     - the library file, by path (libraries/yq_hv.toml) or by name (yq_hv)
+   * - ``--cell NAME``
+     - judges that cell and the reference inverter that the drive deck
+       holds it to, which the library's references give for the cell or for
+       its drive. The report and the JUnit file hold those cells alone.
+   * - ``--junit FILE``
+     - writes one JUnit test case for each deck and cell to FILE
+   * - ``--out OUT``
+     - the folder of the reports, build/qa by default
+
+A cell whose name gives no drive and that has no references entry of its
+own is judged alone, and the drive deck stops the run if one of its outputs
+needs a reference after all. The exit status is the verdict that CI reads.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 15 85
+
+   * - exit status
+     - meaning
+   * - 0
+     - the run passed, with no undecided cell and, in gate mode, no finding
+   * - 1
+     - a finding in gate mode, or an undecided cell in either mode
+   * - 2
+     - a library file or a deck that cannot run, as under Bad input and
+       below, with the file named
+
+.. list-table::
+   :header-rows: 1
+   :widths: 45 55
+
+   * - library file given
+     - message
+   * - a path that does not exist, or a name with no file under libraries/
+     - the path and "no library file"
+   * - a folder
+     - the path and "a folder, not a library file"
+   * - a file that is not TOML, such as a garbled file or a GDS file
+     - the path and "not a library file", with the TOML reader's line and
+       column where it gives them
+   * - a ``--cell`` that the file does not list
+     - the file, the cell and the number of cells that the file lists
+
+The JUnit file holds one test suite for each deck, named LIBRARY.DECK, and
+in it one test case for each cell, with the suite's name as its classname,
+the cell as its name and the cell's GDS file as its file. Each suite and
+the file as a whole count their tests, failures, errors and skipped cases.
+A case's outcome follows the library's mode as the exit status does.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 40 40
+
+   * - status
+     - gate mode
+     - report mode
+   * - pass
+     - passed, with the status and the reason in its output
+     - passed, with the status and the reason in its output
+   * - finding
+     - failure, with the reason as its message
+     - passed, with the status and the reason in its output
+   * - not applicable
+     - skipped, with the reason as its message
+     - skipped, with the reason as its message
+   * - undecided
+     - error, with the reason as its message
+     - error, with the reason as its message
+
+A run that stops with exit 2 writes no JUnit file and removes one that an
+earlier run left at the same path, so that CI reads no stale cases.
+
+The KLayout decks are package data of yokeqa, in yokeqa/decks, which the
+harness finds through importlib.resources, so that an installed package
+finds them in its own folder (review item DR18). ``make package``, which
+``make test`` runs after ``make qa``, copies pyproject.toml and yokeqa/ to
+build/package/source, builds the wheel from that copy with ``pip wheel``
+so that no earlier build's files reach it, installs the wheel into a fresh
+virtual environment in build/package/venv, and runs ``yokeqa check`` from
+build/package/run on libraries/sg13g2_stdcell.toml by its absolute path,
+with ``--out .`` and ``--junit junit.xml``. tests/test_package.py then
+checks that the wheel holds the five deck files, that the environment
+imports yokeqa from its own site-packages, that the installed run's report
+has the counts of the report of ``make qa`` and equals it whole, and that
+its JUnit counts equal its report's.
+
+tests/test_command.py runs the five kit cells of
+tests/cases/command/kit_cells.toml by path in gate mode, then the command
+again in report mode on the same verdicts, and compares the JUnit cases of
+both with report.json, case by case and in each suite's counts. It also
+holds an undecided cell in both modes, ``--cell`` on yq_hv.toml by its
+absolute path from another folder, the reference inverter that ``--cell``
+takes for a cell with a drive, with an entry of its own and with neither,
+an unknown cell, the help text, each library file of the table above and
+a deck that cannot run, each with exit 2.
 
 What the decks do not judge
 ---------------------------

@@ -110,7 +110,7 @@ def test_vias_outside_the_layouts_pin_lie_on_its_unmarked_metal1(kit, compared):
     # in the kit's layout, each via that fits the LEF pin on a track the deck does not hit lies on Metal1
     # of the net where Metal1.pin does not mark it
     _, counts = kit
-    found = library.load(ROOT / "libraries" / "sg13g2_stdcell.toml", ROOT)
+    found = library.load(ROOT / "libraries" / "sg13g2_stdcell.toml")
     (gds,) = set(found.gds.values())
     layout = klayout.db.Layout()
     layout.read(str(gds))

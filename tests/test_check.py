@@ -67,7 +67,7 @@ def test_no_transistor_is_not_applicable():
 
 
 def probe_library(tmp_path, cell, gds):
-    loaded = library.load(ROOT / "tests" / "cases" / "library" / "probe.toml", ROOT)
+    loaded = library.load(ROOT / "tests" / "cases" / "library" / "probe.toml")
     return dataclasses.replace(loaded, cells=(cell,), gds={cell: gds})
 
 
@@ -198,7 +198,7 @@ def run_deck(folder, library_gds):
     path = folder / "probe.gds"
     library_gds.write_gds(path)
     names = tuple(cell.name for cell in library_gds.cells)
-    loaded = library.load(ROOT / "tests" / "cases" / "library" / "probe.toml", ROOT)
+    loaded = library.load(ROOT / "tests" / "cases" / "library" / "probe.toml")
     loaded = dataclasses.replace(loaded, cells=names, gds={name: path for name in names})
     report = layout.run("gate_columns.rb", loaded, folder / "out.json")
     return {name: check.read_rows(name, report[name]) for name in names}
@@ -474,7 +474,7 @@ def test_layout_with_no_shape_on_a_device_layer_stops_the_run(tmp_path, key, lay
         cell.filter([(layer, 0)], remove=True)
     path = tmp_path / "stripped.gds"
     cells.write_gds(path)
-    found = library.load(ROOT / "libraries" / "yq_hv.toml", ROOT)
+    found = library.load(ROOT / "libraries" / "yq_hv.toml")
     found = dataclasses.replace(found, cells=("yq_hv_inv_1",), gds={"yq_hv_inv_1": path})
     with pytest.raises(layout.DeckError, match=f"{path}: yq_hv_inv_1: layer {key} \\({layer}/0\\) holds no shape, "
                                                "where the netlist .*yq_hv_inv_1.spice has 2 transistors"):

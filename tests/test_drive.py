@@ -175,7 +175,7 @@ def test_garbled_device_entry_fails():
 
 
 def loaded(name, cells):
-    found = library.load(ROOT / "libraries" / f"{name}.toml", ROOT)
+    found = library.load(ROOT / "libraries" / f"{name}.toml")
     return dataclasses.replace(found, cells=cells, gds={cell: found.gds[cell] for cell in cells},
                                netlist={cell: found.netlist[cell] for cell in cells})
 
@@ -333,7 +333,7 @@ def drawn(tmp_path_factory):
     for name, (nmos_gate, pmos_gate, output, drains) in DRAWN.items():
         drawing.inverter(cells, name, nmos_gate, pmos_gate, output, drains)
     cells.write_gds(folder / "drawn.gds")
-    found = library.load(ROOT / "tests" / "cases" / "library" / "probe.toml", ROOT)
+    found = library.load(ROOT / "tests" / "cases" / "library" / "probe.toml")
     names = tuple(DRAWN)
     spice = ROOT / "tests" / "cases" / "drive" / "outputs.spice"
     # the ties name no reference inverter, since they need none

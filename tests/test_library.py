@@ -1,3 +1,4 @@
+import shutil
 from pathlib import Path
 
 import pytest
@@ -9,15 +10,18 @@ PROBE = Path(__file__).parent / "cases" / "library" / "probe.toml"
 
 
 def variant(tmp_path, old, new):
+    # the probe's folder copied whole, so that its relative paths still name its files
     text = PROBE.read_text()
     assert old in text
-    path = tmp_path / "variant.toml"
+    folder = tmp_path / "library"
+    shutil.copytree(PROBE.parent, folder)
+    path = folder / "variant.toml"
     path.write_text(text.replace(old, new))
     return path
 
 
 def test_probe_library_loads():
-    loaded = library.load(PROBE, ROOT)
+    loaded = library.load(PROBE)
     assert loaded.cells == ("probe_inv",) and loaded.tracks["metal1"].offset == 0.21
     assert loaded.layers["activ"] == (1, 0) and loaded.references == {"drive_1": "probe_inv"}
 
@@ -31,20 +35,20 @@ def test_probe_library_loads():
 ])
 def test_missing_key_fails(tmp_path, old, new, message):
     with pytest.raises(library.LibraryError, match=message):
-        library.load(variant(tmp_path, old, new), ROOT)
+        library.load(variant(tmp_path, old, new))
 
 
 def test_named_file_that_does_not_exist_fails(tmp_path):
     path = variant(tmp_path, "layout_stand_in", "{cell}.gds")
     with pytest.raises(library.LibraryError, match="gds of probe_inv"):
-        library.load(path, ROOT)
+        library.load(path)
 
 
 def test_unset_variable_in_a_path_fails(tmp_path, monkeypatch):
     monkeypatch.delenv("NOKIT_ROOT", raising=False)
-    path = variant(tmp_path, '"tests/cases/library/layout_stand_in"', '"$NOKIT_ROOT/layout_stand_in"')
+    path = variant(tmp_path, '"layout_stand_in"', '"$NOKIT_ROOT/layout_stand_in"')
     with pytest.raises(library.LibraryError, match=r"\$NOKIT_ROOT is not set"):
-        library.load(path, ROOT)
+        library.load(path)
 
 
 @pytest.mark.parametrize("old, new, message", [
@@ -62,7 +66,7 @@ def test_unset_variable_in_a_path_fails(tmp_path, monkeypatch):
 ])
 def test_garbled_entry_fails(tmp_path, old, new, message):
     with pytest.raises(library.LibraryError, match=message):
-        library.load(variant(tmp_path, old, new), ROOT)
+        library.load(variant(tmp_path, old, new))
 
 
 @pytest.mark.parametrize("pitch, offset, fits", [
@@ -72,19 +76,19 @@ def test_garbled_entry_fails(tmp_path, old, new, message):
 def test_track_pitch_and_offset_limits(tmp_path, pitch, offset, fits):
     path = variant(tmp_path, "pitch = 0.42, offset = 0.21", f"pitch = {pitch}, offset = {offset}")
     if fits:
-        assert library.load(path, ROOT).tracks["metal1"].pitch == float(pitch)
+        assert library.load(path).tracks["metal1"].pitch == float(pitch)
     else:
         with pytest.raises(library.LibraryError, match="has pitch"):
-            library.load(path, ROOT)
+            library.load(path)
 
 
 def test_yq_hv_library_file_loads():
-    loaded = library.load(ROOT / "libraries" / "yq_hv.toml", ROOT)
+    loaded = library.load(ROOT / "libraries" / "yq_hv.toml")
     assert "yq_hv_inv_1" in loaded.cells and loaded.mode == "gate"
 
 
 def test_kit_library_file_loads():
-    loaded = library.load(ROOT / "libraries" / "sg13g2_stdcell.toml", ROOT)
+    loaded = library.load(ROOT / "libraries" / "sg13g2_stdcell.toml")
     assert len(loaded.cells) == 84 and loaded.mode == "report"
     assert loaded.tracks["metal2"].pitch == 0.48
 
@@ -93,16 +97,15 @@ def test_kit_library_file_loads():
 def test_rule_limits(tmp_path, value, fits):
     path = variant(tmp_path, "via1_size = 0.19", f"via1_size = {value}")
     if fits:
-        assert library.load(path, ROOT).rules["via1_size"] == 1
+        assert library.load(path).rules["via1_size"] == 1
     else:
         with pytest.raises(library.LibraryError, match="not a positive whole number of nm"):
-            library.load(path, ROOT)
+            library.load(path)
 
 
 def run_main(tmp_path, monkeypatch, text):
-    # the library file in a folder of its own, its paths made absolute, and yokeqa check run there
-    text = text.replace('"tests/cases/', f'"{ROOT}/tests/cases/')
-    (tmp_path / "libraries").mkdir()
+    # the library file beside a copy of the probe's files, and yokeqa check run by its name
+    shutil.copytree(PROBE.parent, tmp_path / "libraries")
     (tmp_path / "libraries" / "variant.toml").write_text(text)
     monkeypatch.chdir(tmp_path)
     return check.main(["check", "variant"])
@@ -132,7 +135,7 @@ def test_unknown_key_fails_with_exit_2(tmp_path, monkeypatch, capsys, old, new, 
     ("sg13g2_stdcell", "gate_poly", "GatPoly.drawing", "5/0"),
 ])
 def test_layer_off_the_kit_layer_map_fails(tmp_path, name, key, kit_name, kit_layer):
-    text = (ROOT / "libraries" / f"{name}.toml").read_text()
+    text = (ROOT / "libraries" / f"{name}.toml").read_text().replace('"../', f'"{ROOT}/')
     number, datatype = kit_layer.split("/")
     old = f"{key} = [{number}, {datatype}]"
     assert old in text
@@ -140,7 +143,7 @@ def test_layer_off_the_kit_layer_map_fails(tmp_path, name, key, kit_name, kit_la
     path.write_text(text.replace(old, f"{key} = [99, 0]"))
     with pytest.raises(library.LibraryError, match=f"{name}.toml: layer {key} is 99/0, where the layer map gives "
                                                    f"{kit_name} as {kit_layer}"):
-        library.load(path, ROOT)
+        library.load(path)
 
 
 def test_layer_off_the_kit_layer_map_fails_with_exit_2(tmp_path, monkeypatch, capsys):
@@ -152,13 +155,13 @@ def test_layer_off_the_kit_layer_map_fails_with_exit_2(tmp_path, monkeypatch, ca
 @pytest.mark.parametrize("old, new, words", [
     ('layer_map = "$PDK_ROOT/ihp-sg13g2/libs.tech/klayout/tech/sg13g2.lyp"\n', "", "no layer_map"),
     ("klayout/tech/sg13g2.lyp", "klayout/tech/nokit.lyp", "nokit.lyp does not exist"),
-    ('"$PDK_ROOT/ihp-sg13g2/libs.tech/klayout/tech/sg13g2.lyp"', '"tests/cases/library/cell.spice"',
+    ('"$PDK_ROOT/ihp-sg13g2/libs.tech/klayout/tech/sg13g2.lyp"', '"cell.spice"',
      "cell.spice cannot be read"),
-    ('"$PDK_ROOT/ihp-sg13g2/libs.tech/klayout/tech/sg13g2.lyp"', '"tests/cases/library/no_layers.lyp"',
+    ('"$PDK_ROOT/ihp-sg13g2/libs.tech/klayout/tech/sg13g2.lyp"', '"no_layers.lyp"',
      "no_layers.lyp names no layer"),
-    ('"$PDK_ROOT/ihp-sg13g2/libs.tech/klayout/tech/sg13g2.lyp"', '"tests/cases/library/no_via.lyp"',
+    ('"$PDK_ROOT/ihp-sg13g2/libs.tech/klayout/tech/sg13g2.lyp"', '"no_via.lyp"',
      "the layer map holds no Via1.drawing for layer via1"),
 ])
 def test_missing_or_garbled_layer_map_fails(tmp_path, old, new, words):
     with pytest.raises(library.LibraryError, match=words.replace(".", r"\.")):
-        library.load(variant(tmp_path, old, new), ROOT)
+        library.load(variant(tmp_path, old, new))

@@ -44,7 +44,7 @@ def drawn(tmp_path_factory):
     out = tmp_path_factory.mktemp("qa")
     write_report(out)
     source, found = picture.load("sg13g2_stdcell", out, (CELL,))
-    loaded = library.load(ROOT / "libraries" / "sg13g2_stdcell.toml", ROOT)
+    loaded = library.load(ROOT / "libraries" / "sg13g2_stdcell.toml")
     plans = [picture.plan(source, found, CELL, out / f"{name}.png", marked)
              for name, marked in (("marked", True), ("unmarked", False))]
     return plans, picture.render(loaded, picture.gds_files(source, found, (CELL,)), plans, out)

@@ -38,7 +38,7 @@ def probe(directory, cells):
         write_cell(gds, name, shapes, labels)
     gds.write_gds(directory / "probe.gds")
     (directory / "probe.spice").write_text("".join(f".subckt {name} A B VDD VSS\n.ends\n" for name in cells))
-    found = library.load(PROBE, ROOT)
+    found = library.load(PROBE)
     return dataclasses.replace(found, cells=tuple(cells), gds={name: directory / "probe.gds" for name in cells},
                                netlist={name: directory / "probe.spice" for name in cells})
 
@@ -159,7 +159,7 @@ def test_kit_inverter_on_the_kit_tracks():
     # to (1.085, 3.175). On the tech LEF's tracks (Metal2 x = 0.48 k, Metal1 y = 0.42 k) the 0.29 um
     # via fits A at x = 0.48 (0.335 to 0.625), the 0.21 um turned via fits Y at x = 0.96 (0.855 to
     # 1.065), a 0.16 um wire of 0.29 um fits A at y = 1.68, and Y, 0.23 um wide, holds no such wire.
-    found = library.load(ROOT / "libraries" / "sg13g2_stdcell.toml", ROOT)
+    found = library.load(ROOT / "libraries" / "sg13g2_stdcell.toml")
     found = dataclasses.replace(found, cells=("sg13g2_inv_1",), gds={"sg13g2_inv_1": found.gds["sg13g2_inv_1"]})
     report = layout.run("pin_access.rb", found, Path("build") / "qa" / "test_pins" / "inv.json",
                         **pins.variables(found))

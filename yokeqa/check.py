@@ -1,7 +1,8 @@
 import argparse
 import json
 import sys
-from dataclasses import dataclass
+import xml.etree.ElementTree as ElementTree
+from dataclasses import dataclass, replace
 from pathlib import Path
 
 import networkx as nx
@@ -332,8 +333,27 @@ def drive_deck(loaded, out, circuits):
 DECKS = (("euler", euler_deck), ("drive", drive_deck), ("pins", pins.deck))
 
 
-def check(name, root, out):
-    loaded = library.load(root / "libraries" / f"{name}.toml", root)
+def read_library(given, root, cell=None):
+    """The library file that the command line gives, cut to CELL and the reference inverter that it needs where
+    a cell is named."""
+    path = library.find(given, root)
+    loaded = library.load(path)
+    if cell is None:
+        return loaded
+    if cell not in loaded.cells:
+        raise library.LibraryError(f"{path}: no cell {cell} among its {len(loaded.cells)} cells")
+    try:
+        reference = drive.reference_of(cell, loaded.references)
+    except drive.DriveError:
+        # a cell whose outputs are all constant needs no reference, and the drive deck stops on one that does
+        reference = cell
+    cells = tuple(name for name in loaded.cells if name in (cell, reference))
+    return replace(loaded, cells=cells, gds={name: loaded.gds[name] for name in cells},
+                   netlist={name: loaded.netlist[name] for name in cells})
+
+
+def check(given, root, out, cell=None):
+    loaded = read_library(given, root, cell)
     return (loaded, *run(loaded, out))
 
 
@@ -366,9 +386,46 @@ def failed(mode, decks):
     return sum(result["status"] in failing for results in decks.values() for result in results.values())
 
 
+def junit(loaded, decks):
+    """One JUnit test case for each deck and cell, whose outcome follows the library's mode as the exit status
+    does."""
+    name = loaded.name
+    suites = ElementTree.Element("testsuites", name=name)
+    totals = dict.fromkeys(("tests", "failures", "errors", "skipped"), 0)
+    for deck, results in decks.items():
+        suite = ElementTree.SubElement(suites, "testsuite", name=f"{name}.{deck}")
+        counts = dict.fromkeys(totals, 0)
+        for cell, result in results.items():
+            case = ElementTree.SubElement(suite, "testcase", classname=f"{name}.{deck}", name=cell,
+                                          file=str(loaded.gds[cell]))
+            status, reason = result["status"], result["reason"]
+            counts["tests"] += 1
+            if status == "undecided":
+                ElementTree.SubElement(case, "error", type=status, message=reason)
+                counts["errors"] += 1
+            elif status == "finding" and loaded.mode == "gate":
+                ElementTree.SubElement(case, "failure", type=status, message=reason)
+                counts["failures"] += 1
+            elif status == "not applicable":
+                ElementTree.SubElement(case, "skipped", message=reason)
+                counts["skipped"] += 1
+            elif status in ("pass", "finding"):
+                ElementTree.SubElement(case, "system-out").text = f"{status}: {reason}"
+            else:
+                raise layout.DeckError(f"{deck}: {cell}: unknown status {status!r}")
+        suite.attrib.update({key: str(count) for key, count in counts.items()})
+        totals = {key: totals[key] + count for key, count in counts.items()}
+    suites.attrib.update({key: str(count) for key, count in totals.items()})
+    ElementTree.indent(suites)
+    return ElementTree.ElementTree(suites)
+
+
 def run_check(arguments):
-    root, out = Path.cwd(), Path(arguments.out) / arguments.library
-    loaded, decks, empty = check(arguments.library, root, out)
+    if arguments.junit:
+        Path(arguments.junit).unlink(missing_ok=True)
+    loaded = read_library(arguments.library, Path.cwd(), arguments.cell)
+    out = Path(arguments.out) / loaded.name
+    decks, empty = run(loaded, out)
     out.mkdir(parents=True, exist_ok=True)
     tracks = {key: {"direction": track.direction, "pitch": track.pitch, "offset": track.offset}
               for key, track in loaded.tracks.items()}
@@ -390,6 +447,10 @@ def run_check(arguments):
     print("tracks " + ", ".join(f"{key} {track.direction} at {track.offset:g} + {track.pitch:g} k um"
                                 for key, track in loaded.tracks.items()))
     print(f"report in {out / 'report.json'}")
+    if arguments.junit:
+        Path(arguments.junit).parent.mkdir(parents=True, exist_ok=True)
+        junit(loaded, decks).write(arguments.junit, encoding="utf-8", xml_declaration=True)
+        print(f"JUnit cases in {arguments.junit}")
     return 1 if failed(loaded.mode, decks) else 0
 
 
@@ -408,9 +469,16 @@ def run_picture(arguments):
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="yokeqa", description="judge a cell library with the QA decks")
     commands = parser.add_subparsers(dest="command", required=True)
-    checking = commands.add_parser("check", help="run the three decks on a library")
-    checking.add_argument("library", help="a file libraries/LIBRARY.toml")
-    checking.add_argument("--out", default="build/qa")
+    checking = commands.add_parser("check", help="run the three decks on a library",
+                                   epilog="exit status 0 when the run passes, 1 on a finding in gate mode or an "
+                                          "undecided cell, 2 when a library file or a deck cannot run")
+    checking.add_argument("library", help="a library file by path, such as libraries/yq_hv.toml, or by its name "
+                                           "under libraries/, such as yq_hv")
+    checking.add_argument("--cell", metavar="NAME", help="judge the cell NAME and the reference inverter that it "
+                                                         "needs")
+    checking.add_argument("--junit", metavar="FILE", help="write one JUnit test case for each deck and cell to FILE")
+    checking.add_argument("--out", default="build/qa", help="the report goes to OUT/NAME/report.json, for the "
+                                                            "library's name NAME")
     checking.set_defaults(run=run_check)
     reporting = commands.add_parser("report", help="write the findings tables from the decks' report")
     reporting.add_argument("library", help="a library that yokeqa check has judged")
@@ -433,7 +501,7 @@ def main(argv=None):
     try:
         return arguments.run(arguments)
     except (library.LibraryError, layout.DeckError, netlist.NetlistError, drive.DriveError, pins.PinError,
-            report.ReportError, picture.PictureError, access.AccessError) as error:
+            report.ReportError, picture.PictureError, access.AccessError, OSError) as error:
         print(f"yokeqa: {error}", file=sys.stderr)
         return 2
 

@@ -1,9 +1,10 @@
 import json
 import re
 import subprocess
+from importlib import resources
 from pathlib import Path
 
-DECKS = Path(__file__).resolve().parent.parent / "decks"
+DECKS = resources.files("yokeqa") / "decks"
 
 
 class DeckError(RuntimeError):
@@ -38,16 +39,20 @@ def run(deck, library, out, **variables):
     cells = ",".join(f"{cell}={library.gds[cell]}" for cell in library.cells)
     out = Path(out)
     out.parent.mkdir(parents=True, exist_ok=True)
-    arguments = ["klayout", "-b", "-r", str(DECKS / deck), "-rd", f"cells={cells}", "-rd", f"layers={layers}",
-                 "-rd", f"out={out}"]
-    for name, value in variables.items():
-        arguments += ["-rd", f"{name}={value}"]
     if out.exists():
         out.unlink()
-    try:
-        result = subprocess.run(arguments, capture_output=True, text=True)
-    except FileNotFoundError:
-        raise DeckError("klayout is not on the PATH") from None
+    # KLayout reads the deck from a file, with cells.rb beside it for require_relative
+    with resources.as_file(DECKS) as decks:
+        if not (decks / deck).is_file():
+            raise DeckError(f"{deck}: no such deck in {decks}")
+        arguments = ["klayout", "-b", "-r", str(decks / deck), "-rd", f"cells={cells}", "-rd", f"layers={layers}",
+                     "-rd", f"out={out}"]
+        for name, value in variables.items():
+            arguments += ["-rd", f"{name}={value}"]
+        try:
+            result = subprocess.run(arguments, capture_output=True, text=True)
+        except FileNotFoundError:
+            raise DeckError("klayout is not on the PATH") from None
     if result.returncode or not out.is_file():
         raise DeckError(f"{deck}: {message(result.stderr + result.stdout)}")
     try:

@@ -101,29 +101,46 @@ def layer_map(path, source):
     return found
 
 
-def files(pattern, cells, root, source, key):
+def located(text, folder, source):
+    """A path with $VARIABLES, read from the library file's folder where it is relative."""
+    path = Path(expand(text, source))
+    return path if path.is_absolute() else Path(os.path.normpath(folder / path))
+
+
+def files(pattern, cells, folder, source, key):
     """The file of each cell; one path for all cells, or a pattern with {cell}."""
     found = {}
     for cell in cells:
-        path = Path(expand(pattern.replace("{cell}", cell), source))
-        path = path if path.is_absolute() else root / path
+        path = located(pattern.replace("{cell}", cell), folder, source)
         if not path.is_file():
             raise LibraryError(f"{source}: {key} of {cell}, {path}, does not exist")
         found[cell] = path
     return found
 
 
-def load(path, root=None):
+def find(given, root):
+    """The library file that the command line gives, by path or by name under ROOT/libraries."""
+    path = Path(given)
+    if path.suffix == ".toml" or len(path.parts) > 1 or path.exists():
+        return path
+    return Path(root) / "libraries" / f"{given}.toml"
+
+
+def load(path):
     """A library file, checked whole before any deck runs."""
     path = Path(path)
     source = str(path)
+    if path.is_dir():
+        raise LibraryError(f"{source}: a folder, not a library file")
     if not path.is_file():
         raise LibraryError(f"{source}: no library file")
     try:
-        data = tomllib.loads(path.read_text())
+        data = tomllib.loads(path.read_bytes().decode())
+    except UnicodeDecodeError:
+        raise LibraryError(f"{source}: not a library file, its bytes are not text") from None
     except tomllib.TOMLDecodeError as error:
-        raise LibraryError(f"{source}: {error}") from None
-    root = Path(root) if root else Path.cwd()
+        raise LibraryError(f"{source}: not a library file, {error}") from None
+    folder = path.absolute().parent
 
     known(data, KEYS, source)
     name = need(data, "name", str, source)
@@ -133,8 +150,8 @@ def load(path, root=None):
     cells = names(data, "cells", source)
     if len(set(cells)) != len(cells):
         raise LibraryError(f"{source}: cells names a cell twice")
-    gds = files(need(data, "gds", str, source), cells, root, source, "gds")
-    netlist = files(need(data, "netlist", str, source), cells, root, source, "netlist")
+    gds = files(need(data, "gds", str, source), cells, folder, source, "gds")
+    netlist = files(need(data, "netlist", str, source), cells, folder, source, "netlist")
 
     supplies = need(data, "supplies", dict, source)
     known(supplies, ("power", "ground"), f"{source} supplies")
@@ -146,8 +163,7 @@ def load(path, root=None):
     if not {"nmos", "pmos"} <= set(devices.values()):
         raise LibraryError(f"{source}: devices names no model of one kind")
 
-    properties = Path(expand(need(data, "layer_map", str, source), source))
-    properties = properties if properties.is_absolute() else root / properties
+    properties = located(need(data, "layer_map", str, source), folder, source)
     kit = layer_map(properties, source)
     layers = {}
     table = need(data, "layers", dict, source)

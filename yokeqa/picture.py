@@ -225,7 +225,7 @@ def draw(name, cells, root, out, marked=True):
     if unknown:
         raise PictureError(f"{source}: {', '.join(unknown)}: no such cell in the report")
     gds = gds_files(source, loaded_report, cells)
-    loaded = library.load(Path(root) / "libraries" / f"{name}.toml", root)
+    loaded = library.load(Path(root) / "libraries" / f"{name}.toml")
     folder = Path(out) / name / "pictures"
     return render(loaded, gds, [plan(source, loaded_report, cell, folder / f"{cell}.png", marked) for cell in cells],
                   folder)

@@ -1,8 +1,8 @@
 name = "probe"
 mode = "gate"
 cells = ["probe_inv"]
-gds = "tests/cases/library/layout_stand_in"
-netlist = "tests/cases/library/cell.spice"
+gds = "layout_stand_in"
+netlist = "cell.spice"
 # the kit's layer properties, against which the decks check every layer below
 layer_map = "$PDK_ROOT/ihp-sg13g2/libs.tech/klayout/tech/sg13g2.lyp"
 

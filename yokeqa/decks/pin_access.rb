@@ -1,4 +1,4 @@
-# klayout -b -r decks/pin_access.rb -rd cells=NAME=GDS,... -rd layers=activ:1/0,... -rd out=FILE
+# klayout -b -r yokeqa/decks/pin_access.rb -rd cells=NAME=GDS,... -rd layers=activ:1/0,... -rd out=FILE
 #   -rd metal1_track=PITCH/OFFSET -rd metal2_track=PITCH/OFFSET -rd via=SIZE/ENCLOSURE/ENDCAP -rd wire=WIDTH (nm)
 require_relative "cells"
 

@@ -1,4 +1,4 @@
-# klayout -b -r decks/gate_columns.rb -rd cells=NAME=GDS,... -rd layers=activ:1/0,... -rd out=FILE
+# klayout -b -r yokeqa/decks/gate_columns.rb -rd cells=NAME=GDS,... -rd layers=activ:1/0,... -rd out=FILE
 require_relative "cells"
 
 each_cell do |name, layout, cell|

@@ -1,4 +1,4 @@
-# klayout -b -r decks/devices.rb -rd cells=NAME=GDS,... -rd layers=activ:1/0,... -rd out=FILE
+# klayout -b -r yokeqa/decks/devices.rb -rd cells=NAME=GDS,... -rd layers=activ:1/0,... -rd out=FILE
 require_relative "cells"
 
 # W and L come from the extractor in micrometres; the report gives whole nanometres

@@ -1,4 +1,4 @@
-# klayout -b -r decks/picture.rb -rd cells=NAME=GDS,... -rd layers=activ:1/0,... -rd out=FILE
+# klayout -b -r yokeqa/decks/picture.rb -rd cells=NAME=GDS,... -rd layers=activ:1/0,... -rd out=FILE
 #   -rd marks=FILE -rd layer_map=LYP -rd width=PIXELS -rd height=PIXELS
 # where marks holds a list of pictures, each with its cell, PNG file, title, marks and legend
 require_relative "cells"

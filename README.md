@@ -13,6 +13,7 @@ On a fresh machine, from the repository's root:
 | `make` | builds every cell and view from source and runs `signoff run signoff/yokeqa.toml` whole |
 | `make test` | runs `make`, then the project's own tests, and prints signoff/pending and signoff's verdict |
 | `make qa` | runs the QA decks, `yokeqa check yq_hv` and `yokeqa check sg13g2_stdcell`, into build/qa |
+| `make package` | runs `make qa`, builds the wheel, installs it into a fresh virtual environment in build/package/venv, runs it from build/package/run on the kit's library file by path and compares its report with the one of `make qa` (tests/test_package.py) |
 | `make report` | runs `make qa` and writes the tables of the kit findings report, build/qa/sg13g2_stdcell/findings.rst, whose committed copy doc/kit_findings.rst includes |
 | `make pictures` | draws each cell of the kit's library with a finding in any deck, from the report that `make qa` left, into build/qa/sg13g2_stdcell/pictures |
 | `make block` | places and routes the test block with OpenROAD-flow-scripts on the yq_hv cells |
@@ -25,6 +26,25 @@ CI runs .ci/run, which calls `make test`.
 ## Tools
 
 The project needs these tools on the PATH: `signoff` (the sign-off command), KLayout, Magic, Netgen, ngspice, OpenROAD, Yosys and Icarus Verilog, with the IHP SG13G2 kit under `$PDK_ROOT` and OpenROAD-flow-scripts under `$FLOW_HOME`. Python 3.11 or newer makes a virtual environment in build/venv with the packages of pyproject.toml (gdstk, klayout, networkx and pytest), all taken from PyPI.
+
+## Running the decks in another library's CI
+
+The decks are a Python package, yokeqa, with the KLayout scripts inside it. Another library's CI needs the wheel that `make package` builds (build/package/yokeqa-0.1.0-py3-none-any.whl), KLayout's `klayout` command on the PATH, and one library file that describes its cells, written as doc/decks.rst describes. Paths in the file are read from the file's own folder, and environment variables such as `$PDK_ROOT` are expanded.
+
+| command | what it does |
+|---|---|
+| `pip install yokeqa-0.1.0-py3-none-any.whl` | installs yokeqa, its decks and the packages of pyproject.toml |
+| `yokeqa check PATH/TO/LIBRARY.toml --junit junit.xml` | runs the three decks on the library's cells from any folder, writes build/qa/NAME/report.json for the file's name and one JUnit test case for each deck and cell |
+
+`yokeqa check` exits with one of three codes, which CI reads as the verdict.
+
+| exit status | meaning |
+|---|---|
+| 0 | the run passed, with no undecided cell and, in gate mode, no finding |
+| 1 | a finding in gate mode, or an undecided cell in either mode |
+| 2 | a library file or a deck that cannot run, with the file named |
+
+`yokeqa check FILE --cell NAME` judges one cell with its reference inverter.
 
 ## Sign-off
 
@@ -45,8 +65,8 @@ block/ holds a combinational test block, yokeqa_block. It has a hand-instantiate
 
 | path | contents |
 |---|---|
-| yokeqa/ | the QA decks' harness, which knows a library only through its file under libraries/ |
-| decks/ | the QA decks' KLayout scripts in Ruby, which the harness runs in batch |
+| yokeqa/ | the QA decks' harness, which knows a library only through its library file |
+| yokeqa/decks/ | the QA decks' KLayout scripts in Ruby, package data that the harness runs in batch |
 | libraries/ | one file per library that the decks judge, yq_hv.toml and sg13g2_stdcell.toml |
 | cells/ | rule table, row template, drawing primitives, one generator and one schematic per cell, the LEF and library-file writers |
 | char/ | the characteriser, which simulates the extracted cells and writes Liberty at tt and ss, and the Verilog writer |
