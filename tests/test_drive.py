@@ -210,7 +210,7 @@ def test_device_entry_with_a_garbled_position_fails(key):
 
 
 def loaded(name, cells):
-    found = library.load(ROOT / "libraries" / f"{name}.toml", ROOT)
+    found = library.load(ROOT / "libraries" / f"{name}.toml")
     return dataclasses.replace(found, cells=cells, gds={cell: found.gds[cell] for cell in cells},
                                netlist={cell: found.netlist[cell] for cell in cells})
 
@@ -249,7 +249,7 @@ def test_unlabelled_output_is_undecided(tmp_path):
 @pytest.fixture(scope="module")
 def kit_nand2(tmp_path_factory):
     # the worked example of a library file in doc/decks.rst
-    found = library.load(ROOT / "tests" / "cases" / "library" / "two_cells.toml", ROOT)
+    found = library.load(ROOT / "tests" / "cases" / "library" / "two_cells.toml")
     assert found.cells == ("sg13g2_inv_1", "sg13g2_nand2_1")
     return found, check.run(found, tmp_path_factory.mktemp("kit"))[0]["drive"]["sg13g2_nand2_1"]
 
@@ -417,7 +417,7 @@ def drawn(tmp_path_factory):
         drawing.inverter(cells, name, nmos_gate, pmos_gate, output, drains, LABELS.get(name, "Metal1"),
                          NARROW.get(name, (drawing.NMOS, drawing.PMOS)))
     cells.write_gds(folder / "drawn.gds")
-    found = library.load(ROOT / "tests" / "cases" / "library" / "probe.toml", ROOT)
+    found = library.load(ROOT / "tests" / "cases" / "library" / "probe.toml")
     names = tuple(DRAWN)
     spice = ROOT / "tests" / "cases" / "drive" / "outputs.spice"
     # the ties name no reference inverter, since they need none

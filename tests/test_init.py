@@ -77,7 +77,7 @@ def test_completed_probe_file_loads(tmp_path):
     text = complete(text, {"mode": '"gate"', "references": '{ drive_1 = "probe_inv" }', "via1_size": "0.19",
                            "via1_enclosure": "0.01", "via1_endcap": "0.05", "metal1_width": "0.16"})
     out.write_text(text)
-    loaded = library.load(out, ROOT)
+    loaded = library.load(out)
     assert loaded.cells == ("probe_inv", "probe_nand2") and loaded.tracks["metal2"].offset == 0.24
     assert loaded.gds["probe_inv"] == tmp_path / "cells.gds"
 
@@ -92,7 +92,7 @@ def test_model_whose_name_gives_no_type_is_a_question(tmp_path):
     assert "devices.nokit, devices.nokit_clamp" in ", ".join(library.unfinished(data))
     with pytest.raises(library.LibraryError, match=r"probe\.toml: mode, references, devices\.nokit, "
                                                    r"devices\.nokit_clamp, tracks\.metal2\.offset, rules\.via1_size"):
-        library.load(out, ROOT)
+        library.load(out)
 
 
 @pytest.mark.parametrize("model, kind", [
@@ -156,8 +156,8 @@ def kit_completed(tmp_path, left=None):
 
 
 def test_completed_kit_file_loads_as_the_committed_one(tmp_path):
-    written = library.load(kit_completed(tmp_path), ROOT)
-    assert written == library.load(ROOT / "libraries" / "sg13g2_stdcell.toml", ROOT)
+    written = library.load(kit_completed(tmp_path))
+    assert written == library.load(ROOT / "libraries" / "sg13g2_stdcell.toml")
 
 
 @pytest.mark.parametrize("key", OPEN)
@@ -165,7 +165,7 @@ def test_checker_refuses_a_marked_key(tmp_path, key):
     path = kit_completed(tmp_path, key.split(".")[-1])
     with pytest.raises(library.LibraryError, match=rf"sg13g2_stdcell\.toml: {re.escape(key)} is still to be "
                                                    rf"completed by hand"):
-        library.load(path, ROOT)
+        library.load(path)
 
 
 def test_check_command_refuses_a_marked_key_with_exit_2(tmp_path, monkeypatch, capsys):

@@ -153,7 +153,7 @@ def test_text_that_is_no_netlist_fails_naming_the_file_and_line():
 
 
 def test_harness_reads_each_netlist_once_for_its_cells_and_names_the_file(tmp_path):
-    found = library.load(ROOT / "tests" / "cases" / "library" / "probe.toml", ROOT)
+    found = library.load(ROOT / "tests" / "cases" / "library" / "probe.toml")
     path = CASE / "unused.cdl"
     found = dataclasses.replace(found, cells=("inverter", "wrapper"), netlist={"inverter": path, "wrapper": path},
                                 devices=MODELS)
@@ -165,7 +165,7 @@ def test_harness_reads_each_netlist_once_for_its_cells_and_names_the_file(tmp_pa
 
 def test_kit_io_netlist_is_read_whole():
     assert KIT.is_file(), f"{KIT} is missing"
-    loaded = library.load(ROOT / "libraries" / "sg13g2_io.toml", ROOT)
+    loaded = library.load(ROOT / "libraries" / "sg13g2_io.toml")
     cells = netlist.load(KIT, loaded.devices)
     assert len(cells) == 46
     level_up = cells["sg13g2_LevelUp"]

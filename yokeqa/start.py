@@ -219,13 +219,14 @@ def tracks(path):
     return dict(zip(library.TRACKS, (track(layer, path) for layer in routing[:2])))
 
 
-def written(path):
-    """A path as the library file gives it, from $PDK_ROOT where it lies there."""
+def written(path, folder):
+    """A path as the library file gives it, from $PDK_ROOT where it lies there and else from the file's
+    own folder, from which yokeqa check reads it."""
     path = Path(os.path.abspath(path))
-    for root, form in ((os.environ.get("PDK_ROOT"), "$PDK_ROOT/{}"), (os.getcwd(), "{}")):
-        if root and path.is_relative_to(os.path.abspath(root)):
-            return form.format(path.relative_to(os.path.abspath(root)).as_posix())
-    return str(path)
+    root = os.environ.get("PDK_ROOT")
+    if root and path.is_relative_to(os.path.abspath(root)):
+        return f"$PDK_ROOT/{path.relative_to(os.path.abspath(root)).as_posix()}"
+    return Path(os.path.relpath(path, os.path.abspath(folder))).as_posix()
 
 
 def value(item):
@@ -242,7 +243,7 @@ def key(name):
     return name if re.fullmatch(r"[A-Za-z0-9_-]+", name) else json.dumps(name, ensure_ascii=False)
 
 
-def library_text(name, sources, cells, layer_map, power_and_ground, kinds, numbers_of, found_tracks):
+def library_text(name, sources, folder, cells, layer_map, power_and_ground, kinds, numbers_of, found_tracks):
     gds, netlist_path, lef = sources
     cell_lines = textwrap.wrap(" ".join(f"{value(cell)}," for cell in cells), 92, break_long_words=False,
                                break_on_hyphens=False)
@@ -253,8 +254,8 @@ def library_text(name, sources, cells, layer_map, power_and_ground, kinds, numbe
              "# gate, where every finding fails the run, or report, where only an undecided cell does",
              f"mode = {value(marked('gate or report'))}",
              "cells = [", *(f"    {line}" for line in cell_lines), "]",
-             f"gds = {value(written(gds))}",
-             f"netlist = {value(written(netlist_path))}",
+             f"gds = {value(written(gds, folder))}",
+             f"netlist = {value(written(netlist_path, folder))}",
              "# the kit's layer properties, against which the decks check every layer below",
              f"layer_map = {value(layer_map)}",
              "# the reference inverter of each drive as a table { drive_1 = \"CELL\", ... }, and the inverter of",
@@ -300,9 +301,9 @@ def first(gds, netlist_path, lef, out, layer_map=LAYER_MAP):
     if missing:
         raise library.LibraryError(f"{properties}: the layer map holds no {', '.join(missing)}")
     numbers_of = {entry: kit[name] for entry, name in library.LAYERS.items()}
-    shown = layer_map if "$" in layer_map else written(properties)
-    text = library_text(out.stem, (gds, netlist_path, lef), cells, shown, supplies(ports), kinds, numbers_of,
-                        found_tracks)
+    shown = layer_map if "$" in layer_map else written(properties, out.parent)
+    text = library_text(out.stem, (gds, netlist_path, lef), out.parent, cells, shown, supplies(ports), kinds,
+                        numbers_of, found_tracks)
     out.parent.mkdir(parents=True, exist_ok=True)
     out.write_text(text)
     return library.unfinished(tomllib.loads(text))
