@@ -119,12 +119,13 @@ def test_supplies_from_the_port_names(ports, power, ground):
             assert found[side].startswith(f"{library.MARK}: the {side} ports")
 
 
-def test_paths_under_the_kit_and_the_working_folder(tmp_path, monkeypatch):
+def test_paths_under_the_kit_and_from_the_library_file_folder(tmp_path, monkeypatch):
     monkeypatch.setenv("PDK_ROOT", str(tmp_path / "kit"))
-    monkeypatch.chdir(tmp_path)
-    assert start.written(tmp_path / "kit" / "cells.gds") == "$PDK_ROOT/cells.gds"
-    assert start.written(tmp_path / "build" / "cells.gds") == "build/cells.gds"
-    assert start.written("/nokit/cells.gds") == "/nokit/cells.gds"
+    folder = tmp_path / "libraries"
+    assert start.written(tmp_path / "kit" / "cells.gds", folder) == "$PDK_ROOT/cells.gds"
+    assert start.written(tmp_path / "build" / "cells.gds", folder) == "../build/cells.gds"
+    assert start.written(folder / "cells.gds", folder) == "cells.gds"
+
 
 
 def test_kit_views_give_the_committed_library_but_the_marked_keys(tmp_path):
