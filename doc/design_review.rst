@@ -10,7 +10,8 @@ libraries that the project did not draw, and brought R3 to R6 and the
 finger-order case, entered here as R7. The review of the plan for the
 repairs, the findings report, release two and the packaging brought DR15
 to DR20, of which DR15 to DR17 are recorded here with the repairs, DR20
-with the findings report and DR19 with release two. Each row
+with the findings report, DR19 with release two and DR18 with the
+packaging. Each row
 names the test or run that covers the finding. A covering
 test that is not built yet is marked pending, and its part stands on
 signoff/pending.
@@ -345,6 +346,20 @@ signoff/pending.
        removes the routes of the net that it repairs, and the router does not
        draw again a wire that ends at no pin, so the script puts the drawn
        wire back before the second check.
+   * - DR18
+     - major
+     - pyproject packaged only yokeqa, and the decks were found beside the
+       package's folder, so an installed yokeqa stopped on the missing deck
+       in another library's CI.
+     - The decks are package data in yokeqa/decks, found through
+       importlib.resources, and ``yokeqa check`` takes a library file by
+       path, reading its relative paths from the file's own folder.
+     - ``make package``, which ``make test`` runs: it builds the wheel,
+       installs it into a fresh virtual environment under build/package,
+       runs ``yokeqa check`` on libraries/sg13g2_stdcell.toml by its path
+       from another folder, and tests/test_package.py fails unless the wheel
+       holds the decks, the run imports the installed package, and its
+       report and JUnit counts equal those of ``make qa``.
    * - DR19
      - major
      - NAND4 in the order A B C D D C B A has Y's NMOS drain in the centre
