@@ -909,6 +909,10 @@ window by about 2.6 times the slew.
      - 172
      - 1,556
      - 779
+   * - release two, every side state slowest at a corner run whole
+     - 280
+     - 3,409
+     - 1,709
 
 The second run had another job's block flow on the machine's other cores
 for part of its time. Release one has few side states (AOI21's B1 three and
@@ -921,4 +925,10 @@ average, so the simulation grew by 450 s. The third run took 779 s, 59 s
 (8 %) over the budget of 12 minutes, with the whole flow of ``make signoff``
 on the machine's other six cores for most of its time. The overrun stands on
 signoff/pending as char/budget. AOI22 and OAI21 bring the 24 side states of
-release two, which the screening is for.
+release two, which the screening is for. Since the slowest state can change
+across a table, every state slowest at one corner or more now runs whole
+(doc/characterisation.rst, Side states). With release two's 18 cells the
+fourth run took 1,709 s, 2.4 times the budget, while a clean-clone run of
+.ci/run and three other jobs shared the machine's other cores. The
+characterisation inside that .ci/run, on cores 0 and 1, took 1,373 s. The
+overrun stands on signoff/pending as char/budget.
