@@ -923,8 +923,7 @@ corners and four leakage runs. NAND4's extracted netlist holds 16
 transistors, and its runs are about twice as long as the release-one
 average, so the simulation grew by 450 s. The third run took 779 s, 59 s
 (8 %) over the budget of 12 minutes, with the whole flow of ``make signoff``
-on the machine's other six cores for most of its time. The overrun stands on
-signoff/pending as char/budget. AOI22 and OAI21 bring the 24 side states of
+on the machine's other six cores for most of its time. AOI22 and OAI21 bring the 24 side states of
 release two, which the screening is for. Since the slowest state can change
 across a table, every state slowest at one corner or more now runs whole
 (doc/characterisation.rst, Side states). With release two's 18 cells the
