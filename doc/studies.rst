@@ -931,3 +931,14 @@ fourth run took 1,709 s, 2.4 times the budget, while a clean-clone run of
 .ci/run and three other jobs shared the machine's other cores. The
 characterisation inside that .ci/run, on cores 0 and 1, took 1,373 s. The
 overrun stands on signoff/pending as char/budget.
+
+CI time
+-------
+
+The plan gives .ci/run 60 minutes on two cores. A clean clone of the tree
+that added release two (commit 5a8eb43), with shared/ beside it, ran
+``env -u HOME taskset -c 0,1 bash .ci/run`` in 43.5 minutes and ended
+SIGNOFF OPEN, with le_g_nand4 open on signoff/pending. The
+characterisation took 1,373 s of it, the pytest run 308 s with 505 tests
+passed and one listed miss. Other jobs shared the machine's six other
+cores for most of the run.
