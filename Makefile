@@ -97,17 +97,19 @@ qa: cells library
 	$(VENV)/bin/yokeqa check sg13g2_io
 
 # the wheel, built from a copy of the package's sources so that no earlier build reaches it, installed in a
-# fresh environment and run from a folder of its own on the kit's library file by path. tests/test_package.py
+# fresh environment outside the repository, one for each checkout, and run from a folder of its own on the
+# kit's library file by path. build/package.folder names that folder for tests/test_package.py, which
 # compares its report with the one that make qa wrote.
-PACKAGE := build/package
+PACKAGE := $(or $(TMPDIR),/tmp)/yokeqa-package-$(shell printf '%s' '$(CURDIR)' | md5sum | cut -c1-12)
 package: qa
 	rm -rf $(PACKAGE)
-	mkdir -p $(PACKAGE)/source $(PACKAGE)/run
+	mkdir -p $(PACKAGE)/source $(PACKAGE)/run build
 	cp -r pyproject.toml yokeqa $(PACKAGE)/source/
 	$(RUN) -m pip wheel --quiet --no-deps -w $(PACKAGE) $(PACKAGE)/source
 	$(PYTHON) -m venv $(PACKAGE)/venv
 	$(PACKAGE)/venv/bin/pip install --quiet $(PACKAGE)/yokeqa-*.whl
 	cd $(PACKAGE)/run && ../venv/bin/yokeqa check $(CURDIR)/libraries/sg13g2_stdcell.toml --out . --junit junit.xml
+	echo $(PACKAGE) > build/package.folder
 	$(RUN) -m pytest -q tests/test_package.py
 
 # every cell of the kit's library with a finding in any deck, from the report that make qa left

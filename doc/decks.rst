@@ -1437,14 +1437,17 @@ earlier run left at the same path, so that CI reads no stale cases.
 The KLayout decks are package data of yokeqa, in yokeqa/decks, which the
 harness finds through importlib.resources, so that an installed package
 finds them in its own folder (review item DR18). ``make package``, which
-``make test`` runs after ``make qa``, copies pyproject.toml and yokeqa/ to
-build/package/source, builds the wheel from that copy with ``pip wheel``
-so that no earlier build's files reach it, installs the wheel into a fresh
-virtual environment in build/package/venv, and runs ``yokeqa check`` from
-build/package/run on libraries/sg13g2_stdcell.toml by its absolute path,
-with ``--out .`` and ``--junit junit.xml``. tests/test_package.py then
-checks that the wheel holds the five deck files, that the environment
-imports yokeqa from its own site-packages, that the installed run's report
+``make test`` runs after ``make qa``, works in a folder outside the
+repository, yokeqa-package- and a hash of the checkout's path under
+$TMPDIR, which it names in build/package.folder. It copies pyproject.toml
+and yokeqa/ to the folder's source/, builds the wheel from that copy with
+``pip wheel`` so that no earlier build's files reach it, installs the wheel
+into a fresh virtual environment in venv/, and runs ``yokeqa check`` from
+run/ on libraries/sg13g2_stdcell.toml by its absolute path, with ``--out
+.`` and ``--junit junit.xml``. tests/test_package.py then checks that the
+folder lies outside the repository, that the wheel holds the five deck
+files, that the environment imports yokeqa from its own site-packages, that
+the installed run's report
 has the counts of the report of ``make qa`` and equals it whole, and that
 its JUnit counts equal its report's.
 

@@ -355,7 +355,7 @@ signoff/pending.
        importlib.resources, and ``yokeqa check`` takes a library file by
        path, reading its relative paths from the file's own folder.
      - ``make package``, which ``make test`` runs: it builds the wheel,
-       installs it into a fresh virtual environment under build/package,
+       installs it into a fresh virtual environment outside the repository,
        runs ``yokeqa check`` on libraries/sg13g2_stdcell.toml by its path
        from another folder, and tests/test_package.py fails unless the wheel
        holds the decks, the run imports the installed package, and its

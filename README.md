@@ -13,7 +13,7 @@ On a fresh machine, from the repository's root:
 | `make` | builds every cell and view from source and runs `signoff run signoff/yokeqa.toml` whole |
 | `make test` | runs `make`, then the project's own tests, and prints signoff/pending and signoff's verdict |
 | `make qa` | runs the QA decks, `yokeqa check yq_hv` and `yokeqa check sg13g2_stdcell`, into build/qa |
-| `make package` | runs `make qa`, builds the wheel, installs it into a fresh virtual environment in build/package/venv, runs it from build/package/run on the kit's library file by path and compares its report with the one of `make qa` (tests/test_package.py) |
+| `make package` | runs `make qa`, builds the wheel, installs it into a fresh virtual environment in a folder outside the repository that build/package.folder names, runs it from a folder of its own there on the kit's library file by path and compares its report with the one of `make qa` (tests/test_package.py) |
 | `make report` | runs `make qa` and writes the tables of the kit findings report, build/qa/sg13g2_stdcell/findings.rst, whose committed copy doc/kit_findings.rst includes |
 | `make pictures` | draws each cell of the kit's library with a finding in any deck, from the report that `make qa` left, into build/qa/sg13g2_stdcell/pictures |
 | `make block` | places and routes the test block with OpenROAD-flow-scripts on the yq_hv cells |
@@ -29,7 +29,7 @@ The project needs these tools on the PATH: `signoff` (the sign-off command), KLa
 
 ## Running the decks in another library's CI
 
-The decks are a Python package, yokeqa, with the KLayout scripts inside it. Another library's CI needs the wheel that `make package` builds (build/package/yokeqa-0.1.0-py3-none-any.whl), KLayout's `klayout` command on the PATH, and one library file that describes its cells, written as doc/decks.rst describes. Paths in the file are read from the file's own folder, and environment variables such as `$PDK_ROOT` are expanded.
+The decks are a Python package, yokeqa, with the KLayout scripts inside it. Another library's CI needs the wheel that `make package` builds (yokeqa-0.1.0-py3-none-any.whl, in the folder that build/package.folder names), KLayout's `klayout` command on the PATH, and one library file that describes its cells, written as doc/decks.rst describes. Paths in the file are read from the file's own folder, and environment variables such as `$PDK_ROOT` are expanded.
 
 | command | what it does |
 |---|---|
