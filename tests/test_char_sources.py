@@ -70,6 +70,34 @@ def test_antenna_capacitance_against_the_diode_model(tmp_path):
     assert capacitance == pytest.approx(hand, rel=0.1), (capacitance, hand)
 
 
+def library(corner):
+    path = ROOT / "build" / "liberty" / f"{liberty.library_name(corner)}.lib"
+    assert path.is_file(), f"{path} is missing; make liberty builds it"
+    return liberty.read(path.read_text())
+
+
+@pytest.mark.parametrize("corner", spice.corners(), ids=lambda corner: corner.name)
+def test_antenna_leakage_against_the_power_of_every_source(tmp_path, corner):
+    # A high reverse-biases the diode, whose current comes from the source on A
+    text = netlist("yq_hv_antenna_1")
+    ports = re.search(r"^\.subckt yq_hv_antenna_1 (.*)$", text, re.M).group(1).split()
+    levels = {"VDD": corner.vdd, "A": corner.vdd, "VSS": 0.0}
+    assert sorted(ports) == sorted(levels), ports
+    deck = "\n".join(["* every source's power", spice.header(corner),
+                      f".include {EXTRACTED / 'yq_hv_antenna_1.spice'}",
+                      *(f"V{port} {port} 0 {volts:g}" for port, volts in levels.items()),
+                      f"X1 {' '.join(ports)} yq_hv_antenna_1", ".control", "op",
+                      *(f'echo "current {port} $&v{port.lower()}#branch"' for port in levels), ".endc", ".end", ""])
+    output, errors = spice.run(tmp_path, deck, "antenna leakage")
+    spice.clean(errors, "antenna leakage")
+    currents = {port: float(value) for port, value in re.findall(r"^current (\S+) (\S+)", output, re.M)}
+    assert sorted(currents) == sorted(levels), output
+    power = -sum(levels[port] * current for port, current in currents.items()) * 1e12
+    cell = library(corner).one("cell", "yq_hv_antenna_1")
+    found = {group.attributes["when"]: float(group.attributes["value"]) for group in cell.find("leakage_power")}
+    assert power > 0 and found["A"] == pytest.approx(power, rel=0.05), (found, power)
+
+
 @pytest.mark.xfail(strict=True, reason="listed miss on signoff/pending (char/fo4_tables): with the gate-shaped "
                                        "input edge the tables' FO4 fall is 160.5 ps against the bench's 145.4 ps, 10.3 %")
 def test_fo4_of_the_ratio_bench_against_the_liberty(tmp_path):
