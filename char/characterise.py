@@ -195,9 +195,9 @@ def window(shape, slew, load):
 
 
 def without_leakage(results, job, leakage, shape):
-    """A point's figures with the final state's leakage over its window taken off the energy.
+    """A point's figures with the final state's supply leakage over its window taken off the energy.
 
-    leakage maps each input state's condition to its power in pW.
+    leakage maps each input state's condition to the supply's part of its leakage in pW.
     """
     final = dict(job.state)
     final[job.arc.pin] = job.edge == "rise"
@@ -219,23 +219,33 @@ def leakage_deck(cell, corner, subcircuit, inputs):
         lines += [f"V{k}{name} {name}_{k} 0 {corner.vdd if value else 0:g}" for name, value in state.items()]
         lines.append(instance(subcircuit, nets).replace("Xcell", f"Xcell{k}"))
     lines += [".control", "op"]
-    for k in range(len(states)):
-        lines += [f"let current{k} = -vsupply{k}#branch", f'echo "state {k} $&current{k}"']
+    for k, state in enumerate(states):
+        currents = " ".join([f"$&vsupply{k}#branch", *(f"$&v{k}{name}#branch".lower() for name in state)])
+        lines.append(f'echo "state {k} {currents}"')
     lines += [".endc", ".end", ""]
     return states, "\n".join(lines)
 
 
 def measure_leakage(cell, corner, subcircuit, inputs, root):
+    """Each input state's leakage in pW, the power that all its DC sources deliver, and the
+    supply's part of it, which alone is taken off the supply's energy.
+
+    An input held high delivers the gates' leakage in a logic cell and the diode's reverse
+    current in the antenna cell.
+    """
     label = f"{cell} at {corner.name}, leakage"
     states, deck = leakage_deck(cell, corner, subcircuit, inputs)
     output, errors = spice.run(root / corner.name / cell / "leakage", deck, label)
-    found = spice.records(output, "state", 1, 1, label)
+    found = spice.records(output, "state", 1, 1 + len(inputs), label)
     powers = []
     for k, state in enumerate(states):
         condition = logic.when(tuple(sorted(state.items())))
         if found.get((str(k),)) is None:
             raise CharacteriseError(f"{label}: state {condition} was not measured")
-        powers.append((condition, corner.vdd * found[(str(k),)][0] * 1e12))
+        supply, *currents = found[(str(k),)]
+        supply = -corner.vdd * supply * 1e12
+        power = supply - sum(corner.vdd * current * 1e12 for current, high in zip(currents, state.values()) if high)
+        powers.append((condition, power, supply))
     spice.clean(errors, label)
     return powers
 
@@ -328,8 +338,9 @@ def characterise(names, corners, extracted, lef_folder, root, jobs, shape):
 
 def assemble(name, cell, corner, results, shape):
     entry = {"name": name, "area": cell["area"], "kind": cell["kind"],
-             "leakage": results[(name, corner.name, "leakage")], "pins": {}, "outputs": {}}
-    leakage = dict(entry["leakage"])
+             "leakage": [(condition, power) for condition, power, _ in results[(name, corner.name, "leakage")]],
+             "pins": {}, "outputs": {}}
+    supply = {condition: power for condition, _, power in results[(name, corner.name, "leakage")]}
     capacitances = {pin: {"rise": [], "fall": []} for pin in cell["inputs"]}
     for output, function in cell["function"].items():
         timing = []
@@ -338,7 +349,7 @@ def assemble(name, cell, corner, results, shape):
             for edge in ("rise", "fall"):
                 measured, _ = results[(name, corner.name, arc, edge)]
                 jobs = {state: Job(name, corner, arc, state, edge) for state in measured}
-                table = pointwise({state: without_leakage(table, jobs[state], leakage, shape)
+                table = pointwise({state: without_leakage(table, jobs[state], supply, shape)
                                    for state, table in measured.items()})
                 job = next(iter(jobs.values()))
                 capacitances[arc.pin][edge] += [value[3] for value in table.values()]

@@ -158,23 +158,28 @@ Figures
        the screening above, with that state's transition and energy
    * - internal energy
      - the supply's energy from the start of the input edge until the
-       output has settled, less the final state's leakage over that window,
-       and less the load's C V\ :sup:`2` where the output rises. The final
-       state's leakage is its DC figure from the leakage run below.
+       output has settled, less the supply's part of the final state's
+       leakage over that window, and less the load's C V\ :sup:`2` where the
+       output rises. That part is the supply's power in the leakage run
+       below.
    * - pin capacitance
      - the charge that the input source gives over its swing, divided by
        the swing, averaged over every point and side state of the input's
        arcs, with the least and greatest as the range
    * - leakage
-     - the supply's power in a DC solution of every input state, and their
-       mean as the cell's figure
+     - the power that every source delivers in a DC solution of each input
+       state, the supply's and that of each input held high, and the mean of
+       the states as the cell's figure
 
 An input that switches no output, which is the diode's A in
 yq_hv_antenna_1, takes its capacitance from an AC analysis at thirteen
 biases across the swing, integrated into a charge. A ramp would not serve
 there. The kit's diode models carry a transit time of 0.7 us, with which
 ngspice's time step falls to femtoseconds in reverse bias and the transient
-current settles near 3.6 uA, against a DC current of 0.48 nA at 3.3 V.
+current settles near 3.6 uA, against a DC current of 0.46 nA at 3.3 V.
+That reverse current comes from the source on A and leaves through VSS, so
+the cell's leakage with A high is the power of the source on A, and the
+supply's part is zero.
 
 The leakage taken off the energy was at first the supply current at the
 window's last time step. After a fast edge that current carries numerical
@@ -232,6 +237,10 @@ calculation or a second deck.
      - the diode's junction charge over the swing from its C(V), A's wiring,
        and the transit time times the reverse current of a DC run
      - 10 %
+   * - yq_hv_antenna_1 leakage with A high at tt and ss
+     - a DC operating point of the extracted cell that adds the power of
+       every source, VDD's and A's
+     - 5 %
    * - every energy point of yq_hv_inv_1 (A) and yq_hv_nand2_1 (A and B) at
        tt, each edge on its own
      - tests/test_energy.py, one pulse per point with the same input edge,

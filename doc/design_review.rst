@@ -387,3 +387,9 @@ signoff/pending.
        0.7 to 0.9 of its L/W ratio on a pull-down and 0.9 to 1.1 on a
        pull-up, sg13g2_sighold not compared, and NAND2's other edge far
        outside), and the drive table of doc/kit_findings.rst.
+   * - DR21
+     - major
+     - The antenna cell's Liberty gave zero leakage with A high, where its
+       diode draws 0.46 nA at tt.
+     - Leakage is the power of every DC source, inputs held high included.
+     - tests/test_char_sources.py, antenna leakage at tt and ss.

@@ -114,6 +114,45 @@ def test_final_state_leakage_is_taken_off_over_the_window():
     assert energy == pytest.approx(0.030 - 3e-6 * window * 1e12)
 
 
+
+# leakage of each input state
+
+NAND2 = spice.Subcircuit("yq_hv_nand2_1", ("A", "B", "VDD", "VSS", "Y"), Path("nand2.spice"))
+
+
+def leakage(monkeypatch, tmp_path, output):
+    monkeypatch.setattr(spice, "run", lambda folder, deck, label: (output, []))
+    return characterise.measure_leakage("yq_hv_nand2_1", TT, NAND2, ("A", "B"), tmp_path)
+
+
+def test_leakage_counts_the_power_of_each_high_input(monkeypatch, tmp_path):
+    # a low input's source sits at 0 V and delivers no power, whatever its current
+    output = "state 0 -1e-12 -5e-12 -5e-12\nstate 1 -1e-12 -5e-12 -3e-12\n" \
+             "state 2 -1e-12 -2e-12 -5e-12\nstate 3 -1e-12 -2e-12 -3e-12\n"
+    found = {condition: (power, supply) for condition, power, supply in leakage(monkeypatch, tmp_path, output)}
+    assert found["!A&!B"] == pytest.approx((3.3, 3.3))
+    assert found["!A&B"] == pytest.approx((13.2, 3.3))
+    assert found["A&!B"] == pytest.approx((9.9, 3.3))
+    assert found["A&B"] == pytest.approx((19.8, 3.3))
+
+
+def test_leakage_deck_reads_every_source_of_every_state():
+    states, deck = characterise.leakage_deck("yq_hv_nand2_1", TT, NAND2, ("A", "B"))
+    assert len(states) == 4
+    assert 'echo "state 3 $&vsupply3#branch $&v3a#branch $&v3b#branch"' in deck
+
+
+def test_leakage_state_not_measured_fails(monkeypatch, tmp_path):
+    output = "state 0 -1e-12 0 0\nstate 1 -1e-12 0 0\nstate 3 -1e-12 0 0\n"
+    with pytest.raises(characterise.CharacteriseError, match="state A&!B was not measured"):
+        leakage(monkeypatch, tmp_path, output)
+
+
+def test_leakage_record_garbled_fails(monkeypatch, tmp_path):
+    output = "state 0 -1e-12 0 0\nstate 1 -1e-12 0 x\nstate 2 -1e-12 0 0\nstate 3 -1e-12 0 0\n"
+    with pytest.raises(spice.SimulationError, match="garbled record"):
+        leakage(monkeypatch, tmp_path, output)
+
 # the slowest side states, screened on the table's corner points
 
 def test_slowest_state_has_the_greatest_delays_in_either_order():
