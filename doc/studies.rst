@@ -12,9 +12,10 @@ the PMOS line of the extracted netlist. The areas and perimeters of the
 drain and source keep the drawn diffusion length, and the wiring capacitors
 stay as extracted. At each width one chain runs in the same ngspice process.
 An ideal 0.1 ns ramp drives a driver, which drives the inverter under test
-and three more, and the inverter under test drives four copies, each of
-which drives four more. Every gate of a chain has the width of its sweep
-point. Delays run from 50 % of the input to 50 % of the output.
+and three more, each of which drives four copies, and the inverter under
+test drives four copies, each of which drives four more. Every gate of a
+chain has the width of its sweep point. Delays run from 50 % of the input to
+50 % of the output.
 
 .. list-table:: ``signoff sim signoff/yokeqa.toml pn_ratio``, r = 2.43 drawn
    :header-rows: 1
