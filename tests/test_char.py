@@ -114,7 +114,6 @@ def test_final_state_leakage_is_taken_off_over_the_window():
     assert energy == pytest.approx(0.030 - 3e-6 * window * 1e12)
 
 
-
 # leakage of each input state
 
 NAND2 = spice.Subcircuit("yq_hv_nand2_1", ("A", "B", "VDD", "VSS", "Y"), Path("nand2.spice"))
@@ -152,6 +151,7 @@ def test_leakage_record_garbled_fails(monkeypatch, tmp_path):
     output = "state 0 -1e-12 0 0\nstate 1 -1e-12 0 x\nstate 2 -1e-12 0 0\nstate 3 -1e-12 0 0\n"
     with pytest.raises(spice.SimulationError, match="garbled record"):
         leakage(monkeypatch, tmp_path, output)
+
 
 # the slowest side states, screened on the table's corner points
 

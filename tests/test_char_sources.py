@@ -7,7 +7,6 @@ from char import liberty, spice
 
 ROOT = Path(__file__).parent.parent
 EXTRACTED = ROOT / "build" / "extracted"
-TYPICAL = ROOT / "build" / "liberty" / "yq_hv_tt_3p3V_25C.lib"
 TT = spice.Corner("tt", "tt", 3.3, 25.0)
 EPSILON_OXIDE = 3.9 * 8.854e-12
 # toxo of sg13_hv_nmos and sg13_hv_pmos in the kit's HV model cards
@@ -18,9 +17,10 @@ PERIMETER = {"cj": 1.821e-17, "m": 0.01923, "vj": 0.598}
 TRANSIT = 7.009e-7
 
 
-def typical():
-    assert TYPICAL.is_file(), f"{TYPICAL} is missing; make liberty builds it"
-    return liberty.read(TYPICAL.read_text())
+def library(corner):
+    path = ROOT / "build" / "liberty" / f"{liberty.library_name(corner)}.lib"
+    assert path.is_file(), f"{path} is missing; make liberty builds it"
+    return liberty.read(path.read_text())
 
 
 def netlist(cell):
@@ -43,7 +43,7 @@ def test_inverter_input_capacitance_against_the_oxide():
         width, length = map(float, re.search(rf"sg13_hv_{kind} .*?w=([\d.]+)u l=([\d.]+)u", text).groups())
         gates += EPSILON_OXIDE / OXIDE[kind] * width * length * 1e-12
     hand = (gates + wiring(text, "A")) * 1e12
-    capacitance = float(typical().one("cell", "yq_hv_inv_1").one("pin", "A").attributes["capacitance"])
+    capacitance = float(library(TT).one("cell", "yq_hv_inv_1").one("pin", "A").attributes["capacitance"])
     assert 0.8 * hand <= capacitance <= hand, (capacitance, hand)
 
 
@@ -66,21 +66,14 @@ def test_antenna_capacitance_against_the_diode_model(tmp_path):
     charge = (junction_charge(AREA, width * length, 3.3) + junction_charge(PERIMETER, (width + length) / 0.5, 3.3)
               + wiring(text, "A") * 3.3 + TRANSIT * reverse)
     hand = charge / 3.3 * 1e12
-    capacitance = float(typical().one("cell", "yq_hv_antenna_1").one("pin", "A").attributes["capacitance"])
+    capacitance = float(library(TT).one("cell", "yq_hv_antenna_1").one("pin", "A").attributes["capacitance"])
     assert capacitance == pytest.approx(hand, rel=0.1), (capacitance, hand)
-
-
-def library(corner):
-    path = ROOT / "build" / "liberty" / f"{liberty.library_name(corner)}.lib"
-    assert path.is_file(), f"{path} is missing; make liberty builds it"
-    return liberty.read(path.read_text())
 
 
 @pytest.mark.parametrize("corner", spice.corners(), ids=lambda corner: corner.name)
 def test_antenna_leakage_against_the_power_of_every_source(tmp_path, corner):
     # A high reverse-biases the diode, whose current comes from the source on A
-    text = netlist("yq_hv_antenna_1")
-    ports = re.search(r"^\.subckt yq_hv_antenna_1 (.*)$", text, re.M).group(1).split()
+    ports = spice.subcircuit(EXTRACTED / "yq_hv_antenna_1.spice", "yq_hv_antenna_1").ports
     levels = {"VDD": corner.vdd, "A": corner.vdd, "VSS": 0.0}
     assert sorted(ports) == sorted(levels), ports
     deck = "\n".join(["* every source's power", spice.header(corner),
@@ -112,7 +105,7 @@ def test_fo4_of_the_ratio_bench_against_the_liberty(tmp_path):
     output = pn_ratio.ngspice(tmp_path, "fo4", pn_ratio.deck(header, text, [drawn], "tt"))
     (_, rise, fall), = pn_ratio.delays(output, [drawn], nmos)
 
-    cell = typical().one("cell", "yq_hv_inv_1")
+    cell = library(TT).one("cell", "yq_hv_inv_1")
     load = 4 * float(cell.one("pin", "A").attributes["capacitance"])
     timing = cell.one("pin", "Y").one("timing")
     tables = {kind: liberty.table(timing.one(kind))
